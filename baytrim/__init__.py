@@ -1,0 +1,1 @@
+"""Baytrim measurement code."""

@@ -1,0 +1,93 @@
+"""Figures of the whole-stage bench: calibration time, gain, offset and supply current."""
+
+import os
+import sys
+
+import numpy as np
+
+from baytrim.measure import WaveformError, edges, mean_over, phase_value, phases, read_waveform
+
+COLUMNS = ["v(out)", "v(phi1)", "v(phi2)", "v(vin)", "v(vcm)", "v(done)", "v(en)", "i(vsupply)"]
+
+# input steps that tell the two kinds of amplifying phase apart
+AT_VCM = 0.01
+ABOVE_VCM = 0.05
+
+
+def done_time(time, en, done):
+    """Seconds from the first rise of en to the next rise of done, both at half the supply."""
+    level = 0.5 * float(np.max(en))
+    enables = edges(time, en, level)
+    if enables.size == 0:
+        raise WaveformError("en never rises")
+    dones = edges(time, done, level)
+    dones = dones[dones > enables[0]]
+    if dones.size == 0:
+        raise WaveformError(f"done never rises after en at {enables[0] * 1e6:.3f} us")
+    return float(enables[0]), float(dones[0])
+
+
+def amplified_levels(time, out, phi1, phi2, vin, vcm, after):
+    """End-of-phase output, input and common mode of the last phase at vcm and the last above it.
+
+    The input is read at the start of the amplifying phase, where the network
+    has just sampled it, and the output and vcm at the end.
+    """
+    level = 0.5 * float(np.max(phi1))
+    above, at_vcm = None, None
+    for rise, fall in phases(time, phi2):
+        if rise <= after:
+            continue
+        middle = 0.5 * (rise + fall)
+        if phase_value(time, phi1, middle) > level:
+            raise WaveformError(f"phi1 is high in the middle of the phi2 phase at {middle * 1e6:.3f} us "
+                                "(is a phase inverted?)")
+        input_step = phase_value(time, vin, rise) - phase_value(time, vcm, rise)
+        levels = (phase_value(time, out, fall), phase_value(time, vin, rise), phase_value(time, vcm, fall))
+        if abs(input_step) < AT_VCM:
+            at_vcm = levels
+        elif input_step > ABOVE_VCM:
+            above = levels
+    if above is None or at_vcm is None:
+        raise WaveformError("after done the bench needs an amplifying phase with vin at vcm "
+                            "and one with vin above vcm")
+    return above, at_vcm
+
+
+def supply_current(time, supply, phi1, after):
+    """Mean supply current over whole clock periods after a time, as a magnitude."""
+    level = 0.5 * float(np.max(phi1))
+    starts = edges(time, phi1, level)
+    starts = starts[starts > after]
+    if starts.size < 2:
+        raise WaveformError("less than one whole clock period after done")
+    return abs(mean_over(time, supply, starts[0], starts[-1]))
+
+
+def stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply):
+    enable, finish = done_time(time, en, done)
+    (out_above, vin_above, _), (out_at_vcm, vin_at_vcm, vcm_level) = amplified_levels(
+        time, out, phi1, phi2, vin, vcm, finish)
+    return {
+        "done_us": (finish - enable) * 1e6,
+        "gain": (out_above - out_at_vcm) / (vin_above - vin_at_vcm),
+        "offset_mv": (out_at_vcm - vcm_level) / 4 * 1e3,
+        "supply_ua": supply_current(time, supply, phi1, finish) * 1e6,
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "stage.txt")
+    try:
+        figures = stage_figures(*read_waveform(path, COLUMNS))
+    except (WaveformError, OSError) as error:
+        print(f"stage: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

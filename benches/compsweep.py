@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Sweep the op-amp's Miller capacitor and nulling resistor over the settle bench."""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from baytrim.measure import WaveformError, phase_value, phases, read_waveform  # noqa: E402
+from baytrim.settle import settle_figures  # noqa: E402
+
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+OSDI = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+STDCELLS = os.path.join(PDK, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+LIMITS = os.path.join(ROOT, "signoff", "baytrim.limits.toml")
+DECK = os.path.join(ROOT, "benches", "settle.sp")
+CELLS = ["bias", "opamp", "trimdac", "network"]
+
+# The first peak counts as inside the band up to this fraction of the step.
+BAND = 1e-3
+# A step counts as monotonic when its first peak stays below this fraction of the step
+# (80 uV, a fifth of the band), which leaves room for the slow droop of the held output.
+MONOTONIC = 2e-4
+# Peaks are searched up to this time before phi2 falls.
+EDGE = 20e-9
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def header(corner):
+    process = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}[corner["process"]]
+    res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(corner.get("res"), "res_typ")
+    cap = {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(corner.get("cap"), "cap_typ")
+    lines = [
+        f"* {corner['name']}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C",
+        f".lib {MODELS}/cornerMOSlv.lib {process}",
+        f".lib {MODELS}/cornerRES.lib {res}",
+        f".lib {MODELS}/cornerCAP.lib {cap}",
+        ".option reltol=1e-4 method=gear",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        f".include {STDCELLS}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def deck_text(corner, cc, rz):
+    with open(DECK) as handle:
+        title, body = handle.read().split("\n", 1)
+    include = re.compile(r"^\.include\s+\.\./circuits/(\w+)\.spice", re.M)
+    body = include.sub(lambda match: f".include {ROOT}/circuits/{match.group(1)}.spice", body)
+    body, count = re.subn(r"^(xamp\s.*\bopamp)\s*$", rf"\1 cc={cc} rz={rz}", body, flags=re.M)
+    if count != 1:
+        raise SystemExit(f"{DECK}: expected one op-amp instance, found {count}")
+    return f"{title}\n{header(corner)}{body}"
+
+
+def spiceinit():
+    models = ["psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {OSDI}/{name}" for name in models]
+    return "\n".join(lines) + "\n"
+
+
+def overshoot(time, out, phi2):
+    """Largest first-peak excursion past the final value, as a fraction of the step.
+
+    Both the peak and the final value are taken up to 20 ns before phi2 falls, so
+    the clock edge's own feedthrough counts as neither."""
+    worst_peak = -np.inf
+    for rise, fall in phases(time, phi2):
+        end = fall - EDGE
+        start = phase_value(time, out, rise)
+        final = phase_value(time, out, end)
+        step = final - start
+        if abs(step) < 0.3:
+            continue
+        inside = (time > rise) & (time < end)
+        peak = np.max(np.sign(step) * (out[inside] - final)) / abs(step)
+        worst_peak = max(worst_peak, peak)
+    return worst_peak
+
+
+def run_point(folder, corner, cc, rz):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "settle.sp"), "w") as handle:
+        handle.write(deck_text(corner, cc, rz))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit())
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    row = {"corner": corner["name"], "cc": cc, "rz": rz}
+    with open(os.path.join(folder, "run.log")) as handle:
+        text = handle.read()
+    if result.returncode != 0 or re.search(r"^Error|timestep too small", text, re.M):
+        row["error"] = "ngspice failed, see " + os.path.join(folder, "run.log")
+        return row
+    try:
+        time, out, phi2, vin = read_waveform(os.path.join(folder, "settle.txt"),
+                                             ["v(out)", "v(phi2)", "v(vin)"])
+        row.update(settle_figures(time, out, phi2, vin))
+        row["overshoot"] = overshoot(time, out, phi2)
+    except (WaveformError, OSError) as error:
+        row["error"] = str(error)
+    return row
+
+
+def parse_list(text):
+    return [item.strip() for item in text.split(",") if item.strip()]
+
+
+def value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([0-9.eE+-]+)(meg|[fpnuk])?", text)
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def choose(rows, names, limit):
+    """Cc, Rz pair with the least worst-corner 0.1% settling among those whose
+    first peak stays below limit at every corner."""
+    best = None
+    for key in sorted({(row["cc"], row["rz"]) for row in rows}):
+        group = [row for row in rows if (row["cc"], row["rz"]) == key]
+        if len(group) != len(names) or any("error" in row for row in group):
+            continue
+        if max(row["overshoot"] for row in group) > limit:
+            continue
+        settle = max(row["settle_us"] for row in group)
+        if best is None or settle < best[1]:
+            best = (key, settle)
+    return best
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Run the settle bench over a grid of op-amp Cc and Rz at the corners, "
+                    "print the table, and pick the minimum-settling and the monotonic tuning.")
+    parser.add_argument("--cc", default="0.3p,0.35p,0.4p,0.45p,0.5p,0.6p,0.7p,0.8p,1p",
+                        help="Miller capacitor values, comma-separated (default: %(default)s)")
+    parser.add_argument("--rz", default="24k", help="nulling resistor values (default: %(default)s)")
+    parser.add_argument("--corners", default="tt,slow,fast,slow_cold",
+                        help="corners of the specification (default: %(default)s)")
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "compsweep"),
+                        help="run folder (default: %(default)s)")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once (default: 2)")
+    args = parser.parse_args(argv)
+
+    known = corners()
+    names = parse_list(args.corners)
+    for name in names:
+        if name not in known:
+            parser.error(f"unknown corner {name}")
+    points = [(cc, rz, name) for cc in parse_list(args.cc) for rz in parse_list(args.rz)
+              for name in names]
+
+    rows = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
+        jobs = {pool.submit(run_point, os.path.join(args.out, f"{name}_cc{cc}_rz{rz}"),
+                            known[name], cc, rz): (cc, rz, name) for cc, rz, name in points}
+        for job in concurrent.futures.as_completed(jobs):
+            rows.append(job.result())
+
+    rows.sort(key=lambda row: (value(row["cc"]), value(row["rz"]), names.index(row["corner"])))
+    print(f"{'Cc':>6} {'Rz':>6} {'corner':>10} {'overshoot %':>12} {'settle 0.1% us':>15} {'settle 1% us':>13}")
+    for row in rows:
+        if "error" in row:
+            print(f"{row['cc']:>6} {row['rz']:>6} {row['corner']:>10}  {row['error']}")
+            continue
+        print(f"{row['cc']:>6} {row['rz']:>6} {row['corner']:>10} {100 * row['overshoot']:>12.4f} "
+              f"{row['settle_us']:>15.3f} {row['settle_1pct_us']:>13.3f}")
+
+    fastest = choose(rows, names, BAND)
+    monotonic = choose(rows, names, MONOTONIC)
+    if fastest is None:
+        print("no grid point keeps the first peak inside the 0.1% band at every corner")
+        return 1
+    print(f"minimum settling: Cc = {fastest[0][0]}, Rz = {fastest[0][1]}, "
+          f"worst settle {fastest[1]:.3f} us")
+    if monotonic is None:
+        print("no grid point gives a monotonic step at every corner")
+        return 1
+    print(f"monotonic: Cc = {monotonic[0][0]}, Rz = {monotonic[0][1]}, "
+          f"worst settle {monotonic[1]:.3f} us")
+    print(f"settling-time reduction: {monotonic[1] / fastest[1]:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,24 @@
+* baytrim: self-trimming switched-capacitor gain-of-4 stage
+.include bias.spice
+.include opamp.spice
+.include trimdac.spice
+.include network.spice
+.include readgate.spice
+.include sar.spice
+
+.subckt baytrim vdd vss iref en vin vcm phi1 phi2 out done
+xbias vdd vss iref en vbp vbpc vbpd bias
+xamp vdd vss inp inn out vbp trima trimb opamp
+xdac vdd vss vbpd vbpc code0 code1 code2 code3 code4 code5 cal trima trimb trimdac
+xnet vdd vss vin vcm phi1 phi2 cal zero inp inn out network
+xread vdd vss out cal comp readgate
+xsar vdd vss phi1 en comp code0 code1 code2 code3 code4 code5 cal zero done sarlogic
+
+* routing between blocks, estimated
+xwinn inn vss cparasitic c=3f
+xwinp inp vss cparasitic c=3f
+xwout out vss cparasitic c=10f
+xwtrima trima vss cparasitic c=2f
+xwtrimb trimb vss cparasitic c=2f
+xwbias vbp vss cparasitic c=5f
+.ends

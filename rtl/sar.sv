@@ -1,0 +1,99 @@
+// Successive-approximation search of the 6-bit offset trim code.
+// When en rises, cal goes high at once and the logic waits W clock periods for
+// the bias, then runs six trials from the MSB. Every trial sets its bit, holds
+// zero high for one period, waits K periods and keeps the bit if comp is low.
+// After the last trial cal falls and done rises, and the code is held until en falls.
+
+`timescale 1ns / 1ps
+
+module sar #(
+    parameter int W = 4,
+    parameter int K = 8
+) (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       comp,
+    output logic [5:0] code,
+    output logic       cal,
+    output logic       zero,
+    output logic       done
+);
+
+    localparam int Longest = (W > K) ? W : K;
+    localparam int CountBits = $clog2(Longest + 1);
+    localparam logic [5:0] MidCode = 6'b100000;
+
+    typedef enum logic [1:0] {
+        Startup,
+        Search,
+        Hold
+    } state_t;
+
+    state_t state;
+    logic [CountBits-1:0] count;
+    logic [5:0] trial;
+    logic [5:0] code_reg;
+    logic zero_reg;
+    logic risen;
+
+    // Only a clean 0 means the output rose. An x or z on comp falls to the
+    // default branch and clears the bit, so no unknown is ever stored.
+    always_comb begin
+        case (comp)
+            1'b0:    risen = 1'b1;
+            default: risen = 1'b0;
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            state    <= Startup;
+            count    <= '0;
+            trial    <= MidCode;
+            code_reg <= MidCode;
+            zero_reg <= 1'b0;
+        end else begin
+            case (state)
+
+                // bias start-up
+                Startup: begin
+                    if (count == CountBits'(W)) begin
+                        state    <= Search;
+                        count    <= '0;
+                        trial    <= MidCode;
+                        code_reg <= MidCode;
+                        zero_reg <= 1'b1;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                // one period of reset, then K open-loop periods and a decision
+                Search: begin
+                    zero_reg <= 1'b0;
+                    if (count == CountBits'(K)) begin
+                        code_reg <= (risen ? code_reg : (code_reg & ~trial)) | (trial >> 1);
+                        trial    <= trial >> 1;
+                        count    <= '0;
+                        if (trial[0]) begin
+                            state <= Hold;
+                        end else begin
+                            zero_reg <= 1'b1;
+                        end
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // Gating by en keeps the outputs defined before the first clock edge.
+    assign code = en ? code_reg : MidCode;
+    assign zero = en & zero_reg;
+    assign done = en & (state == Hold);
+    assign cal  = en & (state != Hold);
+
+endmodule

@@ -1,0 +1,460 @@
+"""Tests of the waveform measurements on signals with known answers."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from baytrim import settle, stage
+from baytrim.measure import (WaveformError, edges, mean_over, phase_value, phases, read_waveform,
+                             settling_time, worst)
+
+CASES = Path(__file__).parent / "cases"
+SETTLE_COLUMNS = ["v(out)", "v(phi2)", "v(vin)"]
+
+
+# analytic steps
+
+def second_order_step(t, zeta, wn):
+    """Unit step response of wn^2 / (s^2 + 2 zeta wn s + wn^2), zero before t = 0."""
+    t = np.asarray(t, dtype=float)
+    tau = np.clip(t, 0.0, None)
+    if zeta < 1:
+        wd = wn * math.sqrt(1 - zeta * zeta)
+        y = 1 - np.exp(-zeta * wn * tau) * (np.cos(wd * tau) + zeta / math.sqrt(1 - zeta * zeta) * np.sin(wd * tau))
+    elif zeta == 1:
+        y = 1 - np.exp(-wn * tau) * (1 + wn * tau)
+    else:
+        root = math.sqrt(zeta * zeta - 1)
+        fast, slow = wn * (zeta + root), wn * (zeta - root)
+        y = 1 - (fast * np.exp(-slow * tau) - slow * np.exp(-fast * tau)) / (fast - slow)
+    return np.where(t > 0, y, 0.0)
+
+
+def reference_settling(function, start, stop, band, points=200001):
+    """Settling time found on the analytic function, by a dense grid and bisection."""
+    final = function(stop)
+    tolerance = band * abs(final - function(start))
+    grid = np.linspace(start, stop, points)
+    outside = np.nonzero(np.abs(function(grid) - final) > tolerance)[0]
+    low, high = grid[outside[-1]], grid[outside[-1] + 1]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if abs(function(middle) - final) > tolerance:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high) - start
+
+
+def irregular_time(stop, mean_step, seed=1):
+    """Uneven time points like a simulator's, from 0 to stop."""
+    generator = np.random.default_rng(seed)
+    steps = mean_step * generator.uniform(0.3, 1.7, int(2 * stop / mean_step))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+EDGE = 5e-9
+
+
+def clock(time, high_from, high_to, period=10e-6):
+    """Periodic 1.2 V clock with 5 ns edges centred on high_from and high_to."""
+    corners = [0.0, high_from - EDGE / 2, high_from + EDGE / 2, high_to - EDGE / 2, high_to + EDGE / 2, period]
+    return np.interp(time % period, corners, [0.0, 0.0, 1.2, 1.2, 0.0, 0.0])
+
+
+def with_clock_corners(time, edge_times, stop, period=10e-6):
+    """Add the clock corners of every period, so that crossings fall exactly on an edge."""
+    starts = np.arange(0.0, stop, period)
+    corners = np.concatenate([starts + edge + offset for edge in edge_times for offset in (-EDGE / 2, EDGE / 2)])
+    return np.union1d(time, corners[(corners > 0) & (corners < stop)])
+
+
+def ramp(time, at, high=1.2):
+    """Step with a 5 ns edge centred on at."""
+    return np.clip((time - at) / EDGE + 0.5, 0.0, 1.0) * high
+
+
+# settling_time
+
+def test_first_order_closed_form():
+    tau = 0.4e-6
+    start, stop = 1e-6, 21e-6
+    time = irregular_time(25e-6, 5e-9)
+    wave = 0.3 + 0.4 * np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    # the value at stop is 1 - 3e-22 of the step, so the band is exact
+    expected = tau * math.log(1e3)
+    assert settling_time(time, wave, start, stop, 1e-3) == pytest.approx(expected, rel=2e-3)
+    assert settling_time(time, wave, start, stop, 1e-2) == pytest.approx(tau * math.log(1e2), rel=2e-3)
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.6, 0.91])
+def test_underdamped_matches_dense_reference(zeta):
+    wn = 2 * math.pi * 1e6
+    start, stop = 2e-6, 22e-6
+    time = irregular_time(24e-6, 4e-9, seed=2)
+
+    def analytic(t):
+        return 0.3 + 0.4 * second_order_step(np.asarray(t) - start, zeta, wn)
+
+    for band in (1e-3, 1e-2):
+        expected = reference_settling(analytic, start, stop, band)
+        measured = settling_time(time, analytic(time), start, stop, band)
+        assert measured == pytest.approx(expected, rel=5e-3, abs=2e-9)
+
+
+def test_underdamped_envelope_bound():
+    # the last exit from the band lies inside the envelope's settling time
+    # and within one half-period of damped ringing of it
+    zeta, wn = 0.5, 2 * math.pi * 1e6
+    time = irregular_time(20e-6, 4e-9, seed=3)
+    measured = settling_time(time, second_order_step(time, zeta, wn), 0.0, 20e-6, 1e-3)
+    envelope = -math.log(1e-3 * math.sqrt(1 - zeta * zeta)) / (zeta * wn)
+    half_period = math.pi / (wn * math.sqrt(1 - zeta * zeta))
+    assert envelope - half_period < measured <= envelope
+
+
+@pytest.mark.parametrize("zeta", [1.0, 1.5, 3.0])
+def test_overdamped_matches_dense_reference(zeta):
+    wn = 2 * math.pi * 1e6
+    start, stop = 0.5e-6, 40e-6
+    time = irregular_time(41e-6, 5e-9, seed=4)
+
+    def analytic(t):
+        return 0.7 - 0.4 * second_order_step(np.asarray(t) - start, zeta, wn)
+
+    expected = reference_settling(analytic, start, stop, 1e-3)
+    assert settling_time(time, analytic(time), start, stop, 1e-3) == pytest.approx(expected, rel=5e-3)
+
+
+def test_falling_step_settles_like_rising():
+    zeta, wn = 0.6, 2 * math.pi * 1e6
+    time = irregular_time(20e-6, 4e-9, seed=5)
+    rising = 0.3 + 0.4 * second_order_step(time - 1e-6, zeta, wn)
+    falling = 1.0 - rising
+    assert settling_time(time, falling, 1e-6, 19e-6, 1e-3) == pytest.approx(
+        settling_time(time, rising, 1e-6, 19e-6, 1e-3), rel=1e-9)
+
+
+def test_settling_counts_from_start():
+    time = irregular_time(20e-6, 4e-9, seed=6)
+    wave = second_order_step(time - 5e-6, 0.7, 2 * math.pi * 1e6)
+    early = settling_time(time, wave, 5e-6, 19e-6, 1e-3)
+    late = settling_time(time, second_order_step(time - 7e-6, 0.7, 2 * math.pi * 1e6), 7e-6, 19e-6, 1e-3)
+    assert early == pytest.approx(late, rel=5e-3)
+    assert 1e-6 < early < 3e-6
+
+
+def test_settling_rejects_truncated_window():
+    time = np.linspace(0, 10e-6, 1001)
+    wave = second_order_step(time - 1e-6, 0.7, 2 * math.pi * 1e6)
+    with pytest.raises(WaveformError):
+        settling_time(time, wave, 1e-6, 12e-6, 1e-3)
+    with pytest.raises(WaveformError):
+        settling_time(time, wave, -1e-6, 9e-6, 1e-3)
+
+
+def test_settling_needs_a_sample_inside():
+    time = np.array([0.0, 1e-6, 2e-6])
+    with pytest.raises(WaveformError):
+        settling_time(time, np.array([0.0, 0.0, 1.0]), 1.2e-6, 1.8e-6, 1e-3)
+
+
+def test_settling_needs_a_step():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(WaveformError):
+        settling_time(time, np.full(11, 0.3), 0.0, 1e-6, 1e-3)
+
+
+# edges, phase_value, mean_over, worst
+
+def test_edges_on_a_triangle():
+    time = np.linspace(0, 4e-6, 401)
+    wave = np.interp(time, [0, 1e-6, 2e-6, 3e-6, 4e-6], [0, 1.2, 0, 1.2, 0])
+    assert edges(time, wave, 0.6) == pytest.approx([0.5e-6, 2.5e-6], abs=1e-15)
+    assert edges(time, wave, 0.6, rising=False) == pytest.approx([1.5e-6, 3.5e-6], abs=1e-15)
+    assert edges(time, wave, 0.3) == pytest.approx([0.25e-6, 2.25e-6], abs=1e-15)
+
+
+def test_edges_interpolate_between_coarse_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 0.2, 1.0, 1.0])
+    assert edges(time, wave, 0.6) == pytest.approx([1.5])
+    assert edges(time, wave, 0.6, rising=False).size == 0
+
+
+def test_phase_value():
+    time = np.array([0.0, 1e-6, 3e-6])
+    wave = np.array([0.0, 1.0, 0.0])
+    assert phase_value(time, wave, 2e-6) == pytest.approx(0.5)
+    assert phase_value(time, wave, 3e-6) == pytest.approx(0.0)
+    with pytest.raises(WaveformError):
+        phase_value(time, wave, 3.1e-6)
+    with pytest.raises(WaveformError):
+        phase_value(time, wave, -1e-9)
+
+
+def test_mean_over():
+    time = irregular_time(30e-6, 10e-9, seed=7)
+    period = 10e-6
+    ripple = -(10e-6 + 5e-6 * np.sin(2 * math.pi * time / period))
+    assert mean_over(time, ripple, 3e-6, 23e-6) == pytest.approx(-10e-6, rel=1e-4)
+    assert mean_over(time, time, 5e-6, 15e-6) == pytest.approx(10e-6, rel=1e-9)
+    with pytest.raises(WaveformError):
+        mean_over(time, ripple, 25e-6, 35e-6)
+    with pytest.raises(WaveformError):
+        mean_over(time, ripple, 5e-6, 5e-6)
+
+
+def test_worst_in_both_orders():
+    assert worst([1.0, 3.0]) == 3.0
+    assert worst([3.0, 1.0]) == 3.0
+    with pytest.raises(WaveformError):
+        worst([])
+
+
+def test_phases_pairs_and_truncation():
+    time = with_clock_corners(np.linspace(0, 30e-6, 301), [5e-6, 9e-6], 30e-6)
+    wave = clock(time, 5e-6, 9e-6)
+    pairs = phases(time, wave)
+    assert np.ravel(pairs) == pytest.approx([5e-6, 9e-6, 15e-6, 19e-6, 25e-6, 29e-6], abs=1e-15)
+    cut = time < 27e-6
+    with pytest.raises(WaveformError, match="cut short"):
+        phases(time[cut], wave[cut])
+    # a clock that starts high has no complete first period
+    inverted = phases(time[cut], 1.2 - wave[cut])
+    assert np.ravel(inverted) == pytest.approx([9e-6, 15e-6, 19e-6, 25e-6], abs=1e-15)
+
+
+# read_waveform
+
+def test_read_good_file():
+    time, out, vin = read_waveform(CASES / "wave_good.txt", ["v(out)", "v(vin)"])
+    assert time == pytest.approx([0, 1e-6, 2e-6, 3e-6])
+    assert out == pytest.approx([0.3, 0.35, 0.5, 0.7])
+    assert vin[-1] == pytest.approx(0.4)
+
+
+def test_read_branch_current_alias(tmp_path):
+    path = tmp_path / "current.txt"
+    path.write_text(" time  vsupply#branch\n 0 -1e-5\n 1e-6 -2e-5\n 2e-6 -1e-5\n")
+    time, supply = read_waveform(path, ["i(vsupply)"])
+    assert supply[1] == pytest.approx(-2e-5)
+
+
+@pytest.mark.parametrize("name", [
+    "wave_missing_column.txt", "wave_nan.txt", "wave_text.txt", "wave_empty.txt",
+    "wave_backwards.txt", "wave_short.txt", "wave_ragged.txt", "wave_header_only.txt",
+    "no_such_file.txt",
+])
+def test_read_bad_files(name):
+    with pytest.raises(WaveformError):
+        read_waveform(CASES / name, SETTLE_COLUMNS)
+
+
+# settle bench
+
+PERIOD = 10e-6
+
+
+def clocked_stage(amplify_zetas, inverted=False, cut=None, seed=8):
+    """Waveforms of a clocked gain-of-4 stage with one second-order response per period.
+
+    Period k samples on phi1 (0.1 to 4.9 us) and amplifies on phi2 (5.1 to
+    9.9 us). Even periods have vin = vcm + 0.1 V and odd ones vin = vcm, so
+    every other amplifying phase is a 0.4 V step. Returns the waveforms and
+    the analytic output for the reference.
+    """
+    vcm, wn = 0.3, 2 * math.pi * 1e6
+    count = len(amplify_zetas)
+    stop = count * PERIOD + 1e-6
+    time = with_clock_corners(irregular_time(stop, 5e-9, seed=seed), [0.1e-6, 4.9e-6, 5.1e-6, 9.9e-6], stop)
+    phase_in_period = time % PERIOD
+    phi1 = clock(time, 0.1e-6, 4.9e-6)
+    phi2 = clock(time, 5.1e-6, 9.9e-6)
+    index = np.minimum((time // PERIOD).astype(int), count - 1)
+    # vin changes in the middle of phi1, well before sampling ends
+    vin = np.where(((time + 7.5e-6) // PERIOD).astype(int) % 2 == 1, vcm + 0.1, vcm)
+
+    def analytic(t, k):
+        step = 0.4 if k % 2 == 0 else 0.0
+        return vcm + step * second_order_step(np.asarray(t) - (k * PERIOD + 5.1e-6), amplify_zetas[k], wn)
+
+    out = np.full_like(time, vcm)
+    for k in range(count):
+        amplifying = (index == k) & (phase_in_period >= 5.1e-6)
+        out[amplifying] = analytic(time[amplifying], k)
+        # fast reset back to vcm in the next sampling phase
+        resetting = (time >= (k + 1) * PERIOD) & (time < (k + 1) * PERIOD + 5.1e-6)
+        level = analytic((k + 1) * PERIOD, k) - vcm
+        out[resetting] = vcm + level * np.exp(-(time[resetting] - (k + 1) * PERIOD) / 0.2e-6)
+    if inverted:
+        phi2 = 1.2 - phi2
+    if cut is not None:
+        keep = time < cut
+        time, out, phi1, phi2, vin = time[keep], out[keep], phi1[keep], phi2[keep], vin[keep]
+    return time, out, phi1, phi2, vin, analytic
+
+
+def expected_settling(analytic, k, band):
+    rise = k * PERIOD + 5.1e-6
+    fall = k * PERIOD + 9.9e-6
+    return reference_settling(lambda t: analytic(t, k), rise, fall, band)
+
+
+@pytest.mark.parametrize("zetas", [[0.3, 0.7, 0.8, 0.7], [0.8, 0.7, 0.3, 0.7]])
+def test_settle_picks_the_worst_phase_in_either_order(zetas):
+    time, out, _, phi2, vin, analytic = clocked_stage(zetas)
+    figures = settle.settle_figures(time, out, phi2, vin)
+    slow = zetas.index(0.3)
+    fast = zetas.index(0.8)
+    assert figures["settle_us"] == pytest.approx(expected_settling(analytic, slow, 1e-3) * 1e6, rel=5e-3)
+    assert figures["settle_1pct_us"] == pytest.approx(expected_settling(analytic, slow, 1e-2) * 1e6, rel=5e-3)
+    assert figures["settle_us"] > 1.5 * expected_settling(analytic, fast, 1e-3) * 1e6
+
+
+@pytest.mark.parametrize("cut", [None, 38e-6])
+def test_settle_inverted_phi2_fails(cut):
+    # the first run ends with the inverted phi2 high, the second with it low
+    time, out, _, phi2, vin, _ = clocked_stage([0.6, 0.6, 0.6, 0.6], inverted=True, cut=cut)
+    with pytest.raises(WaveformError, match="inverted"):
+        settle.settle_figures(time, out, phi2, vin)
+
+
+def test_settle_without_a_step_fails():
+    time, out, _, phi2, vin, _ = clocked_stage([0.6, 0.6])
+    with pytest.raises(WaveformError):
+        settle.settle_figures(time, np.full_like(out, 0.3), phi2, vin)
+
+
+def write_waveform(path, time, columns):
+    names = " ".join(f"{name:>18}" for name in columns)
+    rows = np.column_stack([time, *columns.values()])
+    np.savetxt(path, rows, fmt="%.10e", header=f"{'time':>16} {names}", comments=" ")
+
+
+def test_settle_command(tmp_path, monkeypatch, capsys):
+    time, out, _, phi2, vin, analytic = clocked_stage([0.6, 0.6, 0.5, 0.6])
+    write_waveform(tmp_path / "settle.txt", time, {"v(out)": out, "v(phi2)": phi2, "v(vin)": vin})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_us"]) == pytest.approx(expected_settling(analytic, 2, 1e-3) * 1e6, rel=5e-3)
+    assert set(printed) == {"settle_us", "settle_1pct_us"}
+
+
+def test_settle_command_fails_on_truncated_file(tmp_path, capsys):
+    time, out, _, phi2, vin, _ = clocked_stage([0.6, 0.6, 0.6], cut=27e-6)
+    path = tmp_path / "cut.txt"
+    write_waveform(path, time, {"v(out)": out, "v(phi2)": phi2, "v(vin)": vin})
+    assert settle.main([str(path)]) != 0
+    assert "settle:" in capsys.readouterr().err
+
+
+def test_settle_command_fails_on_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main([]) != 0
+    assert "no such waveform file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["wave_missing_column.txt", "wave_nan.txt", "wave_backwards.txt"])
+def test_settle_command_fails_on_garbled_file(name):
+    assert settle.main([str(CASES / name)]) != 0
+
+
+# stage bench
+
+def calibrated_stage(gain=3.98, offset=0.5e-3, done_at=610.5e-6, supply_mean=12e-6, vin_switch=2.5e-6):
+    """Waveforms of a whole-stage run: calibration from en at 20 us, then settled amplifying phases.
+
+    Period k samples vin = vcm + 0.1 V when k is odd and vin = vcm when k is
+    even, whether vin moves in phi1 (vin_switch 2.5 us) or in phi2 (7.5 us).
+    """
+    vcm = 0.3
+    stop = 700e-6
+    time = with_clock_corners(irregular_time(stop, 20e-9, seed=9), [0.1e-6, 4.9e-6, 5.1e-6, 9.9e-6], stop)
+    time = np.union1d(time, [20e-6 - EDGE / 2, 20e-6 + EDGE / 2, done_at - EDGE / 2, done_at + EDGE / 2])
+    phase_in_period = time % PERIOD
+    phi1 = clock(time, 0.1e-6, 4.9e-6)
+    phi2 = clock(time, 5.1e-6, 9.9e-6)
+    en = ramp(time, 20e-6)
+    done = ramp(time, done_at)
+
+    def level(period):
+        return np.where(period % 2 == 1, vcm + 0.1, vcm)
+
+    shift = 1 if vin_switch > 5e-6 else 0
+    vin = level(((time - vin_switch) // PERIOD).astype(int) + shift)
+    sampled = level((time // PERIOD).astype(int))
+    vcm_wave = np.full_like(time, vcm)
+    # settled level through phi2 and a little past its end, reset level otherwise
+    amplifying = (phase_in_period > 5.1e-6) & (phase_in_period < 9.95e-6)
+    out = np.where(amplifying, vcm + gain * (sampled - vcm) + 4 * offset, vcm + 5 * offset)
+    supply = -(supply_mean + 6e-6 * np.sin(2 * math.pi * time / PERIOD))
+    return time, out, phi1, phi2, vin, vcm_wave, done, en, supply
+
+
+def test_stage_figures():
+    figures = stage.stage_figures(*calibrated_stage())
+    assert figures["done_us"] == pytest.approx(590.5, abs=1e-6)
+    assert figures["gain"] == pytest.approx(3.98, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(0.5, rel=1e-4)
+    assert figures["supply_ua"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_stage_reads_the_sampled_input():
+    figures = stage.stage_figures(*calibrated_stage(vin_switch=7.5e-6))
+    assert figures["gain"] == pytest.approx(3.98, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_stage_signs_follow_the_circuit():
+    figures = stage.stage_figures(*calibrated_stage(gain=-3.98, offset=-0.7e-3))
+    assert figures["gain"] == pytest.approx(-3.98, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(-0.7, rel=1e-4)
+
+
+def test_stage_supply_is_over_whole_periods():
+    # a ripple at the clock frequency averages out only over whole periods
+    time, out, phi1, phi2, vin, vcm, done, en, supply = calibrated_stage(supply_mean=12e-6)
+    assert stage.supply_current(time, supply, phi1, 610.5e-6) == pytest.approx(12e-6, rel=1e-3)
+    assert mean_over(time, -supply, 620e-6, 675e-6) != pytest.approx(12e-6, rel=1e-2)
+
+
+def test_stage_without_done_fails():
+    waves = list(calibrated_stage(done_at=800e-6))
+    with pytest.raises(WaveformError, match="done"):
+        stage.stage_figures(*waves)
+
+
+def test_stage_swapped_edges_fail():
+    time, out, phi1, phi2, vin, vcm, done, en, supply = calibrated_stage()
+    with pytest.raises(WaveformError, match="done"):
+        stage.stage_figures(time, out, phi1, phi2, vin, vcm, 1.2 - done, en, supply)
+    with pytest.raises(WaveformError, match="en"):
+        stage.stage_figures(time, out, phi1, phi2, vin, vcm, done, 1.2 - en, supply)
+    with pytest.raises(WaveformError, match="inverted"):
+        stage.stage_figures(time, out, phi1, 1.2 - phi2, vin, vcm, done, en, supply)
+    keep = time < 697e-6
+    waves = [wave[keep] for wave in (time, out, phi1, 1.2 - phi2, vin, vcm, done, en, supply)]
+    with pytest.raises(WaveformError, match="inverted"):
+        stage.stage_figures(*waves)
+
+
+def test_stage_command(tmp_path, capsys):
+    time, *waves = calibrated_stage()
+    write_waveform(tmp_path / "stage.txt", time, dict(zip(stage.COLUMNS, waves)))
+    assert stage.main([str(tmp_path / "stage.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["done_us", "gain", "offset_mv", "supply_ua"]
+    assert float(printed["gain"]) == pytest.approx(3.98, rel=1e-5)
+
+
+def test_stage_command_fails_on_missing_column(tmp_path):
+    time, *waves = calibrated_stage()
+    columns = dict(zip(stage.COLUMNS, waves))
+    del columns["i(vsupply)"]
+    write_waveform(tmp_path / "stage.txt", time, columns)
+    assert stage.main([str(tmp_path / "stage.txt")]) != 0
