@@ -12,11 +12,17 @@ STEP_MIN = 0.3
 # below this ratio are skipped, which catches an inverted phi2.
 GAIN_MIN = 2.0
 
+# The phase's final value is read this long before phi2 falls through half its level. The
+# network's switches start to turn off near that crossing, and their charge would otherwise
+# move the final value by a few millivolts.
+END_MARGIN = 50e-9
+
 
 def settle_figures(time, out, phi2, vin):
     """Worst 0.1% and 1% settling times in us over the amplifying phases."""
     fine, coarse = [], []
     for rise, fall in phases(time, phi2):
+        fall -= END_MARGIN
         start_level = phase_value(time, out, rise)
         step = phase_value(time, out, fall) - start_level
         if abs(step) <= STEP_MIN:
@@ -32,12 +38,21 @@ def settle_figures(time, out, phi2, vin):
     return {"settle_us": worst(fine) * 1e6, "settle_1pct_us": worst(coarse) * 1e6}
 
 
+def compared(tuned, monotonic):
+    """The tuned amplifier's figures, and its 0.1% settling time against the monotonic tuning's."""
+    return tuned | {"settle_mono_us": monotonic["settle_us"], "settle_ratio": monotonic["settle_us"] / tuned["settle_us"]}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "settle.txt")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if len(argv) not in (0, 2):
+        print("usage: python3 -m baytrim.settle [TUNED MONOTONIC]", file=sys.stderr)
+        return 2
+    paths = argv or [os.path.join(folder, "settle.txt"), os.path.join(folder, "settle_mono.txt")]
     try:
-        time, out, phi2, vin = read_waveform(path, ["v(out)", "v(phi2)", "v(vin)"])
-        figures = settle_figures(time, out, phi2, vin)
+        tuned, monotonic = (settle_figures(*read_waveform(path, ["v(out)", "v(phi2)", "v(vin)"])) for path in paths)
+        figures = compared(tuned, monotonic)
     except (WaveformError, OSError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1

@@ -45,13 +45,23 @@ def amplified_levels(time, out, phi1, phi2, vin, vcm, after):
         input_step = phase_value(time, vin, rise) - phase_value(time, vcm, rise)
         levels = (phase_value(time, out, fall), phase_value(time, vin, rise), phase_value(time, vcm, fall))
         if abs(input_step) < AT_VCM:
-            at_vcm = levels
+            at_vcm = levels + (rise,)
         elif input_step > ABOVE_VCM:
             above = levels
     if above is None or at_vcm is None:
         raise WaveformError("after done the bench needs an amplifying phase with vin at vcm "
                             "and one with vin above vcm")
     return above, at_vcm
+
+
+def reset_level(time, out, phi1, vcm, before):
+    """Output less vcm at the end of the last reset phase before a time: the op-amp's own offset."""
+    level = 0.5 * float(np.max(phi1))
+    ends = edges(time, phi1, level, rising=False)
+    ends = ends[ends < before]
+    if ends.size == 0:
+        raise WaveformError(f"no reset phase ends before {before * 1e6:.3f} us")
+    return phase_value(time, out, ends[-1]) - phase_value(time, vcm, ends[-1])
 
 
 def supply_current(time, supply, phi1, after):
@@ -66,12 +76,19 @@ def supply_current(time, supply, phi1, after):
 
 def stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply):
     enable, finish = done_time(time, en, done)
-    (out_above, vin_above, _), (out_at_vcm, vin_at_vcm, vcm_level) = amplified_levels(
+    (out_above, vin_above, _), (out_at_vcm, vin_at_vcm, vcm_level, start) = amplified_levels(
         time, out, phi1, phi2, vin, vcm, finish)
+    offset = (out_at_vcm - vcm_level) / 4
+    reset = reset_level(time, out, phi1, vcm, start)
+
+    # The reset phase holds vcm plus the op-amp offset, which the noise gain of 5 makes 1.25 times
+    # that at the input. What is left of the stage offset is the network's charge injection.
     return {
         "done_us": (finish - enable) * 1e6,
         "gain": (out_above - out_at_vcm) / (vin_above - vin_at_vcm),
-        "offset_mv": (out_at_vcm - vcm_level) / 4 * 1e3,
+        "offset_mv": offset * 1e3,
+        "reset_offset_mv": reset * 1e3,
+        "injection_mv": (offset - 1.25 * reset) * 1e3,
         "supply_ua": supply_current(time, supply, phi1, finish) * 1e6,
     }
 

@@ -2,6 +2,7 @@ baytrim op-amp open-loop gain and loop stability in both phases
 .include ../circuits/bias.spice
 .include ../circuits/opamp.spice
 .include ../circuits/trimdac.spice
+.include ../circuits/network.spice
 
 * supplies and reference
 vsupply vdd 0 {vdd}
@@ -14,12 +15,10 @@ xbias vdd 0 iref en vbp vbpc vbpd bias
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-.include ../circuits/network.spice
-
 * next stage: 1 pF behind its own CMOS switch
 .subckt nextstage out vdd vss on onb
-xsn out on load vss sg13_lv_nmos w=1u l=0.13u
-xsp out onb load vdd sg13_lv_pmos w=2u l=0.13u
+xsn out on load vss sg13_lv_nmos w=1.5u l=0.13u
+xsp out onb load vdd sg13_lv_pmos w=1.5u l=0.13u
 xcl load vss cap_cmim w=25.8u l=25.8u
 .ends
 
@@ -51,9 +50,8 @@ xnet3 vdd 0 vcm vcm hi lo lo lo inp3 sum3 out3 network
 xload3 out3 vdd 0 lo hi nextstage
 vinject3 inn3 sum3 dc 0 ac 1
 
-* The unity-gain reset loop does not converge at the cold corners without a
-* shunt on every node. 1 Tohm is far below every device conductance here.
-.option itl1=1000 rshunt=1e12
+* The unity-gain reset loop needs more operating-point iterations at the cold corners.
+.option itl1=1000
 .nodeset v(out1)=0.7 v(out2)=0.7 v(out3)=0.3 v(innx)=0.3 v(sum2)=0.3 v(sum3)=0.3
 .nodeset v(vbp)={vdd-0.4} v(vbpc)={vdd-0.51} v(vbpd)={vdd-0.32}
 
@@ -101,6 +99,9 @@ let loop2_ph = 180/pi*cph(loop2)
 meas ac cross2 when loop2_db=0 fall=1
 meas ac phase2 find loop2_ph at=cross2
 let pm_amplify_deg = 180 + phase2
+* static gain error of the closed loop, 1/(1 + A0 beta), from the loop gain at 1 Hz
+meas ac loop2_dc_db find loop2_db at=1
+let gain_error_pct = 100/(1 + 10^(loop2_dc_db/20))
 
 * reset loop
 let loop3 = -v(sum3)/v(inn3)
@@ -111,13 +112,17 @@ meas ac phase3 find loop3_ph at=cross3
 let pm_reset_deg = 180 + phase3
 
 * damping of the amplifying loop
-* Two-pole fit: the second pole is where the loop phase reaches -135 degrees, the
-* crossover sets the first, and zeta = sqrt(r / sqrt(1 + 1/r^2)) / 2 with r their
-* ratio. This also holds where the phase margin passes 90 degrees.
-meas ac pole2 when loop2_ph=-135 fall=1
-let ratio = pole2/cross2
+* zeta of the two-pole loop with the same phase margin: r = tan(pm) is the second
+* pole over the crossover, and zeta = sqrt(r / sqrt(1 + 1/r^2)) / 2. The Cf feedforward
+* can lift the margin past 90 degrees, where the fit has no answer, so the margin is
+* capped at 89 degrees and such a loop prints as 3.8, well overdamped.
+let margin = pm_amplify_deg
+if margin > 89
+  let margin = 89
+end
+let ratio = tan(margin*pi/180)
 let damping = sqrt(ratio/sqrt(1 + 1/ratio^2))/2
 
-print ugf_mhz pm_amplify_deg pm_reset_deg damping
+print ugf_mhz pm_amplify_deg pm_reset_deg damping gain_error_pct
 .endc
 .end

@@ -129,28 +129,26 @@ def value(text):
 
 
 def choose(rows, names, limit):
-    """Cc, Rz pair with the least worst-corner 0.1% settling among those whose
-    first peak stays below limit at every corner."""
-    best = None
-    for key in sorted({(row["cc"], row["rz"]) for row in rows}):
-        group = [row for row in rows if (row["cc"], row["rz"]) == key]
+    """Least Cc (then Rz) whose first peak stays below limit at every listed corner,
+    with its worst settling time over those corners."""
+    for key in sorted({(row["cc"], row["rz"]) for row in rows},
+                      key=lambda pair: (value(pair[0]), value(pair[1]))):
+        group = [row for row in rows
+                 if (row["cc"], row["rz"]) == key and row["corner"] in names]
         if len(group) != len(names) or any("error" in row for row in group):
             continue
-        if max(row["overshoot"] for row in group) > limit:
-            continue
-        settle = max(row["settle_us"] for row in group)
-        if best is None or settle < best[1]:
-            best = (key, settle)
-    return best
+        if max(row["overshoot"] for row in group) <= limit:
+            return key, max(row["settle_us"] for row in group)
+    return None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Run the settle bench over a grid of op-amp Cc and Rz at the corners, "
                     "print the table, and pick the minimum-settling and the monotonic tuning.")
-    parser.add_argument("--cc", default="0.3p,0.35p,0.4p,0.45p,0.5p,0.6p,0.7p,0.8p,1p",
+    parser.add_argument("--cc", default="1p,1.15p,1.3p,1.45p,1.6p,1.8p,2p",
                         help="Miller capacitor values, comma-separated (default: %(default)s)")
-    parser.add_argument("--rz", default="24k", help="nulling resistor values (default: %(default)s)")
+    parser.add_argument("--rz", default="20k", help="nulling resistor values (default: %(default)s)")
     parser.add_argument("--corners", default="tt,slow,fast,slow_cold",
                         help="corners of the specification (default: %(default)s)")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "compsweep"),
@@ -183,19 +181,31 @@ def main(argv=None):
               f"{row['settle_us']:>15.3f} {row['settle_1pct_us']:>13.3f}")
 
     fastest = choose(rows, names, BAND)
-    monotonic = choose(rows, names, MONOTONIC)
     if fastest is None:
         print("no grid point keeps the first peak inside the 0.1% band at every corner")
         return 1
     print(f"minimum settling: Cc = {fastest[0][0]}, Rz = {fastest[0][1]}, "
           f"worst settle {fastest[1]:.3f} us")
-    if monotonic is None:
+    monotonic = choose(rows, names, MONOTONIC)
+    if monotonic is not None:
+        print(f"monotonic: Cc = {monotonic[0][0]}, Rz = {monotonic[0][1]}, "
+              f"worst settle {monotonic[1]:.3f} us")
+        print(f"settling-time reduction: {monotonic[1] / fastest[1]:.2f}")
+    else:
         print("no grid point gives a monotonic step at every corner")
-        return 1
-    print(f"monotonic: Cc = {monotonic[0][0]}, Rz = {monotonic[0][1]}, "
-          f"worst settle {monotonic[1]:.3f} us")
-    print(f"settling-time reduction: {monotonic[1] / fastest[1]:.2f}")
-    return 0
+
+    # The same comparison corner by corner, against each corner's own monotonic tuning
+    status = 0 if monotonic is not None else 1
+    for name in names:
+        tuned = [row for row in rows if row["corner"] == name
+                 and (row["cc"], row["rz"]) == fastest[0] and "error" not in row]
+        plain = choose(rows, [name], MONOTONIC)
+        if not tuned or plain is None:
+            print(f"{name}: no monotonic tuning in the grid")
+            continue
+        print(f"{name}: {tuned[0]['settle_us']:.3f} us at the chosen Cc, monotonic from "
+              f"Cc = {plain[0][0]} at {plain[1]:.3f} us, reduction {plain[1] / tuned[0]['settle_us']:.2f}")
+    return status
 
 
 if __name__ == "__main__":

@@ -33,7 +33,6 @@ vrtest rtop 0 dc 0 ac 1
 xrtop rtop rnode 0 rppd w=1u l=76.9u
 xrbot rnode 0 0 rppd w=1u l=76.9u
 
-.option rshunt=1e12
 .nodeset v(out)=0.7 v(innx)=0.3
 
 .control

@@ -10,7 +10,10 @@ baytrim stage settling: 0.4 V output steps at mid code
 * supply, reference and common mode
 vsupply vdd 0 {vdd}
 iref vdd iref 1u
-ven en 0 {vdd}
+* Enable rises at 0.2 us, so the operating point is found with the bias off. With
+* en high from the start it does not converge at slow_cold.
+ven ens 0 pwl(0 0 0.2u 0 0.205u {vdd})
+ren ens en 2k
 vvcm vcms 0 {vcmv}
 rvcm vcms vcm 2k
 
@@ -27,8 +30,6 @@ rvin vins vin 2k
 * non-overlapping phases through 2 kohm, phi2 first
 vphi2 phi2s 0 pulse(0 {vdd} 0.1u 5n 5n 4.79u {period})
 rphi2 phi2s phi2 2k
-vphi2b phi2bs 0 pulse({vdd} 0 0.1u 5n 5n 4.79u {period})
-rphi2b phi2bs phi2b 2k
 vphi1 phi1s 0 pulse(0 {vdd} 5.1u 5n 5n 4.79u {period})
 rphi1 phi1s phi1 2k
 
@@ -50,13 +51,17 @@ xwtrima trima 0 cparasitic c=2f
 xwtrimb trimb 0 cparasitic c=2f
 
 * next stage: 1 pF sampling capacitor behind its own CMOS switch, closed on phi2
-xnsn out phi2 load 0 sg13_lv_nmos w=1.5u l=0.13u
-xnsp out phi2b load vdd sg13_lv_pmos w=1.5u l=0.13u
+* The switch has its own clock buffer, as the next stage would, so it opens only
+* after phi2 has crossed vdd/2.
+xnbuf1 phi2n phi2 vdd 0 sg13g2_inv_1
+xnbuf2 phi2p phi2n vdd 0 sg13g2_inv_1
+xnsn out phi2p load 0 sg13_lv_nmos w=1.5u l=0.13u
+xnsp out phi2n load vdd sg13_lv_pmos w=1.5u l=0.13u
 xcload load 0 cap_cmim w=25.8u l=25.8u
 
-* At t=0 both phases are low, so the summing node and the top plates float. The shunt
-* gives them a DC path; 1 Tohm is negligible against every switch and device.
-.option rshunt=1e12
+* With en low the reference current returns to vdd through the bias block, which
+* the operating point at tt finds only from this start.
+.nodeset v(iref)={vdd}
 
 .control
 set wr_singlescale
@@ -65,25 +70,11 @@ save v(out) v(phi2) v(vin)
 tran 5n 65u 0 5n
 wrdata settle.txt v(out) v(phi2) v(vin)
 
-* worst 0.1% and 1% settling over the three steps, from phi2 crossing vdd/2
-let settle_meas_us = 0
-let settle_1pct_meas_us = 0
-let edge = vecmax(v(phi2))/2
-foreach start 20 40 60
-  let t0 = $start*1e-6
-  let tend = t0 + 4.75e-6
-  meas tran begin when v(phi2)=edge rise=1 from=$&t0
-  meas tran final find v(out) at=$&tend
-  let error = abs(v(out) - final)
-  meas tran last01 when error=0.4m fall=last from=$&t0 to=$&tend
-  meas tran last1 when error=4m fall=last from=$&t0 to=$&tend
-  if (last01 - begin)*1e6 > settle_meas_us
-    let settle_meas_us = (last01 - begin)*1e6
-  end
-  if (last1 - begin)*1e6 > settle_1pct_meas_us
-    let settle_1pct_meas_us = (last1 - begin)*1e6
-  end
-end
-print settle_meas_us settle_1pct_meas_us
+* the same amplifier tuned for a monotonic step: the least Cc of the sweep whose first
+* peak stays under 0.02% of the step at the least-damped corner (fast)
+alterparam opamp cc=4p
+reset
+tran 5n 65u 0 5n
+wrdata settle_mono.txt v(out) v(phi2) v(vin)
 .endc
 .end

@@ -15,8 +15,8 @@ xinvcal calb cal vdd vss sg13g2_inv_1
 xinvzero zerob zero vdd vss sg13g2_inv_1
 
 * late phi1 for the bottom plate
-* Two kit delay gates (four inverters each) and an inverter after the early phi1, about
-* 1 ns, so the bottom-plate switch opens after every top-plate and inn switch and its
+* Two kit delay gates (four inverters each) and an inverter after the early phi1, 0.5 to
+* 1.2 ns, so the bottom-plate switch opens after every top-plate and inn switch and its
 * injection never reaches the sampled charge.
 xdel1 del1 p1e vdd vss sg13g2_dlygate4sd3_1
 xdel2 del2 del1 vdd vss sg13g2_dlygate4sd3_1

@@ -1,6 +1,6 @@
 * opamp: two-stage Miller amplifier, PMOS input pair
 * Junction areas are left at zero, so the kit's MOS subcircuit computes as, ad, ps and pd.
-.subckt opamp vdd vss inp inn out vbp trima trimb cc=1.2p rz=20k
+.subckt opamp vdd vss inp inn out vbp trima trimb cc=1.45p rz=20k
 
 * tail, 3.3 uA
 * Six copies of the bias reference device. W/L=2 at 0.55 uA each keeps vdsat low,

@@ -335,21 +335,46 @@ def write_waveform(path, time, columns):
     np.savetxt(path, rows, fmt="%.10e", header=f"{'time':>16} {names}", comments=" ")
 
 
+def write_settle_pair(folder, tuned=(0.6, 0.6, 0.5, 0.6), monotonic=(1.2, 1.2, 1.2, 1.2)):
+    paths = []
+    for name, zetas in (("settle.txt", tuned), ("settle_mono.txt", monotonic)):
+        time, out, _, phi2, vin, analytic = clocked_stage(list(zetas))
+        write_waveform(folder / name, time, {"v(out)": out, "v(phi2)": phi2, "v(vin)": vin})
+        paths.append((folder / name, analytic))
+    return paths
+
+
 def test_settle_command(tmp_path, monkeypatch, capsys):
-    time, out, _, phi2, vin, analytic = clocked_stage([0.6, 0.6, 0.5, 0.6])
-    write_waveform(tmp_path / "settle.txt", time, {"v(out)": out, "v(phi2)": phi2, "v(vin)": vin})
+    (_, tuned), (_, monotonic) = write_settle_pair(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settle.main([]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["settle_us"]) == pytest.approx(expected_settling(analytic, 2, 1e-3) * 1e6, rel=5e-3)
-    assert set(printed) == {"settle_us", "settle_1pct_us"}
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert set(printed) == {"settle_us", "settle_1pct_us", "settle_mono_us", "settle_ratio"}
+    fast = expected_settling(tuned, 2, 1e-3) * 1e6
+    slow = expected_settling(monotonic, 0, 1e-3) * 1e6
+    assert printed["settle_us"] == pytest.approx(fast, rel=5e-3)
+    assert printed["settle_mono_us"] == pytest.approx(slow, rel=5e-3)
+    assert printed["settle_ratio"] == pytest.approx(slow / fast, rel=1e-2)
+    assert printed["settle_ratio"] > 1
+
+
+def test_settle_command_keeps_the_order_of_its_files(tmp_path, capsys):
+    (tuned, _), (monotonic, _) = write_settle_pair(tmp_path)
+    assert settle.main([str(tuned), str(monotonic)]) == 0
+    forward = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert settle.main([str(monotonic), str(tuned)]) == 0
+    backward = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(forward["settle_ratio"]) == pytest.approx(1 / float(backward["settle_ratio"]), rel=1e-4)
+    assert forward["settle_us"] == backward["settle_mono_us"]
 
 
 def test_settle_command_fails_on_truncated_file(tmp_path, capsys):
+    (good, _), _ = write_settle_pair(tmp_path)
     time, out, _, phi2, vin, _ = clocked_stage([0.6, 0.6, 0.6], cut=27e-6)
     path = tmp_path / "cut.txt"
     write_waveform(path, time, {"v(out)": out, "v(phi2)": phi2, "v(vin)": vin})
-    assert settle.main([str(path)]) != 0
+    assert settle.main([str(path), str(good)]) != 0
+    assert settle.main([str(good), str(path)]) != 0
     assert "settle:" in capsys.readouterr().err
 
 
@@ -357,16 +382,28 @@ def test_settle_command_fails_on_missing_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settle.main([]) != 0
     assert "no such waveform file" in capsys.readouterr().err
+    write_settle_pair(tmp_path)
+    (tmp_path / "settle_mono.txt").unlink()
+    assert settle.main([]) != 0
+    assert "settle_mono.txt: no such waveform file" in capsys.readouterr().err
+
+
+def test_settle_command_needs_both_files(tmp_path, capsys):
+    (good, _), _ = write_settle_pair(tmp_path)
+    assert settle.main([str(good)]) == 2
 
 
 @pytest.mark.parametrize("name", ["wave_missing_column.txt", "wave_nan.txt", "wave_backwards.txt"])
-def test_settle_command_fails_on_garbled_file(name):
-    assert settle.main([str(CASES / name)]) != 0
+def test_settle_command_fails_on_garbled_file(name, tmp_path):
+    (good, _), _ = write_settle_pair(tmp_path)
+    assert settle.main([str(CASES / name), str(good)]) != 0
+    assert settle.main([str(good), str(CASES / name)]) != 0
 
 
 # stage bench
 
-def calibrated_stage(gain=3.98, offset=0.5e-3, done_at=610.5e-6, supply_mean=12e-6, vin_switch=2.5e-6):
+def calibrated_stage(gain=3.98, offset=0.5e-3, done_at=610.5e-6, supply_mean=12e-6, vin_switch=2.5e-6,
+                     reset_offset=0.3e-3):
     """Waveforms of a whole-stage run: calibration from en at 20 us, then settled amplifying phases.
 
     Period k samples vin = vcm + 0.1 V when k is odd and vin = vcm when k is
@@ -391,7 +428,7 @@ def calibrated_stage(gain=3.98, offset=0.5e-3, done_at=610.5e-6, supply_mean=12e
     vcm_wave = np.full_like(time, vcm)
     # settled level through phi2 and a little past its end, reset level otherwise
     amplifying = (phase_in_period > 5.1e-6) & (phase_in_period < 9.95e-6)
-    out = np.where(amplifying, vcm + gain * (sampled - vcm) + 4 * offset, vcm + 5 * offset)
+    out = np.where(amplifying, vcm + gain * (sampled - vcm) + 4 * offset, vcm + reset_offset)
     supply = -(supply_mean + 6e-6 * np.sin(2 * math.pi * time / PERIOD))
     return time, out, phi1, phi2, vin, vcm_wave, done, en, supply
 
@@ -402,6 +439,15 @@ def test_stage_figures():
     assert figures["gain"] == pytest.approx(3.98, rel=1e-6)
     assert figures["offset_mv"] == pytest.approx(0.5, rel=1e-4)
     assert figures["supply_ua"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["reset_offset_mv"] == pytest.approx(0.3, rel=1e-4)
+    assert figures["injection_mv"] == pytest.approx(0.5 - 1.25 * 0.3, rel=1e-4)
+
+
+def test_stage_injection_sign():
+    figures = stage.stage_figures(*calibrated_stage(offset=-0.2e-3, reset_offset=0.1e-3))
+    assert figures["injection_mv"] == pytest.approx(-0.2 - 0.125, rel=1e-4)
+    figures = stage.stage_figures(*calibrated_stage(offset=0.1e-3, reset_offset=-0.2e-3))
+    assert figures["injection_mv"] == pytest.approx(0.1 + 0.25, rel=1e-4)
 
 
 def test_stage_reads_the_sampled_input():
@@ -448,7 +494,7 @@ def test_stage_command(tmp_path, capsys):
     write_waveform(tmp_path / "stage.txt", time, dict(zip(stage.COLUMNS, waves)))
     assert stage.main([str(tmp_path / "stage.txt")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert list(printed) == ["done_us", "gain", "offset_mv", "supply_ua"]
+    assert list(printed) == ["done_us", "gain", "offset_mv", "reset_offset_mv", "injection_mv", "supply_ua"]
     assert float(printed["gain"]) == pytest.approx(3.98, rel=1e-5)
 
 
@@ -458,3 +504,14 @@ def test_stage_command_fails_on_missing_column(tmp_path):
     del columns["i(vsupply)"]
     write_waveform(tmp_path / "stage.txt", time, columns)
     assert stage.main([str(tmp_path / "stage.txt")]) != 0
+
+
+def test_settle_ignores_the_switching_glitch_at_the_end():
+    # a 2 mV kick in the last 20 ns of each phase, as the network's switches turn off
+    time, out, _, phi2, vin, analytic = clocked_stage([0.6, 0.6, 0.6, 0.6])
+    glitch = ((time % PERIOD) > 9.9e-6 - 20e-9) & ((time % PERIOD) < 9.9e-6)
+    kicked = np.where(glitch, out + 2e-3, out)
+    clean = settle.settle_figures(time, out, phi2, vin)
+    figures = settle.settle_figures(time, kicked, phi2, vin)
+    assert figures["settle_us"] == pytest.approx(clean["settle_us"], rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(expected_settling(analytic, 0, 1e-3) * 1e6, rel=5e-3)
