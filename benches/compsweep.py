@@ -48,7 +48,7 @@ def header(corner):
         f".lib {MODELS}/cornerMOSlv.lib {process}",
         f".lib {MODELS}/cornerRES.lib {res}",
         f".lib {MODELS}/cornerCAP.lib {cap}",
-        ".option reltol=1e-4 method=gear",
+        ".option reltol=1e-4 method=gear rshunt=1e12",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
         f".include {STDCELLS}",
@@ -61,6 +61,8 @@ def deck_text(corner, cc, rz):
         title, body = handle.read().split("\n", 1)
     include = re.compile(r"^\.include\s+\.\./circuits/(\w+)\.spice", re.M)
     body = include.sub(lambda match: f".include {ROOT}/circuits/{match.group(1)}.spice", body)
+    # The deck's second run, the monotonic tuning, is left out: here every point is its own run.
+    body = re.sub(r"(?ms)^\* the same amplifier tuned for a monotonic step.*?(?=^\.endc)", "", body)
     body, count = re.subn(r"^(xamp\s.*\bopamp)\s*$", rf"\1 cc={cc} rz={rz}", body, flags=re.M)
     if count != 1:
         raise SystemExit(f"{DECK}: expected one op-amp instance, found {count}")
@@ -146,7 +148,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Run the settle bench over a grid of op-amp Cc and Rz at the corners, "
                     "print the table, and pick the minimum-settling and the monotonic tuning.")
-    parser.add_argument("--cc", default="1p,1.15p,1.3p,1.45p,1.6p,1.8p,2p",
+    parser.add_argument("--cc", default="1p,1.15p,1.3p,1.45p,1.6p,1.8p,2p,2.5p,3p,4p",
                         help="Miller capacitor values, comma-separated (default: %(default)s)")
     parser.add_argument("--rz", default="20k", help="nulling resistor values (default: %(default)s)")
     parser.add_argument("--corners", default="tt,slow,fast,slow_cold",
@@ -165,7 +167,7 @@ def main(argv=None):
               for name in names]
 
     rows = []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         jobs = {pool.submit(run_point, os.path.join(args.out, f"{name}_cc{cc}_rz{rz}"),
                             known[name], cc, rz): (cc, rz, name) for cc, rz, name in points}
         for job in concurrent.futures.as_completed(jobs):

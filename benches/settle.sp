@@ -10,9 +10,9 @@ baytrim stage settling: 0.4 V output steps at mid code
 * supply, reference and common mode
 vsupply vdd 0 {vdd}
 iref vdd iref 1u
-* Enable rises at 0.2 us, so the operating point is found with the bias off. With
-* en high from the start it does not converge at slow_cold.
-ven ens 0 pwl(0 0 0.2u 0 0.205u {vdd})
+* The operating point is taken with the bias on and the op-amp closed by the reset
+* switch (phi1 high at t = 0), the one state in which it converges at every corner.
+ven ens 0 {vdd}
 ren ens en 2k
 vvcm vcms 0 {vcmv}
 rvcm vcms vcm 2k
@@ -30,7 +30,7 @@ rvin vins vin 2k
 * non-overlapping phases through 2 kohm, phi2 first
 vphi2 phi2s 0 pulse(0 {vdd} 0.1u 5n 5n 4.79u {period})
 rphi2 phi2s phi2 2k
-vphi1 phi1s 0 pulse(0 {vdd} 5.1u 5n 5n 4.79u {period})
+vphi1 phi1s 0 pwl(0 {vdd} 5n 0 5.1u 0 5.105u {vdd} 9.9u {vdd} 9.905u 0 10.005u 0) r=5n
 rphi1 phi1s phi1 2k
 
 * mid code, cal and zero low
@@ -59,9 +59,6 @@ xnsn out phi2p load 0 sg13_lv_nmos w=1.5u l=0.13u
 xnsp out phi2n load vdd sg13_lv_pmos w=1.5u l=0.13u
 xcload load 0 cap_cmim w=25.8u l=25.8u
 
-* With en low the reference current returns to vdd through the bias block, which
-* the operating point at tt finds only from this start.
-.nodeset v(iref)={vdd}
 
 .control
 set wr_singlescale

@@ -38,3 +38,77 @@ Icarus finds no file. The compiled logic is therefore linked into the run folder
 lower-case name. The sign-off tool replaces ``$ROOT`` only in decks and in the files that they
 include, not in a listed cell, so ``circuits/sar.spice`` is included by the top level and is not a
 listed cell.
+
+First-stage load gain at a 0.3 V drain
+--------------------------------------
+
+With a plain NMOS mirror load and a plain NMOS second stage at L = 2 um the op-amp gave 64 dB at tt
+and 62 dB at slow. The NMOS drains sit near 0.3 V, where the output conductance is high, and a
+longer channel barely helped. A stacked cascode has no room under the input pair at 0.3 V common
+mode, so the load and the second stage became self-cascode pairs with one gate line. The narrow
+bottom device runs below saturation by design (its margin prints negative in the ac bench), and the
+op-amp now has 76 to 84 dB over the corners.
+
+Reset-loop phase margin
+-----------------------
+
+At Cc = 0.5 pF the unity-gain reset loop had 41 to 44 degrees, because the second stage's large
+gate capacitance on trimb and the pole of Rz with it sit close to the crossover when the feedback
+factor is 1. Cc was then chosen from the transient sweep (see the compensation notes) at 1.45 pF,
+which gives 76 degrees or more in the reset loop at every corner.
+
+Operating points that did not converge
+--------------------------------------
+
+While en is low, and while both phases are low at the start of a run, the op-amp's internal nodes,
+the summing node and the capacitor top plates have no DC path. The operating point then failed at
+the cold corners (a singular matrix at the node between Rz and Cc). Every simulation now has
+``rshunt=1e12``, a 1 Tohm shunt on each node, which moves no figure here. The ac bench also needs
+more operating-point iterations at the cold corners, and the settle bench starts its operating point
+from iref at vdd.
+
+End-of-phase glitch in the settling figure
+------------------------------------------
+
+Once the next stage had its own clock buffer, the settling measurement read 4.79 us at three
+corners. The final value was taken at the 50% crossing of phi2, where the network's switches
+already start to turn off and kick the output by 1 to 3 mV. The measurement now reads the final
+value 50 ns before phi2 falls through half its level, and the settling time is 0.9 to 1.9 us.
+
+Slow start-up of the DAC gate line
+----------------------------------
+
+The vbpd line took 16 to 18 us to settle with 72 nA in its diode, close to the 20 us limit. Its
+branch was doubled to 20 unit copies (143 nA), which gives 8.7 to 10.4 us at the corners.
+
+Leakage through the CMOS reset switch
+-------------------------------------
+
+The first reset switch from inn to out was a CMOS gate. Its PMOS n-well junctions leaked about 30 pA
+into the floating summing node at 125 C, and the output drifted 0.6 mV over the amplifying phase
+(-0.165 mV input-referred at slow). The switch is closed only with both ends near vcm, so it is now
+an NMOS device alone, and the drift at slow fell to -0.003 mV.
+
+Early phi1 margin
+-----------------
+
+A chain of five inv_1 cells left only 45 ps between turning off the top-plate switches and the
+bottom-plate switches at tt. Two kit delay cells and an inverter now give 0.43 to 1.19 ns over the
+corners.
+
+Trim range against LSB size
+---------------------------
+
+The DAC's range and its LSB both scale with 1/gm1, so every op-amp change moved them. With the
+final op-amp (gm1 of 27 to 42 uS) the unit is W = 1.5 um, L = 10 um, the bias block's own vbpd unit.
+The range is 11 mV or more at every corner, and the LSB at slow is 0.565 mV against the planned
+0.53 mV. A smaller unit would drop below 15 um2, because L is already at the model's 10 um limit.
+
+Gate leakage of the input pair at fast
+--------------------------------------
+
+Each 40 um2 input device leaks about 20 pA of gate current at the fast corner. During phi2 this
+charges Cf, so the output drifts by about 0.1 mV/us, which calibration cannot see because it ties
+inn to vcm. It accounts for about -0.1 mV of the -0.16 mV injection share at fast, and it gave the
+settling figure a slow tail at fast before the final value was read ahead of the clock edge. It is
+not fixed yet. A smaller input area would cut it, at the cost of flicker noise and offset spread.
