@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from baytrim.measure import WaveformError, phase_value, phases, read_waveform  # noqa: E402
-from baytrim.settle import settle_figures  # noqa: E402
+from baytrim.settle import END_MARGIN, settle_figures  # noqa: E402
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice", "models")
@@ -30,8 +30,6 @@ BAND = 1e-3
 # A step counts as monotonic when its first peak stays below this fraction of the step
 # (80 uV, a fifth of the band), which leaves room for the slow droop of the held output.
 MONOTONIC = 2e-4
-# Peaks are searched up to this time before phi2 falls.
-EDGE = 20e-9
 
 
 def corners():
@@ -79,11 +77,11 @@ def spiceinit():
 def overshoot(time, out, phi2):
     """Largest first-peak excursion past the final value, as a fraction of the step.
 
-    Both the peak and the final value are taken up to 20 ns before phi2 falls, so
-    the clock edge's own feedthrough counts as neither."""
+    Both the peak and the final value are taken up to the settling measurement's margin
+    before phi2 falls, so the switches' kick at the clock edge counts as neither."""
     worst_peak = -np.inf
     for rise, fall in phases(time, phi2):
-        end = fall - EDGE
+        end = fall - END_MARGIN
         start = phase_value(time, out, rise)
         final = phase_value(time, out, end)
         step = final - start

@@ -30,12 +30,15 @@ and corner, on the schematic, and measures each amplifying phase that carries th
 0.3 V to 0.7 V step. It is run from the project root::
 
     make compsweep
-    python3 benches/compsweep.py --cc 1p,1.15p,1.3p,1.45p,1.6p,1.8p,2p --rz 20k \
-        --corners tt,slow,fast,slow_cold --out build/compsweep
+
+which runs ``python3 benches/compsweep.py`` over Cc from 1 to 4 pF at Rz = 20 kohm and
+the four corners, in ``build/compsweep``. ``--cc``, ``--rz``, ``--corners`` and
+``--jobs`` change the grid and the number of simulations at once.
 
 Settling times come from the settling measurement of the ``baytrim`` package, on the
-waveform that the testbench writes. The first peak is taken against the output 20 ns
-before phi2 falls, so that the clock edge's feedthrough is not counted as overshoot.
+waveform that the testbench writes. The first peak and the final value are both taken
+up to 50 ns before phi2 falls, so that the switches' kick at the clock edge is not
+counted as overshoot.
 The minimum-settling tuning is the least Cc whose first peak stays inside the band
 at every corner. A step counts as monotonic when its first peak stays below 0.02% of
 the step (80 uV), because the held output droops by a few tens of microvolts.
@@ -43,69 +46,71 @@ the step (80 uV), because the held output droops by a few tens of microvolts.
 Results
 -------
 
-These figures come from schematic simulation by ``benches/compsweep.py`` with the
-command above, at Rz = 20 kohm. The slow_cold rows were run separately with
-``--corners slow_cold``, after the testbench was changed to raise en at 0.2 us (the
-operating point did not converge at slow_cold with en high from the start).
+These figures come from schematic simulation by ``benches/compsweep.py`` with its
+default grid (``make compsweep``), at Rz = 20 kohm, after the final value was moved
+50 ns ahead of the phi2 edge (see the design notes). A negative first peak means
+that the step never crossed its final value.
 
-=====  =========  ===========  =============  ===========
-Cc     Corner     First peak   Settle 0.1%    Settle 1%
-=====  =========  ===========  =============  ===========
-1 pF   tt         0.141%       1.395 us       0.588 us
-1 pF   slow       0.062%       1.052 us       0.841 us
-1 pF   fast       0.284%       3.394 us       0.417 us
-1 pF   slow_cold  0.050%       1.192 us       0.598 us
-1.15p  tt         0.068%       1.423 us       0.717 us
-1.15p  slow       0.014%       1.333 us       1.018 us
-1.15p  fast       0.176%       4.459 us       0.516 us
-1.15p  slow_cold  0.016%       0.952 us       0.724 us
-1.3p   tt         0.036%       1.093 us       0.842 us
-1.3p   slow       0.001%       1.612 us       1.191 us
-1.3p   fast       0.120%       3.384 us       0.609 us
-1.3p   slow_cold  0.007%       1.136 us       0.845 us
-1.45p  tt         0.024%       1.281 us       0.966 us
-1.45p  slow       0.000%       1.883 us       1.362 us
-1.45p  fast       0.090%       3.381 us       0.701 us
-1.45p  slow_cold  0.005%       1.314 us       0.964 us
-1.6p   tt         0.018%       1.467 us       1.088 us
-1.6p   slow       0.000%       2.145 us       1.532 us
-1.6p   fast       0.074%       3.378 us       0.791 us
-1.6p   slow_cold  0.004%       1.487 us       1.080 us
-1.8p   tt         0.014%       1.708 us       1.250 us
-1.8p   slow       0.000%       2.482 us       1.756 us
-1.8p   fast       0.062%       3.375 us       0.910 us
-1.8p   slow_cold  0.003%       1.711 us       1.234 us
-2 pF   tt         0.010%       1.945 us       1.411 us
-2 pF   slow       0.000%       2.809 us       1.978 us
-2 pF   fast       0.054%       3.372 us       1.029 us
-2 pF   slow_cold  0.002%       1.931 us       1.386 us
-=====  =========  ===========  =============  ===========
+======  =========  ===========  =============  ===========
+Cc      Corner     First peak   Settle 0.1%    Settle 1%
+======  =========  ===========  =============  ===========
+1p     tt            0.149%     1.193 us      0.590 us
+1p     slow          0.069%     1.066 us      0.844 us
+1p     fast          0.293%     1.269 us      0.420 us
+1p     slow_cold     0.049%     0.788 us      0.604 us
+1.15p  tt            0.075%     0.922 us      0.720 us
+1.15p  slow          0.020%     1.358 us      1.021 us
+1.15p  fast          0.185%     1.331 us      0.520 us
+1.15p  slow_cold     0.016%     0.998 us      0.731 us
+1.3p   tt            0.043%     1.121 us      0.847 us
+1.3p   slow          0.006%     1.651 us      1.196 us
+1.3p   fast          0.129%     1.370 us      0.614 us
+1.3p   slow_cold     0.007%     1.201 us      0.854 us
+1.45p  tt            0.030%     1.320 us      0.971 us
+1.45p  slow          0.003%     1.935 us      1.368 us
+1.45p  fast          0.098%     0.910 us      0.707 us
+1.45p  slow_cold     0.004%     1.396 us      0.974 us
+1.6p   tt            0.024%     1.516 us      1.095 us
+1.6p   slow          0.001%     2.209 us      1.538 us
+1.6p   fast          0.082%     1.047 us      0.798 us
+1.6p   slow_cold     0.004%     1.584 us      1.093 us
+1.8p   tt            0.018%     1.771 us      1.258 us
+1.8p   slow          0.000%     2.562 us      1.764 us
+1.8p   fast          0.069%     1.229 us      0.919 us
+1.8p   slow_cold     0.003%     1.826 us      1.248 us
+2p     tt            0.014%     2.021 us      1.420 us
+2p     slow         -0.000%     2.903 us      1.987 us
+2p     fast          0.060%     1.409 us      1.039 us
+2p     slow_cold     0.002%     2.062 us      1.403 us
+2.5p   tt            0.005%     2.633 us      1.821 us
+2.5p   slow         -0.000%     3.674 us      2.532 us
+2.5p   fast          0.042%     1.853 us      1.338 us
+2.5p   slow_cold     0.000%     2.639 us      1.784 us
+3p     tt            0.000%     3.225 us      2.218 us
+3p     slow         -0.000%     4.206 us      3.040 us
+3p     fast          0.027%     2.295 us      1.634 us
+3p     slow_cold    -0.000%     3.194 us      2.160 us
+4p     tt           -0.000%     4.144 us      2.971 us
+4p     slow         -0.001%     4.592 us      3.807 us
+4p     fast          0.003%     3.179 us      2.222 us
+4p     slow_cold    -0.000%     4.079 us      2.879 us
+======  =========  ===========  =============  ===========
 
 The fast corner is the least damped at every Cc, and 1.45 pF is the least Cc that
-keeps its first peak inside the band, so it is the chosen tuning. No grid point gives
-a monotonic step at the fast corner, so there is no single monotonic tuning to compare
-with. Against each corner's own monotonic tuning the result is:
+keeps its first peak inside the band there (0.098% of the step), so it is the chosen
+tuning. Its worst settling time over the corners is 1.94 us, at slow.
 
-=========  ==================  ========================  =========
-Corner     Settle at 1.45 pF   Monotonic tuning          Reduction
-=========  ==================  ========================  =========
-tt         1.281 us            1.6 pF, 1.467 us          1.15
-slow       1.883 us            1.15 pF, 1.333 us         0.71
-slow_cold  1.314 us            1.15 pF, 0.952 us         0.72
-fast       3.381 us            none up to 2 pF           n/a
-=========  ==================  ========================  =========
+The same amplifier tuned for a monotonic step needs 4 pF, the least Cc whose first
+peak stays under 0.02% of the step at every corner. Its worst settling time is
+4.59 us, at slow, which would miss the specification's 4 us. The settling-time
+reduction of the chosen tuning over the monotonic one is therefore 4.59 / 1.94 =
+2.37 between worst corners, and 2.37 to 3.49 corner by corner. The settle bench
+reports both tunings at every corner (``settle_mono_us`` and ``settle_ratio``), so
+sign-off keeps this comparison current.
 
-Note that the reduction is below 1 at slow and slow_cold, because one Cc serves all
-corners and the fast corner sets it. At fast the 0.1% settling time hardly moves with
-Cc (3.37 to 3.39 us): after the first peak the output falls by about 0.35 mV over
-3 us, a slow tail that the two-pole tuning cannot reach. Its source is not yet found,
-and it is the first thing to remove, since it also leaves the least margin to the
-specification's 4 us.
-
-The table was made before the next stage's switch in the settle testbench got its own
-clock buffer (two kit inverters). That change moves only the instant at which the
-next stage lets go of the output, after the end of the measured window, but the sweep
-must be run again to confirm the table.
+Against each corner's own monotonic tuning the reduction is 1.34 at tt and 3.49 at
+fast, but 0.85 at slow and 0.72 at slow_cold, where a smaller Cc would already be
+monotonic. One Cc serves every corner and the least-damped one sets it.
 
 The step is large-signal. The input pair is overdriven for the first 0.2 us, and the
 overshoot at small Cc comes mostly from slew recovery of the second stage, not from

@@ -25,7 +25,63 @@ supply of 1.08 to 1.32 V at -40 to 125 °C, and draws at most 20 µA with its 1 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from simulation of the schematic (no block is drawn yet) in the last
+sign-off run, `signoff run signoff/baytrim.toml` inside `bash .ci/run`. Rows with samples give the
+range over the fixed-seed mismatch samples (10 a corner for the trimmed offset, 3 at tt for the
+stage offset).
+
+| Row | Limit | tt | slow | fast | slow_cold | Status |
+|---|---|---|---|---|---|---|
+| settle_time: 0.4 V step within 0.1% (us) | at most 4 | 1.320 | 1.935 | 0.910 | 1.396 | met |
+| settle_time_stretch (us) | at most 3 at tt | 1.320 | | | | met (stretch) |
+| dc_gain (dB) | at least 66 | 81.5 | 76.5 | 84.1 | 83.3 | met |
+| stability_amplify: phase margin (deg) | at least 60 | 90.1 | 88.4 | 91.8 | 94.6 | met |
+| stability_reset: phase margin (deg) | at least 45 | 82.9 | 76.4 | 86.1 | 94.3 | met |
+| noise at 100 kHz (nV/rtHz) | at most 120 at tt | 51.6 | | | | met |
+| offset_trimmed (mV) | -0.8 to 0.8 | -0.159 to 0.205 | -0.309 to 0.229 | -0.119 to 0.238 | -0.172 to 0.122 | met |
+| offset_trimmed_stretch (mV) | -0.3 to 0.3 at tt | -0.159 to 0.205 | | | | met (stretch) |
+| trim_range_down (mV) | at least 8 | 13.82 | 18.00 | 11.18 | 11.47 | met |
+| trim_range_up (mV) | at least 8 | 14.25 | 18.55 | 11.54 | 11.83 | met |
+| done_time (us) | at most 800 | 585.1 | 585.1 | 585.1 | 585.1 | met |
+| supply_current (uA) | at most 20 at tt | 10.62 | | | | met |
+| stage_gain | 3.96 to 4.04 | 4.0042 | 4.0019 | 4.0062 | 4.0021 | met |
+| stage_offset (mV) | -1.0 to 1.0 at tt | -0.095 to 0.224 | | | | met |
+| startup (us) | at most 20 | 9.37 | 9.72 | 8.70 | 10.43 | met |
+| model_agreement, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | | | pending, not built yet |
+
+Reported figures with no limit, from the same run:
+
+| Figure | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| settle_1pct_us, 1% settling (us) | 0.971 | 1.368 | 0.707 | 0.974 |
+| settle_mono_us, monotonic tuning (Cc = 4 pF) (us) | 4.144 | 4.592 | 3.180 | 4.079 |
+| settle_ratio, monotonic over minimum settling | 3.14 | 2.37 | 3.49 | 2.92 |
+| damping of the amplifying loop (capped at 3.78) | 3.78 | 2.98 | 3.78 | 3.78 |
+| static gain error, 1/(1 + A0 beta) (%) | 0.118 | 0.138 | 0.249 | 0.051 |
+| offset before trim, mid code (mV) | -1.63 to 1.73 | -1.75 to 1.62 | UN-0.119 to 0.238 | UN-0.172 to 0.122 |
+| injection share of the stage offset, input-referred (mV) | -0.160 to -0.106 | | | |
+
+The minimum-settling-time tuning (Cc = 1.45 pF, Rz = 20 kohm) settles 2.4 to 3.5 times faster
+than the same amplifier tuned for a monotonic step, which would miss the 4 us limit at slow. The
+sweep behind the choice is in `doc/compensation.rst`.
+
+## Run time
+
+CPU time of one run of each bench at the slow corner (noise at tt, its only corner), measured
+alone with `signoff sim signoff/baytrim.toml BENCH --corner slow --samples 0` under
+`/usr/bin/time`. The sign-off run makes the runs listed, eight at once on eight cores.
+
+| Bench | CPU time at slow | Runs in a sign-off |
+|---|---|---|
+| ac | 12 s | 4 |
+| noise | 2 s (tt) | 1 |
+| settle (both tunings) | 87 s | 4 |
+| startup | 5 s | 4 |
+| trim | 184 s | 44 (10 samples and one nominal run at each corner) |
+| stage | 221 s | 7 (one at each corner, 3 samples at tt) |
+
+A trim run misses its planned 2 minutes by about half (pending entry `run_time_trim`). A stage run
+is within its 6 minutes. CI_WALL_TIME
 
 ## Running it
 
@@ -34,7 +90,7 @@ periods, with its figures printed:
 
     make stage
 
-The tests of the logic build and of the measurement code:
+The logic build and the tests of the measurement code:
 
     make test
 
