@@ -64,8 +64,10 @@ While en is low, and while both phases are low at the start of a run, the op-amp
 the summing node and the capacitor top plates have no DC path. The operating point then failed at
 the cold corners (a singular matrix at the node between Rz and Cc). Every simulation now has
 ``rshunt=1e12``, a 1 Tohm shunt on each node, which moves no figure here. The ac bench also needs
-more operating-point iterations at the cold corners, and the settle bench starts its operating point
-from iref at vdd.
+more operating-point iterations at the cold corners. The settle bench still found its operating
+point at fast only through ngspice's transient fallback, with the bias off and both phases low, so
+it now starts with en high and phi1 high: the op-amp is biased and closed by the reset switch, and
+the operating point converges directly at every corner.
 
 End-of-phase glitch in the settling figure
 ------------------------------------------
