@@ -26,9 +26,10 @@ supply of 1.08 to 1.32 V at -40 to 125 °C, and draws at most 20 µA with its 1 
 ## Results
 
 Every figure below comes from simulation of the schematic (no block is drawn yet) in the last
-sign-off run, `signoff run signoff/baytrim.toml` inside `bash .ci/run`. Rows with samples give the
-range over the fixed-seed mismatch samples (10 a corner for the trimmed offset, 3 at tt for the
-stage offset).
+sign-off run, `signoff run signoff/baytrim.toml` inside `bash .ci/run` on a fresh clone
+(2026-12-22, verdict SIGNOFF OPEN: every built row met, the rows of parts not built yet open).
+Rows with samples give the range over the fixed-seed mismatch samples (10 a corner for the trimmed
+offset, 3 at tt for the stage offset).
 
 | Row | Limit | tt | slow | fast | slow_cold | Status |
 |---|---|---|---|---|---|---|
@@ -58,7 +59,7 @@ Reported figures with no limit, from the same run:
 | settle_ratio, monotonic over minimum settling | 3.14 | 2.37 | 3.49 | 2.92 |
 | damping of the amplifying loop (capped at 3.78) | 3.78 | 2.98 | 3.78 | 3.78 |
 | static gain error, 1/(1 + A0 beta) (%) | 0.118 | 0.138 | 0.249 | 0.051 |
-| offset before trim, mid code (mV) | -1.63 to 1.73 | -1.75 to 1.62 | UN-0.119 to 0.238 | UN-0.172 to 0.122 |
+| offset before trim, mid code (mV) | -1.63 to 1.73 | -1.75 to 1.62 | -1.51 to 1.76 | -1.81 to 1.72 |
 | injection share of the stage offset, input-referred (mV) | -0.160 to -0.106 | | | |
 
 The minimum-settling-time tuning (Cc = 1.45 pF, Rz = 20 kohm) settles 2.4 to 3.5 times faster
@@ -81,7 +82,8 @@ alone with `signoff sim signoff/baytrim.toml BENCH --corner slow --samples 0` un
 | stage | 221 s | 7 (one at each corner, 3 samples at tt) |
 
 A trim run misses its planned 2 minutes by about half (pending entry `run_time_trim`). A stage run
-is within its 6 minutes. CI_WALL_TIME
+is within its 6 minutes. The whole of `bash .ci/run` on a fresh clone took 1156 s of wall time
+(19 minutes) on eight cores, of which the sign-off run took 1143 s.
 
 ## Running it
 
