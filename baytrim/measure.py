@@ -6,6 +6,12 @@ import os
 import numpy as np
 
 
+# A phase's final value is read this long before its clock falls through half its level.
+# The switches start to turn off near that crossing, and their charge would otherwise move
+# the final value by a few millivolts.
+END_MARGIN = 50e-9
+
+
 class WaveformError(ValueError):
     """A waveform file or window that cannot be measured."""
 

@@ -3,7 +3,7 @@
 import os
 import sys
 
-from baytrim.measure import WaveformError, phase_value, phases, read_waveform, settling_time, worst
+from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform, settling_time, worst
 
 STEP_MIN = 0.3
 
@@ -11,11 +11,6 @@ STEP_MIN = 0.3
 # from the reset level, and a sampling phase by less than 1.5 times. Phases
 # below this ratio are skipped, which catches an inverted phi2.
 GAIN_MIN = 2.0
-
-# The phase's final value is read this long before phi2 falls through half its level. The
-# network's switches start to turn off near that crossing, and their charge would otherwise
-# move the final value by a few millivolts.
-END_MARGIN = 50e-9
 
 
 def settle_figures(time, out, phi2, vin):

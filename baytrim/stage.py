@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from baytrim.measure import WaveformError, edges, mean_over, phase_value, phases, read_waveform
+from baytrim.measure import END_MARGIN, WaveformError, edges, mean_over, phase_value, phases, read_waveform
 
 COLUMNS = ["v(out)", "v(phi1)", "v(phi2)", "v(vin)", "v(vcm)", "v(done)", "v(en)", "i(vsupply)"]
 
@@ -31,7 +31,7 @@ def amplified_levels(time, out, phi1, phi2, vin, vcm, after):
     """End-of-phase output, input and common mode of the last phase at vcm and the last above it.
 
     The input is read at the start of the amplifying phase, where the network
-    has just sampled it, and the output and vcm at the end.
+    has just sampled it, and the output and vcm at the end, before the switches move.
     """
     level = 0.5 * float(np.max(phi1))
     above, at_vcm = None, None
@@ -43,7 +43,8 @@ def amplified_levels(time, out, phi1, phi2, vin, vcm, after):
             raise WaveformError(f"phi1 is high in the middle of the phi2 phase at {middle * 1e6:.3f} us "
                                 "(is a phase inverted?)")
         input_step = phase_value(time, vin, rise) - phase_value(time, vcm, rise)
-        levels = (phase_value(time, out, fall), phase_value(time, vin, rise), phase_value(time, vcm, fall))
+        end = fall - END_MARGIN
+        levels = (phase_value(time, out, end), phase_value(time, vin, rise), phase_value(time, vcm, end))
         if abs(input_step) < AT_VCM:
             at_vcm = levels + (rise,)
         elif input_step > ABOVE_VCM:
@@ -55,13 +56,15 @@ def amplified_levels(time, out, phi1, phi2, vin, vcm, after):
 
 
 def reset_level(time, out, phi1, vcm, before):
-    """Output less vcm at the end of the last reset phase before a time: the op-amp's own offset."""
+    """Output less vcm at the end of the last reset phase before a time, before the switches
+    move: the op-amp's own offset."""
     level = 0.5 * float(np.max(phi1))
     ends = edges(time, phi1, level, rising=False)
     ends = ends[ends < before]
     if ends.size == 0:
         raise WaveformError(f"no reset phase ends before {before * 1e6:.3f} us")
-    return phase_value(time, out, ends[-1]) - phase_value(time, vcm, ends[-1])
+    end = ends[-1] - END_MARGIN
+    return phase_value(time, out, end) - phase_value(time, vcm, end)
 
 
 def supply_current(time, supply, phi1, after):

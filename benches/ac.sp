@@ -15,12 +15,7 @@ xbias vdd 0 iref en vbp vbpc vbpd bias
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-* next stage: 1 pF behind its own CMOS switch
-.subckt nextstage out vdd vss on onb
-xsn out on load vss sg13_lv_nmos w=1.5u l=0.13u
-xsp out onb load vdd sg13_lv_pmos w=1.5u l=0.13u
-xcl load vss cap_cmim w=25.8u l=25.8u
-.ends
+.include nextstage.spice
 
 * open loop, output held at 0.7 V
 * The servo sets the inverting input through a huge inductor, so at every measured
@@ -28,7 +23,7 @@ xcl load vss cap_cmim w=25.8u l=25.8u
 xamp1 vdd 0 inp1 inn1 out1 vbp tra1 trb1 opamp
 xdac1 vdd 0 vbpd vbpc lo lo lo lo lo hi lo tra1 trb1 trimdac
 xnet1 vdd 0 vcm vcm lo hi lo lo inp1 innx out1 network
-xload1 out1 vdd 0 hi lo nextstage
+xload1 out1 vcm lo hi vdd 0 nextstage
 vdrive inn1 innx dc 0 ac 1
 lservo1 innx fb1 1e12
 cground innx 0 1
@@ -38,7 +33,7 @@ efb1 fb1 0 vol='v(out1) - 0.4'
 xamp2 vdd 0 inp2 inn2 out2 vbp tra2 trb2 opamp
 xdac2 vdd 0 vbpd vbpc lo lo lo lo lo hi lo tra2 trb2 trimdac
 xnet2 vdd 0 vcm vcm lo hi lo lo inp2 sum2 out2 network
-xload2 out2 vdd 0 hi lo nextstage
+xload2 out2 vcm lo hi vdd 0 nextstage
 vinject2 inn2 sum2 dc 0 ac 1
 lservo2 sum2 fb2 1e12
 efb2 fb2 0 vol='v(out2) - 0.4'
@@ -47,7 +42,8 @@ efb2 fb2 0 vol='v(out2) - 0.4'
 xamp3 vdd 0 inp3 inn3 out3 vbp tra3 trb3 opamp
 xdac3 vdd 0 vbpd vbpc lo lo lo lo lo hi lo tra3 trb3 trimdac
 xnet3 vdd 0 vcm vcm hi lo lo lo inp3 sum3 out3 network
-xload3 out3 vdd 0 lo hi nextstage
+* the next stage resets its capacitor to vcm while this one resets
+xload3 out3 vcm hi lo vdd 0 nextstage
 vinject3 inn3 sum3 dc 0 ac 1
 
 * The unity-gain reset loop needs more operating-point iterations at the cold corners.
@@ -71,6 +67,10 @@ let margin_m5_mv = 1000*@n.xamp1.xm5.nsg13_lv_pmos[vsat]
 let margin_m6_mv = 1000*@n.xamp1.xm6.nsg13_lv_nmos[vsat]
 let margin_m6b_mv = 1000*@n.xamp1.xm6b.nsg13_lv_nmos[vsat]
 let margin_m7_mv = 1000*@n.xamp1.xm7.nsg13_lv_pmos[vsat]
+* bias block: the input mirror and the op-amp line's bottom devices, and the DAC line's cascode
+let margin_bias_ni_mv = 1000*@n.xbias.xni.nsg13_lv_nmos[vsat]
+let margin_bias_nop_mv = 1000*@n.xbias.xnop.nsg13_lv_nmos[vsat]
+let margin_bias_pdc_mv = 1000*@n.xbias.xpdc.nsg13_lv_pmos[vsat]
 let gm1_us = 1e6*@n.xamp1.xm2.nsg13_lv_pmos[gm]
 * second-stage transconductance of the self-cascode pair, gate to drain current
 let gm6t = @n.xamp1.xm6.nsg13_lv_nmos[gm]
@@ -81,6 +81,7 @@ let gm6_us = 1e6*(gm6b*gms6t + gds6b*gm6t)/(gms6t + gds6b)
 let out_dc_v = v(out1)
 let opamp_ua = 1e6*abs(@n.xamp1.xm5.nsg13_lv_pmos[ids] + @n.xamp1.xm7.nsg13_lv_pmos[ids])
 print margin_m1_mv margin_m2_mv margin_m3_mv margin_m3b_mv margin_m4_mv margin_m4b_mv margin_m5_mv margin_m6_mv margin_m6b_mv margin_m7_mv
+print margin_bias_ni_mv margin_bias_nop_mv margin_bias_pdc_mv
 print gm1_us gm6_us out_dc_v opamp_ua
 
 ac dec 20 1 1g
@@ -99,9 +100,16 @@ let loop2_ph = 180/pi*cph(loop2)
 meas ac cross2 when loop2_db=0 fall=1
 meas ac phase2 find loop2_ph at=cross2
 let pm_amplify_deg = 180 + phase2
-* static gain error of the closed loop, 1/(1 + A0 beta), from the loop gain at 1 Hz
-meas ac loop2_dc_db find loop2_db at=1
-let gain_error_pct = 100/(1 + 10^(loop2_dc_db/20))
+* static gain error of the closed loop, 1/(1 + A0 beta)
+* The summing node floats, so below a few tens of hertz the loop gain falls with the
+* 1 Tohm shunt on it. beta is read at 1 kHz as the loop gain over the open-loop gain of
+* the same op-amp and load, where the capacitors alone set it, and A0 at 1 Hz.
+let loop2_mag = mag(loop2)
+let gain_mag = mag(gain)
+meas ac loop2_1k find loop2_mag at=1k
+meas ac gain_1k find gain_mag at=1k
+let beta = loop2_1k/gain_1k
+let gain_error_pct = 100/(1 + 10^(dc_gain_db/20)*beta)
 
 * reset loop
 let loop3 = -v(sum3)/v(inn3)
@@ -123,6 +131,6 @@ end
 let ratio = tan(margin*pi/180)
 let damping = sqrt(ratio/sqrt(1 + 1/ratio^2))/2
 
-print ugf_mhz pm_amplify_deg pm_reset_deg damping gain_error_pct
+print ugf_mhz pm_amplify_deg pm_reset_deg damping beta gain_error_pct
 .endc
 .end

@@ -14,8 +14,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from baytrim.measure import WaveformError, phase_value, phases, read_waveform  # noqa: E402
-from baytrim.settle import END_MARGIN, settle_figures  # noqa: E402
+from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform  # noqa: E402
+from baytrim.settle import settle_figures  # noqa: E402
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice", "models")
@@ -57,8 +57,9 @@ def header(corner):
 def deck_text(corner, cc, rz):
     with open(DECK) as handle:
         title, body = handle.read().split("\n", 1)
-    include = re.compile(r"^\.include\s+\.\./circuits/(\w+)\.spice", re.M)
-    body = include.sub(lambda match: f".include {ROOT}/circuits/{match.group(1)}.spice", body)
+    # The deck's own includes are relative to benches/, and the run is in a folder of its own.
+    include = re.compile(r"^\.include\s+(\S+)", re.M)
+    body = include.sub(lambda match: f".include {os.path.normpath(os.path.join(os.path.dirname(DECK), match.group(1)))}", body)
     # The deck's second run, the monotonic tuning, is left out: here every point is its own run.
     body = re.sub(r"(?ms)^\* the same amplifier tuned for a monotonic step.*?(?=^\.endc)", "", body)
     body, count = re.subn(r"^(xamp\s.*\bopamp)\s*$", rf"\1 cc={cc} rz={rz}", body, flags=re.M)

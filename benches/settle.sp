@@ -3,6 +3,7 @@ baytrim stage settling: 0.4 V output steps at mid code
 .include ../circuits/opamp.spice
 .include ../circuits/trimdac.spice
 .include ../circuits/network.spice
+.include nextstage.spice
 
 .param period=10u
 .param vcmv=0.3
@@ -50,15 +51,8 @@ xwout out 0 cparasitic c=10f
 xwtrima trima 0 cparasitic c=2f
 xwtrimb trimb 0 cparasitic c=2f
 
-* next stage: 1 pF sampling capacitor behind its own CMOS switch, closed on phi2
-* The switch has its own clock buffer, as the next stage would, so it opens only
-* after phi2 has crossed vdd/2.
-xnbuf1 phi2n phi2 vdd 0 sg13g2_inv_1
-xnbuf2 phi2p phi2n vdd 0 sg13g2_inv_1
-xnsn out phi2p load 0 sg13_lv_nmos w=1.5u l=0.13u
-xnsp out phi2n load vdd sg13_lv_pmos w=1.5u l=0.13u
-xcload load 0 cap_cmim w=25.8u l=25.8u
-
+* next stage: 1 pF sampled on phi2, reset to vcm on phi1
+xnext out vcm phi1 phi2 vdd 0 nextstage
 
 .control
 set wr_singlescale

@@ -1,5 +1,6 @@
 baytrim whole stage: enable, self-calibration, done, then amplification
 .include ../circuits/baytrim.spice
+.include nextstage.spice
 
 .param vdd=1.2
 .param vcmv=0.3
@@ -24,18 +25,15 @@ rvin vins vin 2k
 * non-overlapping phases, phi2 amplifies first in each period
 vphi2 phi2s 0 pulse(0 {vdd} 0.1u 5n 5n 4.79u {period})
 rphi2 phi2s phi2 2k
-vphi2b phi2bs 0 pulse({vdd} 0 0.1u 5n 5n 4.79u {period})
-rphi2b phi2bs phi2b 2k
-vphi1 phi1s 0 pulse(0 {vdd} 5.1u 5n 5n 4.79u {period})
+* phi1 is high at t = 0, so the operating point is taken in the reset state, with the
+* op-amp's loop closed and the next stage's capacitor tied to vcm.
+vphi1 phi1s 0 pwl(0 {vdd} 5n 0 5.1u 0 5.105u {vdd} 9.9u {vdd} 9.905u 0 10.005u 0) r=5n
 rphi1 phi1s phi1 2k
 
 xdut vdd 0 iref en vin vcm phi1 phi2 out done baytrim
 
-* next stage: 1 pF sampled on phi2 and reset to vcm on phi1
-xnsn out phi2 next 0 sg13_lv_nmos w=1u l=0.13u
-xnsp out phi2b next vdd sg13_lv_pmos w=2u l=0.13u
-xnsr next phi1 vcm 0 sg13_lv_nmos w=1u l=0.13u
-xcnext next 0 cap_cmim w=25.82u l=25.82u
+* next stage: 1 pF sampled on phi2, reset to vcm on phi1
+xnext out vcm phi1 phi2 vdd 0 nextstage
 rdone done 0 1g
 
 .control

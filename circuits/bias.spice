@@ -13,7 +13,9 @@ xsret iref en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * NMOS input mirror
 * Self-biased wide-swing cascode: both gates on vbn, the top device 16 times wider in
-* W/L, so the bottom device sits just past saturation. Unit 71 nA, input 14 units.
+* W/L, so the pair acts as one long device with a raised output resistance. The bottom
+* device sits 40 to 65 mV into triode over the corners (ac bench); each output bottom device
+* runs at the same current density and sits within 20 mV of it. Unit 71 nA, input 14 units.
 xni nbi vbn vss vss sg13_lv_nmos w=1u l=4u m=14
 xnic vbn vbn nbi vss sg13_lv_nmos w=4u l=1u m=14
 

@@ -48,7 +48,10 @@ Results
 
 These figures come from schematic simulation by ``benches/compsweep.py`` with its
 default grid (``make compsweep``), at Rz = 20 kohm, after the final value was moved
-50 ns ahead of the phi2 edge (see the design notes). A negative first peak means
+50 ns ahead of the phi2 edge (see the design notes). The testbench's next-stage load
+has since gained its own clock buffers and its reset to vcm on phi1. With them the
+settling figures of the chosen tuning at tt and fast moved by less than 0.2 ns
+(``signoff sim`` of the settle testbench at each corner), and the sweep was not rerun. A negative first peak means
 that the step never crossed its final value.
 
 ======  =========  ===========  =============  ===========
@@ -96,9 +99,12 @@ Cc      Corner     First peak   Settle 0.1%    Settle 1%
 4p     slow_cold    -0.000%     4.079 us      2.879 us
 ======  =========  ===========  =============  ===========
 
-The fast corner is the least damped at every Cc, and 1.45 pF is the least Cc that
+The fast corner has the highest first peak at every Cc, and 1.45 pF is the least Cc that
 keeps its first peak inside the band there (0.098% of the step), so it is the chosen
-tuning. Its worst settling time over the corners is 1.94 us, at slow.
+tuning. Part of that peak is not damping. At fast the held output droops by about
+0.4 mV between the first peak and the end of the phase (the input pair's gate leakage,
+see the design notes), and the peak is measured against the end-of-phase value. The
+small-signal damping that the ac testbench prints is lowest at slow. Its worst settling time over the corners is 1.94 us, at slow.
 
 The same amplifier tuned for a monotonic step needs 4 pF, the least Cc whose first
 peak stays under 0.02% of the step at every corner. Its worst settling time is

@@ -111,6 +111,37 @@ Gate leakage of the input pair at fast
 
 Each 40 um2 input device leaks about 20 pA of gate current at the fast corner. During phi2 this
 charges Cf, so the output drifts by about 0.1 mV/us, which calibration cannot see because it ties
-inn to vcm. It accounts for about -0.1 mV of the -0.16 mV injection share at fast, and it gave the
-settling figure a slow tail at fast before the final value was read ahead of the clock edge. It is
-not fixed yet. A smaller input area would cut it, at the cost of flicker noise and offset spread.
+inn to vcm. In the settle bench at fast the held output falls by about 0.4 mV between the first
+peak and the end of the phase, which counts in the first peak as the compensation sweep measures
+it. It gave the settling figure a slow tail at fast before the final value was read ahead of the
+clock edge. It is not fixed yet. A smaller input area would cut it, at the cost of flicker noise
+and offset spread.
+
+Next-stage load switched ahead of the read point
+------------------------------------------------
+
+The stage bench drove its next-stage switch straight from phi2, with an ideal complementary phase,
+and read the output and vcm exactly where phi2 falls through half its level. The NMOS half of that
+switch starts to turn off while phi2 is still falling towards that level, so its channel charge can
+reach the output before the read, and more of it at 0.7 V than at 0.3 V. The stage gain read 4.0042
+at tt, above 4 although the finite loop gain can only lower it, and the injection share read -0.16
+to -0.11 mV. The ac, settle and stage benches also each had their own next stage, of different
+sizes. Now one file, ``benches/nextstage.spice``, is the next stage for all three: 1 pF behind a
+CMOS switch with its own clock buffers, reset to vcm on phi1. The stage measurement reads every
+end-of-phase value 50 ns before the edge, as the settling measurement does. The stage bench at tt
+then gives a gain of 3.9977 and an injection share of +0.02 to +0.08 mV over its three samples
+(``signoff sim`` of the stage bench at tt, schematic). The settle figures at tt and fast moved by
+less than 0.2 ns. With the new load the stage bench's operating point at t = 0, with en low and
+both phases low, failed for one mismatch sample at tt and one at slow_cold. phi1 now starts high,
+as in the settle bench, so the operating point is taken with the op-amp's loop closed and the next
+stage's capacitor tied to vcm, and every sample at tt and slow_cold converges.
+
+Static gain error read where the shunt loads the summing node
+-------------------------------------------------------------
+
+The ac bench took A0 beta as the amplifying loop's gain at 1 Hz. The summing node has no DC path of
+its own, and the 1 Tohm shunt that the sign-off options put on every node (rshunt) loads it below a
+few tens of hertz, so at 1 Hz the loop gain was 58.5 dB instead of about 66 dB, and the reported
+error 0.118% at tt instead of 0.046%. beta is now the loop gain over the open-loop gain at 1 kHz,
+where the capacitors alone set it, and A0 is the open-loop gain at 1 Hz, whose input is held by a
+1 F capacitor.

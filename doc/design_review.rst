@@ -45,7 +45,8 @@ entry in ``signoff/pending`` that stands for the part that will.
      - Budget of 67 dB at slow, a single long-channel PMOS second-stage source, the 50 mV
        saturation rule at slow and slow_cold, and the DAC at mid code in the ac bench.
      - ``dc_gain`` at every corner; the ac bench prints the saturation margin of each op-amp
-       device. Some bias devices still miss the 50 mV rule at slow and slow_cold (pending entry
+       device and of the bias block's mirror bottoms and DAC-line cascode. The DAC-line cascode
+       misses the 50 mV rule at tt and slow, and the mirror bottoms at every corner (pending entry
        ``bias_headroom``).
    * - 5
      - The read gate is sampled near its threshold by design, and a default XSPICE bridge passes a
@@ -76,5 +77,5 @@ entry in ``signoff/pending`` that stands for the part that will.
      - costs the 30-minute aim
      - A trim run must finish in 2 minutes and a stage run in 6, and no planted fault targets a row
        with samples.
-     - The run-time table in the README. A stage run takes 3.7 minutes of CPU at slow. A trim
+     - The run-time table in the README. A stage run takes 2.9 minutes of CPU at slow. A trim
        run takes 3.1 minutes and misses its 2 minutes (pending entry ``run_time_trim``).

@@ -403,16 +403,20 @@ def test_settle_command_fails_on_garbled_file(name, tmp_path):
 # stage bench
 
 def calibrated_stage(gain=3.98, offset=0.5e-3, done_at=610.5e-6, supply_mean=12e-6, vin_switch=2.5e-6,
-                     reset_offset=0.3e-3):
+                     reset_offset=0.3e-3, edge_kick=0.0):
     """Waveforms of a whole-stage run: calibration from en at 20 us, then settled amplifying phases.
 
     Period k samples vin = vcm + 0.1 V when k is odd and vin = vcm when k is
     even, whether vin moves in phi1 (vin_switch 2.5 us) or in phi2 (7.5 us).
+    edge_kick moves the output by that fraction of its distance from vcm from 20 ns
+    before each clock's falling crossing, as a switch turning off would.
     """
     vcm = 0.3
     stop = 700e-6
     time = with_clock_corners(irregular_time(stop, 20e-9, seed=9), [0.1e-6, 4.9e-6, 5.1e-6, 9.9e-6], stop)
     time = np.union1d(time, [20e-6 - EDGE / 2, 20e-6 + EDGE / 2, done_at - EDGE / 2, done_at + EDGE / 2])
+    kick_starts = [start + k * PERIOD for k in range(int(stop / PERIOD)) for start in (4.88e-6, 9.88e-6)]
+    time = np.union1d(time, kick_starts)
     phase_in_period = time % PERIOD
     phi1 = clock(time, 0.1e-6, 4.9e-6)
     phi2 = clock(time, 5.1e-6, 9.9e-6)
@@ -429,6 +433,8 @@ def calibrated_stage(gain=3.98, offset=0.5e-3, done_at=610.5e-6, supply_mean=12e
     # settled level through phi2 and a little past its end, reset level otherwise
     amplifying = (phase_in_period > 5.1e-6) & (phase_in_period < 9.95e-6)
     out = np.where(amplifying, vcm + gain * (sampled - vcm) + 4 * offset, vcm + reset_offset)
+    kicked = ((phase_in_period > 4.88e-6) & (phase_in_period < 5.0e-6)) | (phase_in_period > 9.88e-6)
+    out = np.where(kicked, out + edge_kick * (out - vcm), out)
     supply = -(supply_mean + 6e-6 * np.sin(2 * math.pi * time / PERIOD))
     return time, out, phi1, phi2, vin, vcm_wave, done, en, supply
 
@@ -441,6 +447,13 @@ def test_stage_figures():
     assert figures["supply_ua"] == pytest.approx(12.0, rel=1e-3)
     assert figures["reset_offset_mv"] == pytest.approx(0.3, rel=1e-4)
     assert figures["injection_mv"] == pytest.approx(0.5 - 1.25 * 0.3, rel=1e-4)
+
+
+def test_stage_reads_before_the_switches_move():
+    figures = stage.stage_figures(*calibrated_stage(edge_kick=0.01))
+    assert figures["gain"] == pytest.approx(3.98, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(0.5, rel=1e-4)
+    assert figures["reset_offset_mv"] == pytest.approx(0.3, rel=1e-4)
 
 
 def test_stage_injection_sign():

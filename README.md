@@ -79,10 +79,11 @@ alone with `signoff sim signoff/baytrim.toml BENCH --corner slow --samples 0` un
 | settle (both tunings) | 87 s | 4 |
 | startup | 5 s | 4 |
 | trim | 184 s | 44 (10 samples and one nominal run at each corner) |
-| stage | 221 s | 7 (one at each corner, 3 samples at tt) |
+| stage | 174 s | 7 (one at each corner, 3 samples at tt) |
 
 A trim run misses its planned 2 minutes by about half (pending entry `run_time_trim`). A stage run
-is within its 6 minutes. The whole of `bash .ci/run` on a fresh clone took 1156 s of wall time
+is within its 6 minutes. The stage time was measured again after the stage bench's next-stage load
+changed, and the others come from the measurement before that change. The whole of `bash .ci/run` on a fresh clone took 1156 s of wall time
 (19 minutes) on eight cores, of which the sign-off run took 1143 s.
 
 ## Running it
