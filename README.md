@@ -45,8 +45,8 @@ offset, 3 at tt for the stage offset).
 | trim_range_up (mV) | at least 8 | 14.25 | 18.55 | 11.54 | 11.83 | met |
 | done_time (us) | at most 800 | 585.1 | 585.1 | 585.1 | 585.1 | met |
 | supply_current (uA) | at most 20 at tt | 10.62 | | | | met |
-| stage_gain | 3.96 to 4.04 | 4.0042 | 4.0019 | 4.0062 | 4.0021 | met |
-| stage_offset (mV) | -1.0 to 1.0 at tt | -0.095 to 0.224 | | | | met |
+| stage_gain | 3.96 to 4.04 | 3.9977 | 3.9963 | 3.9981 | 3.9982 | met |
+| stage_offset (mV) | -1.0 to 1.0 at tt | -0.123 to 0.190 | | | | met |
 | startup (us) | at most 20 | 9.37 | 9.72 | 8.70 | 10.43 | met |
 | model_agreement, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | | | pending, not built yet |
 
@@ -58,9 +58,9 @@ Reported figures with no limit, from the same run:
 | settle_mono_us, monotonic tuning (Cc = 4 pF) (us) | 4.144 | 4.592 | 3.180 | 4.079 |
 | settle_ratio, monotonic over minimum settling | 3.14 | 2.37 | 3.49 | 2.92 |
 | damping of the amplifying loop (capped at 3.78) | 3.78 | 2.98 | 3.78 | 3.78 |
-| static gain error, 1/(1 + A0 beta) (%) | 0.118 | 0.138 | 0.249 | 0.051 |
+| static gain error, 1/(1 + A0 beta) (%) | 0.046 | 0.081 | 0.035 | 0.037 |
 | offset before trim, mid code (mV) | -1.63 to 1.73 | -1.75 to 1.62 | -1.51 to 1.76 | -1.81 to 1.72 |
-| injection share of the stage offset, input-referred (mV) | -0.160 to -0.106 | | | |
+| injection share of the stage offset, input-referred (mV) | 0.019 to 0.075 | | | |
 
 The minimum-settling-time tuning (Cc = 1.45 pF, Rz = 20 kohm) settles 2.4 to 3.5 times faster
 than the same amplifier tuned for a monotonic step, which would miss the 4 us limit at slow. The
@@ -83,8 +83,8 @@ alone with `signoff sim signoff/baytrim.toml BENCH --corner slow --samples 0` un
 
 A trim run misses its planned 2 minutes by about half (pending entry `run_time_trim`). A stage run
 is within its 6 minutes. The stage time was measured again after the stage bench's next-stage load
-changed, and the others come from the measurement before that change. The whole of `bash .ci/run` on a fresh clone took 1156 s of wall time
-(19 minutes) on eight cores, of which the sign-off run took 1143 s.
+changed, and the others come from the measurement before that change. The whole of `bash .ci/run` on a fresh clone took 987 s of wall time
+(16 minutes) on eight cores, of which the sign-off run took 972 s.
 
 ## Running it
 
