@@ -1,23 +1,41 @@
 # baytrim build, benches and sign-off
 CONFIG ?= signoff/baytrim.toml
+PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 PYTHON ?= python3
 BENCHES := ac noise settle startup trim stage
 
-.PHONY: all rtl test stage signoff compsweep $(BENCHES) clean
+.PHONY: all rtl layout pictures test stage signoff compsweep $(BENCHES) clean
 
-all: rtl
+all: rtl layout
 
 include rtl/rtl.mk
 
+# drawn blocks: one KLayout script each, GDS under build/layout
+KLAYOUT ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := opamp trimdac
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $< -rd gds=$@
+
+# layout pictures for the documentation, committed
+pictures: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: layout/%.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $< -rd gds=build/layout/$*.gds -rd png=$@
+
 # one bench at one corner, e.g. make settle CORNER=slow
-$(BENCHES): rtl
+$(BENCHES): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 compsweep:

@@ -27,10 +27,11 @@ def _column_index(header, name):
     return None
 
 
-def read_waveform(path, names, min_rows=3):
+def read_waveform(path, names, min_rows=3, first="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns the time array followed by one array for each name, in order.
+    Returns the scale (time, or frequency for an ac file) followed by one array for each
+    name, in order.
     """
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: no such waveform file")
@@ -40,8 +41,8 @@ def read_waveform(path, names, min_rows=3):
         raise WaveformError(f"{path}: empty waveform file")
 
     header = lines[0]
-    if header[0].lower() != "time":
-        raise WaveformError(f"{path}: first column is {header[0]!r}, not time "
+    if header[0].lower() != first:
+        raise WaveformError(f"{path}: first column is {header[0]!r}, not {first} "
                             "(write it with wr_singlescale and wr_vecnames)")
     indices = []
     for name in names:
@@ -69,7 +70,7 @@ def read_waveform(path, names, min_rows=3):
     backwards = np.nonzero(np.diff(time) <= 0)[0]
     if backwards.size:
         number = int(backwards[0]) + 3
-        raise WaveformError(f"{path}:{number}: time does not increase "
+        raise WaveformError(f"{path}:{number}: {first} does not increase "
                             f"({time[backwards[0]]:.12g} then {time[backwards[0] + 1]:.12g})")
     return (time, *(data[:, index] for index in indices))
 

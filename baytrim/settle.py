@@ -12,6 +12,11 @@ STEP_MIN = 0.3
 # below this ratio are skipped, which catches an inverted phi2.
 GAIN_MIN = 2.0
 
+# The held output's drift is read from this long after phi2 rises to the end of the phase,
+# on the phases whose input sits at the reset level, so that the output makes no step.
+DRIFT_FROM = 1.5e-6
+AT_RESET_LEVEL = 0.01
+
 
 def settle_figures(time, out, phi2, vin):
     """Worst 0.1% and 1% settling times in us over the amplifying phases."""
@@ -33,6 +38,24 @@ def settle_figures(time, out, phi2, vin):
     return {"settle_us": worst(fine) * 1e6, "settle_1pct_us": worst(coarse) * 1e6}
 
 
+def held_drift(time, out, phi2, vin):
+    """Largest change in mV of the output over the late amplifying phase with no input step.
+
+    The first phase of the record follows the operating point, not a sampling phase,
+    so it is left out.
+    """
+    drifts = []
+    for rise, fall in phases(time, phi2)[1:]:
+        start_level = phase_value(time, out, rise)
+        if abs(phase_value(time, vin, rise) - start_level) > AT_RESET_LEVEL:
+            continue
+        end = fall - END_MARGIN
+        drifts.append(abs(phase_value(time, out, end) - phase_value(time, out, rise + DRIFT_FROM)) * 1e3)
+    if not drifts:
+        raise WaveformError("no amplifying phase with the input at the reset level, after the first")
+    return worst(drifts)
+
+
 def compared(tuned, monotonic):
     """The tuned amplifier's figures, and its 0.1% settling time against the monotonic tuning's."""
     return tuned | {"settle_mono_us": monotonic["settle_us"], "settle_ratio": monotonic["settle_us"] / tuned["settle_us"]}
@@ -46,8 +69,9 @@ def main(argv=None):
         return 2
     paths = argv or [os.path.join(folder, "settle.txt"), os.path.join(folder, "settle_mono.txt")]
     try:
-        tuned, monotonic = (settle_figures(*read_waveform(path, ["v(out)", "v(phi2)", "v(vin)"])) for path in paths)
-        figures = compared(tuned, monotonic)
+        waves = [read_waveform(path, ["v(out)", "v(phi2)", "v(vin)"]) for path in paths]
+        tuned, monotonic = (settle_figures(*wave) for wave in waves)
+        figures = compared(tuned, monotonic) | {"drift_mv": held_drift(*waves[0])}
     except (WaveformError, OSError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1

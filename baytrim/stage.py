@@ -1,11 +1,15 @@
-"""Figures of the whole-stage bench: calibration time, gain, offset and supply current."""
+"""Figures of the whole-stage bench: calibration time, gain, offset and supply current.
+
+The supply figure is the largest whole-period mean from enable on, since the stage is
+clocked through start-up and calibration too; the mean after done is given beside it.
+"""
 
 import os
 import sys
 
 import numpy as np
 
-from baytrim.measure import END_MARGIN, WaveformError, edges, mean_over, phase_value, phases, read_waveform
+from baytrim.measure import END_MARGIN, WaveformError, edges, mean_over, phase_value, phases, read_waveform, worst
 
 COLUMNS = ["v(out)", "v(phi1)", "v(phi2)", "v(vin)", "v(vcm)", "v(done)", "v(en)", "i(vsupply)"]
 
@@ -67,14 +71,26 @@ def reset_level(time, out, phi1, vcm, before):
     return phase_value(time, out, end) - phase_value(time, vcm, end)
 
 
-def supply_current(time, supply, phi1, after):
-    """Mean supply current over whole clock periods after a time, as a magnitude."""
+def period_starts(time, phi1, after):
+    """Rising phi1 edges after a time, which bound the whole clock periods."""
     level = 0.5 * float(np.max(phi1))
     starts = edges(time, phi1, level)
     starts = starts[starts > after]
     if starts.size < 2:
-        raise WaveformError("less than one whole clock period after done")
+        raise WaveformError(f"less than one whole clock period after {after * 1e6:.3f} us")
+    return starts
+
+
+def supply_current(time, supply, phi1, after):
+    """Mean supply current over whole clock periods after a time, as a magnitude."""
+    starts = period_starts(time, phi1, after)
     return abs(mean_over(time, supply, starts[0], starts[-1]))
+
+
+def peak_period_current(time, supply, phi1, after):
+    """Largest mean supply current of any whole clock period after a time, as a magnitude."""
+    starts = period_starts(time, phi1, after)
+    return worst(abs(mean_over(time, supply, begin, end)) for begin, end in zip(starts[:-1], starts[1:]))
 
 
 def stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply):
@@ -92,7 +108,8 @@ def stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply):
         "offset_mv": offset * 1e3,
         "reset_offset_mv": reset * 1e3,
         "injection_mv": (offset - 1.25 * reset) * 1e3,
-        "supply_ua": supply_current(time, supply, phi1, finish) * 1e6,
+        "supply_ua": peak_period_current(time, supply, phi1, enable) * 1e6,
+        "supply_done_ua": supply_current(time, supply, phi1, finish) * 1e6,
     }
 
 

@@ -3,34 +3,14 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+from baytrim.spice import ROOT, SimulationError, kit_subcircuits, printed, run
 MID_CODE = 32
 FULL_CODE = 63
 BITS = 6
 HELD_TOLERANCE_MV = 0.05
-
-
-class TrimError(RuntimeError):
-    pass
-
-
-def kit_subcircuits(names, defined):
-    """The kit's standard cells that the logic side uses and the sign-off netlist does not define already."""
-    text = KIT_CELLS.read_text()
-    blocks = []
-    for name in names:
-        if name.lower() in defined:
-            continue
-        match = re.search(rf"(?ims)^\.subckt {re.escape(name)}\b.*?^\.ends\b.*?$", text)
-        if not match:
-            raise TrimError(f"the kit has no standard cell {name}")
-        blocks.append(match[0])
-    return "\n".join(blocks)
 
 
 def logic_netlist(folder, netlist):
@@ -38,7 +18,7 @@ def logic_netlist(folder, netlist):
     text = (ROOT / "circuits/sar.spice").read_text()
     compiled = ROOT / "build/rtl/sar.vvp"
     if not compiled.is_file():
-        raise TrimError(f"{compiled} is missing; run make rtl first")
+        raise SimulationError(f"{compiled} is missing; run make rtl first")
 
     # ngspice lowers the case of a path in sim_args, so the file is linked under a plain name.
     link = folder / "sar.vvp"
@@ -46,7 +26,7 @@ def logic_netlist(folder, netlist):
     link.symlink_to(compiled)
     text = re.sub(r'"\$ROOT/build/rtl/sar\.vvp"', '"./sar.vvp"', text)
     if re.search(r"(?m)^[^*\n].*\$ROOT", text):
-        raise TrimError("circuits/sar.spice names a file under $ROOT other than build/rtl/sar.vvp")
+        raise SimulationError("circuits/sar.spice names a file under $ROOT other than build/rtl/sar.vvp")
 
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
     used = sorted(set(re.findall(r"(?i)\b(sg13g2_\w+)\b", text)))
@@ -73,11 +53,16 @@ xread vdd 0 out dcal comp readgate
 
 
 def sources(search):
-    """Supply, reference, common mode and phases. The DC run holds en high and rests in the reset phase."""
+    """Supply, reference, common mode and phases. The DC run holds en high and rests in the reset phase.
+
+    The search run starts as the stage bench does: en and phi1 high, so the operating point
+    has the bias on and the op-amp closed by the reset switch. en then falls at 1 us, which
+    resets the logic, and rises at 10 us.
+    """
     if search:
-        timing = """ven ens 0 pwl(0 0 10u 0 10.005u {vdd})
+        timing = """ven ens 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 10u 0 10.005u {vdd})
 vphi2 phi2s 0 pulse(0 {vdd} 0.1u 5n 5n 4.79u {period})
-vphi1 phi1s 0 pulse(0 {vdd} 5.1u 5n 5n 4.79u {period})"""
+vphi1 phi1s 0 pwl(0 {vdd} 5n 0 5.1u 0 5.105u {vdd} 9.9u {vdd} 9.905u 0 10.005u 0) r=5n"""
     else:
         timing = """ven ens 0 {vdd}
 vphi2 phi2s 0 0
@@ -161,24 +146,16 @@ save v(out) v(inp)
 
 
 def parse(log, wanted):
-    found = {}
-    for name, value in re.findall(r"(?m)^(search_\w+|dc_\w+) = (\S*)\s*$", log):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise TrimError(f"ngspice printed {name} = {value!r}, which is no number") from None
-    if missing := [name for name in wanted if name not in found]:
-        raise TrimError(f"ngspice printed no {', '.join(missing)}")
-    return found
+    return printed(log, r"search_\w+|dc_\w+", wanted)
 
 
 def figures(search, points):
     if search["search_finished"] != 1:
-        raise TrimError("the search never raised done")
+        raise SimulationError("the search never raised done")
 
     # Both runs must hold the same sample: the held offset of the search run is the DC point at its code.
     if abs(search["search_held_mv"] - points["dc_selected"]) > HELD_TOLERANCE_MV:
-        raise TrimError(f"the offset held after the search ({search['search_held_mv']:.4f} mV) differs from the DC point "
+        raise SimulationError(f"the offset held after the search ({search['search_held_mv']:.4f} mV) differs from the DC point "
                         f"at its code ({points['dc_selected']:.4f} mV), so the two runs did not draw the same sample")
     return {
         "code": int(search["search_code"]),
@@ -190,31 +167,22 @@ def figures(search, points):
     }
 
 
-def ngspice(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    trouble = re.findall(r"(?im)^.*(timestep too small|fatal|^error\b.*|simulation\(s\) aborted).*$", log)
-    if done.returncode != 0 or trouble:
-        raise TrimError(f"ngspice failed in {folder / name}.sp: {trouble[:2] or done.returncode}")
-    return log
-
-
 def simulate(folder, header, netlist, vdd, offset_mv=0.0, stop_us=640):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "logic.spice").write_text(logic_netlist(folder, netlist))
-    log = ngspice(folder, "search", search_deck(header, netlist, vdd, offset_mv, stop_us))
+    log = run(folder, "search", search_deck(header, netlist, vdd, offset_mv, stop_us))
     search = parse(log, ["search_code", "search_finished", "search_done_s", "search_held_mv"])
-    log = ngspice(folder, "points", dc_deck(header, netlist, int(search["search_code"]), offset_mv))
+    log = run(folder, "points", dc_deck(header, netlist, int(search["search_code"]), offset_mv))
     points = parse(log, ["dc_selected", "dc_mid", "dc_low", "dc_high"])
     return figures(search, points)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--offset-mv", type=float, default=0.0, help="test offset in series with the non-inverting input")
+    # signoff sim --at offset_mv=... sets the test offset through the environment
+    parser.add_argument("--offset-mv", type=float, default=float(os.environ.get("SIGNOFF_OFFSET_MV", "0")),
+                        help="test offset in series with the non-inverting input")
     parser.add_argument("--stop-us", type=float, default=640)
     args = parser.parse_args(argv)
     try:
@@ -226,7 +194,7 @@ def main(argv=None):
         return 2
     try:
         result = simulate(folder, header, netlist, vdd, args.offset_mv, args.stop_us)
-    except TrimError as error:
+    except SimulationError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -22,6 +22,7 @@ MODELS = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice", "models")
 OSDI = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
 STDCELLS = os.path.join(PDK, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 LIMITS = os.path.join(ROOT, "signoff", "baytrim.limits.toml")
+CROSSINGS = os.path.join(ROOT, "benches", "crossings.toml")
 DECK = os.path.join(ROOT, "benches", "settle.sp")
 CELLS = ["bias", "opamp", "trimdac", "network"]
 
@@ -33,8 +34,12 @@ MONOTONIC = 2e-4
 
 
 def corners():
-    with open(LIMITS, "rb") as handle:
-        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    """The specification's corners and the crossings of its ranges."""
+    found = {}
+    for path in (LIMITS, CROSSINGS):
+        with open(path, "rb") as handle:
+            found.update({corner["name"]: corner for corner in tomllib.load(handle)["corner"]})
+    return found
 
 
 def header(corner):
@@ -147,11 +152,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Run the settle bench over a grid of op-amp Cc and Rz at the corners, "
                     "print the table, and pick the minimum-settling and the monotonic tuning.")
-    parser.add_argument("--cc", default="1p,1.15p,1.3p,1.45p,1.6p,1.8p,2p,2.5p,3p,4p",
+    parser.add_argument("--cc", default="0.9p,1p,1.1p,1.2p,1.35p,1.5p,1.8p,2.2p,2.7p,3.3p",
                         help="Miller capacitor values, comma-separated (default: %(default)s)")
-    parser.add_argument("--rz", default="20k", help="nulling resistor values (default: %(default)s)")
-    parser.add_argument("--corners", default="tt,slow,fast,slow_cold",
-                        help="corners of the specification (default: %(default)s)")
+    parser.add_argument("--rz", default="25k", help="nulling resistor values (default: %(default)s)")
+    parser.add_argument("--corners", default="tt,slow,fast,slow_cold,ff_hot_low",
+                        help="corners of the specification or crossings of its ranges (default: %(default)s)")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "compsweep"),
                         help="run folder (default: %(default)s)")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once (default: 2)")

@@ -12,7 +12,9 @@ vsupply vdd 0 {vdd}
 iref vdd iref 1u
 
 * enable, common mode and input through 2 kohm
-ven ens 0 pwl(0 0 10u 0 10.005u {vdd})
+* en starts high, so the operating point has the bias on, and falls at 1 us to reset the
+* logic before the enable at 10 us that the figures count from.
+ven ens 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 10u 0 10.005u {vdd})
 ren ens en 2k
 vvcm vcms 0 {vcmv}
 rvcm vcms vcm 2k

@@ -3,9 +3,10 @@
 .subckt network vdd vss vin vcm phi1 phi2 cal zero inp inn out
 
 * non-inverting input
-* An always-on switch ties inp to vcm in every mode. It has the same size as the
-* inn tie, so both inputs see the same source resistance to vcm during cal.
+* An always-on gate ties inp to vcm in every mode. Its NMOS half has the size of the
+* inn tie, so both inputs see about the same source resistance to vcm during cal.
 xinp inp vdd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xinpp inp vss vcm vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * clock and mode inputs
 xinvp1 p1b phi1 vdd vss sg13g2_inv_1
@@ -25,8 +26,10 @@ xdel3 p1db del2 vdd vss sg13g2_inv_1
 * switch drives
 * sample: late phi1 and not cal
 xgsample gsample p1db cal vdd vss sg13g2_nor2_1
+xgsampleb gsampleb gsample vdd vss sg13g2_inv_1
 * bottom plate to vcm: phi2 or cal
 xghold ghold p2b calb vdd vss sg13g2_nand2_1
+xgholdb gholdb ghold vdd vss sg13g2_inv_1
 * top plate to vcm: early phi1 or cal
 xgpark gpark p1b calb vdd vss sg13g2_nand2_1
 xgparkb gparkb gpark vdd vss sg13g2_inv_1
@@ -42,29 +45,33 @@ xgresetn gresetn gresetp vdd vss sg13g2_inv_1
 xgtie gtie calb zero vdd vss sg13g2_nor2_1
 
 * capacitors
-* Cu is a 12.9 um square cap_cmim, about 250 fF. Cs is four repeated units and Cf one,
-* top plates on the inverting side.
-xcs1 top bot cap_cmim w=12.9u l=12.9u
-xcs2 top bot cap_cmim w=12.9u l=12.9u
-xcs3 top bot cap_cmim w=12.9u l=12.9u
-xcs4 top bot cap_cmim w=12.9u l=12.9u
-xcf inn out cap_cmim w=12.9u l=12.9u
+* Cu is a 16.3 um square cap_cmim, about 400 fF. Cs is four repeated units and Cf one,
+* top plates on the inverting side. 400 fF rather than 250 fF halves the held-output
+* drift that the gate current into inn gives, at 9% more load on the op-amp.
+xcs1 top bot cap_cmim w=16.3u l=16.3u
+xcs2 top bot cap_cmim w=16.3u l=16.3u
+xcs3 top bot cap_cmim w=16.3u l=16.3u
+xcs4 top bot cap_cmim w=16.3u l=16.3u
+xcf inn out cap_cmim w=16.3u l=16.3u
 
-* bottom-plate switches
-* NMOS only, because vin and vcm stay below 0.45 V
+* bottom-plate gates
 xsample bot gsample vin vss sg13_lv_nmos w=1u l=0.13u
+xsamplep bot gsampleb vin vdd sg13_lv_pmos w=1u l=0.13u
 xhold bot ghold vcm vss sg13_lv_nmos w=1u l=0.13u
+xholdp bot gholdb vcm vdd sg13_lv_pmos w=1u l=0.13u
 
 * top-plate switches
-* Minimum length and small width to keep the channel charge near 0.1 fC.
+* NMOS only, like the unity-gain switch below: the top plate joins the floating inn
+* while the stage amplifies.
 xpark top gpark vcm vss sg13_lv_nmos w=0.3u l=0.13u
-xjoin top gjoin inn vss sg13_lv_nmos w=0.3u l=0.13u
+* The narrowest device, because its gate current flows into inn all through the
+* amplifying phase.
+xjoin top gjoin inn vss sg13_lv_nmos w=0.15u l=0.13u
 xtie inn gtie vcm vss sg13_lv_nmos w=0.3u l=0.13u
 
 * unity-gain switch
-* NMOS only. It is closed only with both ends near vcm, and its source is the low end
-* while out returns from 0.7 V. A PMOS half would leak about 30 pA from its n-well into
-* inn at 125 C, which drifts out by 0.6 mV over the amplifying phase.
+* NMOS only, as the top-plate switches: a PMOS half leaks from its n-well into the
+* floating inn at 125 C and drifts the held output.
 xresetn inn gresetn out vss sg13_lv_nmos w=0.3u l=0.13u
 
 * dummies
@@ -72,7 +79,7 @@ xresetn inn gresetn out vss sg13_lv_nmos w=0.3u l=0.13u
 * charge that each opening switch leaves on the top plate or on inn. The join dummy is
 * full width, since the whole join channel charge comes from the floating node.
 xdpark top gparkb top vss sg13_lv_nmos w=0.15u l=0.13u
-xdjoin inn gjoinb inn vss sg13_lv_nmos w=0.3u l=0.13u
+xdjoin inn gjoinb inn vss sg13_lv_nmos w=0.15u l=0.13u
 xdresetn inn gresetp inn vss sg13_lv_nmos w=0.15u l=0.13u
 
 * wire loads

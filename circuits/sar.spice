@@ -14,7 +14,10 @@ abridge_in [clk en comp] [clk_d en_d comp_d] sar_in
 alogic [clk_d en_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d cal_d zero_d done_d] sar_rtl
 
 * output bridges
-.model sar_out dac_bridge out_low=0 out_high={vdd}
+* The registers are unknown only at t = 0 of a run that starts with en high, before en
+* first falls. A flip-flop powers up at 0 or 1, never between, so an unknown output is
+* driven low instead of the bridge's default mid level.
+.model sar_out dac_bridge out_low=0 out_high={vdd} out_undef=0
 abridge_out [code5_d code4_d code3_d code2_d code1_d code0_d cal_d zero_d done_d]
 + [code5_a code4_a code3_a code2_a code1_a code0_a cal_a zero_a done_a] sar_out
 

@@ -54,10 +54,4 @@ xsb5 trimb code5n d5 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xur sr vbpd vdd vdd sg13_lv_pmos w=2.9u l=10u ng=1 m=1
 xcr dr vbpc sr vdd sg13_lv_pmos w=2.9u l=2u ng=1 m=1
 xsr trima caln dr vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-
-* wire loads
-xw0 d5 vss cparasitic c=2f
-xw1 s5 vss cparasitic c=2f
-xw2 vbpd vss cparasitic c=5f
-xw3 vbpc vss cparasitic c=5f
 .ends

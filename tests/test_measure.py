@@ -259,13 +259,14 @@ def test_read_bad_files(name):
 PERIOD = 10e-6
 
 
-def clocked_stage(amplify_zetas, inverted=False, cut=None, seed=8):
+def clocked_stage(amplify_zetas, inverted=False, cut=None, seed=8, drifts=None):
     """Waveforms of a clocked gain-of-4 stage with one second-order response per period.
 
     Period k samples on phi1 (0.1 to 4.9 us) and amplifies on phi2 (5.1 to
     9.9 us). Even periods have vin = vcm + 0.1 V and odd ones vin = vcm, so
-    every other amplifying phase is a 0.4 V step. Returns the waveforms and
-    the analytic output for the reference.
+    every other amplifying phase is a 0.4 V step. drifts maps a period to a
+    slope in V/s that the output follows through that amplifying phase.
+    Returns the waveforms and the analytic output for the reference.
     """
     vcm, wn = 0.3, 2 * math.pi * 1e6
     count = len(amplify_zetas)
@@ -280,7 +281,9 @@ def clocked_stage(amplify_zetas, inverted=False, cut=None, seed=8):
 
     def analytic(t, k):
         step = 0.4 if k % 2 == 0 else 0.0
-        return vcm + step * second_order_step(np.asarray(t) - (k * PERIOD + 5.1e-6), amplify_zetas[k], wn)
+        elapsed = np.asarray(t) - (k * PERIOD + 5.1e-6)
+        slope = (drifts or {}).get(k, 0.0)
+        return vcm + step * second_order_step(elapsed, amplify_zetas[k], wn) + slope * np.clip(elapsed, 0.0, None)
 
     out = np.full_like(time, vcm)
     for k in range(count):
@@ -329,6 +332,35 @@ def test_settle_without_a_step_fails():
         settle.settle_figures(time, np.full_like(out, 0.3), phi2, vin)
 
 
+def expected_drift_mv(slope):
+    # from 1.5 us after phi2 rises to 50 ns before it falls (5.1 to 9.9 us)
+    return abs(slope) * (9.9e-6 - 0.05e-6 - 5.1e-6 - 1.5e-6) * 1e3
+
+
+@pytest.mark.parametrize("drifts", [{1: -30.0, 3: 10.0}, {1: 10.0, 3: -30.0}])
+def test_drift_picks_the_largest_in_either_order(drifts):
+    time, out, _, phi2, vin, _ = clocked_stage([0.6, 0.6, 0.6, 0.6], drifts=drifts)
+    assert settle.held_drift(time, out, phi2, vin) == pytest.approx(expected_drift_mv(30.0), rel=1e-3)
+
+
+def test_drift_is_a_magnitude():
+    time, out, _, phi2, vin, _ = clocked_stage([0.6, 0.6, 0.6, 0.6], drifts={3: -50.0})
+    assert settle.held_drift(time, out, phi2, vin) == pytest.approx(expected_drift_mv(50.0), rel=1e-3)
+    assert expected_drift_mv(50.0) == pytest.approx(0.1625)
+
+
+def test_drift_ignores_the_steps_and_the_first_phase():
+    # a drift on a step phase, or on the first phase, is no held-output drift
+    time, out, _, phi2, vin, _ = clocked_stage([0.6, 0.6, 0.6, 0.6], drifts={0: -80.0, 2: 60.0, 3: 5.0})
+    assert settle.held_drift(time, out, phi2, vin) == pytest.approx(expected_drift_mv(5.0), rel=1e-3)
+
+
+def test_drift_needs_a_phase_at_the_reset_level():
+    time, out, _, phi2, vin, _ = clocked_stage([0.6, 0.6])
+    with pytest.raises(WaveformError, match="reset level"):
+        settle.held_drift(time, out, phi2, vin + 0.05)
+
+
 def write_waveform(path, time, columns):
     names = " ".join(f"{name:>18}" for name in columns)
     rows = np.column_stack([time, *columns.values()])
@@ -349,7 +381,8 @@ def test_settle_command(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settle.main([]) == 0
     printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-    assert set(printed) == {"settle_us", "settle_1pct_us", "settle_mono_us", "settle_ratio"}
+    assert set(printed) == {"settle_us", "settle_1pct_us", "settle_mono_us", "settle_ratio", "drift_mv"}
+    assert printed["drift_mv"] == pytest.approx(0.0, abs=1e-9)
     fast = expected_settling(tuned, 2, 1e-3) * 1e6
     slow = expected_settling(monotonic, 0, 1e-3) * 1e6
     assert printed["settle_us"] == pytest.approx(fast, rel=5e-3)
@@ -403,7 +436,7 @@ def test_settle_command_fails_on_garbled_file(name, tmp_path):
 # stage bench
 
 def calibrated_stage(gain=3.98, offset=0.5e-3, done_at=610.5e-6, supply_mean=12e-6, vin_switch=2.5e-6,
-                     reset_offset=0.3e-3, edge_kick=0.0):
+                     reset_offset=0.3e-3, edge_kick=0.0, bumps=None):
     """Waveforms of a whole-stage run: calibration from en at 20 us, then settled amplifying phases.
 
     Period k samples vin = vcm + 0.1 V when k is odd and vin = vcm when k is
@@ -436,6 +469,10 @@ def calibrated_stage(gain=3.98, offset=0.5e-3, done_at=610.5e-6, supply_mean=12e
     kicked = ((phase_in_period > 4.88e-6) & (phase_in_period < 5.0e-6)) | (phase_in_period > 9.88e-6)
     out = np.where(kicked, out + edge_kick * (out - vcm), out)
     supply = -(supply_mean + 6e-6 * np.sin(2 * math.pi * time / PERIOD))
+    # extra current through the middle of whole periods, as (period index, amps)
+    for period, extra in (bumps or []):
+        inside = (time > period * PERIOD + 2e-6) & (time < period * PERIOD + 7e-6)
+        supply = np.where(inside, supply - extra, supply)
     return time, out, phi1, phi2, vin, vcm_wave, done, en, supply
 
 
@@ -445,6 +482,7 @@ def test_stage_figures():
     assert figures["gain"] == pytest.approx(3.98, rel=1e-6)
     assert figures["offset_mv"] == pytest.approx(0.5, rel=1e-4)
     assert figures["supply_ua"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["supply_done_ua"] == pytest.approx(12.0, rel=1e-3)
     assert figures["reset_offset_mv"] == pytest.approx(0.3, rel=1e-4)
     assert figures["injection_mv"] == pytest.approx(0.5 - 1.25 * 0.3, rel=1e-4)
 
@@ -482,6 +520,23 @@ def test_stage_supply_is_over_whole_periods():
     assert mean_over(time, -supply, 620e-6, 675e-6) != pytest.approx(12e-6, rel=1e-2)
 
 
+@pytest.mark.parametrize("bumps", [[(3, 20e-6), (30, 10e-6)], [(3, 10e-6), (30, 20e-6)]])
+def test_stage_supply_is_the_largest_period_in_either_order(bumps):
+    # 20 uA for half of one period adds 10 uA to that period's mean
+    figures = stage.stage_figures(*calibrated_stage(bumps=bumps))
+    assert figures["supply_ua"] == pytest.approx(22.0, rel=1e-3)
+    assert figures["supply_done_ua"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_stage_supply_counts_from_enable_to_the_end():
+    # en rises at 20 us: the period from 10 us is before enable, the one from 680 us after done
+    figures = stage.stage_figures(*calibrated_stage(bumps=[(1, 40e-6)]))
+    assert figures["supply_ua"] == pytest.approx(12.0, rel=1e-3)
+    figures = stage.stage_figures(*calibrated_stage(bumps=[(68, 8e-6)]))
+    assert figures["supply_ua"] == pytest.approx(16.0, rel=1e-3)
+    assert figures["supply_done_ua"] > 12.0
+
+
 def test_stage_without_done_fails():
     waves = list(calibrated_stage(done_at=800e-6))
     with pytest.raises(WaveformError, match="done"):
@@ -507,7 +562,8 @@ def test_stage_command(tmp_path, capsys):
     write_waveform(tmp_path / "stage.txt", time, dict(zip(stage.COLUMNS, waves)))
     assert stage.main([str(tmp_path / "stage.txt")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert list(printed) == ["done_us", "gain", "offset_mv", "reset_offset_mv", "injection_mv", "supply_ua"]
+    assert list(printed) == ["done_us", "gain", "offset_mv", "reset_offset_mv", "injection_mv", "supply_ua",
+                             "supply_done_ua"]
     assert float(printed["gain"]) == pytest.approx(3.98, rel=1e-5)
 
 

@@ -1,0 +1,138 @@
+"""ac bench: the open-loop gain, both loops by double injection, and the saturation margins."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from baytrim.loop import COLUMNS as LOOP_COLUMNS
+from baytrim.loop import loop_figures, middlebrook
+from baytrim.measure import WaveformError, read_waveform
+from baytrim.spice import ROOT, SimulationError, kit_subcircuits, printed, run, transistors
+
+DECK = ROOT / "benches" / "ac.sp"
+
+# Devices that must be saturated, as (label, instance in the deck, subcircuit, drain, gate, source).
+# They are found by their nets, so that every unit of an extracted device is probed too.
+SATURATED = [
+    ("m1", "xamp1", "opamp", "trima", "inn", "tail"),
+    ("m2", "xamp1", "opamp", "trimb", "inp", "tail"),
+    ("m4", "xamp1", "opamp", "trimb", "trima", "mb"),
+    ("m5", "xamp1", "opamp", "tail", "vbp", "vdd"),
+    ("m6", "xamp1", "opamp", "out", "trimb", "m6"),
+    ("m7", "xamp1", "opamp", "out", "vbp", "vdd"),
+    ("nopc", "xbias1", "bias", "vbp", "vbn", "nbp"),
+    ("nocc", "xbias1", "bias", "vbpc", "vbn", "nbc"),
+    ("nodc", "xbias1", "bias", "vbpd", "vbn", "nbd"),
+    *[(f"unit{bit}", "xdac1", "trimdac", f"s{bit}", "vbpd", "vdd") for bit in range(6)],
+    *[(f"cascode{bit}", "xdac1", "trimdac", f"d{bit}", "vbpc", f"s{bit}") for bit in range(6)],
+]
+
+# quantities of the open-loop op-amp, summed over the units of a device
+SUMS = [("gm1_us", "m2", "gm", 1e6), ("opamp_ua", "m5", "ids", 1e6), ("opamp_ua", "m7", "ids", 1e6)]
+
+
+def probes(netlist_text):
+    """ngspice lines that print every probed device's vsat, gm and ids, and the labels' devices."""
+    units = {}
+    for label, instance, subckt, drain, gate, source in SATURATED:
+        found = [device for device in transistors(netlist_text, subckt)
+                 if (device.drain, device.gate, device.source) == (drain, gate, source)]
+        if not found:
+            raise SimulationError(f"no device of {subckt} has drain {drain}, gate {gate} and source {source}")
+        units[label] = [(f"{instance}.{device.name}", device.model) for device in found]
+
+    lines = []
+    for label, devices in units.items():
+        for index, (path, model) in enumerate(devices):
+            for quantity in ("vsat", "gm", "ids"):
+                name = f"{quantity}_{label}_{index}"
+                lines.append(f"let {name} = @n.{path}.n{model}[{quantity}]")
+                lines.append(f'echo "{name} = $&{name}"')
+    return "\n".join(lines), {label: len(devices) for label, devices in units.items()}
+
+
+def deck(header, netlist):
+    """benches/ac.sp on the sign-off's netlist, with the device probes after its operating point.
+
+    A block that the sign-off's netlist does not define (one not listed for the bench) keeps
+    the deck's own include of its schematic.
+    """
+    text = DECK.read_text()
+    title, body = text.split("\n", 1)
+    cells = Path(netlist).read_text()
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", cells)}
+    kept = []
+
+    def include(match):
+        path = (DECK.parent / match[1]).resolve()
+        if path.stem.lower() in defined:
+            return ""
+        kept.append(path.read_text())
+        return f'.include "{path}"\n'
+
+    body = re.sub(r"(?m)^\.include (\.\./circuits/\S+)\n", include, body)
+    body = re.sub(r"(?m)^\.include nextstage\.spice$", f'.include "{DECK.parent / "nextstage.spice"}"', body)
+    lines, counts = probes("\n".join([cells, *kept]))
+    body, found = re.subn(r"(?m)^op$", f"op\n{lines}", body, count=1)
+    if found != 1:
+        raise SimulationError(f"{DECK} has no op line in its control section")
+    used = sorted({name.lower() for text in kept for name in re.findall(r"(?i)\b(sg13g2_\w+)\b", text)})
+    kit = kit_subcircuits(used, defined)
+    return f'{title}\n.include "{header}"\n.include "{netlist}"\n{kit}\n{body}', counts
+
+
+def margins(values, counts):
+    """Least saturation margin in mV of each label, and of all of them."""
+    figures = {f"margin_{label}_mv": 1e3 * min(values[f"vsat_{label}_{index}"] for index in range(count))
+               for label, count in counts.items()}
+    figures["margin_min_mv"] = min(figures.values())
+    return figures
+
+
+def sums(values, counts):
+    figures = {}
+    for name, label, quantity, scale in SUMS:
+        total = sum(abs(values[f"{quantity}_{label}_{index}"]) for index in range(counts[label]))
+        figures[name] = figures.get(name, 0.0) + scale * total
+    return figures
+
+
+def simulate(folder, header, netlist):
+    folder = Path(folder)
+    text, counts = deck(header, netlist)
+    log = run(folder, "ac", text)
+    wanted = [f"{quantity}_{label}_{index}" for label, count in counts.items()
+              for index in range(count) for quantity in ("vsat", "gm", "ids")]
+    values = printed(log, r"(?:vsat|gm|ids)_\w+", wanted)
+    deck_figures = {name: float(value) for name, value in
+                    re.findall(r"(?m)^(dc_gain_db|copy_\w+|out_dc_v)\s*=\s*(\S+)", log)}
+    for name in ("dc_gain_db", "copy_error_mv", "out_dc_v"):
+        if name not in deck_figures:
+            raise SimulationError(f"ngspice printed no {name}")
+
+    frequency, *columns = read_waveform(folder / "loops.txt", LOOP_COLUMNS, first="frequency")
+    tv_amplify, ti_amplify, tv_reset, ti_reset, gain = (columns[k] + 1j * columns[k + 1] for k in range(0, 10, 2))
+    loops = loop_figures(frequency, middlebrook(tv_amplify, ti_amplify), middlebrook(tv_reset, ti_reset), gain)
+    return deck_figures | margins(values, counts) | sums(values, counts) | loops
+
+
+def main(argv=None):
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"ac: {missing} is not set; run this bench through signoff", file=sys.stderr)
+        return 2
+    try:
+        figures = simulate(folder, header, netlist)
+    except (SimulationError, WaveformError, OSError) as error:
+        print(f"ac: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+"""Loop gain of both phases from the ac bench's double injection: crossover, phase margin, damping."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from baytrim.measure import WaveformError, read_waveform
+
+COLUMNS = [f"{part}({name})" for name in ("tv_amplify", "ti_amplify", "tv_reset", "ti_reset", "gain")
+           for part in ("real", "imag")]
+
+# band of the two-pole fit, as fractions of the crossover frequency
+FIT_BAND = (0.25, 2.0)
+
+# beta is read where the capacitors alone set it, A0 at the lowest frequency
+BETA_FREQUENCY = 1e3
+
+
+def middlebrook(tv, ti):
+    """Loop gain from the voltage and current injection ratios at one break."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def crossover(frequency, loop):
+    """First frequency where |loop| falls through 1, interpolated in log-log."""
+    magnitude = np.log(np.abs(loop))
+    found = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
+    if found.size == 0:
+        raise WaveformError("the loop gain never falls through 1")
+    i = int(found[0])
+    share = magnitude[i] / (magnitude[i] - magnitude[i + 1])
+    return float(math.exp(math.log(frequency[i]) + share * (math.log(frequency[i + 1]) - math.log(frequency[i]))))
+
+
+def value_at(frequency, loop, at):
+    """Complex loop gain at one frequency, interpolated in log frequency."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise WaveformError(f"no data at {at:.6g} Hz")
+    position = np.log(frequency)
+    return complex(np.interp(math.log(at), position, loop.real), np.interp(math.log(at), position, loop.imag))
+
+
+def phase_margin(frequency, loop):
+    """Crossover frequency and 180 degrees plus the loop's phase there."""
+    fc = crossover(frequency, loop)
+    phase = math.degrees(np.angle(value_at(frequency, loop, fc)))
+    return fc, 180.0 + phase
+
+
+def damping(frequency, loop):
+    """Damping of the closed loop's two dominant poles.
+
+    The loop gain around crossover is fitted, by least squares on
+    T s (1 + s/p) = K (1 + s/z), with an integrator, a second pole p and a zero z.
+    The closed loop then has s^2/p + (1 + K/z) s + K = 0. The fit runs in frequency
+    normalised to the crossover, to keep its columns of one size.
+    """
+    fc = crossover(frequency, loop)
+    band = (frequency >= FIT_BAND[0] * fc) & (frequency <= FIT_BAND[1] * fc)
+    if np.count_nonzero(band) < 3:
+        raise WaveformError(f"fewer than 3 points between {FIT_BAND[0]} and {FIT_BAND[1]} times the crossover")
+    x = 1j * frequency[band] / fc
+    gain = loop[band]
+
+    # unknowns wc/p, K/wc and K/z
+    rows = np.zeros((2 * x.size, 3))
+    rows[0::2, 0] = (gain * x * x).real
+    rows[1::2, 0] = (gain * x * x).imag
+    rows[0::2, 1] = -1.0
+    rows[1::2, 2] = -x.imag
+    target = np.empty(2 * x.size)
+    target[0::2] = (-gain * x).real
+    target[1::2] = (-gain * x).imag
+    pole_term, dc_term, zero_term = np.linalg.lstsq(rows, target, rcond=None)[0]
+    if not (pole_term > 0 and dc_term > 0):
+        raise WaveformError("the loop gain around crossover is not an integrator with a second pole")
+    return float((1 + zero_term) / (2 * math.sqrt(pole_term * dc_term)))
+
+
+def loop_figures(frequency, amplify, reset, gain):
+    cross_amplify, margin_amplify = phase_margin(frequency, amplify)
+    cross_reset, margin_reset = phase_margin(frequency, reset)
+
+    # static gain error of the closed loop, 1/(1 + A0 beta)
+    beta = abs(value_at(frequency, amplify, BETA_FREQUENCY)) / abs(value_at(frequency, gain, BETA_FREQUENCY))
+    open_loop = abs(gain[0])
+    return {
+        "cross_amplify_mhz": cross_amplify / 1e6,
+        "pm_amplify_deg": margin_amplify,
+        "cross_reset_mhz": cross_reset / 1e6,
+        "pm_reset_deg": margin_reset,
+        "damping": damping(frequency, amplify),
+        "beta": beta,
+        "gain_error_pct": 100 / (1 + open_loop * beta),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loops.txt")
+    try:
+        frequency, *columns = read_waveform(path, COLUMNS, first="frequency")
+        tv_amplify, ti_amplify, tv_reset, ti_reset, gain = (columns[k] + 1j * columns[k + 1] for k in range(0, 10, 2))
+        figures = loop_figures(frequency, middlebrook(tv_amplify, ti_amplify), middlebrook(tv_reset, ti_reset), gain)
+    except (WaveformError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,86 @@
+"""Running ngspice for the command benches, and reading the devices of a netlist."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+TROUBLE = re.compile(r"(?im)^.*(timestep too small|fatal|^error\b.*|simulation\(s\) aborted).*$")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, or printed no usable figure."""
+
+
+def run(folder, name, text):
+    """Write a deck into folder and run ngspice on it; returns its log or raises on any trouble."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    trouble = TROUBLE.findall(log)
+    if done.returncode != 0 or trouble:
+        raise SimulationError(f"ngspice failed in {folder / name}.sp: {trouble[:2] or done.returncode}")
+    return log
+
+
+def printed(log, pattern, wanted):
+    """name = number lines of a log whose names match pattern; every wanted name must be there."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^({pattern}) = (\S*)\s*$", log):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"ngspice printed {name} = {value!r}, which is no number") from None
+    if missing := [name for name in wanted if name not in found]:
+        raise SimulationError(f"ngspice printed no {', '.join(missing)}")
+    return found
+
+
+def kit_subcircuits(names, defined):
+    """The kit's standard cells among names that the netlist does not define already."""
+    text = KIT_CELLS.read_text()
+    blocks = []
+    for name in names:
+        if name.lower() in defined:
+            continue
+        match = re.search(rf"(?ims)^\.subckt {re.escape(name)}\b.*?^\.ends\b.*?$", text)
+        if not match:
+            raise SimulationError(f"the kit has no standard cell {name}")
+        blocks.append(match[0])
+    return "\n".join(blocks)
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    model: str
+
+
+def transistors(text, subckt):
+    """The kit MOS devices of one subcircuit of a netlist, extracted or drawn by hand."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    inside, found = False, []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt.lower()
+            continue
+        if keyword.startswith(".ends"):
+            if inside:
+                return found
+            continue
+        if inside and keyword.startswith("x") and len(words) > 5 and words[5].lower() in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            found.append(Transistor(keyword, words[1].lower(), words[2].lower(), words[3].lower(), words[5].lower()))
+    raise SimulationError(f"the netlist has no subcircuit {subckt}")

@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+"""Write the crossings document from the runs that make crossings leaves in build/crossings."""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "benches/crossings.toml"
+DOC = ROOT / "doc/crossings.rst"
+
+BLOCKS = {"startup": "bias", "ac": "op-amp", "dac": "trim DAC", "settle": "network", "trim": "read gate and logic"}
+
+# The sign-off holds these figures of other benches to the same quantity, so their rows judge them here.
+STAND_INS = {"dac.range_up_mv": "trim_range_up", "dac.range_down_mv": "trim_range_down", "trim.done_us": "done_time"}
+
+# printed figures with no row
+NOTED = {
+    "ac.margin_min_mv": "least saturation margin of the listed op-amp, bias and DAC devices (mV)",
+    "ac.gm1_us": "input pair transconductance (uS)",
+    "settle.drift_mv": "drift of the held output over the amplifying phase (mV)",
+    "trim.code": "code selected by the search",
+    "trim.offset_untrimmed_mv": "offset at mid code (mV)",
+}
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURES = re.compile(rf"^\w+={NUMBER}(?:, \w+={NUMBER})*$")
+
+
+class RunError(ValueError):
+    """A run record that is missing, truncated or garbled."""
+
+
+def load(path):
+    """A configuration with its includes, as one list of corners and one of rows."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    corners, rows = [], []
+    includes = config.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        more_corners, more_rows = load(ROOT / include)
+        corners += more_corners
+        rows += more_rows
+    return corners + config.get("corner", []), rows + config.get("spec", [])
+
+
+def read_log(path, bench):
+    """Command, date, exit status, the figures or failure of each run, and signoff's closing line."""
+    if not path.is_file():
+        raise RunError(f"{path}: no run log (run make crossings)")
+    record = {"runs": {}, "closing": ""}
+    for line in path.read_text().splitlines():
+        if match := re.match(r"^(command|date|exit): (.*)$", line):
+            record[match[1]] = match[2].strip()
+        elif match := re.match(rf"^{re.escape(bench)} ([^:]+): (.*)$", line):
+            text = match[2].strip()
+            if FIGURES.match(text):
+                record["runs"][match[1]] = {name: float(value) for name, value in
+                                            (pair.split("=") for pair in text.split(", "))}
+            else:
+                record["runs"][match[1]] = text
+        elif line.startswith(("Not a sign-off.", "SIGNOFF ERROR")):
+            record["closing"] = line.split("; runs in")[0].strip()
+    for key in ("command", "date", "exit"):
+        if key not in record:
+            raise RunError(f"{path}: no '{key}:' line, so the run record is truncated")
+    if not re.fullmatch(r"\d+", record["exit"]):
+        raise RunError(f"{path}: exit status {record['exit']!r} is no number")
+    return record
+
+
+def read_values(path):
+    """signoff's values.csv as {(row, where): value}."""
+    if not path.is_file():
+        raise RunError(f"{path}: missing")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise RunError(f"{path}: header is {lines[0] if lines else 'missing'}, not {VALUES_HEADER}")
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(VALUES_HEADER):
+            raise RunError(f"{path}:{number}: {len(line)} fields for {len(VALUES_HEADER)}")
+        try:
+            values[line[0], line[1]] = float(line[2])
+        except ValueError:
+            raise RunError(f"{path}:{number}: value {line[2]!r} is no number") from None
+    return values
+
+
+def read_statuses(path):
+    """signoff's table.md as {about: status}."""
+    if not path.is_file():
+        raise RunError(f"{path}: missing")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    if not cells or cells[0] != TABLE_HEADER:
+        raise RunError(f"{path}: header is {cells[0] if cells else 'missing'}, not {TABLE_HEADER}")
+    statuses = {}
+    for line in cells[2:]:
+        if len(line) != len(TABLE_HEADER):
+            raise RunError(f"{path}: a line has {len(line)} cells for {len(TABLE_HEADER)}")
+        statuses[line[0]] = line[-1]
+    return statuses
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    if high is not None:
+        return f"at most {high:g}"
+    return "no limit"
+
+
+def verdict(value, row):
+    low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        return ""
+    met = (low is None or value >= low) and (high is None or value <= high)
+    return "" if met else " (missed)"
+
+
+def judged(bench, rows):
+    """(figure, row, note) for every row that judges a figure of this bench."""
+    by_name = {row["name"]: row for row in rows}
+    found = [(row["figure"], row, None) for row in rows if row["figure"].split(".")[0] == bench]
+    found += [(figure, by_name[name], f"stands in for the {by_name[name]['figure']} row")
+              for figure, name in STAND_INS.items() if figure.split(".")[0] == bench]
+    return found
+
+
+def bench_results(bench, folder, rows, crossings):
+    """The run record and one table line for each judged figure."""
+    record = read_log(folder / f"{bench}.log", bench)
+    spec = folder / bench / "spec"
+    if record["exit"] == "2" and not spec.exists():
+        values, statuses = {}, {}
+    else:
+        values, statuses = read_values(spec / "values.csv"), read_statuses(spec / "table.md")
+
+    lines = []
+    for figure, row, note in judged(bench, rows):
+        name = figure.split(".")[1]
+        cells = []
+        for crossing in crossings:
+            run = record["runs"].get(crossing)
+            if (row["name"], crossing) in values and note is None:
+                value = values[row["name"], crossing]
+            elif isinstance(run, dict) and name in run:
+                value = run[name]
+            else:
+                cells.append("failed" if not isinstance(run, dict) else "not printed")
+                continue
+            cells.append(f"{value:.4g}{verdict(value, row)}")
+        if note:
+            status = f"compared here; {note}"
+        elif row["name"] in values or row.get("about", row["name"]) in statuses:
+            status = statuses.get(row.get("about", row["name"]), "not in signoff's table")
+        else:
+            status = "compared here; signoff sim leaves sampled rows out at --samples 0"
+        kind = " (stretch)" if row.get("stretch") else ""
+        lines.append([f"``{row['name']}``{kind}", f"{limit_text(row)} {row.get('unit', '')}".strip(), *cells, status])
+    return record, lines
+
+
+def noted_lines(records, crossings):
+    lines = []
+    for figure, about in NOTED.items():
+        bench, name = figure.split(".")
+        runs = records[bench]["runs"]
+        cells = [f"{runs[c][name]:.4g}" if isinstance(runs.get(c), dict) and name in runs[c] else "failed"
+                 for c in crossings]
+        lines.append([f"``{figure}``", about, *cells])
+    return lines
+
+
+def table(header, lines, widths=None):
+    text = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        text.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    text.append("")
+    for line in [header, *lines]:
+        text.append(f"   * - {line[0]}")
+        text += [f"     - {cell}" for cell in line[1:]]
+    return "\n".join(text) + "\n"
+
+
+def document(corners, records, results, crossings):
+    by_name = {corner["name"]: corner for corner in corners}
+    corner_lines = [[name, by_name[name]["process"], f"{by_name[name]['vdd']:g}", f"{by_name[name]['temp']:g}",
+                     by_name[name].get("res", "typical"), by_name[name].get("cap", "typical")] for name in crossings]
+    run_lines = [[f"``{bench}``", BLOCKS[bench], f"``{record['command']}``", record["date"], record["exit"],
+                  record["closing"] or "no closing line"] for bench, record in records.items()]
+    failures = [f"- ``{bench}`` at {crossing}: {run}" for bench, record in records.items()
+                for crossing in crossings if not isinstance(record["runs"].get(crossing), dict)
+                for run in [record["runs"].get(crossing, "no line for this crossing in the log")]]
+    missed = sum(cell.endswith("(missed)") for lines in results.values() for line in lines for cell in line)
+
+    parts = [
+        ".. Generated by benches/crossings.py from the runs of make crossings. Edit the script, not this file.\n",
+        "Crossings of the ranges\n=======================\n",
+        "The sign-off holds the stage at tt, slow (ss, 1.08 V, 125 C), fast (ff, 1.32 V, -40 C) and slow_cold. "
+        "Those corners move process, supply, temperature and passives together, so a few combinations that the "
+        "specification's ranges also allow are never simulated there. We run each block's shortest testbench once "
+        "at these crossings, outside CI, on the nominal sample (no mismatch). slow_cold is the sign-off's own "
+        "corner for slow and cold, ff_hot_low is fast transistors hot at low supply, and ss_rc_bcs and ff_rc_wcs "
+        "put the passives at the opposite end from the transistors.\n",
+        table(["Crossing", "Process", "Supply (V)", "Temperature (C)", "Resistors", "Capacitors"], corner_lines),
+        "\nRuns\n----\n",
+        "``make crossings`` runs ``signoff sim benches/crossings.toml BENCH`` for each testbench below, with "
+        "``--corner`` set to the four crossings and ``--samples 0``, each into its own folder under "
+        "``build/crossings``. ``benches/crossings.py`` then reads signoff's ``spec/values.csv`` and "
+        "``spec/table.md`` and the figures printed by every run, and writes this file, which is generated and "
+        "should not be edited by hand. A run that fails is listed as failed. The last column is signoff's own "
+        "summary of the netlists that were simulated.\n",
+        table(["Testbench", "Block", "Command", "Date (UTC)", "Exit status", "Netlists"], run_lines),
+        "\nResults\n-------\n",
+        "Each figure is held to the bound of the row named beside it, from the specification's limits or the "
+        "project's rows. A figure outside its bound is marked (missed). The last column is the row's status in "
+        "signoff's table over all four crossings. The rows with samples are left out by ``--samples 0``, and "
+        "the DAC testbench has no row of its own, so those figures are compared by this script against the same "
+        f"bounds. {missed} figures miss their bounds at these crossings.\n",
+    ]
+    for bench, lines in results.items():
+        parts.append(f"\n``{bench}`` ({BLOCKS[bench]})\n" + "~" * (len(bench) + len(BLOCKS[bench]) + 7) + "\n")
+        parts.append(table(["Row", "Limit", *crossings, "Status"], lines) if lines else "No row judges this testbench.\n")
+    parts += [
+        "\nOther figures\n-------------\n",
+        "These printed figures have no row and are listed for review.\n",
+        table(["Figure", "Meaning", *crossings], noted_lines(records, crossings)),
+        "\nFailed runs\n-----------\n",
+        "\n".join(failures) + "\n" if failures else "Every run printed its figures.\n",
+    ]
+    return "\n".join(parts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", type=Path, help="folder with one BENCH.log and one BENCH/ run folder a testbench")
+    parser.add_argument("--corners", required=True, help="the crossings, comma-separated")
+    parser.add_argument("--benches", required=True, help="the testbenches, separated by spaces")
+    parser.add_argument("--doc", type=Path, default=DOC)
+    args = parser.parse_args(argv)
+    crossings = args.corners.split(",")
+    corners, rows = load(CONFIG)
+
+    try:
+        records, results = {}, {}
+        for bench in args.benches.split():
+            records[bench], results[bench] = bench_results(bench, args.runs, rows, crossings)
+        args.doc.write_text(document(corners, records, results, crossings))
+    except RunError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    print(f"crossings: wrote {args.doc}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,309 @@
+# opamp layout from the SG13G2 PCells, drawn and wired by hand
+import math
+import os
+
+import pya
+
+# sizes from the schematic (um)
+CC = 1.1e-12                 # F, square cap_cmim at 1.5 fF/um2
+RZ = 25e3                    # ohm, rppd at 260 ohm/sq
+RZ_WIDTH = 1.0
+RZ_BENDS = 3
+PAIR_UNIT = (1.25, 1.0)      # xm1, xm2: four units each
+LOAD_TOP = (1.0, 2.0)        # xm3, xm4: two units each
+LOAD_BOTTOM = (0.5, 2.0)     # xm3b, xm4b: two units each
+SOURCE_UNIT = (6.0, 3.0)     # xm5: six units, xm7: nine
+M6 = (8.8, 4.0)
+M6B = (2.2, 2.0)
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+DIFF = 0.34        # source and drain beyond the gate in the kit's MOS PCells
+STRIP = 0.15       # their contact strips, centre to activ edge
+GAP = 0.6          # between unit actives
+PITCH = 0.6        # channel tracks
+MARGIN = 1.2       # devices to their ring
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("opamp")
+if pya.Library.library_by_name("SG13_dev") is None:
+    raise RuntimeError("SG13_dev not found: set KLAYOUT_PATH to the kit's klayout folder")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def um(value):
+    return f"{snap(value):.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def box(name, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    top.shapes(layout.layer(*LAYERS[name])).insert(pya.DBox(x1, y1, x2, y2))
+
+
+def square(name, x, y, side):
+    box(name, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def place(name, trans, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return cell
+
+
+def stack(x, y, low, high):
+    """Via stack between two metals, with a pad on every metal it touches."""
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for metal in levels:
+        square(metal, x, y, 0.4)
+    for lower in levels[:-1]:
+        square(f"via{METALS.index(lower) + 1}", x, y, 0.19)
+
+
+def pin(net, metal, x, y):
+    number = LAYERS[metal][0]
+    square(metal, x, y, 0.4)
+    top.shapes(layout.layer(number, 2)).insert(pya.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
+    top.shapes(layout.layer(number, 25)).insert(pya.DText(net, pya.DTrans(x, y)))
+
+
+class Channel:
+    """M2 tracks, one per net, fed by M1 drops from the rows on either side."""
+
+    def __init__(self, bottom, nets):
+        self.y = {net: bottom + index * PITCH for index, net in enumerate(nets)}
+        self.ends = {net: [] for net in nets}
+
+    def drop(self, net, x, start, width=0.16):
+        y = self.y[net]
+        box("m1", x - width / 2, start, x + width / 2, y)
+        square("m1", x, y, 0.29)
+        square("via1", x, y, 0.19)
+        self.ends[net].append(x)
+
+    def reach(self, net, x):
+        self.ends[net].append(x)
+
+    def tie(self, net, x):
+        """Via down to a ring's Metal1 under the track."""
+        square("via1", x, self.y[net], 0.19)
+        self.reach(net, x)
+
+    def draw(self):
+        for net, xs in self.ends.items():
+            if xs:
+                box("m2", min(xs) - 0.25, self.y[net] - 0.15, max(xs) + 0.25, self.y[net] + 0.15)
+
+
+def mos(kind, size, x, edge, facing, nets, channel):
+    """One unit with its activ edge on `edge` and its channel above (facing 1) or below (-1)."""
+    w, l = size
+    place(kind, pya.DTrans(x, edge - w if facing > 0 else edge), w=um(w), l=um(l), ng="1")
+    source, gate, drain = nets
+    middle = x + DIFF + l / 2
+    head = edge + facing * 0.24
+    box("poly", x + DIFF, edge, x + DIFF + l, edge + facing * 0.39)
+    square("cont", middle, head, 0.16)
+    square("m1", middle, head, 0.26)
+    channel.drop(source, x + STRIP, edge - facing * 0.1)
+    channel.drop(gate, middle, head, width=0.26)
+    channel.drop(drain, x + l + 2 * DIFF - STRIP, edge - facing * 0.1)
+
+
+def row(kind, units, x, edge, facing, channel):
+    """Units side by side from x, each (size, nets)."""
+    start = x
+    for size, nets in units:
+        mos(kind, size, x, edge, facing, nets, channel)
+        x += size[1] + 2 * DIFF + GAP
+
+    # one pSD over the row, because the units' own pSD would leave 0.24 um gaps (pSD.b)
+    if kind == "pmos":
+        width = units[0][0][0]
+        box("psd", start - 0.18, edge - facing * (width + 0.3), x - GAP + 0.18, edge + facing * 0.3)
+
+
+def ring(kind, x1, y1, x2, y2):
+    """Tap ring 1 um wide on the box, of ptap1 or ntap1 strips. Returns the sides' centres."""
+    # The side strips stop 0.1 um short of the others, so that no contacts overlap, and
+    # the gaps are filled with activ and Metal1.
+    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
+    place(kind, pya.DTrans(x1, y1), w=um(x2 - x1), l="1u")
+    place(kind, pya.DTrans(x1, y2 - 1), w=um(x2 - x1), l="1u")
+    for x in (x1, x2 - 1):
+        place(kind, pya.DTrans(x, y1 + 1.1), w="1u", l=um(y2 - y1 - 2.2))
+        for y in (y1 + 1, y2 - 1.1):
+            box("activ", x, y, x + 1, y + 0.1)
+            if kind == "ptap1":
+                box("psd", x - 0.03, y - 0.03, x + 1.03, y + 0.13)
+    sides = ((x1, y1, x2, y1 + 1), (x1, y2 - 1, x2, y2), (x1, y1, x1 + 1, y2), (x2 - 1, y1, x2, y2))
+    for left, bottom, right, upper in sides:
+        box("m1", left + 0.08, bottom + 0.08, right - 0.08, upper - 0.08)
+    return x1 + 0.5, x2 - 0.5
+
+
+def trunk(x, ends, reach=()):
+    """M3 riser at x joining tracks, each (channel, net), and reaching the given heights."""
+    ys = list(reach)
+    for channel, net in ends:
+        channel.reach(net, x)
+        square("via2", x, channel.y[net], 0.19)
+        ys.append(channel.y[net])
+    box("m3", x - 0.15, min(ys) - 0.25, x + 0.15, max(ys) + 0.25)
+    return min(ys) - 0.25, max(ys) + 0.25
+
+
+def span(units):
+    return sum(size[1] + 2 * DIFF + GAP for size, _ in units) - GAP
+
+
+# NMOS units
+m3_unit = (LOAD_TOP, ("ma", "trima", "trima"))
+m4_unit = (LOAD_TOP, ("mb", "trima", "trimb"))
+m3b_unit = (LOAD_BOTTOM, ("vss", "trima", "ma"))
+m4b_unit = (LOAD_BOTTOM, ("vss", "trima", "mb"))
+upper_dummy = (LOAD_TOP, ("vss",) * 3)
+lower_dummy = (LOAD_BOTTOM, ("vss",) * 3)
+upper_load = [upper_dummy, m3_unit, m4_unit, m4_unit, m3_unit, upper_dummy]
+lower_load = [lower_dummy, m3b_unit, m4b_unit, m4b_unit, m3b_unit, lower_dummy]
+load_width = span(upper_load)
+nmos_width = load_width + 1.0 + M6[1] + 2 * DIFF
+nmos_left = -nmos_width / 2
+nmos_lower = 2.2 + M6B[0]
+nmos = Channel(nmos_lower + 0.8, ["vss", "mb", "ma", "m6", "trimb", "trima", "out"])
+nmos_upper = nmos.y["out"] + 0.8
+
+# load: ABBA over abba with dummies
+row("nmos", upper_load, nmos_left, nmos_upper, -1, nmos)
+row("nmos", lower_load, nmos_left, nmos_lower, 1, nmos)
+
+# second stage: xm6 over xm6b, gates aligned
+m6_left = nmos_left + load_width + 1.0
+mos("nmos", M6, m6_left, nmos_upper, -1, ("m6", "trimb", "out"), nmos)
+mos("nmos", M6B, m6_left + 1.0, nmos_lower, 1, ("vss", "trimb", "m6"), nmos)
+nmos_ring = ring("ptap1", nmos_left - MARGIN - 1, 0, -nmos_left + MARGIN + 1, nmos_upper + M6[0] + MARGIN + 1)
+nmos_top = nmos_upper + M6[0] + MARGIN + 1
+
+# input pair: ABBA over BAAB in a well on tail
+m1_unit = (PAIR_UNIT, ("tail", "inn", "trima"))
+m2_unit = (PAIR_UNIT, ("tail", "inp", "trimb"))
+dummy = (PAIR_UNIT, ("tail",) * 3)
+pair_rows = [
+    [dummy, m1_unit, m2_unit, m2_unit, m1_unit, dummy],
+    [dummy, m2_unit, m1_unit, m1_unit, m2_unit, dummy],
+]
+pair_left = -span(pair_rows[0]) / 2
+pair_bottom = nmos_top + 3.0
+pair_nets = ["tail", "trima", "trimb", "inn", "inp"]
+pair_below = Channel(pair_bottom + 1 + 1.0, pair_nets[::-1])
+pair_lower = pair_below.y["tail"] + 0.8
+pair_upper = pair_lower + 2 * PAIR_UNIT[0] + 1.0
+pair_above = Channel(pair_upper + 0.8, pair_nets)
+row("pmos", pair_rows[1], pair_left, pair_lower, -1, pair_below)
+row("pmos", pair_rows[0], pair_left, pair_upper, 1, pair_above)
+pair_top = pair_above.y["inp"] + 1.0 + 1
+pair_ring = ring("ntap1", pair_left - 2.5, pair_bottom, -pair_left + 2.5, pair_top)
+box("nwell", pair_left - 2.8, pair_bottom - 0.3, -pair_left + 2.8, pair_top + 0.3)
+for channel in (pair_below, pair_above):
+    for x in pair_ring:
+        channel.tie("tail", x)
+
+# tail and second-stage source, one well on vdd
+source_pitch = SOURCE_UNIT[1] + 2 * DIFF + GAP
+source_left = -span([(SOURCE_UNIT, None)] * 9) / 2
+source_bottom = pair_top + 2.5
+m5_edge = source_bottom + 1 + MARGIN + SOURCE_UNIT[0]
+sources = Channel(m5_edge + 0.8, ["tail", "vbp", "vdd", "out"])
+m7_edge = sources.y["out"] + 0.8
+row("pmos", [(SOURCE_UNIT, ("vdd", "vbp", "out"))] * 9, source_left, m7_edge, -1, sources)
+row("pmos", [(SOURCE_UNIT, ("vdd", "vbp", "tail"))] * 6, source_left + 2 * source_pitch, m5_edge, 1, sources)
+source_top = m7_edge + SOURCE_UNIT[0] + MARGIN + 1
+source_ring = ring("ntap1", source_left - MARGIN - 1, source_bottom, -source_left + MARGIN + 1, source_top)
+box("nwell", source_left - MARGIN - 1.3, source_bottom - 0.3, -source_left + MARGIN + 1.3, source_top + 0.3)
+for x in source_ring:
+    sources.tie("vdd", x)
+
+# compensation: Cc above Rz, right of the trunks
+side = snap(math.sqrt(CC / 1.5e-15))
+cap_x = -source_left + MARGIN + 8.0
+cap_y = source_top - side - 0.6
+place("cmim", pya.DTrans(cap_x, cap_y), w=um(side), l=um(side))
+
+# Rz legs: the kit's model adds 2w/1.85 + ps for each bend, so the legs are shortened
+# to keep the effective length at rz/260 squares.
+leg = (RZ / 260 - RZ_BENDS * (2 / 1.85 * (RZ_WIDTH + 0.006) + 0.18)) / (RZ_BENDS + 1)
+resistor = layout.create_cell("rppd", "SG13_dev", {"w": um(RZ_WIDTH), "l": um(leg), "b": str(RZ_BENDS)})
+res_box = resistor.dbbox()
+res_trans = pya.DTrans(pya.DTrans.R180, pya.DVector(cap_x + 1.0 + res_box.right, cap_y - 3.6 + res_box.bottom))
+top.insert(pya.DCellInstArray(resistor.cell_index(), res_trans))
+heads = sorted((res_trans * shape.dbbox().center() for shape in resistor.shapes(layout.layer(8, 2)).each()),
+               key=lambda point: point.x + point.y)
+rz_zc, rz_trimb = heads[-1], heads[0]
+rz_bottom = res_trans.disp.y - res_box.top
+
+# outer substrate ring
+outer = ring("ptap1", source_left - MARGIN - 8.0, min(-3.0, rz_bottom - 3.0), cap_x + side + 3.0, source_top + 2.5)
+nmos.tie("vss", nmos_ring[0])
+nmos.tie("vss", nmos_ring[1])
+nmos.tie("vss", outer[0])
+
+# trunks and ports
+left = source_left - MARGIN - 2.5
+right = -source_left + MARGIN + 2.5
+trunk(left, [(sources, "tail"), (pair_above, "tail"), (pair_below, "tail")])
+low, high = trunk(left - 1.0, [(nmos, "trima"), (pair_above, "trima"), (pair_below, "trima")])
+pin("trima", "m3", left - 1.0, low + 0.2)
+low, high = trunk(left - 2.0, [(pair_above, "inn"), (pair_below, "inn")])
+pin("inn", "m3", left - 2.0, low + 0.2)
+low, high = trunk(left - 3.0, [(sources, "vbp")], reach=[source_top])
+pin("vbp", "m3", left - 3.0, high - 0.2)
+low, high = trunk(right + 2.0, [(pair_above, "inp"), (pair_below, "inp")])
+pin("inp", "m3", right + 2.0, low + 0.2)
+
+# trimb: pair, load, second-stage gates and Rz
+low, high = trunk(right, [(nmos, "trimb"), (pair_above, "trimb"), (pair_below, "trimb")], reach=[rz_trimb.y])
+box("m2", right - 0.25, rz_trimb.y - 0.15, rz_trimb.x, rz_trimb.y + 0.15)
+square("via2", right, rz_trimb.y, 0.19)
+stack(rz_trimb.x, rz_trimb.y, "m1", "m2")
+pin("trimb", "m3", right, low + 0.2)
+
+# out: both stages and the bottom plate of Cc
+low, high = trunk(right + 4.0, [(nmos, "out"), (sources, "out")], reach=[cap_y + 1.5])
+box("m5", right + 4.0 - 0.3, cap_y + 1.0, cap_x, cap_y + 2.0)
+stack(right + 4.0, cap_y + 1.5, "m3", "m5")
+pin("out", "m3", right + 4.0, low + 0.2)
+
+# zc: top plate of Cc down to Rz
+zc_x = rz_zc.x
+box("topmetal1", zc_x - 0.82, cap_y - 2.6, zc_x + 0.82, cap_y + 1.0)
+square("m5", zc_x, cap_y - 1.8, 1.0)
+square("topvia1", zc_x, cap_y - 1.8, 0.42)
+stack(zc_x, rz_zc.y, "m1", "m5")
+box("m5", zc_x - 0.3, rz_zc.y, zc_x + 0.3, cap_y - 1.8)
+
+# supplies
+pin("vdd", "m1", source_ring[0], source_top - 0.5)
+pin("vss", "m1", outer[0], source_top + 2.0)
+for channel in (nmos, pair_below, pair_above, sources):
+    channel.draw()
+
+layout.write(gds)
+
+# picture for the documentation
+if "png" in globals():
+    view = pya.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 800, 600)

@@ -1,0 +1,120 @@
+"""Tests of the crossings document's readers on written run records."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import crossings  # noqa: E402
+from crossings import RunError, bench_results, read_log, read_statuses, read_values, verdict  # noqa: E402
+
+VALUES = "row,where,value,unit,netlist\nstartup,slow_cold,10.88,us,schematic\nstartup,ff_hot_low,25.5,us,schematic\n"
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| every bias current within 5% of its final value after enable | at most 20 | 25.5 | us | ff_hot_low | 10.88 | 25.5 | missed on the schematic |
+"""
+LOG = """command: signoff sim benches/crossings.toml startup --corner slow_cold,ff_hot_low
+date: 2026-12-22 06:00
+startup slow_cold: settle_us=10.88, bias_ua=1.8062
+startup ff_hot_low: settle_us=25.5, bias_ua=1.87
+startup ss_rc_bcs: ngspice: Error: timestep too small; see run.log
+Not a sign-off. Schematic of bias, opamp, trimdac; runs in build/crossings/startup/spec
+exit: 1
+"""
+ROW = {"name": "startup", "figure": "startup.settle_us", "max": 20, "unit": "us",
+       "about": "every bias current within 5% of its final value after enable"}
+
+
+def write(folder, log=LOG, values=VALUES, table=TABLE):
+    (folder / "startup.log").write_text(log)
+    spec = folder / "startup" / "spec"
+    spec.mkdir(parents=True)
+    if values is not None:
+        (spec / "values.csv").write_text(values)
+    (spec / "table.md").write_text(table)
+    return folder
+
+
+def test_log_figures_and_failures(tmp_path):
+    record = read_log(write(tmp_path) / "startup.log", "startup")
+    assert record["runs"]["slow_cold"] == {"settle_us": 10.88, "bias_ua": 1.8062}
+    assert record["runs"]["ss_rc_bcs"].startswith("ngspice: Error")
+    assert record["exit"] == "1"
+    assert record["closing"] == "Not a sign-off. Schematic of bias, opamp, trimdac"
+
+
+def test_truncated_log_fails(tmp_path):
+    path = tmp_path / "startup.log"
+    path.write_text(LOG.rsplit("exit", 1)[0])
+    with pytest.raises(RunError, match="exit"):
+        read_log(path, "startup")
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(RunError, match="no run log"):
+        read_log(tmp_path / "startup.log", "startup")
+
+
+def test_values(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    assert read_values(path) == {("startup", "slow_cold"): 10.88, ("startup", "ff_hot_low"): 25.5}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header"),
+    ("row,where,value\nstartup,tt,1\n", "header"),
+    (VALUES + "startup,ss_rc_bcs,abc,us,schematic\n", "no number"),
+    (VALUES + "startup,ss_rc_bcs,9.9\n", "fields"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(RunError, match=message):
+        read_values(path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(RunError, match="missing"):
+        read_values(tmp_path / "values.csv")
+
+
+def test_table_status(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    assert read_statuses(path) == {ROW["about"]: "missed on the schematic"}
+    path.write_text(TABLE.replace("| Status |", "|"))
+    with pytest.raises(RunError, match="header"):
+        read_statuses(path)
+
+
+@pytest.mark.parametrize("value, row, mark", [
+    (19.9, {"max": 20}, ""),
+    (20.1, {"max": 20}, " (missed)"),
+    (66.1, {"min": 66}, ""),
+    (65.9, {"min": 66}, " (missed)"),
+    (-0.81, {"min": -0.8, "max": 0.8}, " (missed)"),
+    (0.81, {"min": -0.8, "max": 0.8}, " (missed)"),
+    (5.0, {}, ""),
+])
+def test_verdict(value, row, mark):
+    assert verdict(value, row) == mark
+
+
+def test_bench_results_mark_misses_and_failures(tmp_path):
+    record, lines = bench_results("startup", write(tmp_path), [ROW], ["slow_cold", "ff_hot_low", "ss_rc_bcs", "ff_rc_wcs"])
+    assert lines == [["``startup``", "at most 20 us", "10.88", "25.5 (missed)", "failed", "failed", "missed on the schematic"]]
+
+
+def test_bench_results_without_values_fail(tmp_path):
+    with pytest.raises(RunError, match="values.csv: missing"):
+        bench_results("startup", write(tmp_path, values=None), [ROW], ["slow_cold"])
+
+
+def test_stand_in_row_judges_other_bench(tmp_path, monkeypatch):
+    monkeypatch.setitem(crossings.STAND_INS, "startup.bias_ua", "bias_budget")
+    budget = {"name": "bias_budget", "figure": "other.bias_ua", "max": 1.85, "unit": "uA"}
+    _, lines = bench_results("startup", write(tmp_path), [ROW, budget], ["slow_cold", "ff_hot_low"])
+    assert lines[1][:4] == ["``bias_budget``", "at most 1.85 uA", "1.806", "1.87 (missed)"]

@@ -1,0 +1,149 @@
+"""Tests of the loop-gain figures on loops with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from baytrim import loop
+from baytrim.measure import WaveformError
+
+FREQUENCY = np.logspace(0, 9, 181)
+S = 2j * math.pi * FREQUENCY
+
+
+def two_pole(k, pole, zero=math.inf):
+    """K (1 + s/z) / (s (1 + s/p)), with K and p in rad/s."""
+    return k * (1 + S / zero) / (S * (1 + S / pole))
+
+
+def expected_damping(k, pole, zero=math.inf):
+    return (1 + k / zero) / (2 * math.sqrt(k / pole))
+
+
+# double injection
+
+@pytest.mark.parametrize("ratio", [0.01, 1.0, 100.0])
+def test_middlebrook_recovers_the_loop_for_any_impedance_ratio(ratio):
+    # forward gain G with the return side's impedance ratio-times the amplifier side's
+    forward = 2000 / (1 + S / 50.0) * np.exp(-S / 2e8)
+    tv = forward + ratio
+    ti = (1 + forward) / ratio
+    assert loop.middlebrook(tv, ti) == pytest.approx(forward / (1 + ratio), rel=1e-9)
+    # the voltage ratio alone reads the method when the ratio is not small
+    if ratio >= 1:
+        assert np.max(np.abs(tv / (forward / (1 + ratio)) - 1)) > 1
+
+
+# crossover and phase margin
+
+def test_phase_margin_of_a_two_pole_loop():
+    k, pole = 2 * math.pi * 1e6, 2 * math.pi * 2e6
+    fc, margin = loop.phase_margin(FREQUENCY, two_pole(k, pole))
+    # |T| = 1 where w sqrt(1 + (w/p)^2) = K
+    wc = math.sqrt((math.sqrt(pole ** 4 + 4 * pole ** 2 * k ** 2) - pole ** 2) / 2)
+    assert fc == pytest.approx(wc / (2 * math.pi), rel=2e-3)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(wc / pole)), abs=0.1)
+
+
+def test_phase_margin_falls_with_the_second_pole():
+    k = 2 * math.pi * 1e6
+    near = loop.phase_margin(FREQUENCY, two_pole(k, 2 * math.pi * 1e6))[1]
+    far = loop.phase_margin(FREQUENCY, two_pole(k, 2 * math.pi * 4e6))[1]
+    assert 45 < near < far < 90
+
+
+def test_no_crossover_fails():
+    with pytest.raises(WaveformError, match="never falls"):
+        loop.phase_margin(FREQUENCY, np.full(FREQUENCY.size, 0.5 + 0j))
+
+
+# damping
+
+@pytest.mark.parametrize("zeta", [0.5, 0.9, 1.0, 2.0])
+def test_damping_of_a_two_pole_loop(zeta):
+    pole = 2 * math.pi * 3e6
+    k = pole / (4 * zeta * zeta)
+    assert loop.damping(FREQUENCY, two_pole(k, pole)) == pytest.approx(zeta, rel=1e-3)
+
+
+def test_damping_with_a_left_half_plane_zero():
+    # the zero lifts the phase past -90 degrees, where a margin-only fit has no answer
+    k, pole, zero = 2 * math.pi * 0.6e6, 2 * math.pi * 2e6, 2 * math.pi * 1.5e6
+    response = two_pole(k, pole, zero)
+    assert loop.phase_margin(FREQUENCY, response)[1] > 90
+    assert loop.damping(FREQUENCY, response) == pytest.approx(expected_damping(k, pole, zero), rel=1e-3)
+
+
+def test_damping_moves_with_the_compensation():
+    # a larger Miller capacitor lowers K and raises the damping
+    pole = 2 * math.pi * 3e6
+    values = [loop.damping(FREQUENCY, two_pole(2 * math.pi * f, pole)) for f in (1.2e6, 0.8e6, 0.5e6)]
+    assert values[0] < values[1] < values[2]
+
+
+def test_damping_fails_on_a_loop_with_no_second_pole():
+    with pytest.raises(WaveformError):
+        loop.damping(FREQUENCY, -two_pole(2 * math.pi * 1e6, 2 * math.pi * 3e6))
+
+
+def test_damping_needs_points_around_crossover():
+    coarse = np.array([1.0, 1e3, 1e6, 1e9])
+    response = 2 * math.pi * 1e5 / (2j * math.pi * coarse)
+    with pytest.raises(WaveformError, match="fewer than 3"):
+        loop.damping(coarse, response)
+
+
+# figures and the command
+
+def gain_and_loops(a0=3000.0, beta=0.2):
+    dominant = 2 * math.pi * 200.0
+    gain = -a0 / (1 + S / dominant) / (1 + S / (2 * math.pi * 8e6))
+    amplify = -beta * gain
+    reset = -gain / (1 + S / (2 * math.pi * 30e6))
+    return gain, amplify, reset
+
+
+def test_gain_error_from_a0_and_beta():
+    gain, amplify, reset = gain_and_loops(a0=3000.0, beta=0.2)
+    figures = loop.loop_figures(FREQUENCY, amplify, reset, gain)
+    assert figures["beta"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(100 / (1 + 600), rel=1e-4)
+    assert figures["cross_reset_mhz"] > figures["cross_amplify_mhz"]
+
+
+def write_loops(path, frequency, columns):
+    header = "frequency " + " ".join(loop.COLUMNS)
+    rows = np.column_stack([frequency] + [part for value in columns for part in (value.real, value.imag)])
+    np.savetxt(path, rows, fmt="%.12e", header=header, comments="")
+
+
+def injection_ratios(forward, ratio):
+    return forward + ratio, (1 + forward) / ratio
+
+
+def test_loop_command(tmp_path, capsys):
+    gain, amplify, reset = gain_and_loops()
+    # the return side is ten times the op-amp input's impedance in both loops
+    columns = [*injection_ratios(amplify * 11, 10.0), *injection_ratios(reset * 11, 10.0), gain]
+    write_loops(tmp_path / "loops.txt", FREQUENCY, columns)
+    assert loop.main([str(tmp_path / "loops.txt")]) == 0
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    direct = loop.loop_figures(FREQUENCY, amplify, reset, gain)
+    assert set(printed) == set(direct)
+    for name, value in direct.items():
+        assert printed[name] == pytest.approx(value, rel=1e-4)
+
+
+def test_loop_command_fails_on_missing_or_garbled_files(tmp_path, capsys):
+    assert loop.main([str(tmp_path / "loops.txt")]) != 0
+    gain, amplify, reset = gain_and_loops()
+    columns = [*injection_ratios(amplify, 1.0), *injection_ratios(reset, 1.0), gain]
+    write_loops(tmp_path / "short.txt", FREQUENCY[:2], [value[:2] for value in columns])
+    assert loop.main([str(tmp_path / "short.txt")]) != 0
+    text = (tmp_path / "short.txt").read_text().replace("frequency", "time", 1)
+    (tmp_path / "time.txt").write_text(text)
+    assert loop.main([str(tmp_path / "time.txt")]) != 0
+    write_loops(tmp_path / "cut.txt", FREQUENCY[:60], [value[:60] for value in columns])
+    assert loop.main([str(tmp_path / "cut.txt")]) != 0
+    assert "loop:" in capsys.readouterr().err
