@@ -5,9 +5,9 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := ac noise settle startup trim stage
 
-.PHONY: all rtl layout pictures test stage signoff compsweep $(BENCHES) clean
+.PHONY: all rtl layout extracted pictures test stage signoff compsweep $(BENCHES) clean
 
-all: rtl layout
+all: rtl extracted
 
 include rtl/rtl.mk
 
@@ -22,6 +22,13 @@ build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $< -rd gds=$@
 
+# extracted netlists of the drawn blocks, parallel units merged and dummies dropped
+extracted: $(DRAWN:%=build/reduced/%.spice)
+
+build/reduced/%.spice: build/layout/%.gds circuits/%.spice baytrim/reduce.py layout/extract.toml
+	signoff extract layout/extract.toml $*
+	$(PYTHON) -m baytrim.reduce build/extracted/$*.spice $@ circuits/$*.spice
+
 # layout pictures for the documentation, committed
 pictures: $(DRAWN:%=doc/%_layout.png)
 
@@ -29,13 +36,13 @@ doc/%_layout.png: layout/%.py
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $< -rd gds=build/layout/$*.gds -rd png=$@
 
 # one bench at one corner, e.g. make settle CORNER=slow
-$(BENCHES): rtl layout
+$(BENCHES): rtl extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl extracted
 	signoff run $(CONFIG)
 
 compsweep:

@@ -8,7 +8,7 @@ from pathlib import Path
 from baytrim.loop import COLUMNS as LOOP_COLUMNS
 from baytrim.loop import loop_figures, middlebrook
 from baytrim.measure import WaveformError, read_waveform
-from baytrim.spice import ROOT, SimulationError, kit_subcircuits, printed, run, transistors
+from baytrim.spice import ROOT, SimulationError, bench_deck, printed, run, transistors
 
 DECK = ROOT / "benches" / "ac.sp"
 
@@ -53,33 +53,13 @@ def probes(netlist_text):
 
 
 def deck(header, netlist):
-    """benches/ac.sp on the sign-off's netlist, with the device probes after its operating point.
-
-    A block that the sign-off's netlist does not define (one not listed for the bench) keeps
-    the deck's own include of its schematic.
-    """
-    text = DECK.read_text()
-    title, body = text.split("\n", 1)
-    cells = Path(netlist).read_text()
-    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", cells)}
-    kept = []
-
-    def include(match):
-        path = (DECK.parent / match[1]).resolve()
-        if path.stem.lower() in defined:
-            return ""
-        kept.append(path.read_text())
-        return f'.include "{path}"\n'
-
-    body = re.sub(r"(?m)^\.include (\.\./circuits/\S+)\n", include, body)
-    body = re.sub(r"(?m)^\.include nextstage\.spice$", f'.include "{DECK.parent / "nextstage.spice"}"', body)
-    lines, counts = probes("\n".join([cells, *kept]))
-    body, found = re.subn(r"(?m)^op$", f"op\n{lines}", body, count=1)
+    """benches/ac.sp on the sign-off's netlist, with the device probes after its operating point."""
+    text, blocks = bench_deck(DECK, header, netlist)
+    lines, counts = probes(blocks)
+    text, found = re.subn(r"(?m)^op$", f"op\n{lines}", text, count=1)
     if found != 1:
         raise SimulationError(f"{DECK} has no op line in its control section")
-    used = sorted({name.lower() for text in kept for name in re.findall(r"(?i)\b(sg13g2_\w+)\b", text)})
-    kit = kit_subcircuits(used, defined)
-    return f'{title}\n.include "{header}"\n.include "{netlist}"\n{kit}\n{body}', counts
+    return text, counts
 
 
 def margins(values, counts):

@@ -11,9 +11,6 @@ from baytrim.measure import WaveformError, read_waveform
 COLUMNS = [f"{part}({name})" for name in ("tv_amplify", "ti_amplify", "tv_reset", "ti_reset", "gain")
            for part in ("real", "imag")]
 
-# band of the two-pole fit, as fractions of the crossover frequency
-FIT_BAND = (0.25, 2.0)
-
 # beta is read where the capacitors alone set it, A0 at the lowest frequency
 BETA_FREQUENCY = 1e3
 
@@ -50,33 +47,21 @@ def phase_margin(frequency, loop):
 
 
 def damping(frequency, loop):
-    """Damping of the closed loop's two dominant poles.
+    """Damping of the closed loop's dominant pole pair.
 
-    The loop gain around crossover is fitted, by least squares on
-    T s (1 + s/p) = K (1 + s/z), with an integrator, a second pole p and a zero z.
-    The closed loop then has s^2/p + (1 + K/z) s + K = 0. The fit runs in frequency
-    normalised to the crossover, to keep its columns of one size.
+    The closed loop H = T/(1 + T) of a two-pole loop reaches -90 degrees at its natural
+    frequency, where |H| = 1/(2 zeta), whether its poles are complex or real. A zero of the
+    loop in the left half plane lifts the phase and raises the figure.
     """
-    fc = crossover(frequency, loop)
-    band = (frequency >= FIT_BAND[0] * fc) & (frequency <= FIT_BAND[1] * fc)
-    if np.count_nonzero(band) < 3:
-        raise WaveformError(f"fewer than 3 points between {FIT_BAND[0]} and {FIT_BAND[1]} times the crossover")
-    x = 1j * frequency[band] / fc
-    gain = loop[band]
-
-    # unknowns wc/p, K/wc and K/z
-    rows = np.zeros((2 * x.size, 3))
-    rows[0::2, 0] = (gain * x * x).real
-    rows[1::2, 0] = (gain * x * x).imag
-    rows[0::2, 1] = -1.0
-    rows[1::2, 2] = -x.imag
-    target = np.empty(2 * x.size)
-    target[0::2] = (-gain * x).real
-    target[1::2] = (-gain * x).imag
-    pole_term, dc_term, zero_term = np.linalg.lstsq(rows, target, rcond=None)[0]
-    if not (pole_term > 0 and dc_term > 0):
-        raise WaveformError("the loop gain around crossover is not an integrator with a second pole")
-    return float((1 + zero_term) / (2 * math.sqrt(pole_term * dc_term)))
+    closed = loop / (1 + loop)
+    phase = np.degrees(np.unwrap(np.angle(closed)))
+    found = np.nonzero((phase[:-1] > -90) & (phase[1:] <= -90))[0]
+    if found.size == 0:
+        raise WaveformError("the closed loop's phase never reaches -90 degrees")
+    i = int(found[0])
+    share = (phase[i] + 90) / (phase[i] - phase[i + 1])
+    magnitude = math.exp(math.log(abs(closed[i])) + share * (math.log(abs(closed[i + 1])) - math.log(abs(closed[i]))))
+    return 1 / (2 * magnitude)
 
 
 def loop_figures(frequency, amplify, reset, gain):

@@ -1,9 +1,23 @@
-"""Settling time of the amplifying phase, from the settle bench's waveform."""
+"""settle bench: the 0.4 V steps of the stage, tuned and with a monotonic Miller capacitor."""
 
+import math
 import os
+import re
 import sys
+from pathlib import Path
 
 from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform, settling_time, worst
+from baytrim.spice import ROOT, SimulationError, bench_deck, run
+
+DECK = ROOT / "benches" / "settle.sp"
+COLUMNS = ["v(out)", "v(phi2)", "v(vin)"]
+
+# The same amplifier tuned for a monotonic step: the least Cc of the compensation sweep whose
+# first peak stays under 0.02% of the step at every corner and crossing (make compsweep).
+MONOTONIC_CC = 1.5e-12
+
+# cap_cmim, per um^2
+MIM_DENSITY = 1.5e-15
 
 STEP_MIN = 0.3
 
@@ -61,18 +75,62 @@ def compared(tuned, monotonic):
     return tuned | {"settle_mono_us": monotonic["settle_us"], "settle_ratio": monotonic["settle_us"] / tuned["settle_us"]}
 
 
+def miller_resized(text, capacitance):
+    """The netlist with the op-amp's Miller capacitor, the cap_cmim from zc to out, drawn square for another value."""
+    side = f"{math.sqrt(capacitance / MIM_DENSITY):.4g}u"
+    lines, inside, found = [], False, 0
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "opamp"
+        elif words and words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and len(words) > 3 and words[3].lower() == "cap_cmim" and {words[1].lower(), words[2].lower()} == {"zc", "out"}:
+            line = " ".join(words[:4] + [word for word in words[4:] if not re.match(r"(?i)[wl]=", word)] + [f"w={side}", f"l={side}"])
+            found += 1
+        lines.append(line)
+    if found != 1:
+        raise SimulationError(f"the op-amp has {found} Miller capacitors from zc to out, not one")
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, header, netlist):
+    """Runs of the tuned and the monotonic amplifier, each in a folder of its own."""
+    folder = Path(folder)
+    paths = []
+    for name, cells in (("tuned", Path(netlist)), ("monotonic", folder / "monotonic" / "cells.spice")):
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        if name == "monotonic":
+            cells.write_text(miller_resized(Path(netlist).read_text(), MONOTONIC_CC))
+        run(folder / name, "settle", bench_deck(DECK, header, cells)[0])
+        paths.append(folder / name / "settle.txt")
+    return paths
+
+
+def figures_of(tuned_path, monotonic_path):
+    waves = [read_waveform(path, COLUMNS) for path in (tuned_path, monotonic_path)]
+    tuned, monotonic = (settle_figures(*wave) for wave in waves)
+    return compared(tuned, monotonic) | {"drift_mv": held_drift(*waves[0])}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     if len(argv) not in (0, 2):
         print("usage: python3 -m baytrim.settle [TUNED MONOTONIC]", file=sys.stderr)
         return 2
-    paths = argv or [os.path.join(folder, "settle.txt"), os.path.join(folder, "settle_mono.txt")]
     try:
-        waves = [read_waveform(path, ["v(out)", "v(phi2)", "v(vin)"]) for path in paths]
-        tuned, monotonic = (settle_figures(*wave) for wave in waves)
-        figures = compared(tuned, monotonic) | {"drift_mv": held_drift(*waves[0])}
-    except (WaveformError, OSError) as error:
+        if argv:
+            paths = argv
+        else:
+            try:
+                folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+            except KeyError as missing:
+                print(f"settle: {missing} is not set; run this bench through signoff, or give two waveforms",
+                      file=sys.stderr)
+                return 2
+            paths = simulate(folder, header, netlist)
+        figures = figures_of(*paths)
+    except (WaveformError, SimulationError, OSError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -56,6 +56,33 @@ def kit_subcircuits(names, defined):
     return "\n".join(blocks)
 
 
+def bench_deck(path, header, netlist):
+    """A bench deck of benches/ on the sign-off's header and netlist, and the blocks' texts.
+
+    A block that the netlist does not define (one not listed for the bench) keeps the deck's
+    own include of its schematic, with the kit's standard cells that it uses. Returns the deck
+    and every block's netlist text.
+    """
+    path = Path(path)
+    title, body = path.read_text().split("\n", 1)
+    cells = Path(netlist).read_text()
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", cells)}
+    kept = []
+
+    def include(match):
+        block = (path.parent / match[1]).resolve()
+        if block.stem.lower() in defined:
+            return ""
+        kept.append(block.read_text())
+        return f'.include "{block}"\n'
+
+    body = re.sub(r"(?m)^\.include (\.\./circuits/\S+)\n", include, body)
+    body = re.sub(r"(?m)^\.include (\w+\.spice)$", lambda match: f'.include "{path.parent / match[1]}"', body)
+    used = sorted({name.lower() for text in kept for name in re.findall(r"(?i)\b(sg13g2_\w+)\b", text)})
+    kit = kit_subcircuits(used, defined)
+    return f'{title}\n.include "{header}"\n.include "{netlist}"\n{kit}\n{body}', "\n".join([cells, *kept])
+
+
 @dataclass(frozen=True)
 class Transistor:
     name: str

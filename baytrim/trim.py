@@ -12,6 +12,11 @@ FULL_CODE = 63
 BITS = 6
 HELD_TOLERANCE_MV = 0.05
 
+# done rises on the clock edge at 595.1 us (en at 10 us, then 4 + 6 x 9 + 1 periods). The
+# search ends 4.9 us later, once the op-amp, in unity gain again with cal low, has settled to
+# the held offset, which is read 0.3 us before the end.
+STOP_US = 600
+
 
 def logic_netlist(folder, netlist):
     """circuits/sar.spice with its compiled logic linked into the run folder, and the kit cells that it needs."""
@@ -53,24 +58,27 @@ xread vdd 0 out dcal comp readgate
 
 
 def sources(search):
-    """Supply, reference, common mode and phases. The DC run holds en high and rests in the reset phase.
+    """Supply, reference, common mode and the network's phases, held in the reset state.
 
-    The search run starts as the stage bench does: en and phi1 high, so the operating point
-    has the bias on and the op-amp closed by the reset switch. en then falls at 1 us, which
-    resets the logic, and rises at 10 us.
+    With cal high every switch of the network follows cal and zero alone, so the search run
+    holds the network's phases as the DC run does (phi1 high, phi2 low) and clocks the logic
+    from a phi1 of its own. After done the held phi1 is the reset phase in which the held
+    offset is read, and at t = 0 it closes the op-amp for the operating point, with en high
+    so that the bias is on. en then falls at 1 us, which resets the logic, and rises at 10 us.
+    The stage bench runs the same calibration with both phases running.
     """
     if search:
         timing = """ven ens 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 10u 0 10.005u {vdd})
-vphi2 phi2s 0 pulse(0 {vdd} 0.1u 5n 5n 4.79u {period})
-vphi1 phi1s 0 pwl(0 {vdd} 5n 0 5.1u 0 5.105u {vdd} 9.9u {vdd} 9.905u 0 10.005u 0) r=5n"""
+vclock clocks 0 pwl(0 {vdd} 5n 0 5.1u 0 5.105u {vdd} 9.9u {vdd} 9.905u 0 10.005u 0) r=5n
+rclock clocks clock 2k"""
     else:
-        timing = """ven ens 0 {vdd}
-vphi2 phi2s 0 0
-vphi1 phi1s 0 {vdd}"""
+        timing = "ven ens 0 {vdd}"
     return f"""vsupply vdd 0 {{vdd}}
 iref vdd iref 1u
 {timing}
 ren ens en 2k
+vphi2 phi2s 0 0
+vphi1 phi1s 0 {{vdd}}
 rphi2 phi2s phi2 2k
 rphi1 phi1s phi1 2k
 vvcm vcms 0 {{vcmv}}
@@ -92,7 +100,7 @@ def search_deck(header, netlist, vdd, offset_mv, stop_us):
 .param vcmv=0.3 period=10u
 
 {circuit(offset_mv)}
-xsar vdd 0 phi1 en comp d0 d1 d2 d3 d4 d5 dcal dzero done sarlogic
+xsar vdd 0 clock en comp d0 d1 d2 d3 d4 d5 dcal dzero done sarlogic
 {sources(True)}
 rdone done 0 1g
 
@@ -167,7 +175,7 @@ def figures(search, points):
     }
 
 
-def simulate(folder, header, netlist, vdd, offset_mv=0.0, stop_us=640):
+def simulate(folder, header, netlist, vdd, offset_mv=0.0, stop_us=STOP_US):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "logic.spice").write_text(logic_netlist(folder, netlist))
@@ -183,7 +191,7 @@ def main(argv=None):
     # signoff sim --at offset_mv=... sets the test offset through the environment
     parser.add_argument("--offset-mv", type=float, default=float(os.environ.get("SIGNOFF_OFFSET_MV", "0")),
                         help="test offset in series with the non-inverting input")
-    parser.add_argument("--stop-us", type=float, default=640)
+    parser.add_argument("--stop-us", type=float, default=STOP_US)
     args = parser.parse_args(argv)
     try:
         folder = os.environ["SIGNOFF_DIR"]

@@ -30,6 +30,7 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = re.compile(rf"^\w+={NUMBER}(?:, \w+={NUMBER})*$")
+PRINTED = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", re.M)
 
 
 class RunError(ValueError):
@@ -58,7 +59,8 @@ def read_log(path, bench):
         if match := re.match(r"^(command|date|exit): (.*)$", line):
             record[match[1]] = match[2].strip()
         elif match := re.match(rf"^{re.escape(bench)} ([^:]+): (.*)$", line):
-            text = match[2].strip()
+            # signoff cuts a long line short with "and N more"; the run folder has them all
+            text = re.sub(r" and \d+ more$", "", match[2].strip())
             if FIGURES.match(text):
                 record["runs"][match[1]] = {name: float(value) for name, value in
                                             (pair.split("=") for pair in text.split(", "))}
@@ -72,6 +74,25 @@ def read_log(path, bench):
     if not re.fullmatch(r"\d+", record["exit"]):
         raise RunError(f"{path}: exit status {record['exit']!r} is no number")
     return record
+
+
+def printed(folder):
+    """Every 'name = number' line of a run's logs, the last value of each name."""
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
+    if not logs:
+        raise RunError(f"{folder}: no run log")
+    return {name: float(value) for log in logs for name, value in PRINTED.findall(log.read_text())}
+
+
+def netlists(folder):
+    """The cells that a signoff sim run took from their schematics and those it took from a layout."""
+    files = sorted((folder / "netlists").glob("*.spice"))
+    if not files:
+        return "none (the run did not start)"
+    schematic = [path.name.removesuffix(".schematic.spice") for path in files if path.name.endswith(".schematic.spice")]
+    drawn = [path.stem for path in files if not path.name.endswith(".schematic.spice")]
+    text = f"schematic of {', '.join(schematic)}" if schematic else ""
+    return "; ".join(part for part in (text, f"extracted layout of {', '.join(drawn)}" if drawn else "") if part)
 
 
 def read_values(path):
@@ -111,12 +132,13 @@ def read_statuses(path):
 
 def limit_text(row):
     low, high = row.get("min"), row.get("max")
+    unit = f" {row['unit']}" if row.get("unit") else ""
     if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
+        return f"{low:g} to {high:g}{unit}"
     if low is not None:
-        return f"at least {low:g}"
+        return f"at least {low:g}{unit}"
     if high is not None:
-        return f"at most {high:g}"
+        return f"at most {high:g}{unit}"
     return "no limit"
 
 
@@ -132,7 +154,7 @@ def judged(bench, rows):
     """(figure, row, note) for every row that judges a figure of this bench."""
     by_name = {row["name"]: row for row in rows}
     found = [(row["figure"], row, None) for row in rows if row["figure"].split(".")[0] == bench]
-    found += [(figure, by_name[name], f"stands in for the {by_name[name]['figure']} row")
+    found += [(figure, by_name[name], f"held to the bound of the row on {by_name[name]['figure']}")
               for figure, name in STAND_INS.items() if figure.split(".")[0] == bench]
     return found
 
@@ -154,55 +176,70 @@ def bench_results(bench, folder, rows, crossings):
             run = record["runs"].get(crossing)
             if (row["name"], crossing) in values and note is None:
                 value = values[row["name"], crossing]
-            elif isinstance(run, dict) and name in run:
-                value = run[name]
+            elif not isinstance(run, dict):
+                cells.append("failed")
+                continue
+            elif name in (figures := printed(spec / bench / crossing)):
+                value = figures[name]
             else:
-                cells.append("failed" if not isinstance(run, dict) else "not printed")
+                cells.append("not printed")
                 continue
             cells.append(f"{value:.4g}{verdict(value, row)}")
+        about = row.get("about", row["name"])
         if note:
-            status = f"compared here; {note}"
-        elif row["name"] in values or row.get("about", row["name"]) in statuses:
-            status = statuses.get(row.get("about", row["name"]), "not in signoff's table")
+            status = f"compared here, {note}"
+        elif about in statuses:
+            status = statuses[about]
+        elif row.get("samples"):
+            status = "compared here, a row with samples, which --samples 0 leaves out"
         else:
-            status = "compared here; signoff sim leaves sampled rows out at --samples 0"
+            status = "compared here, not in signoff's table of this run"
         kind = " (stretch)" if row.get("stretch") else ""
-        lines.append([f"``{row['name']}``{kind}", f"{limit_text(row)} {row.get('unit', '')}".strip(), *cells, status])
+        lines.append([f"``{row['name']}``{kind}", limit_text(row), *cells, status])
+    record["netlists"] = netlists(folder / bench)
     return record, lines
 
 
-def noted_lines(records, crossings):
+def noted_lines(folder, records, rows, crossings):
     lines = []
+    judged_figures = {row["figure"] for row in rows}
     for figure, about in NOTED.items():
         bench, name = figure.split(".")
-        runs = records[bench]["runs"]
-        cells = [f"{runs[c][name]:.4g}" if isinstance(runs.get(c), dict) and name in runs[c] else "failed"
-                 for c in crossings]
+        if bench not in records or figure in judged_figures:
+            continue
+        cells = []
+        for crossing in crossings:
+            if not isinstance(records[bench]["runs"].get(crossing), dict):
+                cells.append("failed")
+            elif name in (figures := printed(folder / bench / "spec" / bench / crossing)):
+                cells.append(f"{figures[name]:.4g}")
+            else:
+                cells.append("not printed")
         lines.append([f"``{figure}``", about, *cells])
     return lines
 
 
-def table(header, lines, widths=None):
-    text = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        text.append(f"   :widths: {' '.join(str(width) for width in widths)}")
-    text.append("")
+def table(header, lines):
+    text = [".. list-table::", "   :header-rows: 1", ""]
     for line in [header, *lines]:
         text.append(f"   * - {line[0]}")
         text += [f"     - {cell}" for cell in line[1:]]
     return "\n".join(text) + "\n"
 
 
-def document(corners, records, results, crossings):
+def document(folder, corners, rows, records, results, crossings):
     by_name = {corner["name"]: corner for corner in corners}
     corner_lines = [[name, by_name[name]["process"], f"{by_name[name]['vdd']:g}", f"{by_name[name]['temp']:g}",
                      by_name[name].get("res", "typical"), by_name[name].get("cap", "typical")] for name in crossings]
     run_lines = [[f"``{bench}``", BLOCKS[bench], f"``{record['command']}``", record["date"], record["exit"],
-                  record["closing"] or "no closing line"] for bench, record in records.items()]
+                  record["netlists"]] for bench, record in records.items()]
     failures = [f"- ``{bench}`` at {crossing}: {run}" for bench, record in records.items()
                 for crossing in crossings if not isinstance(record["runs"].get(crossing), dict)
                 for run in [record["runs"].get(crossing, "no line for this crossing in the log")]]
     missed = sum(cell.endswith("(missed)") for lines in results.values() for line in lines for cell in line)
+    failed = sum(cell in ("failed", "not printed") for lines in results.values() for line in lines for cell in line)
+    tally = (f"{missed} {'figure misses its bound' if missed == 1 else 'figures miss their bounds'} and "
+             f"{failed} {'figure is' if failed == 1 else 'figures are'} missing")
 
     parts = [
         ".. Generated by benches/crossings.py from the runs of make crossings. Edit the script, not this file.\n",
@@ -219,15 +256,15 @@ def document(corners, records, results, crossings):
         "``--corner`` set to the four crossings and ``--samples 0``, each into its own folder under "
         "``build/crossings``. ``benches/crossings.py`` then reads signoff's ``spec/values.csv`` and "
         "``spec/table.md`` and the figures printed by every run, and writes this file, which is generated and "
-        "should not be edited by hand. A run that fails is listed as failed. The last column is signoff's own "
-        "summary of the netlists that were simulated.\n",
+        "should not be edited by hand. A run that fails is listed as failed. The last column gives the netlists "
+        "that signoff simulated, from the run's own folder. Every figure below comes from them.\n",
         table(["Testbench", "Block", "Command", "Date (UTC)", "Exit status", "Netlists"], run_lines),
         "\nResults\n-------\n",
         "Each figure is held to the bound of the row named beside it, from the specification's limits or the "
         "project's rows. A figure outside its bound is marked (missed). The last column is the row's status in "
         "signoff's table over all four crossings. The rows with samples are left out by ``--samples 0``, and "
         "the DAC testbench has no row of its own, so those figures are compared by this script against the same "
-        f"bounds. {missed} figures miss their bounds at these crossings.\n",
+        f"bounds. At these crossings {tally}.\n",
     ]
     for bench, lines in results.items():
         parts.append(f"\n``{bench}`` ({BLOCKS[bench]})\n" + "~" * (len(bench) + len(BLOCKS[bench]) + 7) + "\n")
@@ -235,7 +272,7 @@ def document(corners, records, results, crossings):
     parts += [
         "\nOther figures\n-------------\n",
         "These printed figures have no row and are listed for review.\n",
-        table(["Figure", "Meaning", *crossings], noted_lines(records, crossings)),
+        table(["Figure", "Meaning", *crossings], noted_lines(folder, records, rows, crossings)),
         "\nFailed runs\n-----------\n",
         "\n".join(failures) + "\n" if failures else "Every run printed its figures.\n",
     ]
@@ -256,7 +293,7 @@ def main(argv=None):
         records, results = {}, {}
         for bench in args.benches.split():
             records[bench], results[bench] = bench_results(bench, args.runs, rows, crossings)
-        args.doc.write_text(document(corners, records, results, crossings))
+        args.doc.write_text(document(args.runs, corners, rows, records, results, crossings))
     except RunError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

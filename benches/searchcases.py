@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from crossings import ROOT, RunError, load, read_log, table  # noqa: E402
+from crossings import ROOT, RunError, load, netlists, read_log, table  # noqa: E402
 
 CONFIG = "signoff/baytrim.toml"
 DOC = ROOT / "doc/search_cases.rst"
@@ -100,7 +100,7 @@ class Runner:
         log.write_text(f"command: {' '.join(command)}\ndate: {date}\n{done.stdout}{done.stderr}exit: {done.returncode}\n")
 
         record = read_log(log, "trim")
-        self.runs.append({key: record[key] for key in ("command", "date", "exit", "closing")} | {"label": label})
+        self.runs.append({key: record[key] for key in ("command", "date", "exit")} | {"label": label})
         for point in parse_points(record, label):
             self.points[point.corner, round(point.offset_mv, 4)] = point
         for corner in corners:
@@ -223,7 +223,7 @@ def worst_residuals(points, limit):
     return lines
 
 
-def document(record, limit):
+def document(record, limit, folder):
     points = [Point(**point) for point in record["points"]]
     order = list(dict.fromkeys(["tt", *LEVEL_CORNERS, *SWEEP_CORNERS]))
     points.sort(key=lambda p: (order.index(p.corner) if p.corner in order else len(order), p.offset_mv))
@@ -254,7 +254,7 @@ def document(record, limit):
         point_lines.append([p.corner, case, f"{p.offset_mv:.4f}", f"{p.offset_mv / lsb[p.corner]:+.2f}", f"{p.code}",
                             f"{p.residual_mv:.3f}" + (" (outside the limit)" if outside else ""), p.run])
 
-    run_lines = [[f"``{run['label']}``", f"``{run['command']}``", run["date"], run["exit"], run["closing"] or "no closing line"]
+    run_lines = [[f"``{run['label']}``", f"``{run['command']}``", run["date"], run["exit"], netlists(folder / run["label"])]
                  for run in record["runs"]]
     lsb_lines = [[corner, f"{value:.4f}", f"{value / 2:.4f}"] for corner, value in lsb.items()]
 
@@ -267,8 +267,8 @@ def document(record, limit):
         "then sees the output high. A trial therefore keeps its bit when the op-amp's offset at the trial code "
         "lies above a decision level, which is the offset that just brings the open-loop output to the read "
         "gate's threshold in time, less the shift of about half an LSB that the DAC's rounding current adds "
-        "while cal is high. The search ends on the lowest code whose offset lies above that level, so the "
-        "residual offset spans one LSB, from the decision level up. Its extremes are reached just above and just "
+        "while cal is high. A higher code lowers the offset, so the search ends on the highest code whose offset "
+        "still lies above that level, and the residual offset spans one LSB from the decision level up. Its extremes are reached just above and just "
         "below the level of any trial, and a trial decided on an offset close to its level has the least "
         "overdrive and the slowest output of all.\n",
         "Method\n------\n",
@@ -305,8 +305,8 @@ def document(record, limit):
         "\nRuns\n----\n",
         "``make searchcases`` runs ``benches/searchcases.py``, which makes these calls of ``signoff sim`` "
         "from the project root, in this order, and writes this file. A point that an earlier call already ran "
-        "is not run again. Each call's folder is ``build/searchcases/RUN``, and the last column is signoff's "
-        "own summary of the netlists that were simulated.\n",
+        "is not run again. Each call's folder is ``build/searchcases/RUN``, and the last column gives the "
+        "netlists that signoff simulated there.\n",
         table(["Run", "Command", "Date (UTC)", "Exit status", "Netlists"], run_lines),
     ])
 
@@ -331,7 +331,7 @@ def main(argv=None):
             runs.mkdir(parents=True, exist_ok=True)
             record = measure(runs, args.jobs)
             saved.write_text(json.dumps(record, indent=1))
-        args.doc.write_text(document(record, limit))
+        args.doc.write_text(document(record, limit, runs))
     except RunError as error:
         print(f"searchcases: {error}", file=sys.stderr)
         return 1

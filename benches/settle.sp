@@ -60,12 +60,5 @@ set wr_vecnames
 save v(out) v(phi2) v(vin)
 tran 5n 65u 0 5n
 wrdata settle.txt v(out) v(phi2) v(vin)
-
-* the same amplifier tuned for a monotonic step: the least Cc of the sweep whose first
-* peak stays under 0.02% of the step at the least-damped corner (fast)
-alterparam opamp cc=4p
-reset
-tran 5n 65u 0 5n
-wrdata settle_mono.txt v(out) v(phi2) v(vin)
 .endc
 .end

@@ -12,7 +12,10 @@ iref vdd iref 1u
 vvcm vcm 0 0.3
 
 * enable at 5 us through 2 kohm, 5 ns edge
-ven ens 0 pwl(0 0 5u 0 5.005u {vdd})
+* en starts high, so that the operating point has the bias on, and falls at 1 us. The
+* bias's power-down switches reset its lines within nanoseconds, so the start-up at 5 us
+* starts from the off state.
+ven ens 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 5u 0 5.005u {vdd})
 ren ens en 2k
 
 * mid code, cal low
@@ -28,46 +31,45 @@ xcl out 0 cap_cmim w=28.9u l=28.9u
 
 .control
 save vsupply#branch vmbias#branch vmamp#branch vmdac#branch v(en) v(out)
-save @n.xamp.xm5.nsg13_lv_pmos[ids] @n.xamp.xm7.nsg13_lv_pmos[ids] @n.xdac.xu0.nsg13_lv_pmos[ids]
 tran 10n 60u 0 20n
 
-* currents that must settle
-let tail = abs(@n.xamp.xm5.nsg13_lv_pmos[ids])
-let source = abs(@n.xamp.xm7.nsg13_lv_pmos[ids])
-let unit = abs(@n.xdac.xu0.nsg13_lv_pmos[ids])
+* currents that must settle, each block's supply current
+* The op-amp's is its tail and second-stage source, the DAC's all 63 units at mid code
+* with cal low. Supply meters keep the bench blind to device names, which a drawn block's
+* extracted netlist does not share with its schematic.
+let bias = abs(vmbias#branch)
+let opamp = abs(vmamp#branch)
+let dac = abs(vmdac#branch)
 let edge = vecmax(v(en))/2
 meas tran enable when v(en)=edge rise=1
-meas tran tail_final find tail at=59u
-meas tran source_final find source at=59u
-meas tran unit_final find unit at=59u
+meas tran bias_final find bias at=59u
+meas tran opamp_final find opamp at=59u
+meas tran dac_final find dac at=59u
 
 * last exit from the 5% band, each current
-let tail_error = abs(tail/tail_final - 1)
-let source_error = abs(source/source_final - 1)
-let unit_error = abs(unit/unit_final - 1)
-meas tran tail_settled when tail_error=0.05 fall=last
-meas tran source_settled when source_error=0.05 fall=last
-meas tran unit_settled when unit_error=0.05 fall=last
-let settle_us = (tail_settled - enable)*1e6
-if (source_settled - enable)*1e6 > settle_us
-  let settle_us = (source_settled - enable)*1e6
+let bias_error = abs(bias/bias_final - 1)
+let opamp_error = abs(opamp/opamp_final - 1)
+let dac_error = abs(dac/dac_final - 1)
+meas tran bias_settled when bias_error=0.05 fall=last
+meas tran opamp_settled when opamp_error=0.05 fall=last
+meas tran dac_settled when dac_error=0.05 fall=last
+let settle_us = (bias_settled - enable)*1e6
+if (opamp_settled - enable)*1e6 > settle_us
+  let settle_us = (opamp_settled - enable)*1e6
 end
-if (unit_settled - enable)*1e6 > settle_us
-  let settle_us = (unit_settled - enable)*1e6
+if (dac_settled - enable)*1e6 > settle_us
+  let settle_us = (dac_settled - enable)*1e6
 end
 
 * block currents, on and off, bias with the 1 uA reference
-meas tran bias_on find vmbias#branch at=59u
-meas tran amp_on find vmamp#branch at=59u
-meas tran dac_on find vmdac#branch at=59u
 * With en low the reference current returns to vdd inside the bias block, so the
 * off current is taken at the supply itself.
 meas tran supply_off find vsupply#branch at=4u
-let bias_ua = bias_on*1e6 + 1
-let opamp_ua = amp_on*1e6
-let dac_ua = dac_on*1e6
+let bias_ua = bias_final*1e6 + 1
+let opamp_ua = opamp_final*1e6
+let dac_ua = dac_final*1e6
 let off_na = -supply_off*1e9
-let unit_na = unit_final*1e9
+let unit_na = dac_final*1e9/63
 print settle_us bias_ua opamp_ua dac_ua off_na unit_na
 .endc
 .end

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import crossings  # noqa: E402
-from crossings import RunError, bench_results, read_log, read_statuses, read_values, verdict  # noqa: E402
+from crossings import RunError, bench_results, printed, read_log, read_statuses, read_values, verdict  # noqa: E402
 
 VALUES = "row,where,value,unit,netlist\nstartup,slow_cold,10.88,us,schematic\nstartup,ff_hot_low,25.5,us,schematic\n"
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -18,11 +18,16 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 LOG = """command: signoff sim benches/crossings.toml startup --corner slow_cold,ff_hot_low
 date: 2026-12-22 06:00
 startup slow_cold: settle_us=10.88, bias_ua=1.8062
-startup ff_hot_low: settle_us=25.5, bias_ua=1.87
+startup ff_hot_low: settle_us=25.5 and 1 more
 startup ss_rc_bcs: ngspice: Error: timestep too small; see run.log
 Not a sign-off. Schematic of bias, opamp, trimdac; runs in build/crossings/startup/spec
 exit: 1
 """
+RUN_LOGS = {
+    "slow_cold": "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nenable              =  5.002522e-06\n"
+                 "settle_us = 1.0880000000e+01\nbias_ua = 1.8061888000e+00\n",
+    "ff_hot_low": "settle_us = 2.5500000000e+01\nbias_ua = 1.8700000000e+00\n",
+}
 ROW = {"name": "startup", "figure": "startup.settle_us", "max": 20, "unit": "us",
        "about": "every bias current within 5% of its final value after enable"}
 
@@ -33,6 +38,9 @@ def write(folder, log=LOG, values=VALUES, table=TABLE):
     spec.mkdir(parents=True)
     if values is not None:
         (spec / "values.csv").write_text(values)
+    for crossing, text in RUN_LOGS.items():
+        (spec / "startup" / crossing).mkdir(parents=True)
+        (spec / "startup" / crossing / "run.log").write_text(text)
     (spec / "table.md").write_text(table)
     return folder
 
@@ -40,6 +48,7 @@ def write(folder, log=LOG, values=VALUES, table=TABLE):
 def test_log_figures_and_failures(tmp_path):
     record = read_log(write(tmp_path) / "startup.log", "startup")
     assert record["runs"]["slow_cold"] == {"settle_us": 10.88, "bias_ua": 1.8062}
+    assert record["runs"]["ff_hot_low"] == {"settle_us": 25.5}
     assert record["runs"]["ss_rc_bcs"].startswith("ngspice: Error")
     assert record["exit"] == "1"
     assert record["closing"] == "Not a sign-off. Schematic of bias, opamp, trimdac"
@@ -55,6 +64,13 @@ def test_truncated_log_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(RunError, match="no run log"):
         read_log(tmp_path / "startup.log", "startup")
+
+
+def test_printed_figures(tmp_path):
+    folder = write(tmp_path) / "startup" / "spec" / "startup"
+    assert printed(folder / "slow_cold") == {"enable": 5.002522e-06, "settle_us": 10.88, "bias_ua": 1.8061888}
+    with pytest.raises(RunError, match="no run log"):
+        printed(folder / "ss_rc_bcs")
 
 
 def test_values(tmp_path):
@@ -118,3 +134,4 @@ def test_stand_in_row_judges_other_bench(tmp_path, monkeypatch):
     budget = {"name": "bias_budget", "figure": "other.bias_ua", "max": 1.85, "unit": "uA"}
     _, lines = bench_results("startup", write(tmp_path), [ROW, budget], ["slow_cold", "ff_hot_low"])
     assert lines[1][:4] == ["``bias_budget``", "at most 1.85 uA", "1.806", "1.87 (missed)"]
+    assert lines[1][-1].startswith("compared here")

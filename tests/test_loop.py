@@ -60,19 +60,25 @@ def test_no_crossover_fails():
 
 # damping
 
-@pytest.mark.parametrize("zeta", [0.5, 0.9, 1.0, 2.0])
+@pytest.mark.parametrize("zeta", [0.5, 0.9, 1.0, 2.0, 4.0])
 def test_damping_of_a_two_pole_loop(zeta):
     pole = 2 * math.pi * 3e6
     k = pole / (4 * zeta * zeta)
-    assert loop.damping(FREQUENCY, two_pole(k, pole)) == pytest.approx(zeta, rel=1e-3)
+    # 20 points a decade, as the bench's ac runs, leave interpolation errors under 1%
+    assert loop.damping(FREQUENCY, two_pole(k, pole)) == pytest.approx(zeta, rel=1e-2)
 
 
 def test_damping_with_a_left_half_plane_zero():
-    # the zero lifts the phase past -90 degrees, where a margin-only fit has no answer
+    # the zero lifts the phase past -90 degrees at crossover, where a margin-only formula has
+    # no answer; the closed loop still reaches -90 degrees, and the zero raises the figure
     k, pole, zero = 2 * math.pi * 0.6e6, 2 * math.pi * 2e6, 2 * math.pi * 1.5e6
-    response = two_pole(k, pole, zero)
+    far = 1 / (1 + S / (2 * math.pi * 50e6))
+    response = two_pole(k, pole, zero) * far
     assert loop.phase_margin(FREQUENCY, response)[1] > 90
-    assert loop.damping(FREQUENCY, response) == pytest.approx(expected_damping(k, pole, zero), rel=1e-3)
+    with_zero = loop.damping(FREQUENCY, response)
+    without = loop.damping(FREQUENCY, two_pole(k, pole))
+    assert without == pytest.approx(expected_damping(k, pole), rel=1e-2)
+    assert with_zero > 1.2 * without
 
 
 def test_damping_moves_with_the_compensation():
@@ -82,16 +88,9 @@ def test_damping_moves_with_the_compensation():
     assert values[0] < values[1] < values[2]
 
 
-def test_damping_fails_on_a_loop_with_no_second_pole():
-    with pytest.raises(WaveformError):
-        loop.damping(FREQUENCY, -two_pole(2 * math.pi * 1e6, 2 * math.pi * 3e6))
-
-
-def test_damping_needs_points_around_crossover():
-    coarse = np.array([1.0, 1e3, 1e6, 1e9])
-    response = 2 * math.pi * 1e5 / (2j * math.pi * coarse)
-    with pytest.raises(WaveformError, match="fewer than 3"):
-        loop.damping(coarse, response)
+def test_damping_fails_on_a_first_order_loop():
+    with pytest.raises(WaveformError, match="-90"):
+        loop.damping(FREQUENCY, 2 * math.pi * 1e6 / S)
 
 
 # figures and the command

@@ -376,10 +376,9 @@ def write_settle_pair(folder, tuned=(0.6, 0.6, 0.5, 0.6), monotonic=(1.2, 1.2, 1
     return paths
 
 
-def test_settle_command(tmp_path, monkeypatch, capsys):
-    (_, tuned), (_, monotonic) = write_settle_pair(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert settle.main([]) == 0
+def test_settle_command(tmp_path, capsys):
+    (tuned_path, tuned), (monotonic_path, monotonic) = write_settle_pair(tmp_path)
+    assert settle.main([str(tuned_path), str(monotonic_path)]) == 0
     printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
     assert set(printed) == {"settle_us", "settle_1pct_us", "settle_mono_us", "settle_ratio", "drift_mv"}
     assert printed["drift_mv"] == pytest.approx(0.0, abs=1e-9)
@@ -412,13 +411,41 @@ def test_settle_command_fails_on_truncated_file(tmp_path, capsys):
 
 
 def test_settle_command_fails_on_missing_file(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert settle.main([]) != 0
-    assert "no such waveform file" in capsys.readouterr().err
-    write_settle_pair(tmp_path)
-    (tmp_path / "settle_mono.txt").unlink()
-    assert settle.main([]) != 0
-    assert "settle_mono.txt: no such waveform file" in capsys.readouterr().err
+    (good, _), _ = write_settle_pair(tmp_path)
+    assert settle.main([str(good), str(tmp_path / "missing.txt")]) != 0
+    assert "missing.txt: no such waveform file" in capsys.readouterr().err
+    # with no files named it simulates, which needs the sign-off's netlist
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert settle.main([]) == 2
+
+
+MILLER_NETLIST = """* opamp, extracted
+.subckt opamp vdd vss inp inn out vbp trima trimb
+X1 zc out cap_cmim l=27.08u w=27.08u
+X6 trimb zc vss rppd l=23.09u w=1u b=3 ps=0.18u
+X7 out vbp vdd vdd sg13_lv_pmos w=6u l=3u
+.ends
+.subckt network vdd vss out inn
+X1 inn out cap_cmim l=16.3u w=16.3u
+.ends
+"""
+
+
+def test_miller_resized_draws_the_capacitor_square():
+    text = settle.miller_resized(MILLER_NETLIST, 1.5e-12)
+    line = next(line for line in text.splitlines() if line.startswith("X1 zc"))
+    # 1.5 pF at 1.5 fF/um2 is a 31.62 um square
+    assert "w=31.62u" in line and "l=31.62u" in line and "27.08" not in line
+    assert "X1 inn out cap_cmim l=16.3u w=16.3u" in text
+
+
+def test_miller_resized_needs_exactly_one_capacitor():
+    with pytest.raises(settle.SimulationError):
+        settle.miller_resized(MILLER_NETLIST.replace("X1 zc out", "X1 zc vss"), 1.5e-12)
+    twice = MILLER_NETLIST.replace("X6 trimb", "X2 out zc cap_cmim l=1u w=1u\nX6 trimb")
+    with pytest.raises(settle.SimulationError):
+        settle.miller_resized(twice, 1.5e-12)
 
 
 def test_settle_command_needs_both_files(tmp_path, capsys):
