@@ -10,6 +10,8 @@ BENCHES := ac noise settle startup trim stage
 all: rtl extracted
 
 include rtl/rtl.mk
+include benches/crossings.mk
+include benches/searchcases.mk
 
 # drawn blocks: one KLayout script each, GDS under build/layout
 KLAYOUT ?= klayout

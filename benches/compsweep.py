@@ -15,6 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform  # noqa: E402
+from baytrim.loop import COLUMNS as LOOP_COLUMNS, damping, middlebrook, phase_margin  # noqa: E402
 from baytrim.settle import settle_figures  # noqa: E402
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -24,6 +25,7 @@ STDCELLS = os.path.join(PDK, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice"
 LIMITS = os.path.join(ROOT, "signoff", "baytrim.limits.toml")
 CROSSINGS = os.path.join(ROOT, "benches", "crossings.toml")
 DECK = os.path.join(ROOT, "benches", "settle.sp")
+AC_DECK = os.path.join(ROOT, "benches", "ac.sp")
 CELLS = ["bias", "opamp", "trimdac", "network"]
 
 # The first peak counts as inside the band up to this fraction of the step.
@@ -59,18 +61,33 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def deck_text(corner, cc, rz):
-    with open(DECK) as handle:
+def deck_text(deck, corner, cc, rz):
+    with open(deck) as handle:
         title, body = handle.read().split("\n", 1)
     # The deck's own includes are relative to benches/, and the run is in a folder of its own.
     include = re.compile(r"^\.include\s+(\S+)", re.M)
-    body = include.sub(lambda match: f".include {os.path.normpath(os.path.join(os.path.dirname(DECK), match.group(1)))}", body)
-    # The deck's second run, the monotonic tuning, is left out: here every point is its own run.
-    body = re.sub(r"(?ms)^\* the same amplifier tuned for a monotonic step.*?(?=^\.endc)", "", body)
-    body, count = re.subn(r"^(xamp\s.*\bopamp)\s*$", rf"\1 cc={cc} rz={rz}", body, flags=re.M)
-    if count != 1:
-        raise SystemExit(f"{DECK}: expected one op-amp instance, found {count}")
+    body = include.sub(lambda match: f".include {os.path.normpath(os.path.join(os.path.dirname(deck), match.group(1)))}", body)
+    body, count = re.subn(r"^(xamp\d*\s.*\bopamp)\s*$", rf"\1 cc={cc} rz={rz}", body, flags=re.M)
+    if count == 0:
+        raise SystemExit(f"{deck}: no op-amp instance")
     return f"{title}\n{header(corner)}{body}"
+
+
+def simulate(folder, deck, corner, cc, rz):
+    """One deck at one point in a folder of its own; an error text, or None."""
+    os.makedirs(folder, exist_ok=True)
+    name = os.path.basename(deck)
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(deck_text(deck, corner, cc, rz))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit())
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "run.log")) as handle:
+        text = handle.read()
+    if result.returncode != 0 or re.search(r"^Error|timestep too small", text, re.M):
+        return "ngspice failed, see " + os.path.join(folder, "run.log")
+    return None
 
 
 def spiceinit():
@@ -100,25 +117,24 @@ def overshoot(time, out, phi2):
 
 
 def run_point(folder, corner, cc, rz):
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "settle.sp"), "w") as handle:
-        handle.write(deck_text(corner, cc, rz))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(spiceinit())
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+    """Settling of the steps, and damping and margin of the amplifying loop, at one point."""
     row = {"corner": corner["name"], "cc": cc, "rz": rz}
-    with open(os.path.join(folder, "run.log")) as handle:
-        text = handle.read()
-    if result.returncode != 0 or re.search(r"^Error|timestep too small", text, re.M):
-        row["error"] = "ngspice failed, see " + os.path.join(folder, "run.log")
-        return row
+    for deck, where in ((DECK, folder), (AC_DECK, os.path.join(folder, "ac"))):
+        error = simulate(where, deck, corner, cc, rz)
+        if error:
+            row["error"] = error
+            return row
     try:
         time, out, phi2, vin = read_waveform(os.path.join(folder, "settle.txt"),
                                              ["v(out)", "v(phi2)", "v(vin)"])
         row.update(settle_figures(time, out, phi2, vin))
         row["overshoot"] = overshoot(time, out, phi2)
+        frequency, *columns = read_waveform(os.path.join(folder, "ac", "loops.txt"), LOOP_COLUMNS,
+                                            first="frequency")
+        tv, ti = columns[0] + 1j * columns[1], columns[2] + 1j * columns[3]
+        amplify = middlebrook(tv, ti)
+        row["damping"] = damping(frequency, amplify)
+        row["margin"] = phase_margin(frequency, amplify)[1]
     except (WaveformError, OSError) as error:
         row["error"] = str(error)
     return row
@@ -152,7 +168,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Run the settle bench over a grid of op-amp Cc and Rz at the corners, "
                     "print the table, and pick the minimum-settling and the monotonic tuning.")
-    parser.add_argument("--cc", default="0.9p,1p,1.1p,1.2p,1.35p,1.5p,1.8p,2.2p,2.7p,3.3p",
+    parser.add_argument("--cc", default="0.9p,1p,1.1p,1.2p,1.5p,2.2p",
                         help="Miller capacitor values, comma-separated (default: %(default)s)")
     parser.add_argument("--rz", default="25k", help="nulling resistor values (default: %(default)s)")
     parser.add_argument("--corners", default="tt,slow,fast,slow_cold,ff_hot_low",
@@ -178,13 +194,14 @@ def main(argv=None):
             rows.append(job.result())
 
     rows.sort(key=lambda row: (value(row["cc"]), value(row["rz"]), names.index(row["corner"])))
-    print(f"{'Cc':>6} {'Rz':>6} {'corner':>10} {'overshoot %':>12} {'settle 0.1% us':>15} {'settle 1% us':>13}")
+    print(f"{'Cc':>6} {'Rz':>6} {'corner':>10} {'overshoot %':>12} {'settle 0.1% us':>15} {'settle 1% us':>13} "
+          f"{'damping':>8} {'margin deg':>10}")
     for row in rows:
         if "error" in row:
             print(f"{row['cc']:>6} {row['rz']:>6} {row['corner']:>10}  {row['error']}")
             continue
         print(f"{row['cc']:>6} {row['rz']:>6} {row['corner']:>10} {100 * row['overshoot']:>12.4f} "
-              f"{row['settle_us']:>15.3f} {row['settle_1pct_us']:>13.3f}")
+              f"{row['settle_us']:>15.3f} {row['settle_1pct_us']:>13.3f} {row['damping']:>8.3f} {row['margin']:>10.1f}")
 
     fastest = choose(rows, names, BAND)
     if fastest is None:

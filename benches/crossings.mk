@@ -8,7 +8,7 @@ CROSSING_JOBS ?= 3
 
 # Every testbench runs even when one before it fails, and its exit status goes into its log,
 # so that the document records the failure.
-crossings: rtl layout
+crossings: rtl extracted
 	mkdir -p $(CROSSING_RUNS)
 	for bench in $(CROSSING_BENCHES); do \
 	  command="signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) --out $(CROSSING_RUNS)/$$bench"; \

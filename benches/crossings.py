@@ -147,7 +147,10 @@ def verdict(value, row):
     if low is None and high is None:
         return ""
     met = (low is None or value >= low) and (high is None or value <= high)
-    return "" if met else " (missed)"
+    if met:
+        return ""
+    # a stretch row gates nothing, and its bound may belong to another corner
+    return " (outside the stretch bound)" if row.get("stretch") else " (missed)"
 
 
 def judged(bench, rows):

@@ -3,5 +3,5 @@ SEARCH_JOBS ?= 3
 
 .PHONY: searchcases
 
-searchcases: rtl layout
+searchcases: rtl extracted
 	$(PYTHON) benches/searchcases.py --jobs $(SEARCH_JOBS)

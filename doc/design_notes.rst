@@ -102,20 +102,38 @@ Trim range against LSB size
 ---------------------------
 
 The DAC's range and its LSB both scale with 1/gm1, so every op-amp change moved them. With the
-final op-amp (gm1 of 27 to 42 uS) the unit is W = 1.5 um, L = 10 um, the bias block's own vbpd unit.
-The range is 11 mV or more at every corner, and the LSB at slow is 0.565 mV against the planned
-0.53 mV. A smaller unit would drop below 15 um2, because L is already at the model's 10 um limit.
+first op-amp (gm1 of 27 to 42 uS) the unit is W = 1.5 um, L = 10 um, the bias block's own vbpd
+unit, and the LSB at slow was 0.565 mV against the planned 0.53 mV. The smaller pair (gm1 of 22
+to 34 uS) raised the LSB by a quarter, so the vbpd diode now has 25 unit copies instead of 20 on
+the same 143 nA branch, and Iu is 5.7 nA. The LSB is 0.36 mV at fast, 0.44 mV at tt and 0.56 mV
+at slow, and the range 11.2 mV or more at every corner (trim bench, extracted DAC).
 
 Gate leakage of the input pair at fast
 --------------------------------------
 
-Each 40 um2 input device leaks about 20 pA of gate current at the fast corner. During phi2 this
-charges Cf, so the output drifts by about 0.1 mV/us, which calibration cannot see because it ties
-inn to vcm. In the settle bench at fast the held output falls by about 0.4 mV between the first
-peak and the end of the phase, which counts in the first peak as the compensation sweep measures
-it. It gave the settling figure a slow tail at fast before the final value was read ahead of the
-clock edge. It is not fixed yet. A smaller input area would cut it, at the cost of flicker noise
-and offset spread.
+Each 40 um2 input device leaked about 20 pA of gate current at the fast corner, and the on join
+switch another pA or two from its gate at 1.32 V. During phi2 this charges Cf, so with no input
+step the held output drifted by -0.31 mV at fast and -0.49 mV at ff, 1.08 V, 125 C, from 1.5 us
+into the phase to its end. That is most of the 0.4 mV band, and the first peak that sets Cc was
+read against a drifted final value. Calibration can't see it, because it ties inn to vcm.
+
+The gate current scales with the pair's width (source overlap) and area (channel), and the
+drift with 1/Cf. The pair is now 5u/1u (5 um2), the join switch and its dummy 0.15 um wide, and
+Cu 400 fF, which also halves the kT/C noise at 9% more load on the op-amp. The settle bench now
+reports the drift (``drift_mv``, row ``held_drift``): 0.002 to 0.025 mV at the four corners. The
+smaller pair costs flicker noise (71.6 nV/rtHz at 100 kHz, against 120) and offset spread, see
+below.
+
+Offset spread of the smaller pair and load
+------------------------------------------
+
+With the 5 um2 pair and the W/L = 1 load the untrimmed offset spreads much more than the plan's
+0.9 mV: its standard deviation over the ten fixed seeds at tt is 2.7 mV (one sample at
+-7.9 mV), and 2.1 mV over the second draw (seed 7). The Pelgrom coefficients put most of it in
+the load, whose self-cascode bottoms are 2 um2. The smallest trim range is 11.2 mV (fast), which
+still covers about four standard deviations, and every sample of both draws trims to within
+0.26 mV. A larger load would cut the spread at the cost of the mirror pole and of headroom at
+ff, 125 C, and is left for the model's thousand-sample yield to decide.
 
 Next-stage load switched ahead of the read point
 ------------------------------------------------
@@ -145,3 +163,94 @@ few tens of hertz, so at 1 Hz the loop gain was 58.5 dB instead of about 66 dB, 
 error 0.118% at tt instead of 0.046%. beta is now the loop gain over the open-loop gain at 1 kHz,
 where the capacitors alone set it, and A0 is the open-loop gain at 1 Hz, whose input is held by a
 1 F capacitor.
+
+Headroom of the load at ff, 125 C
+---------------------------------
+
+Low thresholds at 125 C put the pair's tail at only 0.57 V at ff, 1.08 V. The load's upper device
+xm4 then had 3 mV of saturation margin: its vds equals its own vgs, which at W/L = 2 sat below
+its vdsat in weak inversion, and trimb sat 23 mV under trima because the second stage was 2.85
+times the load where 2.2 balances it. The top device is now W/L = 1 (2u/2u), the bottom
+1u/2u, and the second stage 2.2 times the load with its top device 4 um long for gain. At that
+crossing the least margin is then 64.5 mV (xm4) and the gain 68.4 dB, and at slow 69.9 dB (the
+crossings document, extracted op-amp). The W/L = 1 top alone cost 3 to 5 dB of gain in the
+sweeps that chose it, which the longer second stage won back.
+
+Cascodes in the reference diodes' loops
+---------------------------------------
+
+The vbp and vbpd references were diodes through a cascode at vbpc, the wide-swing form. In that
+loop the mirror device and its cascode share the diode's own vsg, and in weak inversion at
+125 C their two vdsat and the 50 mV margins add up to more than it: xpdc had -102 mV at slow,
+and xprc -19 mV at ff, 125 C. Both references are now plain diodes. The cascoded DAC units keep
+their margin under vbpc (94 mV or more at the four corners and the crossings).
+
+Self-cascode copies at 125 C
+----------------------------
+
+The bias block's NMOS self-cascodes put the top device's drain at its own gate in the input
+branch (vbn) and at 0.5 to 0.85 V in the outputs. At W/L = 4 and L = 1 um the input branch's top
+fell out of saturation when hot, and the output bottoms' drains sat 14 to 40 mV from the input's.
+The devices are now 1u/10u over 0.5u/10u, and the drains sit within 6.2 mV at the four corners
+(ac bench, ``copy_error_mv``).
+
+Read gate current near its threshold
+------------------------------------
+
+The kit's nand2_1 conducts from supply to ground while the open-loop output dwells near its
+threshold, 1 to 29 uA over the corners in a DC sweep, and the stage bench saw whole-period means
+of 21 to 25 uA during the search at tt. Its out input is now a 0.45u/3u PMOS over a 0.15u/10u
+NMOS, which keeps the threshold within 20 mV of the kit gate's and limits the current to 0.2 to
+1 uA. The stage bench's supply figure is now the largest whole-period mean from enable on.
+
+Operating point with the bias off
+---------------------------------
+
+The trim search started with en low and both phases low, where the op-amp's internal nodes have
+no DC path but the 1 Tohm shunts, and one sample of a second seed draw failed its operating
+point. The stage, trim and start-up benches now start with en high (and phi1 high), so the
+operating point has the bias on and the op-amp closed. en then falls at 1 us, which resets the
+logic and turns the bias off within nanoseconds, before the enable that the figures count from.
+The logic's registers are unknown at t = 0 in such a run, so the output bridge drives an unknown
+low rather than at the bridge's default mid level.
+
+Device probes in an extracted netlist
+-------------------------------------
+
+The ac and start-up benches probed devices by their schematic names (``@n.xamp1.xm1...``), which
+the extracted netlist of a drawn block does not have, so every run on the extracted op-amp
+stopped. The start-up bench now measures each block's supply current, and the ac bench is a
+command that finds the devices that must be saturated by their nets, in whatever netlist the
+sign-off gives it, every unit of a drawn array included.
+
+Extracted arrays and the run time
+---------------------------------
+
+Magic's netlist of the DAC has 197 transistors (every unit, finger and dummy) where the schematic
+has 40, which would have doubled the cost of every stage and trim run. ``make extracted``
+therefore merges parallel units with the same nets and size into one device with m set to their
+count (the kit scales the mismatch by the square root of m) and drops the dummies, and keeps
+every capacitor. The sign-off checks that this netlist matches the schematic and holds Magic's
+capacitance.
+
+The trim search itself took over four minutes of CPU, most of it at the clock edges, where the
+network's clock buffers and delay cells switch. With cal high every network switch follows cal
+and zero alone, so the search now holds the network's phases in the reset state and clocks the
+logic from its own phi1, which cuts a run to under a minute with the same selected code. The
+stage bench still runs the calibration with both phases running.
+
+Bent nulling resistor
+---------------------
+
+The drawn Rz is an rppd folded into four legs, and LVS compares its length, which the kit gives
+as one leg's. The schematic line now has b=3 and the leg length that gives rz/260 squares with the
+kit's 1.2676 um for each bend.
+
+Monotonic tuning on the extracted op-amp
+----------------------------------------
+
+The settle bench compared the tuned amplifier with the same amplifier at another Cc through
+``alterparam``, which an extracted op-amp has no parameter for. The bench is now a command that
+runs the deck twice, the second time on a copy of the netlist whose Miller capacitor is drawn
+for the monotonic Cc.
+
