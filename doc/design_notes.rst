@@ -55,7 +55,9 @@ Reset-loop phase margin
 At Cc = 0.5 pF the unity-gain reset loop had 41 to 44 degrees, because the second stage's large
 gate capacitance on trimb and the pole of Rz with it sit close to the crossover when the feedback
 factor is 1. Cc was then chosen from the transient sweep (see the compensation notes) at 1.45 pF,
-which gives 76 degrees or more in the reset loop at every corner.
+which gives 76 degrees or more in the reset loop at every corner. With the smaller input pair of the gate-leakage
+repair below, the sweep was run again and Cc is now 1.1 pF at Rz = 25 kohm (see the compensation
+notes).
 
 Operating points that did not converge
 --------------------------------------
