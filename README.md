@@ -25,66 +25,105 @@ supply of 1.08 to 1.32 V at -40 to 125 °C, and draws at most 20 µA with its 1 
 
 ## Results
 
-Every figure below comes from simulation of the schematic (no block is drawn yet) in the last
-sign-off run, `signoff run signoff/baytrim.toml` inside `bash .ci/run` on a fresh clone
-(2026-12-22, verdict SIGNOFF OPEN: every built row met, the rows of parts not built yet open).
-Rows with samples give the range over the fixed-seed mismatch samples (10 a corner for the trimmed
-offset, 3 at tt for the stage offset).
+Every figure below comes from the last sign-off run, `signoff run signoff/baytrim.toml` inside
+`bash .ci/run` on a fresh clone (2026-12-22, verdict SIGNOFF OPEN: every built row met, the rows of
+parts not built yet open). In that run the op-amp and the trim DAC are their extracted layouts
+(capacitance only, parallel units merged and dummies dropped, `make extracted`), and the bias
+block, the gain network and the read gate are schematics, as they are not drawn yet. signoff prints
+"met on the schematic" for every row, as no bench has all its blocks drawn. Rows with samples give
+the range over the fixed-seed mismatch samples (10 a corner for the trimmed offset, 3 at tt for
+the stage offset).
 
 | Row | Limit | tt | slow | fast | slow_cold | Status |
 |---|---|---|---|---|---|---|
-| settle_time: 0.4 V step within 0.1% (us) | at most 4 | 1.320 | 1.935 | 0.910 | 1.396 | met |
-| settle_time_stretch (us) | at most 3 at tt | 1.320 | | | | met (stretch) |
-| dc_gain (dB) | at least 66 | 81.5 | 76.5 | 84.1 | 83.3 | met |
-| stability_amplify: phase margin (deg) | at least 60 | 90.1 | 88.4 | 91.8 | 94.6 | met |
-| stability_reset: phase margin (deg) | at least 45 | 82.9 | 76.4 | 86.1 | 94.3 | met |
-| noise at 100 kHz (nV/rtHz) | at most 120 at tt | 51.6 | | | | met |
-| offset_trimmed (mV) | -0.8 to 0.8 | -0.159 to 0.205 | -0.309 to 0.229 | -0.119 to 0.238 | -0.172 to 0.122 | met |
-| offset_trimmed_stretch (mV) | -0.3 to 0.3 at tt | -0.159 to 0.205 | | | | met (stretch) |
-| trim_range_down (mV) | at least 8 | 13.82 | 18.00 | 11.18 | 11.47 | met |
-| trim_range_up (mV) | at least 8 | 14.25 | 18.55 | 11.54 | 11.83 | met |
+| settle_time: 0.4 V step within 0.1% (us) | at most 4 | 1.069 | 1.550 | 0.769 | 1.288 | met |
+| settle_time_stretch (us) | at most 3 at tt | 1.069 | | | | met (stretch) |
+| dc_gain (dB) | at least 66 | 74.1 | 69.9 | 75.9 | 75.8 | met |
+| stability_amplify: phase margin (deg) | at least 60 | 81.1 | 80.9 | 81.4 | 88.7 | met |
+| stability_reset: phase margin (deg) | at least 45 | 77.5 | 69.7 | 80.8 | 90.1 | met |
+| noise at 100 kHz (nV/rtHz) | at most 120 at tt | 71.6 | | | | met |
+| offset_trimmed (mV) | -0.8 to 0.8 | -0.158 to 0.226 | -0.209 to 0.261 | -0.137 to 0.209 | -0.208 to 0.151 | met |
+| offset_trimmed_stretch (mV) | -0.3 to 0.3 at tt | -0.158 to 0.226 | | | | met (stretch) |
+| trim_range_down (mV) | at least 8 | 13.51 | 17.35 | 11.24 | 11.39 | met |
+| trim_range_up (mV) | at least 8 | 13.93 | 17.89 | 11.60 | 11.76 | met |
 | done_time (us) | at most 800 | 585.1 | 585.1 | 585.1 | 585.1 | met |
-| supply_current (uA) | at most 20 at tt | 10.62 | | | | met |
-| stage_gain | 3.96 to 4.04 | 3.9977 | 3.9963 | 3.9981 | 3.9982 | met |
-| stage_offset (mV) | -1.0 to 1.0 at tt | -0.123 to 0.190 | | | | met |
-| startup (us) | at most 20 | 9.37 | 9.72 | 8.70 | 10.43 | met |
+| supply_current: largest whole-period mean from enable (uA) | at most 20 at tt | 10.60 | | | | met |
+| stage_gain | 3.96 to 4.04 | 3.9956 | 3.9924 | 3.9963 | 3.9967 | met |
+| stage_offset (mV) | -1.0 to 1.0 at tt | -0.127 to 0.354 | | | | met |
+| startup (us) | at most 20 | 9.92 | 10.21 | 9.10 | 11.26 | met |
+| held_drift: held output over the amplifying phase (mV) | at most 0.1 | 0.002 | 0.012 | 0.025 | 0.011 | met |
+| saturation_margin: least vds - vdsat of the saturated devices (mV) | at least 50 | 109.2 | 93.4 | 94.3 | 95.5 | met |
+| bias_copy_error: self-cascode copies' drains against the input's (mV) | at most 10 | 5.56 | 6.19 | 5.43 | 2.93 | met |
 | model_agreement, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | | | pending, not built yet |
+
+held_drift, saturation_margin and bias_copy_error are the project's own rows (design rules of the
+plan), not the specification's.
 
 Reported figures with no limit, from the same run:
 
 | Figure | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| settle_1pct_us, 1% settling (us) | 0.971 | 1.368 | 0.707 | 0.974 |
-| settle_mono_us, monotonic tuning (Cc = 4 pF) (us) | 4.144 | 4.592 | 3.180 | 4.079 |
-| settle_ratio, monotonic over minimum settling | 3.14 | 2.37 | 3.49 | 2.92 |
-| damping of the amplifying loop (capped at 3.78) | 3.78 | 2.98 | 3.78 | 3.78 |
-| static gain error, 1/(1 + A0 beta) (%) | 0.046 | 0.081 | 0.035 | 0.037 |
-| offset before trim, mid code (mV) | -1.63 to 1.73 | -1.75 to 1.62 | -1.51 to 1.76 | -1.81 to 1.72 |
-| injection share of the stage offset, input-referred (mV) | 0.019 to 0.075 | | | |
+| settle_1pct_us, 1% settling (us) | 0.792 | 1.129 | 0.579 | 0.887 |
+| settle_mono_us, monotonic tuning (Cc = 1.5 pF) (us) | 1.715 | 2.432 | 1.252 | 1.881 |
+| settle_ratio, monotonic over minimum settling | 1.61 | 1.57 | 1.63 | 1.46 |
+| damping of the amplifying loop, 1/(2\|H\|) at the closed loop's -90 degrees | 1.32 | 1.31 | 1.34 | 5.72 |
+| static gain error, 1/(1 + A0 beta) (%) | 0.099 | 0.160 | 0.080 | 0.081 |
+| offset before trim, mid code (mV) | -7.92 to 2.27 | -7.82 to 2.46 | -7.80 to 2.23 | -8.46 to 1.96 |
+| injection share of the stage offset, input-referred (mV) | 0.024 to 0.090 | | | |
+| supply_done_ua, mean supply current after done (uA) | 10.24 | | | |
 
-The minimum-settling-time tuning (Cc = 1.45 pF, Rz = 20 kohm) settles 2.4 to 3.5 times faster
-than the same amplifier tuned for a monotonic step, which would miss the 4 us limit at slow. The
-sweep behind the choice is in `doc/compensation.rst`.
+The minimum-settling-time tuning (Cc = 1.1 pF, Rz = 25 kohm) settles 1.46 to 1.63 times faster
+than the same amplifier tuned for a monotonic step (Cc = 1.5 pF), on the extracted op-amp. The
+sweep behind the choice, on the schematic, is in the compensation notes (`doc/compensation.rst`).
+The offset before trim spreads more than the plan's 0.9 mV (standard deviation 2.7 to 2.8 mV over
+the ten samples at each corner), mostly from the 2 um2 bottoms of the self-cascode load and
+the 5 um2 input pair that keeps the held output still (design notes, "Offset spread of the smaller
+pair and load"). Every sample still trims to within 0.261 mV.
+
+Outside the sign-off, `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges (`doc/crossings.rst`: no figure misses its bound there), and `make searchcases` runs the
+trim bench with forced offsets at the search's decision levels and over two LSBs at slow and fast
+(`doc/search_cases.rst`: worst residual 0.303 mV, at slow, against 0.8 mV). Both
+run on the extracted op-amp and DAC.
 
 ## Run time
 
 CPU time of one run of each bench at the slow corner (noise at tt, its only corner), measured
-alone with `signoff sim signoff/baytrim.toml BENCH --corner slow --samples 0` under
-`/usr/bin/time`. The sign-off run makes the runs listed, eight at once on eight cores.
+with `signoff sim signoff/baytrim.toml BENCH --corner slow --samples 0` under `/usr/bin/time`,
+on the extracted op-amp and DAC, up to six runs at once on eight cores (2026-12-22). The sign-off run makes the runs listed, eight at
+once on eight cores.
 
 | Bench | CPU time at slow | Runs in a sign-off |
 |---|---|---|
-| ac | 12 s | 4 |
-| noise | 2 s (tt) | 1 |
-| settle (both tunings) | 87 s | 4 |
+| ac | 13 s | 4 |
+| noise | 3 s (tt) | 1 |
+| settle (both tunings) | 53 s | 4 |
 | startup | 5 s | 4 |
-| trim | 184 s | 44 (10 samples and one nominal run at each corner) |
-| stage | 174 s | 7 (one at each corner, 3 samples at tt) |
+| trim | 19 s | 44 (10 samples and one nominal run at each corner) |
+| stage | 154 s | 7 (one at each corner, 3 samples at tt) |
 
-A trim run misses its planned 2 minutes by about half (pending entry `run_time_trim`). A stage run
-is within its 6 minutes. The stage time was measured again after the stage bench's next-stage load
-changed, and the others come from the measurement before that change. The whole of `bash .ci/run` on a fresh clone took 987 s of wall time
-(16 minutes) on eight cores, of which the sign-off run took 972 s.
+The whole of `bash .ci/run` on a fresh clone took 341 s of wall time on eight cores, of which the
+models configuration's spec check took 290 s and its planted fault 18 s, and each drawn block's
+configuration under 30 s.
+
+## Layout
+
+The op-amp and the trim DAC are drawn from the kit's PCells by one KLayout script each
+(`layout/opamp.py`, `layout/trimdac.py`), which place the devices, draw their own wires and label
+every port on metal. The op-amp's input pair and its self-cascode load are common-centroid arrays
+with dummies at the ends, and Cc and Rz are a cap_cmim and a folded rppd. The DAC's 63 unit sources
+and its rounding source sit in one common-centroid array with a ring of dummy units, each binary
+group spread so that its centroid lies at the array's centre. Each script also writes the small
+picture of its layout under `doc/` (`make pictures`):
+
+![op-amp layout](doc/opamp_layout.png)
+![trim DAC layout](doc/trimdac_layout.png)
+
+`make layout` writes the GDS under `build/layout`, and `make extracted` extracts capacitance with
+signoff's extraction and merges the parallel units (`baytrim/reduce.py`). The drawn blocks have
+sign-off configurations of their own, `signoff/opamp.toml` (DRC, LVS, extraction and the op-amp's
+DC gain from the ac bench) and `signoff/trimdac.toml` (the same with the DAC's range from the dac
+bench); both end in SIGNOFF PASS in the run above.
 
 ## Running it
 
@@ -98,20 +137,32 @@ The logic build and the tests of the measurement code:
     make test
 
 `make BENCH CORNER=NAME` runs one bench (ac, noise, settle, startup, trim, stage) at one corner
-(tt, slow, fast, slow_cold). `make compsweep` repeats the compensation sweep (see
-`doc/compensation.rst`).
+(tt, slow, fast, slow_cold) on the extracted op-amp and DAC. `make layout`, `make extracted` and
+`make pictures` draw, extract and picture the drawn blocks. Outside CI, `make compsweep` repeats
+the compensation sweep (`doc/compensation.rst`), `make crossings` the runs at the crossings of the
+ranges (`doc/crossings.rst`) and `make searchcases` the trim search's forced-offset cases
+(`doc/search_cases.rst`); the last two rewrite their documents from the runs.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every bench against the specification's
-limits in `signoff/baytrim.limits.toml` at every corner. `bash .ci/run` builds everything from
-source, runs the tests, then `signoff run` on each configuration in `signoff/`, and prints
+limits at every corner, and the drawn blocks' DRC, LVS and extraction. There are three
+configurations in `signoff/`: `baytrim.toml` (the whole stage, kind models, with the
+specification's limits in `baytrim.limits.toml`), `opamp.toml` and `trimdac.toml` (the drawn
+blocks alone, kind analog, with `opamp.limits.toml` and `trimdac.limits.toml`). `bash .ci/run`
+builds everything from source, runs the tests, then `signoff run` on each configuration, and prints
 `signoff/pending`, the list of what is not met or not built yet. The last line of a sign-off run is
-its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is on the pending list.
+its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list. In the run above the drawn blocks end in SIGNOFF PASS and the whole
+stage in SIGNOFF OPEN, with only the rows of the model, the logic bench and the logic flow open.
 
-The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3 with numpy, and pytest, which `.ci/run` installs.
+Two faults are planted by patches to copies, and signoff catches both: a Miller capacitor a decade
+too small in the op-amp's schematic and layout (`tests/faults/miller_cap_decade.patch`, fails the
+reset loop's phase margin) and one unit of the input pair's array with its gate on the other input in
+the layout script (`tests/faults/opamp_pair_input_swap.patch`, fails LVS).
+
+The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout with the kit's PCells,
+the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, and pytest, which `.ci/run` installs.
 
 ## Layout of the repository
 
@@ -119,8 +170,9 @@ The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP SG1
 |---|---|
 | `circuits/` | one subcircuit a block, the logic's ngspice side, and the top level `baytrim.spice` |
 | `rtl/` | the search logic `sar.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks, and the compensation sweep |
-| `baytrim/` | Python: settling and stage measurements, and the trim bench |
+| `layout/` | one KLayout script a drawn block, and the extraction settings |
+| `benches/` | ngspice decks, the compensation sweep, the crossings and the search cases |
+| `baytrim/` | Python: the ac, settle and trim benches, settling, loop and stage measurements, netlist reduction |
 | `tests/` | pytest, own inputs in `tests/cases`, planted faults in `tests/faults` |
-| `signoff/` | the sign-off configuration, the specification's limits, and the pending list |
-| `doc/` | compensation, design review and design notes |
+| `signoff/` | the sign-off configurations, the specification's limits, and the pending list |
+| `doc/` | compensation, crossings, search cases, design review, design notes, layout pictures |
