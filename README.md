@@ -29,8 +29,10 @@ Every figure below comes from the last sign-off run, `signoff run signoff/baytri
 `bash .ci/run` on a fresh clone (2026-12-22, verdict SIGNOFF OPEN: every built row met, the rows of
 parts not built yet open). In that run the op-amp and the trim DAC are their extracted layouts
 (capacitance only, parallel units merged and dummies dropped, `make extracted`), and the bias
-block, the gain network and the read gate are schematics, as they are not drawn yet. signoff prints
-"met on the schematic" for every row, as no bench has all its blocks drawn. Rows with samples give
+block, the gain network and the read gate are schematics, as they are not drawn yet. signoff's table labels
+every row "met on the schematic"; its notes name only the bias block, the network and the read gate
+as simulated from their SPICE netlists, and each run's cells file holds the extracted op-amp and
+DAC. Rows with samples give
 the range over the fixed-seed mismatch samples (10 a corner for the trimmed offset, 3 at tt for
 the stage offset).
 
