@@ -19,11 +19,12 @@ edge of the error band and never leaves it (Walling, Shekhar and Allstot, "Wideb
 CMOS Amplifier Design: Time-Domain Considerations", Section II). For the 0.1% band of
 the 0.4 V step the first peak may reach 0.4 mV.
 
-Rz sits a little above 1/gm6, which moves the right-half-plane zero of the Miller
-capacitor into the left half-plane. The transconductance of the second stage's
+At tt Rz sits a little above 1/gm6, which moves the right-half-plane zero of the
+Miller capacitor into the left half-plane. The transconductance of the second stage's
 self-cascode (xm6 over xm6b) taken as one device is 47 uS at tt at the 4.77 uA that the
 ac bench prints for xm7 on the extracted op-amp (an ngspice DC sweep of the two devices
-alone, drain at 0.7 V), so 1/gm6 is 21 kohm there.
+alone at tt, drain at 0.7 V, a check made once and not kept in the repository), so 1/gm6
+is 21 kohm there.
 
 How the tuning is found
 -----------------------
@@ -93,8 +94,8 @@ Cc      Corner      First peak  Settle 0.1%  Settle 1%  Damping  PM deg
 ======  ==========  ==========  ===========  =========  =======  ======
 
 ff_hot_low has the least damping at every Cc, and the highest first peak at every Cc up to
-1.5 pF, so it sets the tuning. 1.1 pF is the least Cc that keeps its first peak inside the band there (0.085% of
-the step; 1 pF gives 0.158%), so it is the chosen tuning. Its worst settling time over the
+1.5 pF, so it sets the tuning. 1.1 pF is the least Cc that keeps its first peak inside the
+band there (0.085% of the step; 1 pF gives 0.158%), so it is the chosen tuning. Its worst settling time over the
 four corners is 1.63 us, at slow, and 1.05 us at ff_hot_low.
 
 The same amplifier tuned for a monotonic step needs 1.5 pF, the least Cc whose first
@@ -113,7 +114,8 @@ already be monotonic. One Cc serves every corner and the least-damped one sets i
 The damping moves with Cc at every corner: at tt from 1.27 to 2.26 over the grid, at
 ff_hot_low from 1.00 to 1.50. At slow_cold it is 5.5 to 7.5 with 88 to 91 degrees of phase
 margin: the second pole lies far above the crossover there, and the loop is close to an
-integrator over its band. The step is large-signal. The input pair is overdriven for the first 0.2 us, and
-the first peak at small Cc comes mostly from slew recovery of the second stage, not from
-the small-signal damping, which is about 1 or more at every point of the grid (least
-0.996, at 0.9 pF and ff_hot_low).
+integrator over its band. The 0.4 V step is large-signal, so its first peak does not
+follow the small-signal damping alone: the damping is about 1 or more at every point of
+the grid (least 0.996, at 0.9 pF and ff_hot_low), where a linear loop would not overshoot,
+and yet the step overshoots at small Cc. The sweep does not separate the part that slewing
+adds.
