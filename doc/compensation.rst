@@ -114,8 +114,8 @@ already be monotonic. One Cc serves every corner and the least-damped one sets i
 The damping moves with Cc at every corner: at tt from 1.27 to 2.26 over the grid, at
 ff_hot_low from 1.00 to 1.50. At slow_cold it is 5.5 to 7.5 with 88 to 91 degrees of phase
 margin: the second pole lies far above the crossover there, and the loop is close to an
-integrator over its band. The 0.4 V step is large-signal, so its first peak does not
-follow the small-signal damping alone: the damping is about 1 or more at every point of
-the grid (least 0.996, at 0.9 pF and ff_hot_low), where a linear loop would not overshoot,
-and yet the step overshoots at small Cc. The sweep does not separate the part that slewing
-adds.
+integrator over its band. The first peak of the 0.4 V step does not follow the
+small-signal damping alone: the damping is about 1 or more at every point of
+the grid (least 0.996, at 0.9 pF and ff_hot_low), where a two-pole loop without a zero would
+not overshoot, and yet the step overshoots at small Cc. The loop's left-half-plane zero and
+slewing can both lift the first peak, and the sweep does not separate the two.
