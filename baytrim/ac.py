@@ -5,9 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-from baytrim.loop import COLUMNS as LOOP_COLUMNS
-from baytrim.loop import loop_figures, middlebrook
-from baytrim.measure import WaveformError, read_waveform
+from baytrim.loop import read_loops
+from baytrim.measure import WaveformError
 from baytrim.spice import ROOT, SimulationError, bench_deck, printed, run, transistors
 
 DECK = ROOT / "benches" / "ac.sp"
@@ -91,10 +90,7 @@ def simulate(folder, header, netlist):
         if name not in deck_figures:
             raise SimulationError(f"ngspice printed no {name}")
 
-    frequency, *columns = read_waveform(folder / "loops.txt", LOOP_COLUMNS, first="frequency")
-    tv_amplify, ti_amplify, tv_reset, ti_reset, gain = (columns[k] + 1j * columns[k + 1] for k in range(0, 10, 2))
-    loops = loop_figures(frequency, middlebrook(tv_amplify, ti_amplify), middlebrook(tv_reset, ti_reset), gain)
-    return deck_figures | margins(values, counts) | sums(values, counts) | loops
+    return deck_figures | margins(values, counts) | sums(values, counts) | read_loops(folder / "loops.txt")
 
 
 def main(argv=None):

@@ -82,13 +82,18 @@ def loop_figures(frequency, amplify, reset, gain):
     }
 
 
+def read_loops(path):
+    """Loop figures of both phases from the ac bench's loops.txt."""
+    frequency, *columns = read_waveform(path, COLUMNS, first="frequency")
+    tv_amplify, ti_amplify, tv_reset, ti_reset, gain = (columns[k] + 1j * columns[k + 1] for k in range(0, 10, 2))
+    return loop_figures(frequency, middlebrook(tv_amplify, ti_amplify), middlebrook(tv_reset, ti_reset), gain)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loops.txt")
     try:
-        frequency, *columns = read_waveform(path, COLUMNS, first="frequency")
-        tv_amplify, ti_amplify, tv_reset, ti_reset, gain = (columns[k] + 1j * columns[k + 1] for k in range(0, 10, 2))
-        figures = loop_figures(frequency, middlebrook(tv_amplify, ti_amplify), middlebrook(tv_reset, ti_reset), gain)
+        figures = read_loops(path)
     except (WaveformError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

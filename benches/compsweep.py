@@ -5,7 +5,6 @@ import argparse
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -15,8 +14,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform  # noqa: E402
-from baytrim.loop import COLUMNS as LOOP_COLUMNS, damping, middlebrook, phase_margin  # noqa: E402
+from baytrim.loop import read_loops  # noqa: E402
 from baytrim.settle import settle_figures  # noqa: E402
+from baytrim.spice import SimulationError, run  # noqa: E402
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice", "models")
@@ -74,20 +74,12 @@ def deck_text(deck, corner, cc, rz):
 
 
 def simulate(folder, deck, corner, cc, rz):
-    """One deck at one point in a folder of its own; an error text, or None."""
+    """One deck at one point in a folder of its own; raises SimulationError on any trouble."""
     os.makedirs(folder, exist_ok=True)
-    name = os.path.basename(deck)
-    with open(os.path.join(folder, name), "w") as handle:
-        handle.write(deck_text(deck, corner, cc, rz))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, "run.log")) as handle:
-        text = handle.read()
-    if result.returncode != 0 or re.search(r"^Error|timestep too small", text, re.M):
-        return "ngspice failed, see " + os.path.join(folder, "run.log")
-    return None
+    name = os.path.splitext(os.path.basename(deck))[0]
+    run(folder, name, deck_text(deck, corner, cc, rz))
 
 
 def spiceinit():
@@ -119,23 +111,16 @@ def overshoot(time, out, phi2):
 def run_point(folder, corner, cc, rz):
     """Settling of the steps, and damping and margin of the amplifying loop, at one point."""
     row = {"corner": corner["name"], "cc": cc, "rz": rz}
-    for deck, where in ((DECK, folder), (AC_DECK, os.path.join(folder, "ac"))):
-        error = simulate(where, deck, corner, cc, rz)
-        if error:
-            row["error"] = error
-            return row
     try:
+        simulate(folder, DECK, corner, cc, rz)
+        simulate(os.path.join(folder, "ac"), AC_DECK, corner, cc, rz)
         time, out, phi2, vin = read_waveform(os.path.join(folder, "settle.txt"),
                                              ["v(out)", "v(phi2)", "v(vin)"])
         row.update(settle_figures(time, out, phi2, vin))
         row["overshoot"] = overshoot(time, out, phi2)
-        frequency, *columns = read_waveform(os.path.join(folder, "ac", "loops.txt"), LOOP_COLUMNS,
-                                            first="frequency")
-        tv, ti = columns[0] + 1j * columns[1], columns[2] + 1j * columns[3]
-        amplify = middlebrook(tv, ti)
-        row["damping"] = damping(frequency, amplify)
-        row["margin"] = phase_margin(frequency, amplify)[1]
-    except (WaveformError, OSError) as error:
+        loops = read_loops(os.path.join(folder, "ac", "loops.txt"))
+        row["damping"], row["margin"] = loops["damping"], loops["pm_amplify_deg"]
+    except (SimulationError, WaveformError, OSError) as error:
         row["error"] = str(error)
     return row
 
