@@ -78,7 +78,8 @@ extracted, the other blocks schematic) unless the row says otherwise.
      - costs the 30-minute aim
      - A trim run must finish in 2 minutes and a stage run in 6, and no planted fault targets a row
        with samples.
-     - The run-time table in the README, from the fresh-clone CI run.
+     - The run-time table in the README (``signoff sim`` of each bench at slow under
+       ``/usr/bin/time``): a trim run takes 19 s of CPU and a stage run 154 s.
    * - 9
      - The ac bench broke each loop at the op-amp's inverting input and injected a voltage there,
        between two high-impedance sides, so it read the method as well as the loop: 90.1 degrees
