@@ -104,8 +104,8 @@ once on eight cores.
 | trim | 19 s | 44 (10 samples and one nominal run at each corner) |
 | stage | 154 s | 7 (one at each corner, 3 samples at tt) |
 
-The whole of `bash .ci/run` on a fresh clone took 341 s of wall time on eight cores, of which the
-models configuration's spec check took 290 s and its planted fault 18 s, and each drawn block's
+The whole of `bash .ci/run` on a fresh clone took 353 s of wall time on eight cores, of which the
+models configuration's spec check took 301 s and its planted fault 18 s, and each drawn block's
 configuration under 30 s.
 
 ## Layout
