@@ -30,11 +30,13 @@ SATURATED = [
 # quantities of the open-loop op-amp, summed over the units of a device
 SUMS = [("gm1_us", "m2", "gm", 1e6), ("opamp_ua", "m5", "ids", 1e6), ("opamp_ua", "m7", "ids", 1e6)]
 
+QUANTITIES = ("vsat", "gm", "ids", "gds", "gmb")
 
-def probes(netlist_text):
-    """ngspice lines that print every probed device's vsat, gm and ids, and the labels' devices."""
+
+def probes(netlist_text, devices=SATURATED):
+    """ngspice lines that print the quantities of every probed device, and the labels' devices."""
     units = {}
-    for label, instance, subckt, drain, gate, source in SATURATED:
+    for label, instance, subckt, drain, gate, source in devices:
         found = [device for device in transistors(netlist_text, subckt)
                  if (device.drain, device.gate, device.source) == (drain, gate, source)]
         if not found:
@@ -44,17 +46,17 @@ def probes(netlist_text):
     lines = []
     for label, devices in units.items():
         for index, (path, model) in enumerate(devices):
-            for quantity in ("vsat", "gm", "ids"):
+            for quantity in QUANTITIES:
                 name = f"{quantity}_{label}_{index}"
                 lines.append(f"let {name} = @n.{path}.n{model}[{quantity}]")
                 lines.append(f'echo "{name} = $&{name}"')
     return "\n".join(lines), {label: len(devices) for label, devices in units.items()}
 
 
-def deck(header, netlist):
+def deck(header, netlist, devices=SATURATED):
     """benches/ac.sp on the sign-off's netlist, with the device probes after its operating point."""
     text, blocks = bench_deck(DECK, header, netlist)
-    lines, counts = probes(blocks)
+    lines, counts = probes(blocks, devices)
     text, found = re.subn(r"(?m)^op$", f"op\n{lines}", text, count=1)
     if found != 1:
         raise SimulationError(f"{DECK} has no op line in its control section")
@@ -77,20 +79,26 @@ def sums(values, counts):
     return figures
 
 
-def simulate(folder, header, netlist):
+def run_deck(folder, header, netlist, devices=SATURATED):
+    """The ac deck's own figures, every probed quantity by name, and the unit count of each label."""
     folder = Path(folder)
-    text, counts = deck(header, netlist)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, counts = deck(header, netlist, devices)
     log = run(folder, "ac", text)
     wanted = [f"{quantity}_{label}_{index}" for label, count in counts.items()
-              for index in range(count) for quantity in ("vsat", "gm", "ids")]
-    values = printed(log, r"(?:vsat|gm|ids)_\w+", wanted)
+              for index in range(count) for quantity in QUANTITIES]
+    values = printed(log, rf"(?:{'|'.join(QUANTITIES)})_\w+", wanted)
     deck_figures = {name: float(value) for name, value in
                     re.findall(r"(?m)^(dc_gain_db|copy_\w+|out_dc_v)\s*=\s*(\S+)", log)}
     for name in ("dc_gain_db", "copy_error_mv", "out_dc_v"):
         if name not in deck_figures:
             raise SimulationError(f"ngspice printed no {name}")
+    return deck_figures, values, counts
 
-    return deck_figures | margins(values, counts) | sums(values, counts) | read_loops(folder / "loops.txt")
+
+def simulate(folder, header, netlist):
+    deck_figures, values, counts = run_deck(folder, header, netlist)
+    return deck_figures | margins(values, counts) | sums(values, counts) | read_loops(Path(folder) / "loops.txt")
 
 
 def main(argv=None):

@@ -90,6 +90,25 @@ class Transistor:
     gate: str
     source: str
     model: str
+    area: float = 0.0     # gate area w l m in um2
+
+
+SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3}
+
+
+def parameter(words, name, default=None):
+    """A numeric name=value of an instance line, in SI units; a missing one is default."""
+    for word in words:
+        key, _, value = word.partition("=")
+        if key.lower() != name:
+            continue
+        match = re.fullmatch(r"([-+0-9.eE]+)([unpm]?)", value.strip("{}'"))
+        if not match:
+            raise SimulationError(f"{name}={value} is not a plain number")
+        return float(match[1]) * SCALE[match[2]]
+    if default is None:
+        raise SimulationError(f"no {name}= in: {' '.join(words)}")
+    return default
 
 
 def transistors(text, subckt):
@@ -109,5 +128,6 @@ def transistors(text, subckt):
                 return found
             continue
         if inside and keyword.startswith("x") and len(words) > 5 and words[5].lower() in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            found.append(Transistor(keyword, words[1].lower(), words[2].lower(), words[3].lower(), words[5].lower()))
+            area = parameter(words[6:], "w") * parameter(words[6:], "l") * parameter(words[6:], "m", 1.0) * 1e12
+            found.append(Transistor(keyword, words[1].lower(), words[2].lower(), words[3].lower(), words[5].lower(), area))
     raise SimulationError(f"the netlist has no subcircuit {subckt}")

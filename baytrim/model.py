@@ -1,0 +1,294 @@
+"""Model of the stage's errors and noise: settling, finite-gain error, residual offset and sampled noise."""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+BITS = 6
+MID_CODE = 1 << (BITS - 1)
+
+
+class ModelError(ValueError):
+    """A parameter that is missing, not a number, or outside what the model can use."""
+
+
+def positive(name, value):
+    """value as a float, or ModelError if it is missing, not finite or not above zero."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is {value!r}, not a number") from None
+    if not math.isfinite(number) or number <= 0:
+        raise ModelError(f"{name} is {number!r}, not a positive number")
+    return number
+
+
+# Loop gain
+
+@dataclass(frozen=True)
+class Loop:
+    """T(s) = t0 (1 + s/zero) / ((1 + s/p1) (1 + s/p2)), with p1, p2 and zero in rad/s.
+
+    A negative zero lies in the right half plane, and zero = inf means none.
+    """
+    t0: float
+    p1: float
+    p2: float
+    zero: float = math.inf
+
+    def __call__(self, s):
+        return self.t0 * (1 + s / self.zero) / ((1 + s / self.p1) * (1 + s / self.p2))
+
+    def numerator(self):
+        return np.array([self.t0 / self.zero, self.t0])
+
+    def denominator(self):
+        return np.polymul([1 / self.p1, 1], [1 / self.p2, 1])
+
+
+def fit_loop(frequency, loop, top):
+    """The two-pole, one-zero loop closest to a measured loop gain, from 10 Hz to top (Hz).
+
+    The fit minimises the complex log error, so magnitude and phase weigh alike at every
+    frequency. Levenberg-Marquardt on (log t0, log 1/p1, log 1/p2, wc/zero).
+    """
+    frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
+    band = (frequency >= 10) & (frequency <= top)
+    if band.sum() < 8:
+        raise ModelError(f"{band.sum()} loop-gain points between 10 Hz and {top:.3g} Hz, at least 8 needed")
+    if not np.all(np.isfinite(loop[band])) or np.any(loop[band] == 0):
+        raise ModelError("the loop gain holds a zero or a value that is not finite")
+    s, measured = 2j * np.pi * frequency[band], loop[band]
+    crossing = 2 * np.pi * top
+
+    def model(x):
+        t0, tau1, tau2 = np.exp(x[:3])
+        return t0 * (1 + s * x[3] / crossing) / ((1 + s * tau1) * (1 + s * tau2))
+
+    def residual(x):
+        error = np.log(model(x) / measured)
+        return np.concatenate([error.real, error.imag])
+
+    start = abs(measured[0])
+    x = np.array([math.log(start), math.log(start / crossing), math.log(1 / crossing), 0.0])
+    damping = 1e-2
+    for _ in range(300):
+        r = residual(x)
+        jacobian = np.array([(residual(x + d) - r) / 1e-7 for d in np.eye(4) * 1e-7]).T
+        normal, gradient = jacobian.T @ jacobian, jacobian.T @ r
+        step = np.linalg.lstsq(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient, rcond=None)[0]
+        if np.sum(residual(x + step) ** 2) < np.sum(r ** 2):
+            x, damping = x + step, max(damping / 3, 1e-9)
+        else:
+            damping *= 5
+    t0, tau1, tau2 = np.exp(x[:3])
+    zero = crossing / x[3] if x[3] else math.inf
+    fitted = Loop(t0, 1 / max(tau1, tau2), 1 / min(tau1, tau2), zero)
+    return fitted, float(np.sqrt(np.mean(residual(x) ** 2)))
+
+
+# Settling of the amplifying phase
+
+def closed_loop_poles(loop):
+    """Roots of 1 + T(s) = 0."""
+    return np.roots(np.polyadd(loop.denominator(), loop.numerator()))
+
+
+def step_error(loop, time):
+    """Relative error y(t)/y(inf) - 1 of the closed loop T/(1 + T) after a unit step.
+
+    By partial fractions, y(t) = H(0) + sum over the closed-loop poles s_k of
+    N(s_k) / (s_k D'(s_k)) exp(s_k t), with H = N/D.
+    """
+    numerator = loop.numerator()
+    denominator = np.polyadd(loop.denominator(), numerator)
+    final = np.polyval(numerator, 0) / np.polyval(denominator, 0)
+    slope = np.polyder(denominator)
+    response = np.full(np.shape(time), final, complex)
+    for pole in np.roots(denominator):
+        if pole.real >= 0:
+            raise ModelError(f"the closed loop has a pole at {pole / 2e6 / math.pi:.4g} MHz, not in the left half plane")
+        response += np.polyval(numerator, pole) / (pole * np.polyval(slope, pole)) * np.exp(pole * np.asarray(time))
+    return response.real / final - 1
+
+
+def linear_settling(loop, band, points=200001):
+    """Last time that the closed loop's step error lies outside +/-band."""
+    slowest = min(abs(pole.real) for pole in closed_loop_poles(loop))
+    time = np.linspace(0, (math.log(1 / band) + 10) / slowest, points)
+    outside = np.nonzero(np.abs(step_error(loop, time)) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == points - 1:
+        raise ModelError("the step error is still outside the band at the end of the window")
+    return float(time[outside[-1] + 1])
+
+
+def peak_rate(loop, points=200001):
+    """Largest slope of the closed loop's unit step, per second."""
+    slowest = min(abs(pole.real) for pole in closed_loop_poles(loop))
+    time = np.linspace(0, 10 / slowest, points)
+    return float(np.max(np.abs(np.gradient(step_error(loop, time), time))))
+
+
+def slew_rate(tail_current, second_current, miller, load):
+    """Largest output rate of the two-stage op-amp in V/s.
+
+    The first stage can put at most its tail current into Cc, and a rising output gets at most
+    the second-stage source's current for Cc and the load together.
+    """
+    return min(tail_current / miller, second_current / (miller + load))
+
+
+def settling_time(loop, step, slew, band):
+    """Time for a step to settle within band of its size: slewing first, then the linear loop.
+
+    The output slews while the linear response would move faster than the slew rate, that is
+    until the step left is slew / peak_rate. The linear loop then settles the rest, so its own
+    band is band * step / left.
+    """
+    rate = peak_rate(loop)
+    if step * rate <= slew:
+        return linear_settling(loop, band)
+    left = slew / rate
+    return (step - left) / slew + linear_settling(loop, band * step / left)
+
+
+def gain_error(open_loop_gain, beta):
+    """Static gain error of the closed loop, 1/(1 + A0 beta)."""
+    return 1 / (1 + open_loop_gain * beta)
+
+
+# Residual offset after the search
+
+def decision_level(open_loop_gain, pole, wait, rise):
+    """Least input offset that moves the open-loop output by rise within wait.
+
+    A one-pole op-amp started at rest moves its output by A0 v (1 - exp(-wait pole)).
+    """
+    return rise / (open_loop_gain * (1 - math.exp(-wait * pole)))
+
+
+def bits_of(codes):
+    """Bit k of each code, as an array of shape codes.shape + (BITS,)."""
+    codes = np.asarray(codes)
+    return (codes[..., None] >> np.arange(BITS)) & 1
+
+
+@dataclass
+class TrimSamples:
+    """Mismatch samples of op-amp and DAC.
+
+    untrimmed: offset at mid code of each sample (V); step: the offset change when group k moves
+    from trima to trimb, with each sample's own unit mismatch, shape (samples, BITS) (V).
+    """
+    untrimmed: np.ndarray
+    step: np.ndarray
+
+    def offset(self, codes):
+        """Offset of every sample at its own code, cal low."""
+        moved = bits_of(codes) - bits_of(MID_CODE)
+        return self.untrimmed + np.sum(moved * self.step, axis=-1)
+
+
+def search(offset_at, rounding, level, samples):
+    """Successive approximation from the MSB: a trial bit is kept when the output rises.
+
+    The output rises when the offset at the trial code, shifted by the rounding current that
+    cal turns on, is above the decision level.
+    """
+    code = np.zeros(samples, dtype=int)
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        code = np.where(offset_at(trial) + rounding > level, trial, code)
+    return code
+
+
+# Mismatch
+
+@dataclass(frozen=True)
+class Pelgrom:
+    """The kit's mismatch coefficients: threshold in V um and current factor in um."""
+    threshold: float
+    factor: float
+
+    def sigmas(self, area):
+        """Threshold and relative current-factor sigmas of a device of area um2."""
+        root = math.sqrt(positive("device area", area))
+        return self.threshold / root, self.factor / root
+
+
+def kit_pelgrom(path):
+    """delvto and factuo mismatch coefficients of the kit's low-voltage MOS, by model."""
+    text = Path(path).read_text()
+    found = {}
+    for kind in ("nmos", "pmos"):
+        values = []
+        for parameter in ("delvto", "factuo"):
+            match = re.search(rf"(?im)^\.param\s+sg13g2_lv_{kind}_{parameter}_mm\s*=\s*(\S+)", text)
+            if not match:
+                raise ModelError(f"{path} has no sg13g2_lv_{kind}_{parameter}_mm")
+            values.append(positive(f"sg13g2_lv_{kind}_{parameter}_mm", match[1]))
+        found[f"sg13_lv_{kind}"] = Pelgrom(*values)
+    return found
+
+
+def current_error(random, gm, current, area, pelgrom, samples):
+    """Drain-current error of a device at fixed terminal voltages, one draw a sample (A).
+
+    A threshold shift dV moves the current by -gm dV, and a current-factor error by I dbeta/beta.
+    """
+    threshold, factor = pelgrom.sigmas(area)
+    return -gm * random.normal(0, threshold, samples) + current * random.normal(0, factor, samples)
+
+
+def stack_weights(gm_bottom, gds_bottom, gms_top):
+    """Shares of the bottom and top devices' current errors in a self-cascode's current.
+
+    With gate and drain held, the middle node moves until both currents agree. The bottom's
+    error reaches the drain scaled by gms_top / (gds_bottom + gms_top), the top's by
+    gds_bottom / (gds_bottom + gms_top), where gms = gm + gmb.
+    """
+    total = gds_bottom + gms_top
+    return gms_top / total, gds_bottom / total
+
+
+# Noise sampled onto the next stage
+
+def sampled_noise(temperature, sampling, feedback, next_stage, gain, beta, frequency, density, loop):
+    """Input-referred noise variances (V2) of one amplified sample, by term.
+
+    sampling: kT/Cs left on the sampling capacitors when phi1 opens.
+    reset: kT/(Cs + Cf) stored on inn by the unity-gain reset, seen through the noise gain 1/beta.
+    amplifier: the op-amp's input noise density through the closed loop, times 1/beta.
+    next stage: kT/C of the next stage's own sampling capacitor.
+    Every term but the first is referred to the input through the stage's gain.
+    """
+    kt = BOLTZMANN * (temperature + 273.15)
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.size < 8 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ModelError("the noise density is missing, out of order, negative or not finite")
+    closed = loop(2j * np.pi * frequency)
+    closed = np.abs(closed / (1 + closed)) ** 2
+    amplifier = np.trapezoid(density ** 2 * closed, frequency) / beta ** 2
+    return {
+        "sampling": kt / sampling,
+        "reset": kt / (sampling + feedback) / (beta * gain) ** 2,
+        "amplifier": amplifier / gain ** 2,
+        "next_stage": kt / next_stage / gain ** 2,
+    }
+
+
+def figures_of_spread(values, bound):
+    """Mean, standard deviation, largest magnitude and share within +/-bound of samples (mV in, mV out)."""
+    values = np.asarray(values, float)
+    return {
+        "mean": float(np.mean(values)),
+        "sd": float(np.std(values)),
+        "worst": float(np.max(np.abs(values))),
+        "yield_pct": float(100 * np.mean(np.abs(values) <= bound)),
+    }
