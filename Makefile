@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := ac noise settle startup trim stage
 
-.PHONY: all rtl layout extracted pictures test stage signoff compsweep $(BENCHES) clean
+.PHONY: all rtl layout extracted pictures test stage signoff compsweep flow $(BENCHES) clean
 
 all: rtl extracted
 
@@ -49,6 +49,10 @@ signoff: rtl extracted
 
 compsweep:
 	$(PYTHON) benches/compsweep.py
+
+# the search logic through the stock OpenROAD flow, results under build/flow
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 clean:
 	rm -rf build spec

@@ -143,7 +143,8 @@ The logic build and the tests of the measurement code:
 `make pictures` draw, extract and picture the drawn blocks. Outside CI, `make compsweep` repeats
 the compensation sweep (`doc/compensation.rst`), `make crossings` the runs at the crossings of the
 ranges (`doc/crossings.rst`) and `make searchcases` the trim search's forced-offset cases
-(`doc/search_cases.rst`); the last two rewrite their documents from the runs.
+(`doc/search_cases.rst`); the last two rewrite their documents from the runs. `make flow` takes the
+search logic through the stock OpenROAD flow into `build/flow`.
 
 ## Sign-off
 
@@ -164,7 +165,8 @@ reset loop's phase margin) and one unit of the input pair's array with its gate 
 the layout script (`tests/faults/opamp_pair_input_swap.patch`, fails LVS).
 
 The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout with the kit's PCells,
-the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, and pytest, which `.ci/run` installs.
+the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with its
+OpenROAD and Yosys, Python 3 with numpy, and pytest, which `.ci/run` installs.
 
 ## Layout of the repository
 
@@ -173,8 +175,9 @@ the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, and pytest, which `.c
 | `circuits/` | one subcircuit a block, the logic's ngspice side, and the top level `baytrim.spice` |
 | `rtl/` | the search logic `sar.sv` and its d_cosim wrapper |
 | `layout/` | one KLayout script a drawn block, and the extraction settings |
+| `flow/` | the search logic's configuration, constraints and script for the stock OpenROAD flow |
 | `benches/` | ngspice decks, the compensation sweep, the crossings and the search cases |
 | `baytrim/` | Python: the ac, settle and trim benches, settling, loop and stage measurements, netlist reduction |
 | `tests/` | pytest, own inputs in `tests/cases`, planted faults in `tests/faults` |
 | `signoff/` | the sign-off configurations, the specification's limits, and the pending list |
-| `doc/` | compensation, crossings, search cases, design review, design notes, layout pictures |
+| `doc/` | compensation, crossings, search cases, the logic's flow, design review, design notes, layout pictures |
