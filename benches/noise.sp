@@ -42,6 +42,11 @@ setplot noise1
 let input_nv = inoise_spectrum[40]*1e9
 print input_nv
 
+* input-referred spectrum for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
+
 noise v(rnode) vrtest dec 20 1k 10meg
 setplot noise3
 let rppd_noise_nv = onoise_spectrum[40]*1e9
