@@ -4,8 +4,10 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 PYTHON ?= python3
 BENCHES := ac noise settle startup trim stage
+RUN ?= build/signoff/baytrim
+PLOTS_OPTIONS ?=
 
-.PHONY: all rtl layout extracted pictures test stage signoff compsweep $(BENCHES) clean
+.PHONY: all rtl layout extracted pictures plots datasheet test stage signoff compsweep $(BENCHES) clean
 
 all: rtl extracted
 
@@ -37,12 +39,19 @@ pictures: $(DRAWN:%=doc/%_layout.png)
 doc/%_layout.png: layout/%.py
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $< -rd gds=build/layout/$*.gds -rd png=$@
 
+# datasheet pictures and results table from a sign-off run folder; the pictures need matplotlib
+plots:
+	$(PYTHON) -m baytrim.plots $(RUN) $(PLOTS_OPTIONS)
+
+datasheet:
+	$(PYTHON) -m baytrim.datasheet $(RUN)
+
 # one bench at one corner, e.g. make settle CORNER=slow
 $(BENCHES): rtl extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 test: rtl
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rs tests
 
 signoff: rtl extracted
 	signoff run $(CONFIG)

@@ -29,50 +29,57 @@ Every figure below comes from the last sign-off run, `signoff run signoff/baytri
 `bash .ci/run` on a fresh clone (2026-12-22, verdict SIGNOFF OPEN: every built row met, the rows of
 parts not built yet open). In that run the op-amp and the trim DAC are their extracted layouts
 (capacitance only, parallel units merged and dummies dropped, `make extracted`), and the bias
-block, the gain network and the read gate are schematics, as they are not drawn yet. signoff's table labels
-every row "met on the schematic"; its notes name only the bias block, the network and the read gate
-as simulated from their SPICE netlists, and each run's cells file holds the extracted op-amp and
-DAC. Rows with samples give
-the range over the fixed-seed mismatch samples (10 a corner for the trimmed offset, 3 at tt for
-the stage offset).
+block, the gain network and the read gate are schematics, as they are not drawn yet. signoff's notes
+name only the bias block, the network and the read gate as simulated from their SPICE netlists,
+and each run's cells file holds the extracted op-amp and DAC. The offsets have 10 fixed-seed
+mismatch samples a corner and the stage offset 3 at tt. held_drift, saturation_margin and
+bias_copy_error are the project's own rows (design rules of the plan), and the project's rows with
+no limit are figures that are only reported.
 
-| Row | Limit | tt | slow | fast | slow_cold | Status |
-|---|---|---|---|---|---|---|
-| settle_time: 0.4 V step within 0.1% (us) | at most 4 | 1.069 | 1.550 | 0.769 | 1.288 | met |
-| settle_time_stretch (us) | at most 3 at tt | 1.069 | | | | met (stretch) |
-| dc_gain (dB) | at least 66 | 74.1 | 69.9 | 75.9 | 75.8 | met |
-| stability_amplify: phase margin (deg) | at least 60 | 81.1 | 80.9 | 81.4 | 88.7 | met |
-| stability_reset: phase margin (deg) | at least 45 | 77.5 | 69.7 | 80.8 | 90.1 | met |
-| noise at 100 kHz (nV/rtHz) | at most 120 at tt | 71.6 | | | | met |
-| offset_trimmed (mV) | -0.8 to 0.8 | -0.158 to 0.226 | -0.209 to 0.261 | -0.137 to 0.209 | -0.208 to 0.151 | met |
-| offset_trimmed_stretch (mV) | -0.3 to 0.3 at tt | -0.158 to 0.226 | | | | met (stretch) |
-| trim_range_down (mV) | at least 8 | 13.51 | 17.35 | 11.24 | 11.39 | met |
-| trim_range_up (mV) | at least 8 | 13.93 | 17.89 | 11.60 | 11.76 | met |
-| done_time (us) | at most 800 | 585.1 | 585.1 | 585.1 | 585.1 | met |
-| supply_current: largest whole-period mean from enable (uA) | at most 20 at tt | 10.60 | | | | met |
-| stage_gain | 3.96 to 4.04 | 3.9956 | 3.9924 | 3.9963 | 3.9967 | met |
-| stage_offset (mV) | -1.0 to 1.0 at tt | -0.127 to 0.354 | | | | met |
-| startup (us) | at most 20 | 9.92 | 10.21 | 9.10 | 11.26 | met |
-| held_drift: held output over the amplifying phase (mV) | at most 0.1 | 0.002 | 0.012 | 0.025 | 0.011 | met |
-| saturation_margin: least vds - vdsat of the saturated devices (mV) | at least 50 | 109.2 | 93.4 | 94.3 | 95.5 | met |
-| bias_copy_error: self-cascode copies' drains against the input's (mV) | at most 10 | 5.56 | 6.19 | 5.43 | 2.93 | met |
-| model_agreement, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | | | pending, not built yet |
+The table below is generated from the run's values and the limits by `make datasheet RUN=FOLDER`
+(`python3 -m baytrim.datasheet`), which writes the same table into the datasheet, so the two
+always come from one run.
 
-held_drift, saturation_margin and bias_copy_error are the project's own rows (design rules of the
-plan), not the specification's.
+<!-- results table: written by python3 -m baytrim.datasheet from a sign-off run, edit the generator and not this table -->
 
-Reported figures with no limit, from the same run:
+Figures of the run of 2026-12-22 (baytrim), to four significant digits. A row with mismatch samples gives its least and greatest sample at each corner, and a blank cell is a corner at which the row is not held. The status is the sign-off's own, from its table of the run. The sign-off labels these rows "on the schematic", although the run simulated the extracted blocks that the source column names, and schematics of the others.
 
-| Figure | tt | slow | fast | slow_cold |
-|---|---|---|---|---|
-| settle_1pct_us, 1% settling (us) | 0.792 | 1.129 | 0.579 | 0.887 |
-| settle_mono_us, monotonic tuning (Cc = 1.5 pF) (us) | 1.715 | 2.432 | 1.252 | 1.881 |
-| settle_ratio, monotonic over minimum settling | 1.61 | 1.57 | 1.63 | 1.46 |
-| damping of the amplifying loop, 1/(2\|H\|) at the closed loop's -90 degrees | 1.32 | 1.31 | 1.34 | 5.72 |
-| static gain error, 1/(1 + A0 beta) (%) | 0.099 | 0.160 | 0.080 | 0.081 |
-| offset before trim, mid code (mV) | -7.92 to 2.27 | -7.82 to 2.46 | -7.80 to 2.23 | -8.46 to 1.96 |
-| injection share of the stage offset, input-referred (mV) | 0.024 to 0.090 | | | |
-| supply_done_ua, mean supply current after done (uA) | 10.24 | | | |
+| Row | Description | Set by | Limit | tt | slow | fast | slow_cold | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| settle_time (us) | 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 1.069 | 1.550 | 0.7692 | 1.288 | extracted op-amp and DAC | met on the schematic |
+| settle_time_stretch (us) | stretch: 0.1% settling time at typical | specification | at most 3 (stretch) | 1.069 |  |  |  | extracted op-amp and DAC | met on the schematic (stretch) |
+| dc_gain (dB) | op-amp open-loop DC gain | specification | at least 66 | 74.09 | 69.89 | 75.90 | 75.78 | extracted op-amp and DAC | met on the schematic |
+| stability_amplify (deg) | loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 81.05 | 80.87 | 81.37 | 88.68 | extracted op-amp and DAC | met on the schematic |
+| stability_reset (deg) | loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 77.54 | 69.69 | 80.84 | 90.06 | extracted op-amp and DAC | met on the schematic |
+| noise (nV/rtHz) | op-amp input-referred noise density at 100 kHz | specification | at most 120 | 71.60 |  |  |  | extracted op-amp and DAC | met on the schematic |
+| offset_trimmed (mV) | op-amp input offset at the code that the search selects | specification | -0.8 to 0.8 | -0.1582 to 0.2256 | -0.2087 to 0.2611 | -0.1371 to 0.2089 | -0.2076 to 0.1513 | extracted op-amp and DAC | met on the schematic |
+| offset_trimmed_stretch (mV) | stretch: residual offset at typical | specification | -0.3 to 0.3 (stretch) | -0.1582 to 0.2256 |  |  |  | extracted op-amp and DAC | met on the schematic (stretch) |
+| trim_range_down (mV) | largest negative input-offset correction of the DAC, from mid code | specification | at least 8 | 13.51 | 17.35 | 11.24 | 11.39 | extracted op-amp and DAC | met on the schematic |
+| trim_range_up (mV) | largest positive input-offset correction of the DAC, from mid code | specification | at least 8 | 13.93 | 17.89 | 11.60 | 11.76 | extracted op-amp and DAC | met on the schematic |
+| done_time (us) | done rises after enable, whole stage on transistors | specification | at most 800 | 585.1 | 585.1 | 585.1 | 585.1 | extracted op-amp and DAC | met on the schematic |
+| supply_current (uA) | mean supply current while clocked, bench reference included | specification | at most 20 | 10.60 |  |  |  | extracted op-amp and DAC | met on the schematic |
+| stage_gain | output step over input step after self-calibration | specification | 3.96 to 4.04 | 3.996 | 3.992 | 3.996 | 3.997 | extracted op-amp and DAC | met on the schematic |
+| stage_offset (mV) | stage offset after self-calibration, referred to the input through the gain of 4 | specification | -1 to 1 | -0.1271 to 0.3543 |  |  |  | extracted op-amp and DAC | met on the schematic |
+| startup (us) | every bias current within 5% of its final value after enable | specification | at most 20 | 9.924 | 10.21 | 9.100 | 11.26 | extracted op-amp and DAC | met on the schematic |
+| model_agreement (%) | model 1% settling time against the transistors | specification | at most 15 | not measured | not measured | not measured | not measured | model | not measured |
+| logic_bench | self-checking bench of the search logic around its model | specification | at most 0 | not measured |  |  |  | logic | not measured |
+| logic_reset | outputs unknown after reset in Icarus | specification | at most 0 | not measured |  |  |  | logic | not measured |
+| flow_violations | routing and DRC violations after the stock flow | specification | at most 0 | not measured |  |  |  | logic | not measured |
+| flow_setup (ns) | worst setup slack, slow and fast corners, 5% derate | specification | at least 0 | not measured |  |  |  | logic | not measured |
+| flow_hold (ns) | worst hold slack, slow and fast corners, 5% derate | specification | at least 0 | not measured |  |  |  | logic | not measured |
+| settle_time_1pct (us) | 1% settling time of the 0.4 V step, for the model's comparison | project | no limit | 0.7915 | 1.129 | 0.5795 | 0.8870 | extracted op-amp and DAC | measured on the schematic (stretch) |
+| settle_time_monotonic (us) | 0.1% settling time of the same amplifier tuned for a monotonic step | project | no limit | 1.715 | 2.432 | 1.252 | 1.881 | extracted op-amp and DAC | measured on the schematic (stretch) |
+| settle_reduction | monotonic settling time over minimum settling time | project | no limit | 1.605 | 1.570 | 1.627 | 1.460 | extracted op-amp and DAC | measured on the schematic (stretch) |
+| damping | damping of the amplifying loop's dominant pole pair, 1/(2\|H\|) where the closed loop H = T/(1 + T) of the double-injection loop gain T reaches -90 degrees | project | no limit | 1.324 | 1.312 | 1.336 | 5.724 | extracted op-amp and DAC | measured on the schematic (stretch) |
+| static_gain_error (%) | static gain error of the closed loop, 1/(1 + A0 beta) | project | no limit | 0.09896 | 0.1602 | 0.08020 | 0.08149 | extracted op-amp and DAC | measured on the schematic (stretch) |
+| offset_untrimmed (mV) | op-amp input offset at mid code, before trim | project | no limit | -7.921 to 2.274 | -7.817 to 2.456 | -7.800 to 2.230 | -8.463 to 1.956 | extracted op-amp and DAC | measured on the schematic (stretch) |
+| injection (mV) | stage offset less 1.25 times the op-amp offset at the same code, input-referred | project | no limit | 0.02394 to 0.09049 |  |  |  | extracted op-amp and DAC | measured on the schematic (stretch) |
+| supply_current_done (uA) | mean supply current after done, bench reference included | project | no limit | 10.24 |  |  |  | extracted op-amp and DAC | measured on the schematic (stretch) |
+| held_drift (mV) | held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level; a quarter of the 0.1% band | project | at most 0.1 | 0.002160 | 0.01241 | 0.02490 | 0.01059 | extracted op-amp and DAC | met on the schematic |
+| saturation_margin (mV) | least vds - vdsat of the devices that must be saturated (op-amp, bias outputs, DAC units and cascodes), 0.7 V out | project | at least 50 | 109.2 | 93.36 | 94.28 | 95.54 | extracted op-amp and DAC | met on the schematic |
+| bias_copy_error (mV) | largest difference of an output self-cascode bottom's drain from the input's | project | at most 10 | 5.556 | 6.190 | 5.430 | 2.929 | extracted op-amp and DAC | met on the schematic |
+
+<!-- end of the results table -->
 
 The minimum-settling-time tuning (Cc = 1.1 pF, Rz = 25 kohm) settles 1.46 to 1.63 times faster
 than the same amplifier tuned for a monotonic step (Cc = 1.5 pF), on the extracted op-amp. The
@@ -138,6 +145,17 @@ The logic build and the tests of the measurement code:
 
     make test
 
+The datasheet's results table and its plots are written from a sign-off run folder (default
+`build/signoff/baytrim`):
+
+    make datasheet RUN=build/signoff/baytrim
+    make plots RUN=build/signoff/baytrim
+
+`make plots` stops with the name of the first missing file. The offset plot needs the model's
+statistics (`spec/model/CORNER/statistics.txt` in the run), and the noise plot the spectrum that the
+noise bench writes (`spec/noise/tt/noise.txt`), which the CI run above predates.
+`PLOTS_OPTIONS="--leave-out offset"` (or noise, step, loops) leaves a plot out and says so.
+
 `make BENCH CORNER=NAME` runs one bench (ac, noise, settle, startup, trim, stage) at one corner
 (tt, slow, fast, slow_cold) on the extracted op-amp and DAC. `make layout`, `make extracted` and
 `make pictures` draw, extract and picture the drawn blocks. Outside CI, `make compsweep` repeats
@@ -164,7 +182,10 @@ reset loop's phase margin) and one unit of the input pair's array with its gate 
 the layout script (`tests/faults/opamp_pair_input_swap.patch`, fails LVS).
 
 The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout with the kit's PCells,
-the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, and pytest, which `.ci/run` installs.
+the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 or later with numpy, and pytest, which `.ci/run`
+installs. matplotlib (`python3 -m pip install matplotlib`) is needed only by `make plots`, which
+draws the datasheet's pictures. CI does not install it, so the one test that draws a picture is
+skipped there and says so.
 
 ## Layout of the repository
 
@@ -174,7 +195,7 @@ the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, and pytest, which `.c
 | `rtl/` | the search logic `sar.sv` and its d_cosim wrapper |
 | `layout/` | one KLayout script a drawn block, and the extraction settings |
 | `benches/` | ngspice decks, the compensation sweep, the crossings and the search cases |
-| `baytrim/` | Python: the ac, settle and trim benches, settling, loop and stage measurements, netlist reduction |
+| `baytrim/` | Python: the ac, settle and trim benches, settling, loop and stage measurements, netlist reduction, the datasheet's table and plots |
 | `tests/` | pytest, own inputs in `tests/cases`, planted faults in `tests/faults` |
 | `signoff/` | the sign-off configurations, the specification's limits, and the pending list |
-| `doc/` | compensation, crossings, search cases, design review, design notes, layout pictures |
+| `doc/` | datasheet with its generated results table and plots, compensation, crossings, search cases, design review, design notes, layout pictures |
