@@ -136,16 +136,6 @@ echo "dc_threshold = $&read_threshold"
 """
 
 
-def noise_deck(header, netlist):
-    """benches/noise.sp, also writing the op-amp's input-referred density."""
-    text = bench_deck(NOISE_DECK, header, netlist)[0]
-    text, found = re.subn(r"(?m)^(let input_nv = .*)$",
-                          r"\1\nset wr_singlescale\nset wr_vecnames\nwrdata density.txt inoise_spectrum", text, count=1)
-    if found != 1:
-        raise SimulationError(f"{NOISE_DECK} has no input_nv line to follow")
-    return text
-
-
 def wait_periods():
     """K, the open-loop periods of each trial, from the logic's d_cosim wrapper."""
     match = re.search(r"\.K\((\d+)\)", (ROOT / "rtl" / "sar_cosim.sv").read_text())
@@ -245,8 +235,8 @@ def predict(folder, header, netlist, vdd, temperature):
 
     # input-referred noise density of the op-amp
     (folder / "noise").mkdir(parents=True, exist_ok=True)
-    run(folder / "noise", "noise", noise_deck(header, netlist))
-    noise_frequency, density = read_waveform(folder / "noise" / "density.txt", ["inoise_spectrum"], first="frequency")
+    run(folder / "noise", "noise", bench_deck(NOISE_DECK, header, netlist)[0])
+    noise_frequency, density = read_waveform(folder / "noise" / "noise.txt", ["inoise_spectrum"], first="frequency")
 
     # settling
     load = next_stage + feedback * (1 - beta)
