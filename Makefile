@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := ac noise settle startup trim stage
 
-.PHONY: all rtl layout extracted pictures test stage signoff compsweep $(BENCHES) clean
+.PHONY: all rtl logic layout extracted pictures test stage signoff compsweep $(BENCHES) clean
 
 all: rtl extracted
 
@@ -43,6 +43,10 @@ $(BENCHES): rtl extracted
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
+
+# logic bench and reset test, by hand
+logic:
+	bash tb/run.sh build/tb
 
 signoff: rtl extracted
 	signoff run $(CONFIG)
