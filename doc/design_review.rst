@@ -56,8 +56,8 @@ extracted, the other blocks schematic) unless the row says otherwise.
      - The bridge that reads comp has one threshold at vdd/2, and the logic reads an unknown comp as
        high, so it never stores or drives an unknown value.
      - The trim and stage benches run the logic through that bridge at every corner. The logic
-       bench that drives comp to x and to a slow ramp, and ``logic_reset``, come with the logic
-       bench (pending entries ``logic_bench`` and ``baytrim:spec:logic_reset``).
+       bench (``logic_bench``) drives comp to x and to a slow ramp at every decision edge, and
+       ``logic_reset`` counts unknown outputs in reset (search logic notes).
    * - 6
      - The stage offset limit is 1.25 times the op-amp limit, which leaves no room for the network's
        charge injection. At tt a sample trimmed to 0.65 mV gives 1.01 mV at the stage.
