@@ -7,7 +7,7 @@ BENCHES := ac noise settle startup trim stage
 RUN ?= build/signoff/baytrim
 PLOTS_OPTIONS ?=
 
-.PHONY: all rtl layout extracted pictures plots datasheet test stage signoff compsweep flow $(BENCHES) clean
+.PHONY: all rtl logic layout extracted pictures plots datasheet test stage signoff compsweep flow $(BENCHES) clean
 
 all: rtl extracted
 
@@ -52,6 +52,10 @@ $(BENCHES): rtl extracted
 
 test: rtl
 	$(PYTHON) -m pytest -q -rs tests
+
+# logic bench and reset test, by hand
+logic:
+	bash tb/run.sh build/tb
 
 signoff: rtl extracted
 	signoff run $(CONFIG)
