@@ -3,7 +3,7 @@ CONFIG ?= signoff/baytrim.toml
 PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := ac noise settle startup trim stage
+BENCHES := ac noise settle startup trim stage model
 RUN ?= build/signoff/baytrim
 PLOTS_OPTIONS ?=
 

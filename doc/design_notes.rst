@@ -256,3 +256,30 @@ The settle bench compared the tuned amplifier with the same amplifier at another
 runs the deck twice, the second time on a copy of the netlist whose Miller capacitor is drawn
 for the monotonic Cc.
 
+
+Settling from the crossover alone
+---------------------------------
+
+A first estimate of the 1% settling time took the amplifying loop as one pole at its crossover
+(0.72 MHz at tt), which gives 1.0 us against the transistors' 0.79 us. The closed loop has two
+poles and the loop's zero, and its step rises faster than one pole at the crossover would. A step
+response computed from the measured T/(1 + T) itself gave 0.81 us, and a transient with a 4 mV
+step (no slewing) gave 0.81 us too. The model therefore fits the loop with two poles and a zero up
+to five times its crossover, and computes the closed loop's step from them.
+
+Loop poles in the wrong order
+-----------------------------
+
+The first model run at tt printed a first pole of 4.2 MHz and a second of 720 Hz, and the decision
+level came out at 0.06 mV instead of about 0.2 mV, because the fit returned the two time constants'
+reciprocals in the wrong order and the decision level used the high one. The fit now sorts them so
+that p1 is the lower pole, and the settling figure, which does not depend on the order, stayed the
+same.
+
+Miller capacitor found by its nets
+----------------------------------
+
+The model bench found Cc as the op-amp's cap_cmim from zc to out. With the nulling resistor left
+out (the planted fault) Cc runs from trimb to out, and the bench stopped with no Miller capacitor.
+It now takes the op-amp's one cap_cmim on out. The settle bench's monotonic tuning still resizes
+only a capacitor from zc to out, which is right for the design as drawn.

@@ -141,9 +141,20 @@ periods, with its figures printed:
 
     make stage
 
-The logic build and the tests of the measurement code:
+The logic build and the tests of the measurement code and the model:
 
     make test
+
+The search logic's testbench and reset test in Icarus (`doc/logic.rst`), and the logic through the
+stock OpenROAD flow into `build/flow` (`doc/flow.rst`):
+
+    make logic
+    make flow
+
+The model of errors and noise at one corner, with its block runs and the transistors' settling
+beside it (`doc/model.rst`):
+
+    make model CORNER=slow
 
 The datasheet's results table and its plots are written from a sign-off run folder (default
 `build/signoff/baytrim`):
@@ -156,13 +167,12 @@ statistics (`spec/model/CORNER/statistics.txt` in the run), and the noise plot t
 noise bench writes (`spec/noise/tt/noise.txt`), which the CI run above predates.
 `PLOTS_OPTIONS="--leave-out offset"` (or noise, step, loops) leaves a plot out and says so.
 
-`make BENCH CORNER=NAME` runs one bench (ac, noise, settle, startup, trim, stage) at one corner
+`make BENCH CORNER=NAME` runs one bench (ac, noise, settle, startup, trim, stage, model) at one corner
 (tt, slow, fast, slow_cold) on the extracted op-amp and DAC. `make layout`, `make extracted` and
 `make pictures` draw, extract and picture the drawn blocks. Outside CI, `make compsweep` repeats
 the compensation sweep (`doc/compensation.rst`), `make crossings` the runs at the crossings of the
 ranges (`doc/crossings.rst`) and `make searchcases` the trim search's forced-offset cases
-(`doc/search_cases.rst`); the last two rewrite their documents from the runs. `make flow` takes the
-search logic through the stock OpenROAD flow into `build/flow`.
+(`doc/search_cases.rst`); the last two rewrite their documents from the runs.
 
 ## Sign-off
 
@@ -177,10 +187,14 @@ its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ev
 failed is on the pending list. In the run above the drawn blocks end in SIGNOFF PASS and the whole
 stage in SIGNOFF OPEN, with only the rows of the model, the logic bench and the logic flow open.
 
-Two faults are planted by patches to copies, and signoff catches both: a Miller capacitor a decade
-too small in the op-amp's schematic and layout (`tests/faults/miller_cap_decade.patch`, fails the
-reset loop's phase margin) and one unit of the input pair's array with its gate on the other input in
-the layout script (`tests/faults/opamp_pair_input_swap.patch`, fails LVS).
+Four faults are planted by patches to copies, and signoff must catch each: a Miller capacitor a
+decade too small in the op-amp's schematic and layout (`tests/faults/miller_cap_decade.patch`,
+fails the reset loop's phase margin), the nulling resistor left out of both
+(`tests/faults/nulling_resistor_left_out.patch`, fails the same row and moves the model's zero into
+the right half plane), one unit of the input pair's array with its gate on the other input in the
+layout script (`tests/faults/opamp_pair_input_swap.patch`, fails LVS), and the search logic keeping
+a trial's bit on the wrong polarity of comp (`tests/faults/sar_comp_polarity.patch`, fails the
+logic bench).
 
 The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout with the kit's PCells,
 the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with its
@@ -195,10 +209,11 @@ there and says so.
 |---|---|
 | `circuits/` | one subcircuit a block, the logic's ngspice side, and the top level `baytrim.spice` |
 | `rtl/` | the search logic `sar.sv` and its d_cosim wrapper |
+| `tb/` | the search logic's SystemVerilog testbench around a model of op-amp, DAC and read gate, and its reset test |
 | `layout/` | one KLayout script a drawn block, and the extraction settings |
 | `flow/` | the search logic's configuration, constraints and script for the stock OpenROAD flow |
 | `benches/` | ngspice decks, the compensation sweep, the crossings and the search cases |
-| `baytrim/` | Python: the ac, settle and trim benches, settling, loop and stage measurements, netlist reduction, the datasheet's table and plots |
+| `baytrim/` | Python: the ac, settle, trim and model benches, settling, loop and stage measurements, the model of errors and noise, netlist reduction, the datasheet's table and plots |
 | `tests/` | pytest, own inputs in `tests/cases`, planted faults in `tests/faults` |
 | `signoff/` | the sign-off configurations, the specification's limits, and the pending list |
-| `doc/` | datasheet with its generated results table and plots, compensation, crossings, search cases, the logic's flow, design review, design notes, layout pictures |
+| `doc/` | datasheet with its generated results table and plots, the model, the logic and its flow, compensation, crossings, search cases, design review, design notes, layout pictures |
