@@ -152,8 +152,7 @@ shunt loads the summing node"), which is far below the crossover.
 
 The op-amp's input-referred noise density at tt, open loop at 0.7 V out with the DAC at mid code.
 Flicker noise sets the density at 100 kHz (the curve falls nearly as one over the square root of
-frequency up to a few hundred kilohertz), and the density rises again above about 2 MHz. This curve comes from a run of the noise bench alone (``signoff sim``),
-because the sign-off run of the table predates the spectrum file.
+frequency up to a few hundred kilohertz), and the density rises again above about 2 MHz.
 
 Layout
 ------
@@ -171,17 +170,35 @@ ring of dummy units.
 Model
 -----
 
-.. note::
+A model of errors and noise (model notes) predicts the stage's settling, static gain error,
+residual offset and sampled noise from block runs that its bench makes at each corner on the same
+extracted op-amp and DAC. Its rows in the table above are the model's figures. Its 1% settling
+time lies within 2.1 to 8.1% of the transistors' at the four corners, against the specification's
+15%.
 
-   This section is written with the model bench. It is to hold the model's description, its
-   thousand-sample statistics at each corner and the offset plot (``offset.png``), which draws
-   the transistor samples of the trim bench over the model's distributions before and after
-   trim. ``make plots`` draws that plot once the run holds the model's statistics.
+.. image:: offset.png
+
+The op-amp's offset before trim (at mid code) and after the search, at each corner: the bars are
+the trim bench's ten transistor samples, and the shaded histograms the model's thousand samples,
+drawn from the kit's mismatch coefficients over the drawn device areas with a fixed seed. After
+the search the two agree (standard deviation 0.105 to 0.160 mV in the model, 0.117 to 0.146 mV in
+the transistor samples), and every model sample lies within 0.321 mV, so the model's yield against
+the 0.8 mV limit is 100% at every corner, and against the stage's 1.0 mV limit also 100%. Before
+trim the transistor samples spread more (2.7 to 2.8 mV against 2.0 to 2.15 mV), which the model
+notes discuss.
+
+The noise of the clocked stage is an estimate from ``.noise``, since ngspice has no periodic noise
+analysis. Referred to the input, one amplified sample carries about 120 uV rms at tt (102 to
+135 uV over the corners), of which the op-amp's density through the closed loop is the largest
+share and kT/C of the sampling and reset capacitors most of the rest.
 
 Logic
 -----
 
-.. note::
-
-   This section is written with the logic's testbench and flow. It is to hold the testbench's
-   results, the reset test in Icarus and the flow's routing violations and setup and hold slack.
+The search logic passes a self-checking SystemVerilog testbench around a model of the op-amp, DAC
+and read gate (search logic notes), with no failure over 1633 searches: offsets across the whole
+trim range and either side of every code boundary, en falling mid-search, and comp at x or moving
+across its threshold at a decision edge. Its reset test in Icarus finds no unknown output. Through
+the kit's stock OpenROAD flow (flow notes) the logic is 136 cells on a 140 um square die, routed
+with no violation, with 97.7 ns of setup slack and 0.167 ns of hold slack at the worse of the slow
+and fast corners with a 5% derate, against the 10 us clock of phi1.

@@ -5,8 +5,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 requirements and the plan (rows 1 to 8), and the first cut was reviewed again once every built row
 was met on the schematic (rows 9 to 14). Each finding came with a worked failing case. The design
 was fixed as shown, and no requirement was eased. The last column names what covers the finding
-now, or the entry in ``signoff/pending`` that stands for the part that will. Figures in rows 9 to
-14 come from ``signoff sim`` of the named bench on the sign-off netlist (the drawn op-amp and DAC
+now. Figures in rows 9 to 14 come from ``signoff sim`` of the named bench on the sign-off netlist (the drawn op-amp and DAC
 extracted, the other blocks schematic) unless the row says otherwise.
 
 .. list-table::

@@ -93,3 +93,103 @@ stored on inn by the unity-gain reset and seen through the noise gain 1/beta, th
 next stage's own capacitor. All but the first are divided by the stage's gain of 4. The density is
 integrated from 1 kHz, so flicker noise below that, which the reset removes as it removes the
 offset, is left out.
+
+Results
+-------
+
+The figures below come from the CI run of 2026-12-22 (``bash .ci/run`` on a fresh clone), whose
+results table is in the datasheet. They are the model's, on parameters from the extracted op-amp
+and DAC and the schematic bias block, network and read gate, beside the transistors' figures of
+the same run.
+
+==========================================  =========  =========  =========  =========
+Figure                                      tt         slow       fast       slow_cold
+==========================================  =========  =========  =========  =========
+loop T0                                     1032       634        1269       1262
+first pole p1 (Hz)                          719        830        794        621
+second pole p2 (MHz)                        4.21       3.03       6.17       1.38
+zero (MHz, left half plane)                 31.0       25.7       64.1       1.45
+closed-loop poles (MHz)                     0.92 3.39  0.65 2.44  1.24 5.03  0.85 1.28
+slew rate (V/us)                            1.96       1.76       2.24       1.72
+1% settling, model (us)                     0.844      1.190      0.627      0.906
+1% settling, transistors (us)               0.792      1.129      0.579      0.887
+model against transistors (%)               6.7        5.4        8.1        2.1
+0.1% settling, model (us)                   1.24       1.75       0.92       1.34
+0.1% settling, transistors (us)             1.07       1.55       0.77       1.29
+static gain error (%)                       0.099      0.160      0.080      0.081
+LSB (mV)                                    0.436      0.559      0.363      0.367
+rounding shift (mV)                         0.415      0.526      0.347      0.351
+read gate threshold (V)                     0.615      0.559      0.686      0.527
+decision level v* (mV)                      0.205      0.243      0.188      0.138
+injection, input-referred (mV)              0.070      0.042      0.101      0.040
+sampled noise, estimate (uV rms)            120        135        109        102
+==========================================  =========  =========  =========  =========
+
+The closed-loop poles are computed from the loop parameters that the run prints. The fit's rms
+error in log T is 0.014 to 0.044 (1.4 to 4.4% in magnitude and phase) up to five
+times the crossover. The linear step of 0.4 V would rise at 1.0 to 2.0 V/us at its fastest, under
+the slew rate everywhere but at slow_cold, where it would reach 1.87 V/us against 1.72 V/us, so
+there the model slews for about 20 ns. At slow_cold the second pole and the zero nearly
+cancel, which is why the ac bench's damping figure there (5.7) stands apart. The model is slower
+than the transistors at every corner, by 2 to 8%. At the 0.1% level, to which the model is not
+held, it is 4 to 20% slower.
+
+The rounding shift is 0.94 to 0.96 LSB and the decision level 0.37 to 0.52 LSB, so a trial keeps
+its bit while the offset at its code is above -0.44 to -0.58 LSB, close to the half LSB at which a
+search rounds.
+
+Noise terms at tt, in uV rms referred to the input: sampling 50.8, reset 57.0, amplifier 90.9,
+next stage 16.1, in all 119.8. The amplifier's share is the op-amp's 72 nV/rtHz (at 100 kHz)
+through the closed loop's bandwidth of about 1 MHz, times the noise gain of 5 over the stage's
+gain of 4.
+
+Model against the transistor samples
+------------------------------------
+
+The trim bench's ten transistor samples at each corner use the kit's own mismatch draw, and the
+model's thousand samples the same coefficients over the same areas with its own seed. The residual
+offsets after the search agree in spread:
+
+=========  =======================================  =======================================
+Corner     transistors, 10 samples (mV)             model, 1000 samples (mV)
+=========  =======================================  =======================================
+tt         mean 0.020, sd 0.122, -0.158 to 0.226    mean 0.014, sd 0.126, -0.213 to 0.265
+slow       mean 0.024, sd 0.136, -0.209 to 0.261    mean -0.004, sd 0.160, -0.287 to 0.321
+fast       mean 0.030, sd 0.117, -0.137 to 0.209    mean 0.019, sd 0.105, -0.163 to 0.279
+slow_cold  mean -0.016, sd 0.146, -0.208 to 0.151   mean -0.024, sd 0.106, -0.214 to 0.233
+=========  =======================================  =======================================
+
+They differ before trim. The transistor samples spread with a standard deviation of 2.67 to
+2.82 mV about a mean of -2.1 to -2.5 mV, and the model's with 2.01 to 2.15 mV about -0.1 to
+-0.4 mV (its pair 1.36 mV, its load 1.51 to 1.69 mV, its DAC 0.03 mV). Ten samples give a
+standard deviation to about 25%, and a mean to 0.85 mV, so either difference alone could be
+chance, but the ten samples are the same draws at every corner and all of them lean the same way.
+The one sample at -7.8 to -8.5 mV carries much of it, a draw nearly 4 sigma out in the model. The model
+leaves out the second stage, the tail, the bias copies and the DAC's cascodes and switches, and it
+treats each self-cascode as two linear current sources, which a triode bottom device is only for
+small errors. None of this moves the residual, which the search sets from the LSB, the rounding
+shift and the decision level, and the trim range covers the largest sample either way (11.2 mV
+at the least).
+
+Planted fault
+-------------
+
+The second circuit fault (``tests/faults/nulling_resistor_left_out.patch``) leaves out the
+nulling resistor, in the schematic and in the layout that follows it. The sign-off catches it by
+the reset loop's phase margin. It moves the model's zero, which was measured by hand with
+``signoff sim signoff/baytrim.toml ac`` and ``model`` at tt on a patched copy: the zero goes from
+31.0 MHz in the left half plane to 8.28 MHz in the right half plane, the model's 1% settling time
+from 0.844 us to 0.716 us (the transistors' from 0.792 us to 0.630 us, so the model's error grows
+from 6.7 to 13.6%), and the reset loop's phase margin from 77.5 to 38.1 degrees. The other
+corners were not run with the fault by hand.
+
+Tests
+-----
+
+``tests/test_model.py`` checks each equation on a case with a known answer: a one-pole loop
+settles to 1% in ln(100) closed-loop time constants and to 0.1% in ln(1000), a slewing step adds
+its slewed part, the gain error of A0 = 1000 and beta = 0.25 is 1/251, a search with the half-LSB
+rounding shift leaves at most half an LSB and one without it truncates to at most one LSB, and the
+decision level of a known wait is as computed by hand. Missing or garbled parameters, a missing
+kit coefficient, a loop gain with a value that is not finite and a negative noise density must
+each fail.

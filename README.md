@@ -26,8 +26,8 @@ supply of 1.08 to 1.32 V at -40 to 125 °C, and draws at most 20 µA with its 1 
 ## Results
 
 Every figure below comes from the last sign-off run, `signoff run signoff/baytrim.toml` inside
-`bash .ci/run` on a fresh clone (2026-12-22, verdict SIGNOFF OPEN: every built row met, the rows of
-parts not built yet open). In that run the op-amp and the trim DAC are their extracted layouts
+`bash .ci/run` on a fresh clone (2026-12-22, verdict SIGNOFF PASS: every row met, every planted
+fault caught, nothing pending). In that run the op-amp and the trim DAC are their extracted layouts
 (capacitance only, parallel units merged and dummies dropped, `make extracted`), and the bias
 block, the gain network and the read gate are schematics, as they are not drawn yet. signoff's notes
 name only the bias block, the network and the read gate as simulated from their SPICE netlists,
@@ -61,12 +61,12 @@ Figures of the run of 2026-12-22 (baytrim), to four significant digits. A row wi
 | stage_gain | output step over input step after self-calibration | specification | 3.96 to 4.04 | 3.996 | 3.992 | 3.996 | 3.997 | extracted op-amp and DAC | met on the schematic |
 | stage_offset (mV) | stage offset after self-calibration, referred to the input through the gain of 4 | specification | -1 to 1 | -0.1271 to 0.3543 |  |  |  | extracted op-amp and DAC | met on the schematic |
 | startup (us) | every bias current within 5% of its final value after enable | specification | at most 20 | 9.924 | 10.21 | 9.100 | 11.26 | extracted op-amp and DAC | met on the schematic |
-| model_agreement (%) | model 1% settling time against the transistors | specification | at most 15 | not measured | not measured | not measured | not measured | model | not measured |
-| logic_bench | self-checking bench of the search logic around its model | specification | at most 0 | not measured |  |  |  | logic | not measured |
-| logic_reset | outputs unknown after reset in Icarus | specification | at most 0 | not measured |  |  |  | logic | not measured |
-| flow_violations | routing and DRC violations after the stock flow | specification | at most 0 | not measured |  |  |  | logic | not measured |
-| flow_setup (ns) | worst setup slack, slow and fast corners, 5% derate | specification | at least 0 | not measured |  |  |  | logic | not measured |
-| flow_hold (ns) | worst hold slack, slow and fast corners, 5% derate | specification | at least 0 | not measured |  |  |  | logic | not measured |
+| model_agreement (%) | model 1% settling time against the transistors | specification | at most 15 | 6.661 | 5.356 | 8.122 | 2.115 | model on the extracted op-amp and DAC | met on the schematic |
+| logic_bench | self-checking bench of the search logic around its model | specification | at most 0 | 0.000 |  |  |  | logic | met |
+| logic_reset | outputs unknown after reset in Icarus | specification | at most 0 | 0.000 |  |  |  | logic | met |
+| flow_violations | routing and DRC violations after the stock flow | specification | at most 0 | 0.000 |  |  |  | logic | met |
+| flow_setup (ns) | worst setup slack, slow and fast corners, 5% derate | specification | at least 0 | 97.68 |  |  |  | logic | met |
+| flow_hold (ns) | worst hold slack, slow and fast corners, 5% derate | specification | at least 0 | 0.1673 |  |  |  | logic | met |
 | settle_time_1pct (us) | 1% settling time of the 0.4 V step, for the model's comparison | project | no limit | 0.7915 | 1.129 | 0.5795 | 0.8870 | extracted op-amp and DAC | measured on the schematic (stretch) |
 | settle_time_monotonic (us) | 0.1% settling time of the same amplifier tuned for a monotonic step | project | no limit | 1.715 | 2.432 | 1.252 | 1.881 | extracted op-amp and DAC | measured on the schematic (stretch) |
 | settle_reduction | monotonic settling time over minimum settling time | project | no limit | 1.605 | 1.570 | 1.627 | 1.460 | extracted op-amp and DAC | measured on the schematic (stretch) |
@@ -75,6 +75,14 @@ Figures of the run of 2026-12-22 (baytrim), to four significant digits. A row wi
 | offset_untrimmed (mV) | op-amp input offset at mid code, before trim | project | no limit | -7.921 to 2.274 | -7.817 to 2.456 | -7.800 to 2.230 | -8.463 to 1.956 | extracted op-amp and DAC | measured on the schematic (stretch) |
 | injection (mV) | stage offset less 1.25 times the op-amp offset at the same code, input-referred | project | no limit | 0.02394 to 0.09049 |  |  |  | extracted op-amp and DAC | measured on the schematic (stretch) |
 | supply_current_done (uA) | mean supply current after done, bench reference included | project | no limit | 10.24 |  |  |  | extracted op-amp and DAC | measured on the schematic (stretch) |
+| model_settle_time_1pct (us) | model: 1% settling time of the 0.4 V step, slewing and then the fitted loop's two poles and zero | project | no limit | 0.8442 | 1.190 | 0.6265 | 0.9057 | model on the extracted op-amp and DAC | measured on the schematic (stretch) |
+| model_gain_error (%) | model: static gain error 1/(1 + A0 beta) | project | no limit | 0.09896 | 0.1602 | 0.08020 | 0.08149 | model on the extracted op-amp and DAC | measured on the schematic (stretch) |
+| model_offset_spread (mV) | model: standard deviation of the offset before trim, 1000 fixed-seed samples from the kit's Pelgrom coefficients | project | no limit | 2.071 | 2.015 | 2.087 | 2.151 | model on the extracted op-amp and DAC | measured on the schematic (stretch) |
+| model_residual_spread (mV) | model: standard deviation of the residual offset after the search, same 1000 samples | project | no limit | 0.1260 | 0.1597 | 0.1054 | 0.1059 | model on the extracted op-amp and DAC | measured on the schematic (stretch) |
+| model_residual_worst (mV) | model: largest residual offset of the 1000 samples | project | no limit | 0.2646 | 0.3208 | 0.2791 | 0.2326 | model on the extracted op-amp and DAC | measured on the schematic (stretch) |
+| model_trim_yield (%) | model: share of the 1000 samples with a residual offset within 0.8 mV | project | no limit | 100.0 | 100.0 | 100.0 | 100.0 | model on the extracted op-amp and DAC | measured on the schematic (stretch) |
+| model_stage_yield (%) | model: share of the 1000 samples with a stage offset within 1.0 mV, injection from the same corner's settle run | project | no limit | 100.0 | 100.0 | 100.0 | 100.0 | model on the extracted op-amp and DAC | measured on the schematic (stretch) |
+| stage_noise_estimate (uV) | estimate from .noise, not a periodic noise analysis: input-referred rms noise of one amplified sample (kT/C terms and the op-amp's density through the closed loop) | project | no limit | 119.8 | 134.6 | 109.1 | 102.4 | model on the extracted op-amp and DAC | measured on the schematic (stretch) |
 | held_drift (mV) | held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level; a quarter of the 0.1% band | project | at most 0.1 | 0.002160 | 0.01241 | 0.02490 | 0.01059 | extracted op-amp and DAC | met on the schematic |
 | saturation_margin (mV) | least vds - vdsat of the devices that must be saturated (op-amp, bias outputs, DAC units and cascodes), 0.7 V out | project | at least 50 | 109.2 | 93.36 | 94.28 | 95.54 | extracted op-amp and DAC | met on the schematic |
 | bias_copy_error (mV) | largest difference of an output self-cascode bottom's drain from the input's | project | at most 10 | 5.556 | 6.190 | 5.430 | 2.929 | extracted op-amp and DAC | met on the schematic |
@@ -88,6 +96,18 @@ The offset before trim spreads more than the plan's 0.9 mV (standard deviation 2
 the ten samples at each corner), mostly from the 2 um2 bottoms of the self-cascode load and
 the 5 um2 input pair that keeps the held output still (design notes, "Offset spread of the smaller
 pair and load"). Every sample still trims to within 0.261 mV.
+
+The model of errors and noise (`doc/model.rst`) takes its parameters from block runs at each
+corner on the same extracted op-amp and DAC, and its 1% settling time lies within 2.1 to 8.1% of
+the transistors' (the specification allows 15%). Over its thousand fixed-seed mismatch samples the
+residual offset after the search has a standard deviation of 0.105 to 0.160 mV and at most
+0.321 mV, against 0.117 to 0.146 mV and at most 0.261 mV over the ten transistor samples a corner.
+Before trim the model's spread (2.0 to 2.15 mV) is narrower than the transistors' (2.7 to 2.8 mV,
+model notes, "Model against the transistor samples"). The noise of one amplified sample, an
+estimate from ``.noise``, is 102 to 135 uV rms referred to the input. The search logic passes its
+testbench and reset test with no failure and no unknown output, and through the stock OpenROAD
+flow it routes with no violation, with 97.7 ns of setup slack and 0.167 ns of hold slack at the
+worse of the slow and fast corners with a 5% derate (`doc/logic.rst`, `doc/flow.rst`).
 
 Outside the sign-off, `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (`doc/crossings.rst`: no figure misses its bound there), and `make searchcases` runs the
@@ -110,10 +130,14 @@ once on eight cores.
 | startup | 5 s | 4 |
 | trim | 19 s | 44 (10 samples and one nominal run at each corner) |
 | stage | 154 s | 7 (one at each corner, 3 samples at tt) |
+| model | 44 s | 4 |
+| rtl (no corners) | 29 s | 1 |
+| flow (no corners) | 73 s | 1 |
 
-The whole of `bash .ci/run` on a fresh clone took 353 s of wall time on eight cores, of which the
-models configuration's spec check took 301 s and its planted fault 18 s, and each drawn block's
-configuration under 30 s.
+The model row was measured the same way on 2026-12-22, and the rtl and flow rows, which have no
+corners, with `signoff sim` at tt. The whole of `bash .ci/run` on a fresh clone took 424 s of wall
+time on eight cores, of which the models configuration's spec check took 354 s and its three
+planted faults 32 s, and each drawn block's configuration under 30 s.
 
 ## Layout
 
@@ -164,7 +188,7 @@ The datasheet's results table and its plots are written from a sign-off run fold
 
 `make plots` stops with the name of the first missing file. The offset plot needs the model's
 statistics (`spec/model/CORNER/statistics.txt` in the run), and the noise plot the spectrum that the
-noise bench writes (`spec/noise/tt/noise.txt`), which the CI run above predates.
+noise bench writes (`spec/noise/tt/noise.txt`). The pictures in `doc/` come from the CI run above.
 `PLOTS_OPTIONS="--leave-out offset"` (or noise, step, loops) leaves a plot out and says so.
 
 `make BENCH CORNER=NAME` runs one bench (ac, noise, settle, startup, trim, stage, model) at one corner
@@ -184,8 +208,8 @@ blocks alone, kind analog, with `opamp.limits.toml` and `trimdac.limits.toml`). 
 builds everything from source, runs the tests, then `signoff run` on each configuration, and prints
 `signoff/pending`, the list of what is not met or not built yet. The last line of a sign-off run is
 its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list. In the run above the drawn blocks end in SIGNOFF PASS and the whole
-stage in SIGNOFF OPEN, with only the rows of the model, the logic bench and the logic flow open.
+failed is on the pending list. In the run above all three configurations end in SIGNOFF PASS, and
+`signoff/pending` holds nothing.
 
 Four faults are planted by patches to copies, and signoff must catch each: a Miller capacitor a
 decade too small in the op-amp's schematic and layout (`tests/faults/miller_cap_decade.patch`,
