@@ -14,22 +14,22 @@ Parameters
 
 Every parameter comes from one of four runs that the bench makes at its corner.
 
-=====================================  =========================================================
-Parameter                              Run
-=====================================  =========================================================
-loop gain T(f) of the amplifying loop  ac deck, Middlebrook's double injection (as the ac bench)
-open-loop gain A0                      ac deck, op-amp open loop at 0.7 V out, 1 Hz
-gm and current of every matched device ac deck, operating point of the open-loop copy
-tail and second-stage currents         ac deck, operating point
-offset at codes 0, 32 and 63           DC points of op-amp and DAC in unity gain, cal low
-rounding shift                         DC point at code 32 with cal high, less the one with cal low
-read gate threshold                    DC sweep of the read gate's out input with cal high
-Cs, Cf, Cc and the next stage's 1 pF   the simulator's values of the netlist's cap_cmim at the corner
-input noise density                    noise bench (``.noise``), 1 kHz to 10 MHz
-Pelgrom coefficients                   the kit's mismatch parameters (delvto and factuo)
-device areas                           w l m of each device in the extracted netlist
-K and the clock period                 the logic's d_cosim wrapper, and the 100 kHz of the phases
-=====================================  =========================================================
+========================================  =========================================================
+Parameter                                 Run
+========================================  =========================================================
+loop gain T(f) of the amplifying loop     ac deck, Middlebrook's double injection (as the ac bench)
+open-loop gain A0                         ac deck, op-amp open loop at 0.7 V out, 1 Hz
+gm and current of every matched device    ac deck, operating point of the open-loop copy
+tail and second-stage currents            ac deck, operating point
+offset at codes 0, 32 and 63              DC points of op-amp and DAC in unity gain, cal low
+rounding shift                            DC point at code 32 with cal high, less the one with cal low
+read gate threshold                       DC sweep of the read gate's out input with cal high
+Cs, Cf, Cc and the next stage's 1 pF      the simulator's values of the netlist's cap_cmim at the corner
+input noise density                       noise bench (``.noise``), 1 kHz to 10 MHz
+Pelgrom coefficients                      the kit's mismatch parameters (delvto and factuo)
+device areas                              w l m of each device in the extracted netlist
+K and the clock period                    the logic's d_cosim wrapper, and the 100 kHz of the phases
+========================================  =========================================================
 
 Settling
 --------
