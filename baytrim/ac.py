@@ -1,10 +1,10 @@
 """ac bench: the open-loop gain, both loops by double injection, and the saturation margins."""
 
-import os
 import re
 import sys
 from pathlib import Path
 
+from baytrim.bench import environment, report
 from baytrim.loop import read_loops
 from baytrim.measure import WaveformError
 from baytrim.spice import ROOT, SimulationError, bench_deck, printed, run, transistors
@@ -102,20 +102,10 @@ def simulate(folder, header, netlist):
 
 
 def main(argv=None):
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"ac: {missing} is not set; run this bench through signoff", file=sys.stderr)
+    found = environment("ac", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+    if found is None:
         return 2
-    try:
-        figures = simulate(folder, header, netlist)
-    except (SimulationError, WaveformError, OSError) as error:
-        print(f"ac: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("ac", lambda: simulate(*found), (SimulationError, WaveformError, OSError))
 
 
 if __name__ == "__main__":

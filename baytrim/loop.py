@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from baytrim.bench import report
 from baytrim.measure import WaveformError, read_waveform
 
 COLUMNS = [f"{part}({name})" for name in ("tv_amplify", "ti_amplify", "tv_reset", "ti_reset", "gain")
@@ -82,24 +83,22 @@ def loop_figures(frequency, amplify, reset, gain):
     }
 
 
-def read_loops(path):
-    """Loop figures of both phases from the ac bench's loops.txt."""
+def read_loop_gains(path):
+    """Frequency, the amplifying and reset loop gains, and the open-loop gain from the ac bench's loops.txt."""
     frequency, *columns = read_waveform(path, COLUMNS, first="frequency")
     tv_amplify, ti_amplify, tv_reset, ti_reset, gain = (columns[k] + 1j * columns[k + 1] for k in range(0, 10, 2))
-    return loop_figures(frequency, middlebrook(tv_amplify, ti_amplify), middlebrook(tv_reset, ti_reset), gain)
+    return frequency, middlebrook(tv_amplify, ti_amplify), middlebrook(tv_reset, ti_reset), gain
+
+
+def read_loops(path):
+    """Loop figures of both phases from the ac bench's loops.txt."""
+    return loop_figures(*read_loop_gains(path))
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loops.txt")
-    try:
-        figures = read_loops(path)
-    except (WaveformError, OSError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("loop", lambda: read_loops(path), (WaveformError, OSError))
 
 
 if __name__ == "__main__":

@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from baytrim import model
+from baytrim.bench import environment, report
 from baytrim.ac import SATURATED, run_deck
-from baytrim.loop import COLUMNS as LOOP_COLUMNS, crossover, middlebrook, value_at, BETA_FREQUENCY
+from baytrim.loop import BETA_FREQUENCY, crossover, read_loop_gains, value_at
 from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform
 from baytrim.settle import COLUMNS as SETTLE_COLUMNS, DECK as SETTLE_DECK, settle_figures
 from baytrim.spice import ROOT, SimulationError, bench_deck, printed, run, transistors
@@ -163,9 +164,8 @@ def injection(time, out, phi2, vin):
     return float(np.mean(found))
 
 
-def samples_of(values, counts, area, points, loop_pelgrom):
+def samples_of(values, counts, area, points, pelgrom):
     """The thousand mismatch samples of op-amp and DAC around the nominal DC points."""
-    pelgrom = loop_pelgrom
     random = np.random.default_rng(SEED)
 
     def quantity(name, label):
@@ -218,9 +218,7 @@ def predict(folder, header, netlist, vdd, temperature):
 
     # ac run: loop gain, open-loop gain and operating point
     deck_figures, values, counts = run_deck(folder / "ac", header, netlist, PROBED)
-    frequency, *columns = read_waveform(folder / "ac" / "loops.txt", LOOP_COLUMNS, first="frequency")
-    tv, ti, _, _, gain = (columns[k] + 1j * columns[k + 1] for k in range(0, 10, 2))
-    loop_gain = middlebrook(tv, ti)
+    frequency, loop_gain, _, gain = read_loop_gains(folder / "ac" / "loops.txt")
     loop, fit_error = model.fit_loop(frequency, loop_gain, FIT_SPAN * crossover(frequency, loop_gain))
     open_loop = model.positive("open-loop gain", 10 ** (deck_figures["dc_gain_db"] / 20))
     beta = abs(value_at(frequency, loop_gain, BETA_FREQUENCY)) / abs(value_at(frequency, gain, BETA_FREQUENCY))
@@ -305,21 +303,12 @@ def predict(folder, header, netlist, vdd, temperature):
 
 
 def main(argv=None):
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        print(f"model: {missing} is not set; run this bench through signoff", file=sys.stderr)
+    found = environment("model", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"])
+    if found is None:
         return 2
-    try:
-        figures = predict(folder, header, netlist, vdd, temperature)
-    except (SimulationError, WaveformError, model.ModelError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    folder, header, netlist, vdd, temperature = found
+    return report("model", lambda: predict(folder, header, netlist, float(vdd), float(temperature)),
+                  (SimulationError, WaveformError, model.ModelError, OSError, ValueError))
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from baytrim import loop, settle
-from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform, settling_time
+from baytrim.measure import WaveformError, phase_value, read_waveform, settling_time
 from baytrim.runs import CONFIG, RunError, load_config, read_printed, row_named, run_name, source_words, spec_folder
 from baytrim.spice import ROOT
 
@@ -31,26 +31,11 @@ class PlotError(RuntimeError):
 
 # step
 
-def amplifying_steps(time, out, phi2, vin):
-    """(rise, end) of every amplifying phase that carries a step, as the settle bench picks them."""
-    steps = []
-    for rise, fall in phases(time, phi2):
-        end = fall - END_MARGIN
-        start_level = phase_value(time, out, rise)
-        step = phase_value(time, out, end) - start_level
-        input_step = phase_value(time, vin, rise) - start_level
-        if abs(step) > settle.STEP_MIN and abs(step) >= settle.GAIN_MIN * abs(input_step):
-            steps.append((rise, end))
-    if not steps:
-        raise WaveformError("no amplifying phase with a step")
-    return steps
-
-
 def step_of(path, rise=None):
     """The step that settles last (or the one starting nearest rise) as time from its start and output."""
     time, out, phi2, vin = read_waveform(path, settle.COLUMNS)
     try:
-        steps = amplifying_steps(time, out, phi2, vin)
+        steps = settle.amplifying_steps(time, out, phi2, vin)
     except WaveformError as error:
         raise WaveformError(f"{path}: {error}") from None
     if rise is None:
@@ -109,9 +94,8 @@ def read_loop_curves(run, corners):
     curves = {}
     for corner in corners:
         path = folder / corner / "loops.txt"
-        frequency, *columns = read_waveform(path, loop.COLUMNS, first="frequency")
-        tv_amplify, ti_amplify, tv_reset, ti_reset, _ = (columns[k] + 1j * columns[k + 1] for k in range(0, 10, 2))
-        loops = {"amplifying": loop.middlebrook(tv_amplify, ti_amplify), "reset": loop.middlebrook(tv_reset, ti_reset)}
+        frequency, amplifying, reset, _ = loop.read_loop_gains(path)
+        loops = {"amplifying": amplifying, "reset": reset}
         try:
             margins = {name: loop.phase_margin(frequency, gain) for name, gain in loops.items()}
         except WaveformError as error:

@@ -1,11 +1,11 @@
 """settle bench: the 0.4 V steps of the stage, tuned and with a monotonic Miller capacitor."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
+from baytrim.bench import environment, report
 from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform, settling_time, worst
 from baytrim.spice import ROOT, SimulationError, bench_deck, run
 
@@ -32,9 +32,9 @@ DRIFT_FROM = 1.5e-6
 AT_RESET_LEVEL = 0.01
 
 
-def settle_figures(time, out, phi2, vin):
-    """Worst 0.1% and 1% settling times in us over the amplifying phases."""
-    fine, coarse = [], []
+def amplifying_steps(time, out, phi2, vin):
+    """(start, end) of every amplifying phase that carries a step, the end read END_MARGIN early."""
+    steps = []
     for rise, fall in phases(time, phi2):
         fall -= END_MARGIN
         start_level = phase_value(time, out, rise)
@@ -44,11 +44,18 @@ def settle_figures(time, out, phi2, vin):
         input_step = phase_value(time, vin, rise) - start_level
         if abs(step) < GAIN_MIN * abs(input_step):
             continue
-        fine.append(settling_time(time, out, rise, fall, 1e-3))
-        coarse.append(settling_time(time, out, rise, fall, 1e-2))
-    if not fine:
+        steps.append((rise, fall))
+    if not steps:
         raise WaveformError(f"no amplifying phase with an output step above {STEP_MIN} V "
                             f"and about the stage's gain (is phi2 inverted?)")
+    return steps
+
+
+def settle_figures(time, out, phi2, vin):
+    """Worst 0.1% and 1% settling times in us over the amplifying phases."""
+    steps = amplifying_steps(time, out, phi2, vin)
+    fine = [settling_time(time, out, start, end, 1e-3) for start, end in steps]
+    coarse = [settling_time(time, out, start, end, 1e-2) for start, end in steps]
     return {"settle_us": worst(fine) * 1e6, "settle_1pct_us": worst(coarse) * 1e6}
 
 
@@ -118,25 +125,12 @@ def main(argv=None):
     if len(argv) not in (0, 2):
         print("usage: python3 -m baytrim.settle [TUNED MONOTONIC]", file=sys.stderr)
         return 2
-    try:
-        if argv:
-            paths = argv
-        else:
-            try:
-                folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-            except KeyError as missing:
-                print(f"settle: {missing} is not set; run this bench through signoff, or give two waveforms",
-                      file=sys.stderr)
-                return 2
-            paths = simulate(folder, header, netlist)
-        figures = figures_of(*paths)
-    except (WaveformError, SimulationError, OSError) as error:
-        print(f"settle: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    if argv:
+        return report("settle", lambda: figures_of(*argv), (WaveformError, SimulationError, OSError))
+    found = environment("settle", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"], ", or give two waveforms")
+    if found is None:
+        return 2
+    return report("settle", lambda: figures_of(*simulate(*found)), (WaveformError, SimulationError, OSError))
 
 if __name__ == "__main__":
     sys.exit(main())

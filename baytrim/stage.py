@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+from baytrim.bench import report
 from baytrim.measure import END_MARGIN, WaveformError, edges, mean_over, phase_value, phases, read_waveform, worst
 
 COLUMNS = ["v(out)", "v(phi1)", "v(phi2)", "v(vin)", "v(vcm)", "v(done)", "v(en)", "i(vsupply)"]
@@ -116,14 +117,7 @@ def stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "stage.txt")
-    try:
-        figures = stage_figures(*read_waveform(path, COLUMNS))
-    except (WaveformError, OSError) as error:
-        print(f"stage: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("stage", lambda: stage_figures(*read_waveform(path, COLUMNS)), (WaveformError, OSError))
 
 
 if __name__ == "__main__":

@@ -6,7 +6,9 @@ import re
 import sys
 from pathlib import Path
 
+from baytrim.bench import environment, report
 from baytrim.spice import ROOT, SimulationError, kit_subcircuits, printed, run
+
 MID_CODE = 32
 FULL_CODE = 63
 BITS = 6
@@ -193,21 +195,12 @@ def main(argv=None):
                         help="test offset in series with the non-inverting input")
     parser.add_argument("--stop-us", type=float, default=STOP_US)
     args = parser.parse_args(argv)
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"trim: {missing} is not set; run this bench through signoff", file=sys.stderr)
+    found = environment("trim", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
+    if found is None:
         return 2
-    try:
-        result = simulate(folder, header, netlist, vdd, args.offset_mv, args.stop_us)
-    except SimulationError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    folder, header, netlist, vdd = found
+    return report("trim", lambda: simulate(folder, header, netlist, float(vdd), args.offset_mv, args.stop_us),
+                  (SimulationError,))
 
 
 if __name__ == "__main__":
