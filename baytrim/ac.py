@@ -7,7 +7,7 @@ from pathlib import Path
 from baytrim.bench import environment, report
 from baytrim.loop import read_loops
 from baytrim.measure import WaveformError
-from baytrim.spice import ROOT, SimulationError, bench_deck, printed, run, transistors
+from baytrim.spice import ROOT, SimulationError, bench_deck, printed, run, units_of
 
 DECK = ROOT / "benches" / "ac.sp"
 
@@ -37,11 +37,8 @@ def probes(netlist_text, devices=SATURATED):
     """ngspice lines that print the quantities of every probed device, and the labels' devices."""
     units = {}
     for label, instance, subckt, drain, gate, source in devices:
-        found = [device for device in transistors(netlist_text, subckt)
-                 if (device.drain, device.gate, device.source) == (drain, gate, source)]
-        if not found:
-            raise SimulationError(f"no device of {subckt} has drain {drain}, gate {gate} and source {source}")
-        units[label] = [(f"{instance}.{device.name}", device.model) for device in found]
+        units[label] = [(f"{instance}.{device.name}", device.model)
+                        for device in units_of(netlist_text, subckt, drain, gate, source)]
 
     lines = []
     for label, devices in units.items():

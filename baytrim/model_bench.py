@@ -14,7 +14,7 @@ from baytrim.ac import SATURATED, run_deck
 from baytrim.loop import BETA_FREQUENCY, crossover, read_loop_gains, value_at
 from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform
 from baytrim.settle import COLUMNS as SETTLE_COLUMNS, DECK as SETTLE_DECK, settle_figures
-from baytrim.spice import ROOT, SimulationError, bench_deck, printed, run, transistors
+from baytrim.spice import ROOT, SimulationError, bench_deck, printed, run, units_of
 
 NOISE_DECK = ROOT / "benches" / "noise.sp"
 NEXT_STAGE = ROOT / "benches" / "nextstage.spice"
@@ -59,10 +59,7 @@ def areas(netlist_text):
     """Gate area in um2 of each matched device, summed over its units, and its model."""
     found = {}
     for label, _, subckt, drain, gate, source in PROBED:
-        units = [device for device in transistors(netlist_text, subckt)
-                 if (device.drain, device.gate, device.source) == (drain, gate, source)]
-        if not units:
-            raise SimulationError(f"no device of {subckt} has drain {drain}, gate {gate} and source {source}")
+        units = units_of(netlist_text, subckt, drain, gate, source)
         found[label] = (sum(unit.area for unit in units), units[0].model)
     return found
 

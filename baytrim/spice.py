@@ -131,3 +131,11 @@ def transistors(text, subckt):
             area = parameter(words[6:], "w") * parameter(words[6:], "l") * parameter(words[6:], "m", 1.0) * 1e12
             found.append(Transistor(keyword, words[1].lower(), words[2].lower(), words[3].lower(), words[5].lower(), area))
     raise SimulationError(f"the netlist has no subcircuit {subckt}")
+
+
+def units_of(text, subckt, drain, gate, source):
+    """Every unit of the device of a subcircuit with these nets; an extracted device may have several."""
+    found = [device for device in transistors(text, subckt) if (device.drain, device.gate, device.source) == (drain, gate, source)]
+    if not found:
+        raise SimulationError(f"no device of {subckt} has drain {drain}, gate {gate} and source {source}")
+    return found
