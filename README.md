@@ -135,9 +135,9 @@ once on eight cores.
 | flow (no corners) | 73 s | 1 |
 
 The model row was measured the same way on 2026-12-22, and the rtl and flow rows, which have no
-corners, with `signoff sim` at tt. The whole of `bash .ci/run` on a fresh clone took 424 s of wall
-time on eight cores, of which the models configuration's spec check took 354 s and its three
-planted faults 32 s, and each drawn block's configuration under 30 s.
+corners, with `signoff sim` at tt. The whole of `bash .ci/run` on a fresh clone took 465 s of wall
+time on eight cores, of which the models configuration's spec check took 384 s and its three
+planted faults 37 s, and each drawn block's configuration under 30 s.
 
 ## Layout
 
