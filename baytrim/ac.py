@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from baytrim.bench import environment, report
+from baytrim.bench import GainError, environment, gain, report
 from baytrim.loop import read_loops
 from baytrim.measure import WaveformError
 from baytrim.spice import ROOT, SimulationError, bench_deck, printed, run, units_of
@@ -26,6 +26,17 @@ SATURATED = [
     *[(f"unit{bit}", "xdac1", "trimdac", f"s{bit}", "vbpd", "vdd") for bit in range(6)],
     *[(f"cascode{bit}", "xdac1", "trimdac", f"d{bit}", "vbpc", f"s{bit}") for bit in range(6)],
 ]
+
+# switched in by gain 8 only; in gain 4 they carry no current
+SATURATED_GAIN8 = [
+    ("m5g8", "xamp1", "opamp", "tail8", "vbp", "vdd"),
+    ("m4g8", "xamp1", "opamp", "d4g", "trima", "m4g"),
+]
+
+
+def saturated(setting):
+    """The devices that must be saturated in a gain setting."""
+    return SATURATED + (SATURATED_GAIN8 if setting == 8 else [])
 
 # quantities of the open-loop op-amp, summed over the units of a device
 SUMS = [("gm1_us", "m2", "gm", 1e6), ("opamp_ua", "m5", "ids", 1e6), ("opamp_ua", "m7", "ids", 1e6)]
@@ -50,9 +61,9 @@ def probes(netlist_text, devices=SATURATED):
     return "\n".join(lines), {label: len(devices) for label, devices in units.items()}
 
 
-def deck(header, netlist, devices=SATURATED):
-    """benches/ac.sp on the sign-off's netlist, with the device probes after its operating point."""
-    text, blocks = bench_deck(DECK, header, netlist)
+def deck(header, netlist, devices=SATURATED, setting=4):
+    """benches/ac.sp on the sign-off's netlist in a gain setting, with the device probes after its operating point."""
+    text, blocks = bench_deck(DECK, header, netlist, setting)
     lines, counts = probes(blocks, devices)
     text, found = re.subn(r"(?m)^op$", f"op\n{lines}", text, count=1)
     if found != 1:
@@ -70,17 +81,18 @@ def margins(values, counts):
 
 def sums(values, counts):
     figures = {}
-    for name, label, quantity, scale in SUMS:
+    gain8 = [("opamp_ua", "m5g8", "ids", 1e6)] if "m5g8" in counts else []
+    for name, label, quantity, scale in SUMS + gain8:
         total = sum(abs(values[f"{quantity}_{label}_{index}"]) for index in range(counts[label]))
         figures[name] = figures.get(name, 0.0) + scale * total
     return figures
 
 
-def run_deck(folder, header, netlist, devices=SATURATED):
+def run_deck(folder, header, netlist, devices=SATURATED, setting=4):
     """The ac deck's own figures, every probed quantity by name, and the unit count of each label."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text, counts = deck(header, netlist, devices)
+    text, counts = deck(header, netlist, devices, setting)
     log = run(folder, "ac", text)
     wanted = [f"{quantity}_{label}_{index}" for label, count in counts.items()
               for index in range(count) for quantity in QUANTITIES]
@@ -93,16 +105,17 @@ def run_deck(folder, header, netlist, devices=SATURATED):
     return deck_figures, values, counts
 
 
-def simulate(folder, header, netlist):
-    deck_figures, values, counts = run_deck(folder, header, netlist)
-    return deck_figures | margins(values, counts) | sums(values, counts) | read_loops(Path(folder) / "loops.txt")
+def simulate(folder, header, netlist, setting):
+    deck_figures, values, counts = run_deck(folder, header, netlist, saturated(setting), setting)
+    return ({"gain_setting": setting} | deck_figures | margins(values, counts) | sums(values, counts)
+            | read_loops(Path(folder) / "loops.txt"))
 
 
 def main(argv=None):
     found = environment("ac", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
     if found is None:
         return 2
-    return report("ac", lambda: simulate(*found), (SimulationError, WaveformError, OSError))
+    return report("ac", lambda: simulate(*found, gain()), (SimulationError, WaveformError, GainError, OSError))
 
 
 if __name__ == "__main__":

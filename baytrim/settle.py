@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from baytrim.bench import environment, report
+from baytrim.bench import GainError, environment, gain, report
 from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform, settling_time, worst
 from baytrim.spice import ROOT, SimulationError, bench_deck, run
 
@@ -21,8 +21,8 @@ MIM_DENSITY = 1.5e-15
 
 STEP_MIN = 0.3
 
-# An amplifying phase moves the output by about 4 times the input's distance
-# from the reset level, and a sampling phase by less than 1.5 times. Phases
+# An amplifying phase moves the output by about the gain (4 or 8) times the input's
+# distance from the reset level, and a sampling phase by less than 1.5 times. Phases
 # below this ratio are skipped, which catches an inverted phi2.
 GAIN_MIN = 2.0
 
@@ -101,15 +101,15 @@ def miller_resized(text, capacitance):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, header, netlist):
-    """Runs of the tuned and the monotonic amplifier, each in a folder of its own."""
+def simulate(folder, header, netlist, setting):
+    """Runs of the tuned and the monotonic amplifier in a gain setting, each in a folder of its own."""
     folder = Path(folder)
     paths = []
     for name, cells in (("tuned", Path(netlist)), ("monotonic", folder / "monotonic" / "cells.spice")):
         (folder / name).mkdir(parents=True, exist_ok=True)
         if name == "monotonic":
             cells.write_text(miller_resized(Path(netlist).read_text(), MONOTONIC_CC))
-        run(folder / name, "settle", bench_deck(DECK, header, cells)[0])
+        run(folder / name, "settle", bench_deck(DECK, header, cells, setting)[0])
         paths.append(folder / name / "settle.txt")
     return paths
 
@@ -130,7 +130,12 @@ def main(argv=None):
     found = environment("settle", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"], ", or give two waveforms")
     if found is None:
         return 2
-    return report("settle", lambda: figures_of(*simulate(*found)), (WaveformError, SimulationError, OSError))
+
+    def compute():
+        setting = gain()
+        return {"gain_setting": setting} | figures_of(*simulate(*found, setting))
+
+    return report("settle", compute, (WaveformError, SimulationError, GainError, OSError))
 
 if __name__ == "__main__":
     sys.exit(main())

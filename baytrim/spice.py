@@ -56,15 +56,25 @@ def kit_subcircuits(names, defined):
     return "\n".join(blocks)
 
 
-def bench_deck(path, header, netlist):
+def with_gain(text, gain):
+    """A deck's text with its default gain setting (.param gain=4) replaced by gain."""
+    text, found = re.subn(r"(?m)^\.param gain=4$", f".param gain={gain}", text)
+    if found != 1:
+        raise SimulationError(f"the deck has {found} lines '.param gain=4', not one, so it can't take gain {gain}")
+    return text
+
+
+def bench_deck(path, header, netlist, gain=None):
     """A bench deck of benches/ on the sign-off's header and netlist, and the blocks' texts.
 
     A block that the netlist does not define (one not listed for the bench) keeps the deck's
-    own include of its schematic, with the kit's standard cells that it uses. Returns the deck
-    and every block's netlist text.
+    own include of its schematic, with the kit's standard cells that it uses. A gain setting,
+    where given, replaces the deck's default. Returns the deck and every block's netlist text.
     """
     path = Path(path)
     title, body = path.read_text().split("\n", 1)
+    if gain is not None:
+        body = with_gain(body, gain)
     cells = Path(netlist).read_text()
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", cells)}
     kept = []

@@ -2,11 +2,16 @@ baytrim stage settling: 0.4 V output steps at mid code
 .include ../circuits/bias.spice
 .include ../circuits/opamp.spice
 .include ../circuits/trimdac.spice
+.include ../circuits/phases.spice
 .include ../circuits/network.spice
 .include nextstage.spice
 
 .param period=10u
 .param vcmv=0.3
+
+* gain setting, 4 or 8, and the input step that gives a 0.4 V output step
+.param gain=4
+.param step={0.4/gain}
 
 * supply, reference and common mode
 vsupply vdd 0 {vdd}
@@ -19,13 +24,13 @@ vvcm vcms 0 {vcmv}
 rvcm vcms vcm 2k
 
 * input through 2 kohm
-* vin moves in the middle of each amplifying phase. It is vcm + 0.1 V on the
+* vin moves in the middle of each amplifying phase. It is vcm + step on the
 * sampling phases that end at 20, 40 and 60 us, so the amplifying phases that
 * start at 20.1, 40.1 and 60.1 us each carry a 0.3 V to 0.7 V step.
-vvin vins 0 pwl(0 {vcmv} 12.5u {vcmv} 12.505u {vcmv+0.1}
-+ 22.5u {vcmv+0.1} 22.505u {vcmv} 32.5u {vcmv} 32.505u {vcmv+0.1}
-+ 42.5u {vcmv+0.1} 42.505u {vcmv} 52.5u {vcmv} 52.505u {vcmv+0.1}
-+ 62.5u {vcmv+0.1} 62.505u {vcmv})
+vvin vins 0 pwl(0 {vcmv} 12.5u {vcmv} 12.505u {vcmv+step}
++ 22.5u {vcmv+step} 22.505u {vcmv} 32.5u {vcmv} 32.505u {vcmv+step}
++ 42.5u {vcmv+step} 42.505u {vcmv} 52.5u {vcmv} 52.505u {vcmv+step}
++ 62.5u {vcmv+step} 62.505u {vcmv})
 rvin vins vin 2k
 
 * non-overlapping phases through 2 kohm, phi2 first
@@ -37,12 +42,16 @@ rphi1 phi1s phi1 2k
 * mid code, cal and zero low
 vhi hi 0 {vdd}
 vlo lo 0 0
+vg8 g8 0 {vdd*(gain - 4)/4}
 
 * the stage
 xbias vdd 0 iref en vbp vbpc vbpd bias
-xamp vdd 0 inp inn out vbp trima trimb opamp
+xamp vdd 0 inp inn out vbp trima trimb g8 g8b opamp
 xdac vdd 0 vbpd vbpc lo lo lo lo lo hi lo trima trimb trimdac
-xnet vdd 0 vin vcm phi1 phi2 lo lo inp inn out network
+xphases vdd 0 phi1 phi2 lo lo g8 sample sampleb hold holdb park parkb join joinb
++ resetn resetp tie fbout fboutb fbvcm fbvcmb g8b phases
+xnet vdd 0 vin vcm inp inn out sample sampleb hold holdb park parkb join joinb
++ resetn resetp tie fbout fboutb fbvcm fbvcmb network
 
 * routing between blocks
 xwinn inn 0 cparasitic c=3f

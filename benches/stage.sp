@@ -7,6 +7,11 @@ baytrim whole stage: enable, self-calibration, done, then amplification
 .param period=10u
 .param tamp=650u
 
+* gain setting, 4 or 8, and the input step that gives a 0.4 V output step
+.param gain=4
+.param step={0.4/gain}
+vg8 g8 0 {vdd*(gain - 4)/4}
+
 * supply and bench reference
 vsupply vdd 0 {vdd}
 iref vdd iref 1u
@@ -18,10 +23,10 @@ ven ens 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 10u 0 10.005u {vdd})
 ren ens en 2k
 vvcm vcms 0 {vcmv}
 rvcm vcms vcm 2k
-vvin vins 0 pwl(0 {vcmv} {tamp+2.5u} {vcmv} {tamp+2.505u} {vcmv+0.1}
-+ {tamp+12.5u} {vcmv+0.1} {tamp+12.505u} {vcmv}
-+ {tamp+22.5u} {vcmv} {tamp+22.505u} {vcmv+0.1}
-+ {tamp+32.5u} {vcmv+0.1} {tamp+32.505u} {vcmv})
+vvin vins 0 pwl(0 {vcmv} {tamp+2.5u} {vcmv} {tamp+2.505u} {vcmv+step}
++ {tamp+12.5u} {vcmv+step} {tamp+12.505u} {vcmv}
++ {tamp+22.5u} {vcmv} {tamp+22.505u} {vcmv+step}
++ {tamp+32.5u} {vcmv+step} {tamp+32.505u} {vcmv})
 rvin vins vin 2k
 
 * non-overlapping phases, phi2 amplifies first in each period
@@ -32,7 +37,7 @@ rphi2 phi2s phi2 2k
 vphi1 phi1s 0 pwl(0 {vdd} 5n 0 5.1u 0 5.105u {vdd} 9.9u {vdd} 9.905u 0 10.005u 0) r=5n
 rphi1 phi1s phi1 2k
 
-xdut vdd 0 iref en vin vcm phi1 phi2 out done baytrim
+xdut vdd 0 iref en g8 vin vcm phi1 phi2 out done baytrim
 
 * next stage: 1 pF sampled on phi2, reset to vcm on phi1
 xnext out vcm phi1 phi2 vdd 0 nextstage

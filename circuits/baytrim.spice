@@ -1,16 +1,20 @@
-* baytrim: self-trimming switched-capacitor gain-of-4 stage
+* baytrim: self-trimming switched-capacitor stage, gain 4 or 8
 .include bias.spice
 .include opamp.spice
 .include trimdac.spice
+.include phases.spice
 .include network.spice
 .include readgate.spice
 .include sar.spice
 
-.subckt baytrim vdd vss iref en vin vcm phi1 phi2 out done
+.subckt baytrim vdd vss iref en g8 vin vcm phi1 phi2 out done
 xbias vdd vss iref en vbp vbpc vbpd bias
-xamp vdd vss inp inn out vbp trima trimb opamp
+xamp vdd vss inp inn out vbp trima trimb g8 g8b opamp
 xdac vdd vss vbpd vbpc code0 code1 code2 code3 code4 code5 cal trima trimb trimdac
-xnet vdd vss vin vcm phi1 phi2 cal zero inp inn out network
+xphases vdd vss phi1 phi2 cal zero g8 sample sampleb hold holdb park parkb join joinb
++ resetn resetp tie fbout fboutb fbvcm fbvcmb g8b phases
+xnet vdd vss vin vcm inp inn out sample sampleb hold holdb park parkb join joinb
++ resetn resetp tie fbout fboutb fbvcm fbvcmb network
 xread vdd vss out cal comp readgate
 xsar vdd vss phi1 en comp code0 code1 code2 code3 code4 code5 cal zero done sarlogic
 

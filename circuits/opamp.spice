@@ -1,30 +1,47 @@
 * opamp: two-stage Miller amplifier, PMOS input pair
 * Junction areas are left at zero, so the kit's MOS subcircuit computes as, ad, ps and pd.
-.subckt opamp vdd vss inp inn out vbp trima trimb cc=1.1p rz=25k
+.subckt opamp vdd vss inp inn out vbp trima trimb g8 g8b cc=1.1p rz=25k
 
 * tail, 3.3 uA
 * Six copies of the bias reference device. W/L=2 at 0.55 uA each keeps vdsat low,
 * because only about 0.25 V is left above the pair at slow_cold.
 xm5 tail vbp vdd vdd sg13_lv_pmos w=6u l=3u m=6
 
+* gain-8 tail, 1.65 uA more
+* Three more copies, switched in on their drain side, so that in gain 4 the switch's
+* far side is held at vdd by the idle copies. The switch drops under 5 mV.
+xm5g tail8 vbp vdd vdd sg13_lv_pmos w=6u l=3u m=3
+xs8 tail g8b tail8 vdd sg13_lv_pmos w=1u l=0.13u
+
 * input pair
-* Small on purpose: the gate current of the pair and of the join switch charges Cf during
-* the amplifying phase, and 5 um of width keeps the held output within 0.1 mV at
-* ff, 1.08 V, 125 C. L=1u for the pair's output resistance, W/L=5 for vsg headroom
-* under the load at the same corner. Wells on the common source.
-xm1 trima inn tail tail sg13_lv_pmos w=5u l=1u ng=1
-xm2 trimb inp tail tail sg13_lv_pmos w=5u l=1u ng=1
+* Four units of 1.25u a side, as drawn, so that the narrow devices' threshold is simulated.
+* The small area keeps the gate current into inn, which drifts the held output, low.
+* L=1.5u raises vsg, and with it the tail, for the pair's saturation margin at sf,
+* 1.08 V, 125 C (61 mV; 45 mV at L=1u). Wells on the common source.
+xm1 trima inn tail tail sg13_lv_pmos w=1.25u l=1.5u ng=1 m=4
+xm2 trimb inp tail tail sg13_lv_pmos w=1.25u l=1.5u ng=1 m=4
 
 * mirror load
 * Self-cascode pairs with one gate, because a stacked cascode has no room under the
 * pair at the 0.3 V common mode. The bottom device (W/L=0.5) is in triode by design and
 * both bottoms carry the same current at the same drain voltage. The top device
 * (W/L=1) is the one that must stay saturated: W/L=1 rather than 2 gives it the
-* gate drive for 50 mV of margin at ff, 125 C.
-xm3b ma trima vss vss sg13_lv_nmos w=1u l=2u
-xm3 trima trima ma vss sg13_lv_nmos w=2u l=2u
-xm4b mb trima vss vss sg13_lv_nmos w=1u l=2u
-xm4 trimb trima mb vss sg13_lv_nmos w=2u l=2u
+* gate drive for 50 mV of margin at ff, 125 C. Two units a device, as drawn.
+xm3b ma trima vss vss sg13_lv_nmos w=0.5u l=2u m=2
+xm3 trima trima ma vss sg13_lv_nmos w=1u l=2u m=2
+xm4b mb trima vss vss sg13_lv_nmos w=0.5u l=2u m=2
+xm4 trimb trima mb vss sg13_lv_nmos w=1u l=2u m=2
+
+* gain-8 load
+* One unit more a side, switched in on its drain, so the load keeps its current density,
+* and with it its gate voltage and the pair's headroom, at the tail's 1.5 times current.
+* Off, each unit pulls its own drain to vss.
+xm3gb m3g trima vss vss sg13_lv_nmos w=0.5u l=2u
+xm3g d3g trima m3g vss sg13_lv_nmos w=1u l=2u
+xs3g trima g8 d3g vss sg13_lv_nmos w=1u l=0.13u
+xm4gb m4g trima vss vss sg13_lv_nmos w=0.5u l=2u
+xm4g d4g trima m4g vss sg13_lv_nmos w=1u l=2u
+xs4g trimb g8 d4g vss sg13_lv_nmos w=1u l=0.13u
 
 * second stage, 5 uA
 * The load's self-cascode at 2.2 times its W/L, so trimb sits at trima with the DAC at
