@@ -18,7 +18,7 @@ include benches/searchcases.mk
 # drawn blocks: one KLayout script each, GDS under build/layout
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-DRAWN := opamp trimdac
+DRAWN := opamp trimdac network
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
