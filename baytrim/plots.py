@@ -13,8 +13,12 @@ from baytrim.measure import WaveformError, phase_value, read_waveform, settling_
 from baytrim.runs import CONFIG, RunError, load_config, read_printed, row_named, run_name, source_words, spec_folder
 from baytrim.spice import ROOT
 
-PLOTS = ("step", "loops", "noise", "offset")
-FILES = {"step": "settling.png", "loops": "loop_gain.png", "noise": "noise.png", "offset": "offset.png"}
+PLOTS = ("step", "step8", "loops", "noise", "offset")
+FILES = {"step": "settling.png", "step8": "settling_gain8.png", "loops": "loop_gain.png", "noise": "noise.png",
+         "offset": "offset.png"}
+
+# signoff's run folders of a row with at = {gain = 8} are named CORNER_gain_8
+GAIN8_FOLDER = "_gain_8"
 
 STATISTICS = "statistics.txt"
 STATISTICS_COLUMNS = ["offset_untrimmed_mv", "residual_mv", "stage_offset_mv"]
@@ -48,17 +52,18 @@ def step_of(path, rise=None):
             "settle": settling_time(time, out, start, end, BAND)}
 
 
-def read_steps(run, corners):
+def read_steps(run, corners, suffix=""):
+    """Tuned and monotonic steps at each corner, from the run folders CORNER + suffix."""
     folder = spec_folder(run) / "settle"
     steps = {}
     for corner in corners:
-        tuned = step_of(folder / corner / "tuned" / "settle.txt")
+        tuned = step_of(folder / f"{corner}{suffix}" / "tuned" / "settle.txt")
         steps[corner] = {"tuned": tuned,
-                         "monotonic": step_of(folder / corner / "monotonic" / "settle.txt", tuned["start"])}
+                         "monotonic": step_of(folder / f"{corner}{suffix}" / "monotonic" / "settle.txt", tuned["start"])}
     return steps
 
 
-def draw_step(plt, steps, caption, path):
+def draw_step(plt, steps, caption, path, title="0.4 V step, minimum-settling and monotonic tuning"):
     figure, (whole, zoom) = plt.subplots(2, 1, figsize=(7.5, 6.4), sharex=True, height_ratios=[1, 1.3])
     for corner, pair in steps.items():
         for name, style, marker in (("tuned", "-", "o"), ("monotonic", "--", "s")):
@@ -72,7 +77,7 @@ def draw_step(plt, steps, caption, path):
                       marker, color=COLOURS.get(corner), markerfacecolor="none", markersize=5)
 
     whole.set_ylabel("out (V)")
-    whole.set_title("0.4 V step, minimum-settling and monotonic tuning")
+    whole.set_title(title)
     whole.legend(fontsize=7, ncol=2, loc="lower right", title="0.1% settling time", title_fontsize=7)
     zoom.axhspan(-100 * BAND, 100 * BAND, color="0.9")
     zoom.axhline(0, color="0.6", linewidth=0.5)
@@ -285,6 +290,9 @@ def main(argv=None):
         if "step" in wanted:
             data["step"] = read_steps(run, corners)
             sources["step"] = source_words(run, "settle")
+        if "step8" in wanted:
+            data["step8"] = read_steps(run, corners, GAIN8_FOLDER)
+            sources["step8"] = source_words(run, "settle")
         if "loops" in wanted:
             data["loops"] = read_loop_curves(run, corners)
             sources["loops"] = source_words(run, "ac")
@@ -307,6 +315,8 @@ def main(argv=None):
         path = out / FILES[plot]
         if plot == "step":
             draw_step(plt, data[plot], caption, path)
+        elif plot == "step8":
+            draw_step(plt, data[plot], caption, path, "Gain 8: 0.4 V step, minimum-settling and monotonic tuning")
         elif plot == "loops":
             draw_loops(plt, data[plot], caption, path)
         elif plot == "noise":

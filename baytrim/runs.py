@@ -34,6 +34,7 @@ class Row:
     high: float | None
     stretch: bool
     specification: bool
+    setting: tuple = ()   # the row's at key as sorted (name, value) pairs, such as (("gain", 8),)
 
     @property
     def bench(self):
@@ -47,6 +48,7 @@ class Value:
     sample: int | None
     value: float
     unit: str
+    setting: tuple = ()
 
 
 # configuration
@@ -86,7 +88,8 @@ def load_config(path=CONFIG):
                     name=spec["name"], figure=spec["figure"], unit=spec.get("unit", ""),
                     about=spec.get("about", ""), corners=tuple(spec.get("corners", corners)),
                     samples=int(spec.get("samples", 0)), low=spec.get("min"), high=spec.get("max"),
-                    stretch=bool(spec.get("stretch", False)), specification=specification))
+                    stretch=bool(spec.get("stretch", False)), specification=specification,
+                    setting=tuple(sorted(spec.get("at", {}).items()))))
             except KeyError as missing:
                 raise RunError(f"{path}: a row without {missing}") from None
     names = [row.name for row in rows]
@@ -128,10 +131,22 @@ def run_name(run):
 
 
 def parse_where(text, path, number):
-    match = re.fullmatch(r"(\w+)(?: sample (\d+))?", text)
+    """Corner, the row's parameters as sorted (name, value) pairs, and sample of a values.csv 'where'.
+
+    signoff writes 'CORNER', 'CORNER sample N', and for a row with an at key 'CORNER gain=8' with
+    its sample after the parameters.
+    """
+    match = re.fullmatch(r"(\w+)((?: \w+=[-+.\w]+)*)(?: sample (\d+))?", text)
     if not match:
-        raise RunError(f"{path}:{number}: where {text!r} is neither a corner nor 'CORNER sample N'")
-    return match[1], int(match[2]) if match[2] else None
+        raise RunError(f"{path}:{number}: where {text!r} is neither a corner nor 'CORNER [NAME=VALUE ...] [sample N]'")
+    setting = []
+    for pair in match[2].split():
+        name, value = pair.split("=", 1)
+        try:
+            setting.append((name, float(value) if "." in value or "e" in value.lower() else int(value)))
+        except ValueError:
+            raise RunError(f"{path}:{number}: parameter {pair!r} in {text!r} is not a number") from None
+    return match[1], tuple(sorted(setting)), int(match[3]) if match[3] else None
 
 
 def read_values(run):
@@ -156,8 +171,8 @@ def read_values(run):
             raise RunError(f"{path}:{number}: value {text!r} is not a number") from None
         if not math.isfinite(value):
             raise RunError(f"{path}:{number}: value {text!r} is not finite")
-        corner, sample = parse_where(where, path, number)
-        values.append(Value(row, corner, sample, value, unit))
+        corner, setting, sample = parse_where(where, path, number)
+        values.append(Value(row, corner, sample, value, unit, setting))
     return values
 
 

@@ -1,5 +1,5 @@
 # crossings of the specification's ranges, outside CI: make crossings
-CROSSING_CORNERS := slow_cold,ff_hot_low,ss_rc_bcs,ff_rc_wcs
+CROSSING_CORNERS := slow_cold,ff_hot_low,ss_rc_bcs,ff_rc_wcs,sf_hot_low,sf_cold_low,fs_hot_low,fs_cold_low
 CROSSING_BENCHES := startup ac dac settle trim
 CROSSING_RUNS := build/crossings
 CROSSING_JOBS ?= 3

@@ -26,6 +26,10 @@ NOTED = {
     "trim.offset_untrimmed_mv": "offset at mid code (mV)",
 }
 
+# A row with signoff's at key runs its bench with those parameters, and signoff names the run
+# "CORNER gain=8" in its log and values and CORNER_gain_8 in its run folders.
+SETTINGS = [{}, {"gain": 8}]
+
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -48,6 +52,27 @@ def load(path):
         corners += more_corners
         rows += more_rows
     return corners + config.get("corner", []), rows + config.get("spec", [])
+
+
+def where(crossing, setting):
+    """signoff's name of a run: the corner, then each parameter of the row's at key."""
+    return " ".join([crossing, *(f"{name}={value:g}" for name, value in setting.items())])
+
+
+def folder_name(crossing, setting):
+    """signoff's run folder name of a corner and parameters."""
+    return "_".join([crossing, *(f"{name}_{value:g}" for name, value in setting.items())])
+
+
+def run_names(record, crossings):
+    """The runs that a bench's log must have: every crossing in gain 4, and in each other setting it ran in."""
+    ran = [setting for setting in SETTINGS
+           if not setting or any(where(crossing, setting) in record["runs"] for crossing in crossings)]
+    return [where(crossing, setting) for setting in ran for crossing in crossings]
+
+
+def setting_of(row):
+    return dict(row.get("at", {}))
 
 
 def read_log(path, bench):
@@ -174,15 +199,16 @@ def bench_results(bench, folder, rows, crossings):
     lines = []
     for figure, row, note in judged(bench, rows):
         name = figure.split(".")[1]
+        setting = setting_of(row)
         cells = []
         for crossing in crossings:
-            run = record["runs"].get(crossing)
-            if (row["name"], crossing) in values and note is None:
-                value = values[row["name"], crossing]
+            run = record["runs"].get(where(crossing, setting))
+            if (row["name"], where(crossing, setting)) in values and note is None:
+                value = values[row["name"], where(crossing, setting)]
             elif not isinstance(run, dict):
                 cells.append("failed")
                 continue
-            elif name in (figures := printed(spec / bench / crossing)):
+            elif name in (figures := printed(spec / bench / folder_name(crossing, setting))):
                 value = figures[name]
             else:
                 cells.append("not printed")
@@ -204,21 +230,27 @@ def bench_results(bench, folder, rows, crossings):
 
 
 def noted_lines(folder, records, rows, crossings):
+    """Printed figures with no row, a line for each gain setting that the bench ran in."""
     lines = []
     judged_figures = {row["figure"] for row in rows}
     for figure, about in NOTED.items():
         bench, name = figure.split(".")
         if bench not in records or figure in judged_figures:
             continue
-        cells = []
-        for crossing in crossings:
-            if not isinstance(records[bench]["runs"].get(crossing), dict):
-                cells.append("failed")
-            elif name in (figures := printed(folder / bench / "spec" / bench / crossing)):
-                cells.append(f"{figures[name]:.4g}")
-            else:
-                cells.append("not printed")
-        lines.append([f"``{figure}``", about, *cells])
+        runs = records[bench]["runs"]
+        for setting in SETTINGS:
+            if setting and not any(where(crossing, setting) in runs for crossing in crossings):
+                continue
+            cells = []
+            for crossing in crossings:
+                if not isinstance(runs.get(where(crossing, setting)), dict):
+                    cells.append("failed")
+                elif name in (figures := printed(folder / bench / "spec" / bench / folder_name(crossing, setting))):
+                    cells.append(f"{figures[name]:.4g}")
+                else:
+                    cells.append("not printed")
+            label = f"``{figure}``" + "".join(f" ({key} {value:g})" for key, value in setting.items())
+            lines.append([label, about, *cells])
     return lines
 
 
@@ -236,9 +268,9 @@ def document(folder, corners, rows, records, results, crossings):
                      by_name[name].get("res", "typical"), by_name[name].get("cap", "typical")] for name in crossings]
     run_lines = [[f"``{bench}``", BLOCKS[bench], f"``{record['command']}``", record["date"], record["exit"],
                   record["netlists"]] for bench, record in records.items()]
-    failures = [f"- ``{bench}`` at {crossing}: {run}" for bench, record in records.items()
-                for crossing in crossings if not isinstance(record["runs"].get(crossing), dict)
-                for run in [record["runs"].get(crossing, "no line for this crossing in the log")]]
+    failures = [f"- ``{bench}`` at {name}: {run}" for bench, record in records.items()
+                for name in run_names(record, crossings) if not isinstance(record["runs"].get(name), dict)
+                for run in [record["runs"].get(name, "no line for this crossing in the log")]]
     missed = sum(cell.endswith("(missed)") for lines in results.values() for line in lines for cell in line)
     failed = sum(cell in ("failed", "not printed") for lines in results.values() for line in lines for cell in line)
     tally = (f"{missed} {'figure misses its bound' if missed == 1 else 'figures miss their bounds'} and "
@@ -250,9 +282,12 @@ def document(folder, corners, rows, records, results, crossings):
         "The sign-off holds the stage at tt, slow (ss, 1.08 V, 125 C), fast (ff, 1.32 V, -40 C) and slow_cold. "
         "Those corners move process, supply, temperature and passives together, so a few combinations that the "
         "specification's ranges also allow are never simulated there. We run each block's shortest testbench once "
-        "at these crossings, outside CI, on the nominal sample (no mismatch). slow_cold is the sign-off's own "
-        "corner for slow and cold, ff_hot_low is fast transistors hot at low supply, and ss_rc_bcs and ff_rc_wcs "
-        "put the passives at the opposite end from the transistors.\n",
+        "at these crossings, outside CI, on the nominal sample (no mismatch), in both gain settings where the "
+        "testbench takes the gain. slow_cold is the sign-off's own corner for slow and cold, ff_hot_low is fast "
+        "transistors hot at low supply, and ss_rc_bcs and ff_rc_wcs put the passives at the opposite end from the "
+        "transistors. The skewed processes (sf: slow NMOS and fast PMOS, fs the reverse) run at low supply at both "
+        "ends of the temperature range with slow passives. sf at 125 C is where the input pair has the least room "
+        "above the load, and ff at 125 C is where the load's own devices have the least.\n",
         table(["Crossing", "Process", "Supply (V)", "Temperature (C)", "Resistors", "Capacitors"], corner_lines),
         "\nRuns\n----\n",
         "``make crossings`` runs ``signoff sim benches/crossings.toml BENCH`` for each testbench below, with "
@@ -264,9 +299,10 @@ def document(folder, corners, rows, records, results, crossings):
         table(["Testbench", "Block", "Command", "Date (UTC)", "Exit status", "Netlists"], run_lines),
         "\nResults\n-------\n",
         "Each figure is held to the bound of the row named beside it, from the specification's limits or the "
-        "project's rows. A figure outside its bound is marked (missed). The last column is the row's status in "
-        "signoff's table over all four crossings. The rows with samples are left out by ``--samples 0``, and "
-        "the DAC testbench has no row of its own, so those figures are compared by this script against the same "
+        "project's rows. A row whose name ends in _gain8 runs its testbench with g8 high, as the sign-off does. A "
+        "figure outside its bound is marked (missed). The last column is the row's status in signoff's table over "
+        "all the crossings. The rows with samples are left out by ``--samples 0``, and the DAC testbench has no row "
+        "of its own, so those figures are compared by this script against the same "
         f"bounds. At these crossings {tally}.\n",
     ]
     for bench, lines in results.items():

@@ -135,3 +135,49 @@ def test_stand_in_row_judges_other_bench(tmp_path, monkeypatch):
     _, lines = bench_results("startup", write(tmp_path), [ROW, budget], ["slow_cold", "ff_hot_low"])
     assert lines[1][:4] == ["``bias_budget``", "at most 1.85 uA", "1.806", "1.87 (missed)"]
     assert lines[1][-1].startswith("compared here")
+
+
+# rows of the gain-8 setting
+
+GAIN8_LOG = """command: signoff sim benches/crossings.toml startup --corner slow_cold,ff_hot_low
+date: 2026-12-22 06:00
+startup slow_cold: settle_us=10.88, bias_ua=1.8062
+startup ff_hot_low: settle_us=25.5 and 1 more
+startup slow_cold gain=8: settle_us=12.5, bias_ua=1.9
+startup ff_hot_low gain=8: ngspice: Error: timestep too small; see run.log
+Not a sign-off. Schematic of bias, opamp, trimdac; runs in build/crossings/startup/spec
+exit: 1
+"""
+GAIN8_VALUES = VALUES + "startup_gain8,slow_cold gain=8,12.5,us,schematic\n"
+ROW8 = dict(ROW, name="startup_gain8", at={"gain": 8}, about="gain 8: " + ROW["about"])
+
+
+def test_run_names_of_both_settings(tmp_path):
+    assert crossings.where("slow", {"gain": 8}) == "slow gain=8"
+    assert crossings.folder_name("slow", {"gain": 8}) == "slow_gain_8"
+    assert crossings.folder_name("slow", {}) == "slow"
+    path = tmp_path / "startup.log"
+    path.write_text(GAIN8_LOG)
+    assert crossings.run_names(read_log(path, "startup"), ["slow_cold", "ff_hot_low"]) == [
+        "slow_cold", "ff_hot_low", "slow_cold gain=8", "ff_hot_low gain=8"]
+    path.write_text(LOG)
+    assert crossings.run_names(read_log(path, "startup"), ["slow_cold"]) == ["slow_cold"]
+
+
+def test_gain8_row_takes_its_own_runs(tmp_path):
+    folder = write(tmp_path, log=GAIN8_LOG, values=GAIN8_VALUES)
+    _, lines = bench_results("startup", folder, [ROW, ROW8], ["slow_cold", "ff_hot_low"])
+    assert lines[0][2:4] == ["10.88", "25.5 (missed)"]
+    assert lines[1][:4] == ["``startup_gain8``", "at most 20 us", "12.5", "failed"]
+
+
+def test_noted_figures_in_each_setting(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "NOTED", {"startup.bias_ua": "bias current (uA)"})
+    folder = write(tmp_path, log=GAIN8_LOG, values=GAIN8_VALUES)
+    run = folder / "startup" / "spec" / "startup" / "slow_cold_gain_8"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("bias_ua = 1.9\n")
+    records = {"startup": read_log(folder / "startup.log", "startup")}
+    lines = crossings.noted_lines(folder, records, [ROW], ["slow_cold", "ff_hot_low"])
+    assert lines == [["``startup.bias_ua``", "bias current (uA)", "1.806", "1.87"],
+                     ["``startup.bias_ua`` (gain 8)", "bias current (uA)", "1.9", "failed"]]

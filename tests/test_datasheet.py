@@ -249,3 +249,69 @@ def test_unknown_bench_fails(project, capsys):
     table = project / "run" / "spec" / "table.md"
     table.write_text(table.read_text() + "| other | no limit |  |  |  |  |  | not measured |\n")
     fails(project, capsys, "bench 'scope'")
+
+
+# rows of the gain-8 setting
+
+GAIN8_ROWS = """
+[[spec]]
+name = "gain_gain8"
+figure = "ac.dc_gain_db"
+at = {gain = 8}
+min = 66
+unit = "dB"
+about = "gain 8: open-loop gain"
+
+[[spec]]
+name = "offset_gain8"
+figure = "trim.offset_mv"
+at = {gain = 8}
+min = -1
+max = 1
+unit = "mV"
+samples = 2
+corners = ["tt"]
+reason = "samples at typical"
+about = "gain 8: trimmed offset"
+"""
+GAIN8_VALUES = ("gain_gain8,tt gain=8,73.1,dB,schematic\ngain_gain8,slow gain=8,69.47,dB,schematic\n"
+                "offset_gain8,tt gain=8 sample 1,-0.2,mV,schematic\noffset_gain8,tt gain=8 sample 2,0.31,mV,schematic\n")
+GAIN8_TABLE = ("| gain 8: open-loop gain | at least 66 | 69.47 | dB | slow gain=8 | 69.47 | 73.1 | met on the schematic |\n"
+               "| gain 8: trimmed offset | at least -1, at most 1 | 0.31 | mV | tt gain=8 sample 2 | -0.2 | 0.31 "
+               "| met on the schematic |\n")
+
+
+@pytest.fixture
+def project8(project):
+    limits = project / "signoff" / "small.limits.toml"
+    limits.write_text(limits.read_text() + GAIN8_ROWS)
+    spec = project / "run" / "spec"
+    (spec / "values.csv").write_text(VALUES + GAIN8_VALUES)
+    os.utime(spec / "values.csv", (RUN_TIME, RUN_TIME))
+    (spec / "table.md").write_text(TABLE + GAIN8_TABLE)
+    return project
+
+
+def test_gain8_rows_get_their_own_section(project8):
+    assert generate(project8) == 0
+    readme = (project8 / "README.md").read_text()
+    four, eight = readme.index("### Gain 4"), readme.index("### Gain 8")
+    assert four < readme.index("| gain (dB) | open-loop gain |") < eight
+    assert ("| gain_gain8 (dB) | gain 8: open-loop gain | specification | at least 66 | 73.10 | 69.47 "
+            "| extracted op-amp and DAC | met on the schematic |") in readme[eight:]
+    assert "| offset_gain8 (mV) | gain 8: trimmed offset | specification | -1 to 1 | -0.2000 to 0.3100 |  |" in readme
+    text = (project8 / "results.rst").read_text()
+    assert "Gain 8\n~~~~~~\n\n.. list-table::" in text
+
+
+@pytest.mark.parametrize("line, words", [
+    ("gain_gain8,tt,73.1,dB,schematic", ["gain_gain8 has a figure at tt with parameters {}"]),
+    ("gain,tt gain=8,74.0873,dB,schematic", ["gain has a figure at tt with parameters {'gain': 8}"]),
+    ("gain,tt gain=eight,74.0873,dB,schematic", ["values.csv:2", "not a number"]),
+])
+def test_figures_of_the_wrong_setting_fail(project8, capsys, line, words):
+    path = project8 / "run" / "spec" / "values.csv"
+    lines = path.read_text().splitlines()
+    lines[1] = line
+    path.write_text("\n".join(lines) + "\n")
+    fails(project8, capsys, *words)

@@ -8,7 +8,8 @@ from baytrim.runs import RunError
 
 CORNERS = ["tt", "slow", "fast", "slow_cold"]
 SAMPLES = 10
-OTHERS = ["--leave-out", "step", "--leave-out", "loops", "--leave-out", "noise"]
+OTHERS = ["--leave-out", "step", "--leave-out", "step8", "--leave-out", "loops", "--leave-out", "noise"]
+STEP8_OUT = ["--leave-out", "step8"]
 
 CELLS = """* The cells of bench trim
 * opamp, extracted by the project
@@ -68,7 +69,6 @@ def test_offsets_of_the_samples(run):
 
 
 def test_offset_plot_is_drawn(run, tmp_path, capsys):
-    pytest.importorskip("matplotlib", reason="matplotlib is not installed, only make plots needs it")
     assert draw(run, tmp_path, *OTHERS) == 0
     picture = tmp_path / "doc" / "offset.png"
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
@@ -134,15 +134,21 @@ def test_missing_trim_sample_fails(run, tmp_path, capsys):
 # waveforms
 
 def test_missing_step_fails_by_name(run, tmp_path, capsys):
-    assert draw(run, tmp_path, "--leave-out", "loops", "--leave-out", "noise", "--leave-out", "offset") == 1
+    assert draw(run, tmp_path, *STEP8_OUT, "--leave-out", "loops", "--leave-out", "noise", "--leave-out", "offset") == 1
     assert str(run / "spec" / "settle" / "tt" / "tuned" / "settle.txt") in capsys.readouterr().err
+
+
+def test_missing_gain8_step_fails_by_name(run, tmp_path, capsys):
+    options = ["--leave-out", "step", "--leave-out", "loops", "--leave-out", "noise", "--leave-out", "offset"]
+    assert draw(run, tmp_path, *options) == 1
+    assert str(run / "spec" / "settle" / "tt_gain_8" / "tuned" / "settle.txt") in capsys.readouterr().err
 
 
 def test_garbled_step_fails(run, tmp_path, capsys):
     path = run / "spec" / "settle" / "tt" / "tuned" / "settle.txt"
     path.parent.mkdir(parents=True)
     path.write_text("time v(out) v(phi2) v(vin)\n0 0.3 0 0.3\n1e-9 0.3 0 0.3\n2e-9 0.3 oops 0.3\n")
-    assert draw(run, tmp_path, "--leave-out", "loops", "--leave-out", "noise", "--leave-out", "offset") == 1
+    assert draw(run, tmp_path, *STEP8_OUT, "--leave-out", "loops", "--leave-out", "noise", "--leave-out", "offset") == 1
     assert f"{path}:4: not a number" in capsys.readouterr().err
 
 
@@ -153,7 +159,7 @@ def test_step_cut_inside_a_phase_fails(run, tmp_path, capsys):
     phi2 = np.where(time > 1e-6, 1.2, 0.0)
     np.savetxt(path, np.column_stack([time, np.full(50, 0.3), phi2, np.full(50, 0.3)]),
                header="time v(out) v(phi2) v(vin)", comments="")
-    assert draw(run, tmp_path, "--leave-out", "loops", "--leave-out", "noise", "--leave-out", "offset") == 1
+    assert draw(run, tmp_path, *STEP8_OUT, "--leave-out", "loops", "--leave-out", "noise", "--leave-out", "offset") == 1
     assert "the data ends inside the high period" in capsys.readouterr().err
 
 
@@ -162,7 +168,7 @@ def test_noise_short_of_100_khz_fails(run, tmp_path, capsys):
     path.parent.mkdir(parents=True)
     frequency = np.logspace(3, 4.5, 31)
     np.savetxt(path, np.column_stack([frequency, np.full(31, 70e-9)]), header="frequency inoise_spectrum", comments="")
-    assert draw(run, tmp_path, "--leave-out", "step", "--leave-out", "loops", "--leave-out", "offset") == 1
+    assert draw(run, tmp_path, "--leave-out", "step", *STEP8_OUT, "--leave-out", "loops", "--leave-out", "offset") == 1
     assert f"{path}: does not reach 100000 Hz" in capsys.readouterr().err
 
 
