@@ -69,3 +69,9 @@ flow:
 
 clean:
 	rm -rf build spec
+
+# offset before and after the search over 100 transistor samples of the trim bench at tt, outside CI;
+# the record is build/offsetspread/record.txt
+.PHONY: offsetspread
+offsetspread: rtl extracted
+	$(PYTHON) -m baytrim.trim --spread build/offsetspread --samples 100 --seed 0 --jobs 2 $(OFFSETSPREAD_OPTIONS)

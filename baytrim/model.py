@@ -163,6 +163,40 @@ def gain_error(open_loop_gain, beta):
     return 1 / (1 + open_loop_gain * beta)
 
 
+# Gain settings of the network
+
+GAINS = (4, 8)
+
+
+@dataclass(frozen=True)
+class Network:
+    """Capacitors of the gain network (F): Cs, and the feedback halves Cfa (inn to out) and Cfb (inn to fb)."""
+    sampling: float
+    feedback_a: float
+    feedback_b: float
+
+    def feedback(self, setting):
+        """Feedback capacitance in the amplifying loop, and the capacitance that the setting parks on vcm.
+
+        Gain 4 keeps fb on out, so both halves feed back. Gain 8 puts fb on vcm during phi2, so
+        Cfb hangs on inn beside Cs.
+        """
+        if setting == 4:
+            return self.feedback_a + self.feedback_b, 0.0
+        if setting == 8:
+            return self.feedback_a, self.feedback_b
+        raise ModelError(f"gain {setting}: the network has gains {' and '.join(map(str, GAINS))} only")
+
+    def noise_gain(self, setting):
+        """Output offset over the op-amp's offset, 1 + (Cs + parked)/Cf, from the charge on inn."""
+        feedback, parked = self.feedback(setting)
+        return 1 + (self.sampling + parked) / feedback
+
+    def offset_factor(self, setting):
+        """The op-amp's offset referred to the stage's input through the gain of the setting."""
+        return self.noise_gain(setting) / setting
+
+
 # Residual offset after the search
 
 def decision_level(open_loop_gain, pole, wait, rise):
@@ -264,6 +298,7 @@ def sampled_noise(temperature, sampling, feedback, next_stage, gain, beta, frequ
 
     sampling: kT/Cs left on the sampling capacitors when phi1 opens.
     reset: kT/(Cs + Cf) stored on inn by the unity-gain reset, seen through the noise gain 1/beta.
+    Cf here is all of the feedback capacitance, Cfa + Cfb, which the reset holds on inn in both gains.
     amplifier: the op-amp's input noise density through the closed loop, times 1/beta.
     next stage: kT/C of the next stage's own sampling capacitor.
     Every term but the first is referred to the input through the stage's gain.

@@ -9,12 +9,12 @@ from pathlib import Path
 import numpy as np
 
 from baytrim import model
-from baytrim.bench import environment, report
-from baytrim.ac import SATURATED, run_deck
+from baytrim.bench import GainError, environment, gain, report
+from baytrim.ac import run_deck, saturated
 from baytrim.loop import BETA_FREQUENCY, crossover, read_loop_gains, value_at
 from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform
 from baytrim.settle import COLUMNS as SETTLE_COLUMNS, DECK as SETTLE_DECK, settle_figures
-from baytrim.spice import ROOT, SimulationError, bench_deck, printed, run, units_of
+from baytrim.spice import ROOT, SimulationError, bench_deck, kit_subcircuits, printed, run, units_of
 
 NOISE_DECK = ROOT / "benches" / "noise.sp"
 NEXT_STAGE = ROOT / "benches" / "nextstage.spice"
@@ -23,7 +23,6 @@ MISMATCH = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ng
 STEP = 0.4
 VCM = 0.3
 PERIOD = 10e-6
-STAGE_GAIN = 4
 SAMPLES = 1000
 SEED = 20261222
 
@@ -47,21 +46,71 @@ MATCHED = [
     ("m4b", "opamp", "mb", "trima", "vss"),
     ("round", "trimdac", "sr", "vbpd", "vdd"),
 ]
-PROBED = SATURATED + [(label, "xdac1" if subckt == "trimdac" else "xamp1", subckt, *nets)
-                      for label, subckt, *nets in MATCHED]
+
+# the load unit that g8 adds to each side, top on its switch and bottom
+MATCHED_GAIN8 = [
+    ("m3g", "opamp", "d3g", "trima", "m3g"),
+    ("m3gb", "opamp", "m3g", "trima", "vss"),
+    ("m4g", "opamp", "d4g", "trima", "m4g"),
+    ("m4gb", "opamp", "m4g", "trima", "vss"),
+]
+
+# self-cascode stacks of the load, (bottom, top), diode side first
+STACKS = {4: ([("m3b", "m3")], [("m4b", "m4")]),
+          8: ([("m3b", "m3"), ("m3gb", "m3g")], [("m4b", "m4"), ("m4gb", "m4g")])}
+
+# the network's capacitors, by the nets of their plates
+CAPACITOR_NETS = {"cs": {"top", "bot"}, "cfa": {"inn", "out"}, "cfb": {"inn", "fb"}}
+
+
+def probed(setting):
+    """The ac deck's probed devices in a gain setting: those that must be saturated, and the matched ones."""
+    matched = MATCHED + (MATCHED_GAIN8 if setting == 8 else [])
+    return saturated(setting) + [(label, "xdac1" if subckt == "trimdac" else "xamp1", subckt, *nets)
+                                 for label, subckt, *nets in matched]
 
 
 def sum_of(values, counts, quantity, label):
     return sum(values[f"{quantity}_{label}_{index}"] for index in range(counts[label]))
 
 
-def areas(netlist_text):
-    """Gate area in um2 of each matched device, summed over its units, and its model."""
+def areas(netlist_text, devices):
+    """Gate area in um2 of each probed device, summed over its units, and its model."""
     found = {}
-    for label, _, subckt, drain, gate, source in PROBED:
+    for label, _, subckt, drain, gate, source in devices:
         units = units_of(netlist_text, subckt, drain, gate, source)
         found[label] = (sum(unit.area for unit in units), units[0].model)
     return found
+
+
+def capacitors_of(netlist_text, subckt="network"):
+    """Names of the network's cap_cmim devices for Cs, Cfa and Cfb, found by the nets of their plates.
+
+    The extracted network names its devices in its own way, and its dummy capacitors, with both
+    plates on one net or on a supply, match no group.
+    """
+    lines = re.sub(r"\n\+", " ", netlist_text).splitlines()
+    inside, seen, groups = False, False, {name: [] for name in CAPACITOR_NETS}
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt
+            seen = seen or inside
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and len(words) > 3 and words[0][0] in "xX" and words[3].lower() == "cap_cmim":
+            plates = {words[1].lower(), words[2].lower()}
+            for name, nets in CAPACITOR_NETS.items():
+                if plates == nets:
+                    groups[name].append(words[0].lower())
+    if not seen:
+        raise SimulationError(f"the netlist has no subcircuit {subckt}")
+    if missing := [name for name, names in groups.items() if not names]:
+        raise SimulationError(f"the {subckt} has no cap_cmim for {', '.join(missing)} "
+                              f"(plates on {', '.join('/'.join(sorted(CAPACITOR_NETS[name])) for name in missing)})")
+    return groups
 
 
 def miller_name(netlist_text):
@@ -79,7 +128,22 @@ def miller_name(netlist_text):
     return names[0]
 
 
-def points_deck(header, netlist, vdd, miller):
+def network_instance(netlist_text):
+    """The network held for its capacitors: out on nout, vdd and vss on the supplies, every other port low.
+
+    The ports are taken by name from the netlist's own subcircuit line, in its order.
+    """
+    match = re.search(r"(?ims)^\.subckt\s+network\s+(.*?)$", re.sub(r"\n\+", " ", netlist_text))
+    if not match:
+        raise SimulationError("the netlist has no subcircuit network")
+    ports = [word.lower() for word in match[1].split() if "=" not in word]
+    if not {"vdd", "vss", "out"} <= set(ports):
+        raise SimulationError(f"the network's ports ({' '.join(ports)}) lack vdd, vss or out")
+    nets = {"vdd": "vdd", "vss": "0", "out": "nout"}
+    return "xnet " + " ".join(nets.get(port, "lo") for port in ports) + " network"
+
+
+def points_deck(header, netlist, vdd, miller, network, setting):
     """Op-amp and DAC in unity gain at codes 0, 32 and 63 and at 32 with cal, the capacitors, and the read gate."""
     codes = " ".join(f"c{bit}=0" for bit in range(model.BITS))
     forced = "\n".join(f"vforce{bit} d{bit} 0 {{c{bit}*vdd}}" for bit in range(model.BITS))
@@ -89,15 +153,21 @@ def points_deck(header, netlist, vdd, miller):
         levels = "\n".join(f"alterparam c{bit}={(code >> bit) & 1}" for bit in range(model.BITS))
         points.append(f"{levels}\nalterparam cal={cal}\nreset\nop\nlet offset_{label} = 1000*(v(out) - v(inp))\n"
                       f'echo "dc_{label} = $&offset_{label}"')
-    capacitors = {"cs": " + ".join(f"@c.xnet.xcs{k}.c1[capacitance]" for k in range(1, 5)),
-                  "cf": "@c.xnet.xcf.c1[capacitance]", "cc": f"@c.xamp.{miller}.c1[capacitance]",
-                  "cnext": "@c.xnext.xcl.c1[capacitance]"}
+    capacitors = {name: " + ".join(f"@c.xnet.{device}.c1[capacitance]" for device in devices)
+                  for name, devices in network.items()}
+    capacitors |= {"cc": f"@c.xamp.{miller}.c1[capacitance]", "cnext": "@c.xnext.xcl.c1[capacitance]"}
+    g8, g8b = ("vdd", "0") if setting == 8 else ("0", "vdd")
+    netlist_text = Path(netlist).read_text()
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
+    used = sorted({name.lower() for name in re.findall(r"(?i)\b(sg13g2_\w+)\b", NEXT_STAGE.read_text())})
+    kit = kit_subcircuits(used, defined)
     probes = "\n".join(f'let cap_{name} = {expression}\necho "cap_{name} = $&cap_{name}"'
                        for name, expression in capacitors.items())
     return f"""* baytrim model DC points
 .include "{header}"
 .include "{netlist}"
 .include "{NEXT_STAGE}"
+{kit}
 .param {codes} cal=0
 
 * op-amp and DAC in unity gain
@@ -107,14 +177,14 @@ ven en 0 {{vdd}}
 vvcm vcms 0 {VCM}
 rvcm vcms inp 2k
 xbias vdd 0 iref en vbp vbpc vbpd bias
-xamp vdd 0 inp out out vbp trima trimb opamp
+xamp vdd 0 inp out out vbp trima trimb {g8} {g8b} opamp
 xdac vdd 0 vbpd vbpc d0 d1 d2 d3 d4 d5 dcal trima trimb trimdac
 {forced}
 vcal dcal 0 {{cal*vdd}}
 
 * network and next stage, for their capacitors
 vlo lo 0 0
-xnet vdd 0 lo lo lo lo lo lo lo lo nout network
+{network_instance(netlist_text)}
 rnout nout 0 1meg
 xnext nout lo lo lo vdd 0 nextstage
 
@@ -142,11 +212,11 @@ def wait_periods():
     return int(match[1])
 
 
-def injection(time, out, phi2, vin):
+def injection(time, out, phi2, vin, setting, noise_gain):
     """Input-referred share of the stage offset that the network adds, in mV, from the phases with no step.
 
     The reset leaves the output at vcm plus the op-amp offset, and the amplifying phase at vcm plus
-    5 times the offset plus 4 times the injection.
+    the noise gain times the offset plus the setting's gain times the injection.
     """
     found = []
     for rise, fall in phases(time, phi2)[1:]:
@@ -155,13 +225,13 @@ def injection(time, out, phi2, vin):
         if abs(reset) > 0.01 or abs(phase_value(time, out, rise) - level) > 0.01:
             continue
         held = phase_value(time, out, fall - END_MARGIN) - level
-        found.append((held - (STAGE_GAIN + 1) * reset) / STAGE_GAIN * 1e3)
+        found.append((held - noise_gain * reset) / setting * 1e3)
     if not found:
         raise WaveformError("no amplifying phase with the input at the reset level, after the first")
     return float(np.mean(found))
 
 
-def samples_of(values, counts, area, points, pelgrom):
+def samples_of(values, counts, area, points, pelgrom, setting):
     """The thousand mismatch samples of op-amp and DAC around the nominal DC points."""
     random = np.random.default_rng(SEED)
 
@@ -178,10 +248,13 @@ def samples_of(values, counts, area, points, pelgrom):
 
     # self-cascode load: bottom in triode, top saturated
     loads = []
-    for bottom, top in (("m3b", "m3"), ("m4b", "m4")):
-        gms_top = quantity("gm", top) + quantity("gmb", top)
-        share_bottom, share_top = model.stack_weights(quantity("gm", bottom), quantity("gds", bottom), gms_top)
-        loads.append(share_bottom * device(bottom) + share_top * device(top))
+    for side in STACKS[setting]:
+        error = 0.0
+        for bottom, top in side:
+            gms_top = quantity("gm", top) + quantity("gmb", top)
+            share_bottom, share_top = model.stack_weights(quantity("gm", bottom), quantity("gds", bottom), gms_top)
+            error = error + share_bottom * device(bottom) + share_top * device(top)
+        loads.append(error)
     load = (loads[1] - loads[0]) / gm1
 
     # DAC groups: relative current error of each, from its units' area
@@ -209,12 +282,23 @@ def samples_of(values, counts, area, points, pelgrom):
     return trim, rounding, {"pair": pair, "load": load, "dac": dac}
 
 
-def predict(folder, header, netlist, vdd, temperature):
+def noise_deck(header, netlist, setting):
+    """benches/noise.sp on the sign-off's netlist, its op-amp's g8 and g8b pins tied for the gain setting."""
+    text = bench_deck(NOISE_DECK, header, netlist)[0]
+    pins = "hi lo" if setting == 8 else "lo hi"
+    text, found = re.subn(r"(?m)^(xamp\s.*\strima trimb) lo hi (opamp)$", rf"\1 {pins} \2", text)
+    if found != 1:
+        raise SimulationError(f"{NOISE_DECK} has {found} op-amps with g8 and g8b on lo and hi, not one")
+    return text
+
+
+def predict(folder, header, netlist, vdd, temperature, setting):
     folder = Path(folder)
     netlist_text = Path(netlist).read_text()
+    devices = probed(setting)
 
-    # ac run: loop gain, open-loop gain and operating point
-    deck_figures, values, counts = run_deck(folder / "ac", header, netlist, PROBED)
+    # ac run in the setting: loop gain, open-loop gain and operating point
+    deck_figures, values, counts = run_deck(folder / "ac", header, netlist, devices, setting)
     frequency, loop_gain, _, gain = read_loop_gains(folder / "ac" / "loops.txt")
     loop, fit_error = model.fit_loop(frequency, loop_gain, FIT_SPAN * crossover(frequency, loop_gain))
     open_loop = model.positive("open-loop gain", 10 ** (deck_figures["dc_gain_db"] / 20))
@@ -222,41 +306,46 @@ def predict(folder, header, netlist, vdd, temperature):
 
     # DC points of op-amp and DAC, capacitors and the read gate's threshold
     (folder / "points").mkdir(parents=True, exist_ok=True)
-    log = run(folder / "points", "points", points_deck(header, netlist, vdd, miller_name(netlist_text)))
+    text = points_deck(header, netlist, vdd, miller_name(netlist_text), capacitors_of(netlist_text), setting)
+    log = run(folder / "points", "points", text)
     wanted = [f"dc_{name}" for name in ("low", "mid", "high", "cal", "threshold")] + \
-             [f"cap_{name}" for name in ("cs", "cf", "cc", "cnext")]
+             [f"cap_{name}" for name in ("cs", "cfa", "cfb", "cc", "cnext")]
     points = printed(log, r"dc_\w+|cap_\w+", wanted)
-    sampling, feedback, miller, next_stage = (model.positive(name, points[name]) for name in ("cap_cs", "cap_cf", "cap_cc", "cap_cnext"))
+    network = model.Network(*(model.positive(name, points[name]) for name in ("cap_cs", "cap_cfa", "cap_cfb")))
+    miller, next_stage = (model.positive(name, points[name]) for name in ("cap_cc", "cap_cnext"))
+    feedback, _ = network.feedback(setting)
 
     # input-referred noise density of the op-amp
     (folder / "noise").mkdir(parents=True, exist_ok=True)
-    run(folder / "noise", "noise", bench_deck(NOISE_DECK, header, netlist)[0])
+    run(folder / "noise", "noise", noise_deck(header, netlist, setting))
     noise_frequency, density = read_waveform(folder / "noise" / "noise.txt", ["inoise_spectrum"], first="frequency")
 
     # settling
     load = next_stage + feedback * (1 - beta)
-    slew = model.slew_rate(abs(sum_of(values, counts, "ids", "m5")), abs(sum_of(values, counts, "ids", "m7")), miller, load)
+    tail = abs(sum_of(values, counts, "ids", "m5")) + (abs(sum_of(values, counts, "ids", "m5g8")) if setting == 8 else 0)
+    slew = model.slew_rate(tail, abs(sum_of(values, counts, "ids", "m7")), miller, load)
     settle_fine = model.settling_time(loop, STEP, slew, 1e-3)
     settle_coarse = model.settling_time(loop, STEP, slew, 1e-2)
 
     # residual offset after the search, over the thousand samples
     wait = wait_periods() * PERIOD
     level = model.decision_level(open_loop, loop.p1, wait, points["dc_threshold"] - VCM)
-    trim, rounding, shares = samples_of(values, counts, areas(netlist_text), points, model.kit_pelgrom(MISMATCH))
+    trim, rounding, shares = samples_of(values, counts, areas(netlist_text, devices), points,
+                                        model.kit_pelgrom(MISMATCH), setting)
     code = model.search(trim.offset, rounding, level, SAMPLES)
     residual = trim.offset(code) * 1e3
     untrimmed = trim.untrimmed * 1e3
 
-    # transistors: the settle deck on the same blocks
+    # transistors: the settle deck in the same setting on the same blocks
     (folder / "settle").mkdir(parents=True, exist_ok=True)
-    run(folder / "settle", "settle", bench_deck(SETTLE_DECK, header, netlist)[0])
+    run(folder / "settle", "settle", bench_deck(SETTLE_DECK, header, netlist, setting)[0])
     wave = read_waveform(folder / "settle" / "settle.txt", SETTLE_COLUMNS)
     transistors_figures = settle_figures(*wave)
-    share = injection(*wave)
-    stage = (STAGE_GAIN + 1) / STAGE_GAIN * residual + share
+    share = injection(*wave, setting, network.noise_gain(setting))
+    stage = network.offset_factor(setting) * residual + share
 
-    noise = model.sampled_noise(temperature, sampling, feedback, next_stage, STAGE_GAIN, beta,
-                                noise_frequency, density, loop)
+    noise = model.sampled_noise(temperature, network.sampling, network.feedback_a + network.feedback_b, next_stage,
+                                setting, beta, noise_frequency, density, loop)
 
     np.savetxt(folder / "statistics.txt", np.column_stack([untrimmed, residual, stage]), fmt="%.6f",
                header="offset_untrimmed_mv residual_mv stage_offset_mv", comments="")
@@ -265,6 +354,7 @@ def predict(folder, header, netlist, vdd, temperature):
     after = model.figures_of_spread(residual, TRIMMED_BOUND_MV)
     whole = model.figures_of_spread(stage, STAGE_BOUND_MV)
     return {
+        "gain_setting": setting,
         "model_settle_1pct_us": settle_coarse * 1e6,
         "settle_1pct_us": transistors_figures["settle_1pct_us"],
         "settle_error_pct": 100 * abs(settle_coarse * 1e6 / transistors_figures["settle_1pct_us"] - 1),
@@ -277,6 +367,8 @@ def predict(folder, header, netlist, vdd, temperature):
         "fit_error": fit_error,
         "slew_v_per_us": slew * 1e-6,
         "beta": beta,
+        "feedback_pf": feedback * 1e12,
+        "offset_factor": network.offset_factor(setting),
         "gain_error_pct": 100 * model.gain_error(open_loop, beta),
         "lsb_mv": (points["dc_low"] - points["dc_high"]) / (2 ** model.BITS - 1),
         "rounding_mv": points["dc_cal"] - points["dc_mid"],
@@ -304,8 +396,8 @@ def main(argv=None):
     if found is None:
         return 2
     folder, header, netlist, vdd, temperature = found
-    return report("model", lambda: predict(folder, header, netlist, float(vdd), float(temperature)),
-                  (SimulationError, WaveformError, model.ModelError, OSError, ValueError))
+    return report("model", lambda: predict(folder, header, netlist, float(vdd), float(temperature), gain()),
+                  (SimulationError, WaveformError, model.ModelError, GainError, OSError, ValueError))
 
 
 if __name__ == "__main__":

@@ -9,14 +9,20 @@ import sys
 
 import numpy as np
 
-from baytrim.bench import report
+from baytrim.bench import GAINS, GainError, gain, report
 from baytrim.measure import END_MARGIN, WaveformError, edges, mean_over, phase_value, phases, read_waveform, worst
 
-COLUMNS = ["v(out)", "v(phi1)", "v(phi2)", "v(vin)", "v(vcm)", "v(done)", "v(en)", "i(vsupply)"]
+COLUMNS = ["v(out)", "v(phi1)", "v(phi2)", "v(vin)", "v(vcm)", "v(done)", "v(en)", "i(vsupply)", "v(g8)"]
 
-# input steps that tell the two kinds of amplifying phase apart
+# The bench's input steps by 0.4 V over the gain, 0.1 V in gain 4 and 0.05 V in gain 8. A phase
+# counts as above vcm from half that step, and as at vcm below 10 mV.
+OUTPUT_STEP = 0.4
+ABOVE_SHARE = 0.5
 AT_VCM = 0.01
-ABOVE_VCM = 0.05
+
+# The op-amp's offset reaches the stage's input as (1 + (Cs + Cfb)/Cfa)/8 = 10/8 in gain 8 and
+# (1 + Cs/(Cfa + Cfb))/4 = 5/4 in gain 4, because fb follows out through the reset in both gains.
+OFFSET_FACTOR = 1.25
 
 
 def done_time(time, en, done):
@@ -32,13 +38,28 @@ def done_time(time, en, done):
     return float(enables[0]), float(dones[0])
 
 
-def amplified_levels(time, out, phi1, phi2, vin, vcm, after):
+def setting_of(time, g8, en, setting):
+    """The gain setting, once the bench's g8 pin is found at its level all through the record."""
+    if setting not in GAINS:
+        raise GainError(f"gain {setting}: the stage has gains {' and '.join(map(str, GAINS))} only")
+    supply = float(np.max(en))
+    high = setting == 8
+    wrong = (g8 < 0.5 * supply) if high else (g8 > 0.5 * supply)
+    if np.any(wrong):
+        at = float(time[np.argmax(wrong)])
+        raise WaveformError(f"g8 is {'low' if high else 'high'} at {at * 1e6:.3f} us, so the record is not "
+                            f"of gain {setting}")
+    return setting
+
+
+def amplified_levels(time, out, phi1, phi2, vin, vcm, after, setting):
     """End-of-phase output, input and common mode of the last phase at vcm and the last above it.
 
     The input is read at the start of the amplifying phase, where the network
     has just sampled it, and the output and vcm at the end, before the switches move.
     """
     level = 0.5 * float(np.max(phi1))
+    above_vcm = ABOVE_SHARE * OUTPUT_STEP / setting
     above, at_vcm = None, None
     for rise, fall in phases(time, phi2):
         if rise <= after:
@@ -52,11 +73,11 @@ def amplified_levels(time, out, phi1, phi2, vin, vcm, after):
         levels = (phase_value(time, out, end), phase_value(time, vin, rise), phase_value(time, vcm, end))
         if abs(input_step) < AT_VCM:
             at_vcm = levels + (rise,)
-        elif input_step > ABOVE_VCM:
+        elif input_step > above_vcm:
             above = levels
     if above is None or at_vcm is None:
-        raise WaveformError("after done the bench needs an amplifying phase with vin at vcm "
-                            "and one with vin above vcm")
+        raise WaveformError(f"after done the bench needs an amplifying phase with vin at vcm "
+                            f"and one with vin {above_vcm * 1e3:.0f} mV or more above it")
     return above, at_vcm
 
 
@@ -94,21 +115,23 @@ def peak_period_current(time, supply, phi1, after):
     return worst(abs(mean_over(time, supply, begin, end)) for begin, end in zip(starts[:-1], starts[1:]))
 
 
-def stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply):
+def stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply, g8, setting):
+    setting = setting_of(time, g8, en, setting)
     enable, finish = done_time(time, en, done)
     (out_above, vin_above, _), (out_at_vcm, vin_at_vcm, vcm_level, start) = amplified_levels(
-        time, out, phi1, phi2, vin, vcm, finish)
-    offset = (out_at_vcm - vcm_level) / 4
+        time, out, phi1, phi2, vin, vcm, finish, setting)
+    offset = (out_at_vcm - vcm_level) / setting
     reset = reset_level(time, out, phi1, vcm, start)
 
-    # The reset phase holds vcm plus the op-amp offset, which the noise gain of 5 makes 1.25 times
-    # that at the input. What is left of the stage offset is the network's charge injection.
+    # The reset phase holds vcm plus the op-amp's offset, which reaches the input as
+    # OFFSET_FACTOR times that. What is left of the stage offset is the network's charge injection.
     return {
+        "gain_setting": setting,
         "done_us": (finish - enable) * 1e6,
         "gain": (out_above - out_at_vcm) / (vin_above - vin_at_vcm),
         "offset_mv": offset * 1e3,
         "reset_offset_mv": reset * 1e3,
-        "injection_mv": (offset - 1.25 * reset) * 1e3,
+        "injection_mv": (offset - OFFSET_FACTOR * reset) * 1e3,
         "supply_ua": peak_period_current(time, supply, phi1, enable) * 1e6,
         "supply_done_ua": supply_current(time, supply, phi1, finish) * 1e6,
     }
@@ -117,7 +140,7 @@ def stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "stage.txt")
-    return report("stage", lambda: stage_figures(*read_waveform(path, COLUMNS)), (WaveformError, OSError))
+    return report("stage", lambda: stage_figures(*read_waveform(path, COLUMNS), gain()), (WaveformError, GainError, OSError))
 
 
 if __name__ == "__main__":

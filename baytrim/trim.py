@@ -1,12 +1,17 @@
-"""Trim bench: the search logic in a transient, then DC offsets at the code that it selects."""
+"""Trim bench: the search logic in a transient, then DC offsets at the code that it selects; and its offset spread over samples."""
 
 import argparse
+import datetime
+import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
-from baytrim.bench import environment, report
+import numpy as np
+
+from baytrim.bench import GainError, environment, gain, report
 from baytrim.spice import ROOT, SimulationError, kit_subcircuits, printed, run
 
 MID_CODE = 32
@@ -20,8 +25,22 @@ HELD_TOLERANCE_MV = 0.05
 STOP_US = 600
 
 
-def logic_netlist(folder, netlist):
-    """circuits/sar.spice with its compiled logic linked into the run folder, and the kit cells that it needs."""
+def kit_cells(text, netlist):
+    """The kit's standard cells that a text uses and the sign-off's netlist does not define."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    used = sorted({name.lower() for name in re.findall(r"(?i)\b(sg13g2_\w+)\b", text)})
+    return kit_subcircuits(used, defined)
+
+
+def phases_netlist(netlist):
+    """circuits/phases.spice, unless the sign-off's netlist defines the block already."""
+    if re.search(r"(?im)^\.subckt\s+phases\b", Path(netlist).read_text()):
+        return ""
+    return (ROOT / "circuits/phases.spice").read_text()
+
+
+def logic_netlist(folder):
+    """circuits/sar.spice with its compiled logic linked into the run folder."""
     text = (ROOT / "circuits/sar.spice").read_text()
     compiled = ROOT / "build/rtl/sar.vvp"
     if not compiled.is_file():
@@ -34,10 +53,15 @@ def logic_netlist(folder, netlist):
     text = re.sub(r'"\$ROOT/build/rtl/sar\.vvp"', '"./sar.vvp"', text)
     if re.search(r"(?m)^[^*\n].*\$ROOT", text):
         raise SimulationError("circuits/sar.spice names a file under $ROOT other than build/rtl/sar.vvp")
+    return text
 
-    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
-    used = sorted(set(re.findall(r"(?i)\b(sg13g2_\w+)\b", text)))
-    return text + "\n" + kit_subcircuits(used, defined)
+
+def blocks_netlist(folder, netlist, search):
+    """The phases block, the logic for the search run, and the kit cells that they use, as one file."""
+    text = phases_netlist(netlist)
+    if search:
+        text += "\n" + logic_netlist(folder)
+    return text + "\n" + kit_cells(text, netlist) + "\n"
 
 
 def circuit(offset_mv):
@@ -48,19 +72,22 @@ def circuit(offset_mv):
     """
     # A test offset goes in series with the non-inverting input; without one the input is a plain wire.
     if offset_mv:
-        amplifier = f"xamp vdd 0 inpa inn out vbp trima trimb opamp\nvoffset inpa inp {offset_mv * 1e-3:.6g}"
+        amplifier = f"xamp vdd 0 inpa inn out vbp trima trimb g8 g8b opamp\nvoffset inpa inp {offset_mv * 1e-3:.6g}"
     else:
-        amplifier = "xamp vdd 0 inp inn out vbp trima trimb opamp"
+        amplifier = "xamp vdd 0 inp inn out vbp trima trimb g8 g8b opamp"
     return f"""xbias vdd 0 iref en vbp vbpc vbpd bias
 {amplifier}
 xdac vdd 0 vbpd vbpc d0 d1 d2 d3 d4 d5 dcal trima trimb trimdac
-xnet vdd 0 vin vcm phi1 phi2 dcal dzero inp inn out network
+xphases vdd 0 phi1 phi2 dcal dzero g8 sample sampleb hold holdb park parkb join joinb
++ resetn resetp tie fbout fboutb fbvcm fbvcmb g8b phases
+xnet vdd 0 vin vcm inp inn out sample sampleb hold holdb park parkb join joinb
++ resetn resetp tie fbout fboutb fbvcm fbvcmb network
 xread vdd 0 out dcal comp readgate
 """
 
 
-def sources(search):
-    """Supply, reference, common mode and the network's phases, held in the reset state.
+def sources(search, setting):
+    """Supply, reference, the g8 pin of the setting, common mode and the network's phases, held in the reset state.
 
     With cal high every switch of the network follows cal and zero alone, so the search run
     holds the network's phases as the DC run does (phi1 high, phi2 low) and clocks the logic
@@ -75,8 +102,10 @@ vclock clocks 0 pwl(0 {vdd} 5n 0 5.1u 0 5.105u {vdd} 9.9u {vdd} 9.905u 0 10.005u
 rclock clocks clock 2k"""
     else:
         timing = "ven ens 0 {vdd}"
+    level = "{vdd}" if setting == 8 else "0"
     return f"""vsupply vdd 0 {{vdd}}
 iref vdd iref 1u
+vg8 g8 0 {level}
 {timing}
 ren ens en 2k
 vphi2 phi2s 0 0
@@ -89,7 +118,7 @@ rvin vcm vin 2k
 """
 
 
-def search_deck(header, netlist, vdd, offset_mv, stop_us):
+def search_deck(header, netlist, vdd, offset_mv, stop_us, setting):
     """The search in a transient. It also reads the offset at the end of the last reset phase."""
     threshold = f"{vdd / 2:.4g}"
     pick = "\n".join(f"let b{bit} = v(d{bit})[last] gt {threshold}" for bit in range(BITS))
@@ -98,12 +127,12 @@ def search_deck(header, netlist, vdd, offset_mv, stop_us):
     return f"""* baytrim trim search
 .include "{header}"
 .include "{netlist}"
-.include "logic.spice"
+.include "search_blocks.spice"
 .param vcmv=0.3 period=10u
 
 {circuit(offset_mv)}
 xsar vdd 0 clock en comp d0 d1 d2 d3 d4 d5 dcal dzero done sarlogic
-{sources(True)}
+{sources(True, setting)}
 rdone done 0 1g
 
 .control
@@ -126,7 +155,7 @@ echo "search_held_mv = $&held"
 """
 
 
-def dc_deck(header, netlist, code, offset_mv):
+def dc_deck(header, netlist, code, offset_mv, setting):
     """Op-amp and DAC closed in unity gain by the network's reset switch, at four codes."""
     forced = "\n".join(f"vforce{bit} d{bit} 0 {{c{bit}*vdd}}" for bit in range(BITS))
     points = []
@@ -139,13 +168,14 @@ def dc_deck(header, netlist, code, offset_mv):
     return f"""* baytrim trim DC points
 .include "{header}"
 .include "{netlist}"
+.include "points_blocks.spice"
 .param vcmv=0.3 period=10u {codes}
 
 {circuit(offset_mv)}
 {forced}
 vcal dcal 0 0
 vzero dzero 0 0
-{sources(False)}
+{sources(False, setting)}
 
 .control
 save v(out) v(inp)
@@ -159,7 +189,7 @@ def parse(log, wanted):
     return printed(log, r"search_\w+|dc_\w+", wanted)
 
 
-def figures(search, points):
+def figures(search, points, setting):
     if search["search_finished"] != 1:
         raise SimulationError("the search never raised done")
 
@@ -168,6 +198,7 @@ def figures(search, points):
         raise SimulationError(f"the offset held after the search ({search['search_held_mv']:.4f} mV) differs from the DC point "
                         f"at its code ({points['dc_selected']:.4f} mV), so the two runs did not draw the same sample")
     return {
+        "gain_setting": setting,
         "code": int(search["search_code"]),
         "done_us": search["search_done_s"] * 1e6,
         "offset_mv": points["dc_selected"],
@@ -177,15 +208,183 @@ def figures(search, points):
     }
 
 
-def simulate(folder, header, netlist, vdd, offset_mv=0.0, stop_us=STOP_US):
+def simulate(folder, header, netlist, vdd, setting, offset_mv=0.0, stop_us=STOP_US):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "logic.spice").write_text(logic_netlist(folder, netlist))
-    log = run(folder, "search", search_deck(header, netlist, vdd, offset_mv, stop_us))
+
+    (folder / "search_blocks.spice").write_text(blocks_netlist(folder, netlist, True))
+    log = run(folder, "search", search_deck(header, netlist, vdd, offset_mv, stop_us, setting))
     search = parse(log, ["search_code", "search_finished", "search_done_s", "search_held_mv"])
-    log = run(folder, "points", dc_deck(header, netlist, int(search["search_code"]), offset_mv))
+
+    (folder / "points_blocks.spice").write_text(blocks_netlist(folder, netlist, False))
+    log = run(folder, "points", dc_deck(header, netlist, int(search["search_code"]), offset_mv, setting))
     points = parse(log, ["dc_selected", "dc_mid", "dc_low", "dc_high"])
-    return figures(search, points)
+    return figures(search, points, setting)
+
+
+# Spread of the offset over mismatch samples
+
+class RecordError(ValueError):
+    """A run of the trim bench over samples that is missing, failed or garbled."""
+
+
+def gamma_below(a, x):
+    """The regularized lower incomplete gamma function P(a, x), by its series or its continued fraction."""
+    if x <= 0:
+        return 0.0
+    front = math.exp(a * math.log(x) - x - math.lgamma(a))
+    if x < a + 1:
+        term = total = 1 / a
+        for n in range(1, 10000):
+            term *= x / (a + n)
+            total += term
+            if abs(term) < abs(total) * 1e-15:
+                return front * total
+        raise ArithmeticError(f"P({a}, {x}): the series did not converge")
+    # Lentz's method on the continued fraction of Q(a, x)
+    tiny = 1e-300
+    b = x + 1 - a
+    c, d = 1 / tiny, 1 / b
+    fraction = d
+    for n in range(1, 10000):
+        term = -n * (n - a)
+        b += 2
+        d = term * d + b
+        d = tiny if abs(d) < tiny else d
+        c = b + term / c
+        c = tiny if abs(c) < tiny else c
+        d = 1 / d
+        fraction *= d * c
+        if abs(d * c - 1) < 1e-15:
+            return 1 - front * fraction
+    raise ArithmeticError(f"P({a}, {x}): the continued fraction did not converge")
+
+
+def chi_square_quantile(probability, freedom):
+    """The value below which a chi-square variable of some degrees of freedom falls with a probability."""
+    if not 0 < probability < 1 or freedom < 1:
+        raise ValueError(f"no chi-square quantile for probability {probability} and {freedom} degrees of freedom")
+    low, high = 0.0, freedom + 20 * math.sqrt(2 * freedom) + 20
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if gamma_below(freedom / 2, middle / 2) < probability:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def deviation_interval(deviation, samples, confidence=0.95):
+    """Confidence interval of a normal population's standard deviation from a sample's, by the chi-square law."""
+    freedom = samples - 1
+    tail = (1 - confidence) / 2
+    return (deviation * math.sqrt(freedom / chi_square_quantile(1 - tail, freedom)),
+            deviation * math.sqrt(freedom / chi_square_quantile(tail, freedom)))
+
+
+def spread_figures(before, after):
+    """Mean, standard deviation and its 95% interval before the search, extremes before and after, deviation after (mV)."""
+    before, after = np.asarray(before, float), np.asarray(after, float)
+    if before.size < 3 or before.size != after.size:
+        raise RecordError(f"{before.size} samples before and {after.size} after the search; at least 3 of each, alike")
+    if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
+        raise RecordError("an offset that is no finite number")
+    deviation = float(np.std(before, ddof=1))
+    low, high = deviation_interval(deviation, before.size)
+    return {
+        "mean_before_mv": float(np.mean(before)),
+        "sd_before_mv": deviation,
+        "sd_before_low_mv": low,
+        "sd_before_high_mv": high,
+        "least_before_mv": float(np.min(before)),
+        "greatest_before_mv": float(np.max(before)),
+        "least_after_mv": float(np.min(after)),
+        "greatest_after_mv": float(np.max(after)),
+        "sd_after_mv": float(np.std(after, ddof=1)),
+    }
+
+
+PRINTED = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
+
+
+def read_samples(folder, samples, setting):
+    """Offsets before and after the search of each sample run under a signoff sim folder, the failed samples and the seeds.
+
+    Every sample that signoff started must be there, and a sample whose bench printed no figures counts
+    as failed, with the last line of its log.
+    """
+    runs = sorted(Path(folder).glob("spec/trim/tt*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if len(runs) != samples:
+        raise RecordError(f"{len(runs)} sample runs under {folder}, {samples} asked for")
+    before, after, failed = [], [], []
+    seeds = [int(path.name.rsplit("_", 1)[1]) for path in runs]
+    for run_folder in runs:
+        log = run_folder / "command.log"
+        text = log.read_text() if log.is_file() else ""
+        figures = {}
+        for name, value in PRINTED.findall(text):
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise RecordError(f"{log}: {name} = {value!r} is no number") from None
+        if not {"gain_setting", "offset_mv", "offset_untrimmed_mv"} <= figures.keys():
+            last = text.strip().splitlines()[-1] if text.strip() else "no log"
+            failed.append(f"{run_folder.name} ({last})")
+            continue
+        if figures["gain_setting"] != setting:
+            raise RecordError(f"{log}: the sample ran gain {figures['gain_setting']:g}, not {setting}")
+        before.append(figures["offset_untrimmed_mv"])
+        after.append(figures["offset_mv"])
+    return before, after, failed, seeds
+
+
+def netlists_of(folder):
+    """The cells that a signoff sim run took from their schematics, and those it took from a layout."""
+    files = sorted((Path(folder) / "netlists").glob("*.spice"))
+    if not files:
+        raise RecordError(f"{folder}: signoff wrote no netlists, so the run did not start")
+    schematic = [path.name.removesuffix(".schematic.spice") for path in files if path.name.endswith(".schematic.spice")]
+    drawn = [path.stem for path in files if not path.name.endswith(".schematic.spice")]
+    parts = [f"schematic of {', '.join(schematic)}" if schematic else "",
+             f"extracted layout of {', '.join(drawn)}" if drawn else ""]
+    return "; ".join(part for part in parts if part)
+
+
+def spread_record(heading, figures):
+    lines = [f"{name}: {value}" for name, value in heading.items()]
+    lines += [f"{name} = {value:.4f}" for name, value in figures.items()]
+    return "\n".join(lines) + "\n"
+
+
+def offset_spread(folder, samples, seed, jobs, setting, schematic, config="signoff/baytrim.toml"):
+    """The trim bench over mismatch samples at tt through signoff sim, and its record in folder.
+
+    Returns the record and the names of the samples that failed, which the record lists too.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", config, "trim", "--corner", "tt", "--samples", str(samples), "--seed", str(seed),
+               "--at", f"gain={setting}", "-j", str(jobs), "--out", str(folder / "sim")]
+    if schematic:
+        command.append("--schematic")
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    print(f"offsetspread: {' '.join(command)}", flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "sim.log").write_text(log)
+    closing = next((line for line in reversed(log.splitlines()) if line.startswith("Not a sign-off.")), "")
+    if not closing:
+        raise RecordError(f"signoff sim ended with exit status {done.returncode} and no closing line; see {folder / 'sim.log'}")
+
+    before, after, failed, seeds = read_samples(folder / "sim", samples, setting)
+    heading = {"date": date, "command": " ".join(command), "corner": "tt", "gain": setting, "seed": seed,
+               "samples": samples, "ngspice seeds": f"{seeds[0]} to {seeds[-1]}", "netlists": netlists_of(folder / "sim"),
+               "failed samples": f"{len(failed)}" + (f": {'; '.join(failed)}" if failed else "")}
+    text = spread_record(heading, spread_figures(before, after))
+    (folder / "record.txt").write_text(text)
+    np.savetxt(folder / "samples.txt", np.column_stack([before, after]), fmt="%.6f",
+               header="offset_untrimmed_mv offset_mv", comments="")
+    return text, failed
 
 
 def main(argv=None):
@@ -194,13 +393,31 @@ def main(argv=None):
     parser.add_argument("--offset-mv", type=float, default=float(os.environ.get("SIGNOFF_OFFSET_MV", "0")),
                         help="test offset in series with the non-inverting input")
     parser.add_argument("--stop-us", type=float, default=STOP_US)
+    spread = parser.add_argument_group("offset spread over mismatch samples at tt, through signoff sim")
+    spread.add_argument("--spread", type=Path, metavar="FOLDER", help="run the samples and write FOLDER/record.txt")
+    spread.add_argument("--samples", type=int, default=100)
+    # seed 0 is the sign-off's own draw, so its first samples are those of the sign-off's rows
+    spread.add_argument("--seed", type=int, default=0)
+    spread.add_argument("--jobs", type=int, default=2)
+    spread.add_argument("--gain", type=int, default=4)
+    spread.add_argument("--schematic", action="store_true", help="simulate the schematics where a layout exists")
     args = parser.parse_args(argv)
+
+    if args.spread:
+        try:
+            text, failed = offset_spread(args.spread, args.samples, args.seed, args.jobs, args.gain, args.schematic)
+        except (RecordError, OSError) as error:
+            print(f"offsetspread: {error}", file=sys.stderr)
+            return 1
+        print(text, end="")
+        return 1 if failed else 0
+
     found = environment("trim", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
     if found is None:
         return 2
     folder, header, netlist, vdd = found
-    return report("trim", lambda: simulate(folder, header, netlist, float(vdd), args.offset_mv, args.stop_us),
-                  (SimulationError,))
+    return report("trim", lambda: simulate(folder, header, netlist, float(vdd), gain(), args.offset_mv, args.stop_us),
+                  (SimulationError, GainError, OSError))
 
 
 if __name__ == "__main__":

@@ -44,10 +44,10 @@ xnext out vcm phi1 phi2 vdd 0 nextstage
 rdone done 0 1g
 
 .control
-save v(out) v(phi1) v(phi2) v(vin) v(vcm) v(done) v(en) i(vsupply)
+save v(out) v(phi1) v(phi2) v(vin) v(vcm) v(done) v(en) i(vsupply) v(g8)
 tran 0.5u 700u
 set wr_singlescale
 set wr_vecnames
-wrdata stage.txt v(out) v(phi1) v(phi2) v(vin) v(vcm) v(done) v(en) i(vsupply)
+wrdata stage.txt v(out) v(phi1) v(phi2) v(vin) v(vcm) v(done) v(en) i(vsupply) v(g8)
 .endc
 .end

@@ -4,15 +4,16 @@ Model of errors and noise
 The model predicts the stage's settling, static gain error, residual offset after the search and
 sampled noise from a handful of block runs, and carries records that are too long for transistors,
 such as a thousand mismatch samples of the search. It lives in ``baytrim/model.py`` as plain
-equations. The ``model`` bench (``baytrim/model_bench.py``) makes the block runs at the corner it is
-given, on the same extracted op-amp and DAC and the same schematics as every other bench, takes the
-parameters from them and prints the model's figures beside the transistors' own 1% settling time
-from a settle run of its own. No parameter is typed in from an earlier run.
+equations. The ``model`` bench (``baytrim/model_bench.py``) makes the block runs at the corner and in
+the gain setting it is given, on the same extracted op-amp and DAC and the same schematics as every
+other bench, takes the parameters from them and prints the model's figures beside the transistors'
+own 1% settling time from a settle run of its own. No parameter is typed in from an earlier run.
 
 Parameters
 ----------
 
-Every parameter comes from one of four runs that the bench makes at its corner.
+Every parameter comes from one of four runs that the bench makes at its corner, each in the gain
+setting of the row (``SIGNOFF_GAIN``, gain 4 when the row names none).
 
 ========================================  =========================================================
 Parameter                                 Run
@@ -24,7 +25,7 @@ tail and second-stage currents            ac deck, operating point
 offset at codes 0, 32 and 63              DC points of op-amp and DAC in unity gain, cal low
 rounding shift                            DC point at code 32 with cal high, less the one with cal low
 read gate threshold                       DC sweep of the read gate's out input with cal high
-Cs, Cf, Cc and the next stage's 1 pF      the simulator's values of the netlist's cap_cmim at the corner
+Cs, Cfa, Cfb, Cc, next stage's 1 pF       the simulator's values of the netlist's cap_cmim at the corner, by their nets
 input noise density                       noise bench (``.noise``), 1 kHz to 10 MHz
 Pelgrom coefficients                      the kit's mismatch parameters (delvto and factuo)
 device areas                              w l m of each device in the extracted netlist
@@ -45,7 +46,8 @@ The output slews while the linear response would move faster than the slew rate
     SR = min(I5 / Cc, I7 / (Cc + CL)),   CL = C_next + Cf (1 - beta)
 
 because the first stage can put at most its tail current I5 into Cc, and a rising output gets at
-most the second-stage source's I7 for Cc and the load together. With r the largest slope of the
+most the second-stage source's I7 for Cc and the load together. Cf is the feedback capacitance of
+the setting (below), and I5 includes the gain-8 tail copies when g8 switches them in. With r the largest slope of the
 linear unit step, the output slews until the part of the step left is SR/r, and the linear loop
 settles the rest. The figure compared with the transistors is the 1% settling time of the 0.4 V
 step.
@@ -64,9 +66,10 @@ self-cascode load and the DAC. Every matched device gets a threshold shift and a
 error drawn with the kit's sigmas over its drawn area, and moves its current by -gm dVt + I dbeta.
 In a self-cascode the triode bottom's error reaches the drain scaled by gms_top/(gds_bottom +
 gms_top) and the top's by gds_bottom/(gds_bottom + gms_top). The current difference is referred to
-the input through gm1. Each binary group of the DAC gets a relative current error with the unit's
-sigma over the square root of its unit count, and moves the offset by 2^k LSB when it is steered
-from trima to trimb.
+the input through gm1. In gain 8 each side of the load has a second self-cascode, the unit that g8
+switches in, and its error adds to that side's. Each binary group of the DAC gets a relative current
+error with the unit's sigma over the square root of its unit count, and moves the offset by 2^k LSB
+when it is steered from trima to trimb.
 
 The search is then run on every sample as the logic runs it. A trial keeps its bit when the
 offset at the trial code, plus the rounding shift that cal turns on, is above the decision level
@@ -76,7 +79,8 @@ offset at the trial code, plus the rounding shift that cal turns on, is above th
 the least input that moves the open-loop output from vcm to the read gate's threshold in the K
 periods of the wait. The residual offset is the offset at the code found, with cal low. The stage
 offset adds the network's injection, which the bench reads from its own settle run at mid code
-(the amplifying phases with no step hold vcm + 5 Vos + 4 Vinj), to 1.25 times the residual.
+(the amplifying phases with no step hold vcm + NG Vos + G Vinj, with G the setting's gain and NG
+its noise gain), to the offset factor NG/G times the residual.
 
 The thousand samples use a fixed seed, so every run draws the same ones. The figures are reported
 with no bound, and their yields are against the specification's 0.8 mV for the trimmed offset and
@@ -90,17 +94,128 @@ noise analysis and its devices are silent in a transient. The estimate adds four
 terms of one amplified sample: kT/Cs left on the sampling capacitors when phi1 opens, kT/(Cs + Cf)
 stored on inn by the unity-gain reset and seen through the noise gain 1/beta, the op-amp's
 ``.noise`` density integrated through the closed loop T/(1 + T) and times 1/beta, and kT/C of the
-next stage's own capacitor. All but the first are divided by the stage's gain of 4. The density is
+next stage's own capacitor. All but the first are divided by the gain of the setting. The reset
+term takes Cfa + Cfb in both gains, because fb follows out through the reset. The density is
 integrated from 1 kHz, so flicker noise below that, which the reset removes as it removes the
-offset, is left out.
+offset, is left out. The noise deck holds the op-amp alone, and the bench ties its g8 and g8b pins
+for the setting, so the density in gain 8 is that of the op-amp with its gain-8 tail and load
+units.
+
+Gain settings
+-------------
+
+The g8 pin changes the network and the op-amp, and the bench runs each of its decks in the row's
+setting: the ac deck (loop gain, A0 and the operating point of the gain-8 units), the DC points
+(LSB, rounding shift and offset at mid code of the op-amp with those units), the noise deck and
+the settle deck (whose input step is 0.4 V over the gain). The network enters through its three
+capacitor groups, which the bench finds by the nets of their plates (Cs from top to bot, Cfa from
+inn to out, Cfb from inn to fb), so the extracted network serves as well as the schematic with
+whatever names the extractor gives its devices.
+
+=====================================  ==========================  ==============================
+Quantity                               gain 4                      gain 8
+=====================================  ==========================  ==============================
+feedback capacitance Cf in phi2        Cfa + Cfb                   Cfa
+parked on vcm in phi2, beside Cs       none                        Cfb
+noise gain NG (output offset / Vos)    1 + Cs/(Cfa + Cfb)          1 + (Cs + Cfb)/Cfa
+offset factor NG/G                     1.25 with 16, 2 and 2 Cu    1.25 with 16, 2 and 2 Cu
+beta                                   read from the ac deck       read from the ac deck
+op-amp tail and load                   plain                       with the g8 tail and load units
+=====================================  ==========================  ==============================
+
+The offset factor is 1.25 in both gains because fb follows out through the reset, so both halves
+are shorted while the op-amp's offset is stored on inn. In gain 8 Cfb then sits between inn and vcm
+like Cs, and the noise gain doubles along with the signal gain. The bench computes the factor from
+the measured capacitors rather than assuming it, so a network whose groups are off their ratios
+shows it. For example, Cs = 3 pF with Cfa = 0.5 pF and Cfb = 0.3 pF gives 1.19 in gain 4 and 0.95
+in gain 8. The stage bench divides by the setting's gain and takes 1.25 as it stands.
+The bench prints ``gain_setting``, ``feedback_pf`` and ``offset_factor`` beside its figures, so a
+run's log shows which setting it modelled.
 
 Results
 -------
 
+The figures below come from ``signoff sim signoff/baytrim.toml model --corner CORNER --schematic``
+at the four corners on 2026-12-22, which ran both gains, on the two-gain network and op-amp. Every
+block, the op-amp included, came from its schematic in these runs, because the op-amp's layout was
+being redrawn for its gain-8 units. They are the model's figures beside the transistors' from the
+same runs.
+
+Gain 4:
+
+==========================================  =========  =========  =========  =========
+Figure                                      tt         slow       fast       slow_cold
+==========================================  =========  =========  =========  =========
+loop T0                                     997        633        1221       1229
+first pole p1 (Hz)                          664        748        731        563
+second pole p2 (MHz)                        3.75       3.17       5.31       3.23
+zero (MHz, left half plane)                 16.4       14.3       29.4       2.72
+beta                                        0.1988     0.1991     0.1986     0.1989
+feedback capacitance (pF)                   0.801      0.881      0.721      0.880
+slew rate (V/us)                            1.74       1.55       1.98       1.52
+1% settling, model (us)                     0.964      1.383      0.715      1.092
+1% settling, transistors (us)               0.902      1.315      0.657      1.063
+model against transistors (%)               7.0        5.2        8.8        2.8
+0.1% settling, model (us)                   1.42       2.05       1.05       1.65
+0.1% settling, transistors (us)             1.23       1.83       0.88       1.57
+static gain error (%)                       0.100      0.157      0.081      0.081
+LSB (mV)                                    0.495      0.631      0.416      0.422
+rounding shift (mV)                         0.437      0.569      0.346      0.380
+decision level v* (mV)                      0.220      0.259      0.203      0.149
+offset before trim, sd (mV)                 2.10       2.02       2.14       2.22
+residual offset, sd (mV)                    0.143      0.185      0.121      0.124
+residual offset, worst (mV)                 0.380      0.375      0.414      0.234
+injection, input-referred (mV)              0.043      0.029      0.059      0.026
+sampled noise, estimate (uV rms)            105        118        96         92
+==========================================  =========  =========  =========  =========
+
+Gain 8:
+
+==========================================  =========  =========  =========  =========
+Figure                                      tt         slow       fast       slow_cold
+==========================================  =========  =========  =========  =========
+loop T0                                     452        295        550        582
+first pole p1 (Hz)                          943        1041       1036       762
+second pole p2 (MHz)                        3.82       3.52       5.32       5.07
+zero (MHz, left half plane)                 9.30       9.23       14.0       3.29
+beta                                        0.0994     0.0995     0.0993     0.0994
+feedback capacitance (pF)                   0.400      0.440      0.361      0.440
+slew rate (V/us)                            1.93       1.73       2.21       1.69
+1% settling, model (us)                     1.618      2.267      1.210      1.714
+1% settling, transistors (us)               1.605      2.271      1.191      1.744
+model against transistors (%)               0.8        0.1        1.5        1.7
+0.1% settling, model (us)                   2.41       3.38       1.80       2.58
+0.1% settling, transistors (us)             2.36       3.34       1.73       2.61
+static gain error (%)                       0.220      0.337      0.180      0.171
+LSB (mV)                                    0.382      0.482      0.323      0.328
+rounding shift (mV)                         0.338      0.436      0.270      0.296
+decision level v* (mV)                      0.183      0.214      0.170      0.122
+offset before trim, sd (mV)                 2.02       1.93       2.07       2.13
+residual offset, sd (mV)                    0.109      0.138      0.096      0.096
+residual offset, worst (mV)                 0.319      0.315      0.277      0.205
+injection, input-referred (mV)              0.039      0.025      0.058      0.024
+sampled noise, estimate (uV rms)            87         98         80         77
+==========================================  =========  =========  =========  =========
+
+In gain 4 the model is slower than the transistors at every corner, by 2.8 to 8.8% at 1% and 5 to
+20% at 0.1%. In gain 8 the loop is a single pole for longer (the crossover falls with beta, well
+below the second pole), and the model lies within 1.7% of the transistors at 1% and within -1 to
++4% at 0.1%, faster at slow and slow_cold and slower at tt and fast. Beta halves, as planned, and
+the static gain error grows 2.1 to 2.2 times, since the gain-8 units also lower A0 a little. The
+LSB in gain 8 is 0.77 times that of gain 4, because the tail's extra current raises gm1, and the
+residual offset narrows with it. The fit's rms error in log T is 0.017 to 0.041 in both gains.
+
+Noise terms at tt in gain 8, in uV rms referred to the input: sampling 36.0, reset 40.5, amplifier
+68.3, next stage 8.0, in all 87.5 (gain 4: 36.0, 40.4, 88.2, 16.1, in all 104.7).
+
+Single-gain stage
+-----------------
+
 The figures below come from the CI run of 2026-12-22 (``bash .ci/run`` on a fresh clone), whose
-results table is in the datasheet. They are the model's, on parameters from the extracted op-amp
-and DAC and the schematic bias block, network and read gate, beside the transistors' figures of
-the same run.
+results table is in the datasheet, on the stage as it was before the second gain (Cu of 400 fF,
+Cs = 4 Cu, Cf = Cu, and no gain-8 units). They are the model's, on parameters from the extracted
+op-amp and DAC and the schematic bias block, network and read gate, beside the transistors'
+figures of the same run.
 
 ==========================================  =========  =========  =========  =========
 Figure                                      tt         slow       fast       slow_cold
@@ -171,6 +286,17 @@ small errors. None of this moves the residual, which the search sets from the LS
 shift and the decision level, and the trim range covers the largest sample either way (11.2 mV
 at the least).
 
+A hundred samples tell more. ``make offsetspread`` runs the trim bench on 100 transistor samples at
+tt in gain 4 through ``signoff sim ... --samples 100 --seed 0``, which is the sign-off's own draw, so
+its first ten samples are the ten above. It writes ``build/offsetspread/record.txt`` with the date,
+the command, the seed and the number of samples, the mean and standard deviation of the offset
+before trim with the 95% interval of that standard deviation (from the chi-square law), the least
+and greatest offset before and after the search, and the standard deviation after. With 100
+samples the interval spans 0.88 to 1.16 times the standard deviation found, against 0.69 to 1.83
+times with ten, so a gap of 30% between model and transistors can be told from chance with the
+record and not with the sign-off's ten samples. A sample that fails is listed in the record, and
+the target then fails. Each sample is one trim run of about 30 s of CPU at tt.
+
 Planted fault
 -------------
 
@@ -190,6 +316,14 @@ Tests
 settles to 1% in ln(100) closed-loop time constants and to 0.1% in ln(1000), a slewing step adds
 its slewed part, the gain error of A0 = 1000 and beta = 0.25 is 1/251, a search with the half-LSB
 rounding shift leaves at most half an LSB and one without it truncates to at most one LSB, and the
-decision level of a known wait is as computed by hand. Missing or garbled parameters, a missing
-kit coefficient, a loop gain with a value that is not finite and a negative noise density must
-each fail.
+decision level of a known wait is as computed by hand. The network's noise gain is 5 and 10 with
+16, 2 and 2 units and the offset factor 1.25 in both gains, a network with unequal halves gives its
+own factors (and swapped halves other ones), and the noise of gain 8 is referred through 8.
+Missing or garbled parameters, a missing kit coefficient, a loop gain with a value that is not
+finite, a negative noise density and a gain that the network does not have must each fail.
+
+``tests/test_model_bench.py`` finds Cs, Cfa and Cfb by their plates in the schematic and in an
+extracted network with the extractor's names, plates in either order and dummies, reads a known
+injection from an analytic record in both gains, and checks that the points and noise decks take
+the setting's g8 and g8b levels. A network without one of the groups, and a noise deck whose
+op-amp can't be set, must fail.

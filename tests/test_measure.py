@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from baytrim import settle, stage
+from baytrim.bench import GainError
 from baytrim.measure import (WaveformError, edges, mean_over, phase_value, phases, read_waveform,
                              settling_time, worst)
 
@@ -462,15 +463,21 @@ def test_settle_command_fails_on_garbled_file(name, tmp_path):
 
 # stage bench
 
-def calibrated_stage(gain=3.98, offset=0.5e-3, done_at=610.5e-6, supply_mean=12e-6, vin_switch=2.5e-6,
-                     reset_offset=0.3e-3, edge_kick=0.0, bumps=None):
-    """Waveforms of a whole-stage run: calibration from en at 20 us, then settled amplifying phases.
+NOMINAL = {4: 3.98, 8: 7.96}
 
-    Period k samples vin = vcm + 0.1 V when k is odd and vin = vcm when k is
-    even, whether vin moves in phi1 (vin_switch 2.5 us) or in phi2 (7.5 us).
+
+def calibrated_stage(setting=4, gain=None, offset=0.5e-3, done_at=610.5e-6, supply_mean=12e-6, vin_switch=2.5e-6,
+                     reset_offset=0.3e-3, edge_kick=0.0, bumps=None, input_step=None):
+    """Waveforms of a whole-stage run in a gain setting: calibration from en at 20 us, then settled amplifying phases.
+
+    Period k samples vin = vcm + 0.4 V/setting when k is odd and vin = vcm when k is
+    even, whether vin moves in phi1 (vin_switch 2.5 us) or in phi2 (7.5 us). The amplifying
+    phases hold vcm + gain (vin - vcm) + setting * offset, and the reset phases vcm + reset_offset.
     edge_kick moves the output by that fraction of its distance from vcm from 20 ns
     before each clock's falling crossing, as a switch turning off would.
     """
+    gain = NOMINAL[setting] if gain is None else gain
+    input_step = 0.4 / setting if input_step is None else input_step
     vcm = 0.3
     stop = 700e-6
     time = with_clock_corners(irregular_time(stop, 20e-9, seed=9), [0.1e-6, 4.9e-6, 5.1e-6, 9.9e-6], stop)
@@ -482,9 +489,10 @@ def calibrated_stage(gain=3.98, offset=0.5e-3, done_at=610.5e-6, supply_mean=12e
     phi2 = clock(time, 5.1e-6, 9.9e-6)
     en = ramp(time, 20e-6)
     done = ramp(time, done_at)
+    g8 = np.full_like(time, 1.2 if setting == 8 else 0.0)
 
     def level(period):
-        return np.where(period % 2 == 1, vcm + 0.1, vcm)
+        return np.where(period % 2 == 1, vcm + input_step, vcm)
 
     shift = 1 if vin_switch > 5e-6 else 0
     vin = level(((time - vin_switch) // PERIOD).astype(int) + shift)
@@ -492,7 +500,7 @@ def calibrated_stage(gain=3.98, offset=0.5e-3, done_at=610.5e-6, supply_mean=12e
     vcm_wave = np.full_like(time, vcm)
     # settled level through phi2 and a little past its end, reset level otherwise
     amplifying = (phase_in_period > 5.1e-6) & (phase_in_period < 9.95e-6)
-    out = np.where(amplifying, vcm + gain * (sampled - vcm) + 4 * offset, vcm + reset_offset)
+    out = np.where(amplifying, vcm + gain * (sampled - vcm) + setting * offset, vcm + reset_offset)
     kicked = ((phase_in_period > 4.88e-6) & (phase_in_period < 5.0e-6)) | (phase_in_period > 9.88e-6)
     out = np.where(kicked, out + edge_kick * (out - vcm), out)
     supply = -(supply_mean + 6e-6 * np.sin(2 * math.pi * time / PERIOD))
@@ -500,13 +508,19 @@ def calibrated_stage(gain=3.98, offset=0.5e-3, done_at=610.5e-6, supply_mean=12e
     for period, extra in (bumps or []):
         inside = (time > period * PERIOD + 2e-6) & (time < period * PERIOD + 7e-6)
         supply = np.where(inside, supply - extra, supply)
-    return time, out, phi1, phi2, vin, vcm_wave, done, en, supply
+    return time, out, phi1, phi2, vin, vcm_wave, done, en, supply, g8
 
 
-def test_stage_figures():
-    figures = stage.stage_figures(*calibrated_stage())
+def figures_of(setting=4, **options):
+    return stage.stage_figures(*calibrated_stage(setting, **options), setting)
+
+
+@pytest.mark.parametrize("setting", [4, 8])
+def test_stage_figures(setting):
+    figures = figures_of(setting)
+    assert figures["gain_setting"] == setting
     assert figures["done_us"] == pytest.approx(590.5, abs=1e-6)
-    assert figures["gain"] == pytest.approx(3.98, rel=1e-6)
+    assert figures["gain"] == pytest.approx(NOMINAL[setting], rel=1e-6)
     assert figures["offset_mv"] == pytest.approx(0.5, rel=1e-4)
     assert figures["supply_ua"] == pytest.approx(12.0, rel=1e-3)
     assert figures["supply_done_ua"] == pytest.approx(12.0, rel=1e-3)
@@ -514,35 +528,78 @@ def test_stage_figures():
     assert figures["injection_mv"] == pytest.approx(0.5 - 1.25 * 0.3, rel=1e-4)
 
 
-def test_stage_reads_before_the_switches_move():
-    figures = stage.stage_figures(*calibrated_stage(edge_kick=0.01))
-    assert figures["gain"] == pytest.approx(3.98, rel=1e-6)
+def test_stage_offset_is_divided_by_the_gain_of_the_setting():
+    # an output offset of 4 mV is 1 mV at the input in gain 4 and 0.5 mV in gain 8
+    assert figures_of(4, offset=1e-3)["offset_mv"] == pytest.approx(1.0, rel=1e-4)
+    assert figures_of(8, offset=0.5e-3)["offset_mv"] == pytest.approx(0.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("setting", [4, 8])
+def test_stage_tells_the_phases_apart_on_a_short_input_step(setting):
+    # the input step a little short of 0.4 V over the gain, as the source resistance leaves it
+    step = 0.98 * 0.4 / setting
+    figures = figures_of(setting, input_step=step)
+    assert figures["gain"] == pytest.approx(NOMINAL[setting], rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(0.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("setting", [4, 8])
+def test_stage_without_a_phase_above_vcm_fails(setting):
+    with pytest.raises(WaveformError, match="above"):
+        figures_of(setting, input_step=0.4 * 0.45 / setting)
+
+
+@pytest.mark.parametrize("setting", [4, 8])
+def test_stage_reads_before_the_switches_move(setting):
+    figures = figures_of(setting, edge_kick=0.01)
+    assert figures["gain"] == pytest.approx(NOMINAL[setting], rel=1e-6)
     assert figures["offset_mv"] == pytest.approx(0.5, rel=1e-4)
     assert figures["reset_offset_mv"] == pytest.approx(0.3, rel=1e-4)
 
 
-def test_stage_injection_sign():
-    figures = stage.stage_figures(*calibrated_stage(offset=-0.2e-3, reset_offset=0.1e-3))
+@pytest.mark.parametrize("setting", [4, 8])
+def test_stage_injection_sign(setting):
+    figures = figures_of(setting, offset=-0.2e-3, reset_offset=0.1e-3)
     assert figures["injection_mv"] == pytest.approx(-0.2 - 0.125, rel=1e-4)
-    figures = stage.stage_figures(*calibrated_stage(offset=0.1e-3, reset_offset=-0.2e-3))
+    figures = figures_of(setting, offset=0.1e-3, reset_offset=-0.2e-3)
     assert figures["injection_mv"] == pytest.approx(0.1 + 0.25, rel=1e-4)
 
 
-def test_stage_reads_the_sampled_input():
-    figures = stage.stage_figures(*calibrated_stage(vin_switch=7.5e-6))
-    assert figures["gain"] == pytest.approx(3.98, rel=1e-6)
+@pytest.mark.parametrize("setting", [4, 8])
+def test_stage_reads_the_sampled_input(setting):
+    figures = figures_of(setting, vin_switch=7.5e-6)
+    assert figures["gain"] == pytest.approx(NOMINAL[setting], rel=1e-6)
     assert figures["offset_mv"] == pytest.approx(0.5, rel=1e-4)
 
 
-def test_stage_signs_follow_the_circuit():
-    figures = stage.stage_figures(*calibrated_stage(gain=-3.98, offset=-0.7e-3))
-    assert figures["gain"] == pytest.approx(-3.98, rel=1e-6)
+@pytest.mark.parametrize("setting", [4, 8])
+def test_stage_signs_follow_the_circuit(setting):
+    figures = figures_of(setting, gain=-NOMINAL[setting], offset=-0.7e-3)
+    assert figures["gain"] == pytest.approx(-NOMINAL[setting], rel=1e-6)
     assert figures["offset_mv"] == pytest.approx(-0.7, rel=1e-4)
+
+
+def test_stage_g8_must_match_the_setting():
+    time, out, phi1, phi2, vin, vcm, done, en, supply, g8 = calibrated_stage(8)
+    with pytest.raises(WaveformError, match="not of gain 4"):
+        stage.stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply, g8, 4)
+    with pytest.raises(WaveformError, match="not of gain 8"):
+        stage.stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply, 1.2 - g8, 8)
+    # g8 that drops for a moment
+    dropped = np.where((time > 300e-6) & (time < 301e-6), 0.0, g8)
+    with pytest.raises(WaveformError, match="low at 300"):
+        stage.stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply, dropped, 8)
+
+
+@pytest.mark.parametrize("setting", [2, 6, 16])
+def test_stage_refuses_a_gain_it_does_not_have(setting):
+    with pytest.raises(GainError):
+        stage.stage_figures(*calibrated_stage(4), setting)
 
 
 def test_stage_supply_is_over_whole_periods():
     # a ripple at the clock frequency averages out only over whole periods
-    time, out, phi1, phi2, vin, vcm, done, en, supply = calibrated_stage(supply_mean=12e-6)
+    time, out, phi1, phi2, vin, vcm, done, en, supply, _ = calibrated_stage(supply_mean=12e-6)
     assert stage.supply_current(time, supply, phi1, 610.5e-6) == pytest.approx(12e-6, rel=1e-3)
     assert mean_over(time, -supply, 620e-6, 675e-6) != pytest.approx(12e-6, rel=1e-2)
 
@@ -550,56 +607,100 @@ def test_stage_supply_is_over_whole_periods():
 @pytest.mark.parametrize("bumps", [[(3, 20e-6), (30, 10e-6)], [(3, 10e-6), (30, 20e-6)]])
 def test_stage_supply_is_the_largest_period_in_either_order(bumps):
     # 20 uA for half of one period adds 10 uA to that period's mean
-    figures = stage.stage_figures(*calibrated_stage(bumps=bumps))
+    figures = figures_of(bumps=bumps)
     assert figures["supply_ua"] == pytest.approx(22.0, rel=1e-3)
     assert figures["supply_done_ua"] == pytest.approx(12.0, rel=1e-3)
 
 
 def test_stage_supply_counts_from_enable_to_the_end():
     # en rises at 20 us: the period from 10 us is before enable, the one from 680 us after done
-    figures = stage.stage_figures(*calibrated_stage(bumps=[(1, 40e-6)]))
+    figures = figures_of(bumps=[(1, 40e-6)])
     assert figures["supply_ua"] == pytest.approx(12.0, rel=1e-3)
-    figures = stage.stage_figures(*calibrated_stage(bumps=[(68, 8e-6)]))
+    figures = figures_of(bumps=[(68, 8e-6)])
     assert figures["supply_ua"] == pytest.approx(16.0, rel=1e-3)
     assert figures["supply_done_ua"] > 12.0
 
 
-def test_stage_without_done_fails():
-    waves = list(calibrated_stage(done_at=800e-6))
+@pytest.mark.parametrize("setting", [4, 8])
+def test_stage_without_done_fails(setting):
     with pytest.raises(WaveformError, match="done"):
-        stage.stage_figures(*waves)
+        figures_of(setting, done_at=800e-6)
 
 
-def test_stage_swapped_edges_fail():
-    time, out, phi1, phi2, vin, vcm, done, en, supply = calibrated_stage()
+@pytest.mark.parametrize("setting", [4, 8])
+def test_stage_swapped_edges_fail(setting):
+    time, out, phi1, phi2, vin, vcm, done, en, supply, g8 = calibrated_stage(setting)
     with pytest.raises(WaveformError, match="done"):
-        stage.stage_figures(time, out, phi1, phi2, vin, vcm, 1.2 - done, en, supply)
+        stage.stage_figures(time, out, phi1, phi2, vin, vcm, 1.2 - done, en, supply, g8, setting)
     with pytest.raises(WaveformError, match="en"):
-        stage.stage_figures(time, out, phi1, phi2, vin, vcm, done, 1.2 - en, supply)
+        stage.stage_figures(time, out, phi1, phi2, vin, vcm, done, 1.2 - en, supply, g8, setting)
     with pytest.raises(WaveformError, match="inverted"):
-        stage.stage_figures(time, out, phi1, 1.2 - phi2, vin, vcm, done, en, supply)
+        stage.stage_figures(time, out, phi1, 1.2 - phi2, vin, vcm, done, en, supply, g8, setting)
     keep = time < 697e-6
-    waves = [wave[keep] for wave in (time, out, phi1, 1.2 - phi2, vin, vcm, done, en, supply)]
+    waves = [wave[keep] for wave in (time, out, phi1, 1.2 - phi2, vin, vcm, done, en, supply, g8)]
     with pytest.raises(WaveformError, match="inverted"):
-        stage.stage_figures(*waves)
+        stage.stage_figures(*waves, setting)
 
 
-def test_stage_command(tmp_path, capsys):
-    time, *waves = calibrated_stage()
-    write_waveform(tmp_path / "stage.txt", time, dict(zip(stage.COLUMNS, waves)))
+def write_stage(path, setting=4, **options):
+    time, *waves = calibrated_stage(setting, **options)
+    write_waveform(path, time, dict(zip(stage.COLUMNS, waves)))
+
+
+@pytest.mark.parametrize("setting", [4, 8])
+def test_stage_command(setting, tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_GAIN", str(setting))
+    write_stage(tmp_path / "stage.txt", setting)
     assert stage.main([str(tmp_path / "stage.txt")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert list(printed) == ["done_us", "gain", "offset_mv", "reset_offset_mv", "injection_mv", "supply_ua",
-                             "supply_done_ua"]
-    assert float(printed["gain"]) == pytest.approx(3.98, rel=1e-5)
+    assert list(printed) == ["gain_setting", "done_us", "gain", "offset_mv", "reset_offset_mv", "injection_mv",
+                             "supply_ua", "supply_done_ua"]
+    assert float(printed["gain_setting"]) == setting
+    assert float(printed["gain"]) == pytest.approx(NOMINAL[setting], rel=1e-5)
+    assert float(printed["offset_mv"]) == pytest.approx(0.5, rel=1e-4)
 
 
-def test_stage_command_fails_on_missing_column(tmp_path):
+def test_stage_command_takes_gain_4_when_none_is_named(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_GAIN", raising=False)
+    write_stage(tmp_path / "stage.txt", 4)
+    assert stage.main([str(tmp_path / "stage.txt")]) == 0
+    assert "gain_setting = 4" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["6", "eight", ""])
+def test_stage_command_refuses_another_gain(text, tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_GAIN", text)
+    write_stage(tmp_path / "stage.txt", 4)
+    assert stage.main([str(tmp_path / "stage.txt")]) != 0
+    assert "SIGNOFF_GAIN" in capsys.readouterr().err
+
+
+def test_stage_command_fails_on_a_record_of_the_other_gain(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_GAIN", "8")
+    write_stage(tmp_path / "stage.txt", 4)
+    assert stage.main([str(tmp_path / "stage.txt")]) != 0
+    assert "not of gain 8" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("column", ["i(vsupply)", "v(g8)"])
+def test_stage_command_fails_on_missing_column(column, tmp_path):
     time, *waves = calibrated_stage()
     columns = dict(zip(stage.COLUMNS, waves))
-    del columns["i(vsupply)"]
+    del columns[column]
     write_waveform(tmp_path / "stage.txt", time, columns)
     assert stage.main([str(tmp_path / "stage.txt")]) != 0
+
+
+def test_stage_command_fails_on_a_truncated_record(tmp_path):
+    time, *waves = calibrated_stage()
+    keep = time < 600e-6
+    write_waveform(tmp_path / "stage.txt", time[keep], {name: wave[keep] for name, wave in zip(stage.COLUMNS, waves)})
+    assert stage.main([str(tmp_path / "stage.txt")]) != 0
+
+
+@pytest.mark.parametrize("name", ["wave_nan.txt", "wave_empty.txt", "wave_ragged.txt", "no_such_file.txt"])
+def test_stage_command_fails_on_garbled_or_missing_file(name):
+    assert stage.main([str(CASES / name)]) != 0
 
 
 def test_settle_ignores_the_switching_glitch_at_the_end():

@@ -221,3 +221,63 @@ def test_spread_figures_pick_the_largest_magnitude_in_either_order():
     assert model.figures_of_spread([0.1, -0.9, 0.5], 0.8)["worst"] == pytest.approx(0.9)
     assert model.figures_of_spread([-0.1, 0.9, -0.5], 0.8)["worst"] == pytest.approx(0.9)
     assert model.figures_of_spread([-0.1, 0.9, -0.5], 0.8)["yield_pct"] == pytest.approx(200 / 3)
+
+
+# gain settings of the network
+
+UNIT = 0.2e-12
+
+
+def network_of_units(sampling=16, feedback_a=2, feedback_b=2):
+    return model.Network(sampling * UNIT, feedback_a * UNIT, feedback_b * UNIT)
+
+
+def test_feedback_follows_the_gain():
+    network = network_of_units()
+    assert network.feedback(4) == pytest.approx((0.8e-12, 0.0))
+    assert network.feedback(8) == pytest.approx((0.4e-12, 0.4e-12))
+
+
+def test_noise_gain_and_offset_factor_of_the_planned_units():
+    network = network_of_units()
+    assert network.noise_gain(4) == pytest.approx(5)
+    assert network.noise_gain(8) == pytest.approx(10)
+    assert network.offset_factor(4) == pytest.approx(1.25)
+    assert network.offset_factor(8) == pytest.approx(1.25)
+
+
+def test_offset_factor_tells_the_feedback_halves_apart():
+    # Cs 3 pF, Cfa 0.5 pF, Cfb 0.3 pF: 1 + 3/0.8 in gain 4, 1 + 3.3/0.5 in gain 8
+    network = model.Network(3e-12, 0.5e-12, 0.3e-12)
+    assert network.noise_gain(4) == pytest.approx(4.75)
+    assert network.noise_gain(8) == pytest.approx(7.6)
+    assert network.offset_factor(8) == pytest.approx(0.95)
+    swapped = model.Network(3e-12, 0.3e-12, 0.5e-12)
+    assert swapped.noise_gain(8) == pytest.approx(1 + 3.5 / 0.3)
+    assert swapped.noise_gain(4) == pytest.approx(4.75)
+
+
+@pytest.mark.parametrize("setting", [0, 2, 6, 16])
+def test_a_gain_the_network_does_not_have_fails(setting):
+    with pytest.raises(model.ModelError, match="gains 4 and 8"):
+        network_of_units().feedback(setting)
+
+
+def test_gain_error_of_gain_8_loop():
+    # the same A0 with half the beta doubles the error, nearly
+    assert model.gain_error(1000, 0.1) == pytest.approx(1 / 101)
+    assert model.gain_error(1000, 0.1) / model.gain_error(1000, 0.2) == pytest.approx(201 / 101)
+
+
+def test_noise_of_gain_8_refers_its_terms_through_8():
+    kt = model.BOLTZMANN * 300.15
+    terms = model.sampled_noise(27, 3.2e-12, 0.8e-12, 1e-12, 8, 0.1, np.logspace(3, 7, 81), np.zeros(81), one_pole())
+    assert terms["sampling"] == pytest.approx(kt / 3.2e-12)
+    assert terms["reset"] == pytest.approx(kt / 4e-12 / 0.8 ** 2)
+    assert terms["next_stage"] == pytest.approx(kt / 1e-12 / 64)
+    density = 50e-9
+    bandwidth = P1 * (1 + T0) / (2 * math.pi)
+    frequency = np.logspace(0, 9, 2001)
+    amplifier = model.sampled_noise(27, 3.2e-12, 0.8e-12, 1e-12, 8, 0.1, frequency, np.full(frequency.size, density),
+                                    one_pole())["amplifier"]
+    assert amplifier == pytest.approx(density ** 2 * math.pi / 2 * bandwidth / 0.1 ** 2 / 64, rel=0.02)
