@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Sweep the op-amp's Miller capacitor and nulling resistor over the settle bench."""
+"""Sweep the op-amp's Miller capacitor and nulling resistor over the settle and ac benches in both gains."""
 
 import argparse
 import concurrent.futures
+import csv
 import os
 import re
 import sys
@@ -13,10 +14,11 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform  # noqa: E402
+from baytrim.bench import GAINS  # noqa: E402
 from baytrim.loop import read_loops  # noqa: E402
-from baytrim.settle import settle_figures  # noqa: E402
-from baytrim.spice import SimulationError, run  # noqa: E402
+from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform  # noqa: E402
+from baytrim.settle import held_drift, settle_figures  # noqa: E402
+from baytrim.spice import SimulationError, run, with_gain  # noqa: E402
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "ngspice", "models")
@@ -26,7 +28,6 @@ LIMITS = os.path.join(ROOT, "signoff", "baytrim.limits.toml")
 CROSSINGS = os.path.join(ROOT, "benches", "crossings.toml")
 DECK = os.path.join(ROOT, "benches", "settle.sp")
 AC_DECK = os.path.join(ROOT, "benches", "ac.sp")
-CELLS = ["bias", "opamp", "trimdac", "network"]
 
 # The first peak counts as inside the band up to this fraction of the step.
 BAND = 1e-3
@@ -34,9 +35,20 @@ BAND = 1e-3
 # (80 uV, a fifth of the band), which leaves room for the slow droop of the held output.
 MONOTONIC = 2e-4
 
+# bounds of the rows that the tuning must also keep, in both gains
+BOUNDS = [
+    ("settle_us", "max", 4.0),
+    ("pm_amplify_deg", "min", 60.0),
+    ("pm_reset_deg", "min", 45.0),
+    ("drift_mv", "max", 0.1),
+]
+
+FIELDS = ["cc", "rz", "corner", "gain", "overshoot", "settle_us", "settle_1pct_us", "drift_mv",
+          "damping", "pm_amplify_deg", "pm_reset_deg", "error"]
+
 
 def corners():
-    """The specification's corners and the crossings of its ranges."""
+    """The specification's corners and the crossings of its ranges, in that order."""
     found = {}
     for path in (LIMITS, CROSSINGS):
         with open(path, "rb") as handle:
@@ -45,7 +57,7 @@ def corners():
 
 
 def header(corner):
-    process = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}[corner["process"]]
+    process = {name: f"mos_{name}" for name in ("tt", "ss", "ff", "sf", "fs")}[corner["process"]]
     res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(corner.get("res"), "res_typ")
     cap = {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(corner.get("cap"), "cap_typ")
     lines = [
@@ -61,7 +73,7 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def deck_text(deck, corner, cc, rz):
+def deck_text(deck, corner, cc, rz, gain):
     with open(deck) as handle:
         title, body = handle.read().split("\n", 1)
     # The deck's own includes are relative to benches/, and the run is in a folder of its own.
@@ -69,17 +81,17 @@ def deck_text(deck, corner, cc, rz):
     body = include.sub(lambda match: f".include {os.path.normpath(os.path.join(os.path.dirname(deck), match.group(1)))}", body)
     body, count = re.subn(r"^(xamp\d*\s.*\bopamp)\s*$", rf"\1 cc={cc} rz={rz}", body, flags=re.M)
     if count == 0:
-        raise SystemExit(f"{deck}: no op-amp instance")
-    return f"{title}\n{header(corner)}{body}"
+        raise SimulationError(f"{deck}: no op-amp instance")
+    return f"{title}\n{header(corner)}{with_gain(body, gain)}"
 
 
-def simulate(folder, deck, corner, cc, rz):
+def simulate(folder, deck, corner, cc, rz, gain):
     """One deck at one point in a folder of its own; raises SimulationError on any trouble."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
     name = os.path.splitext(os.path.basename(deck))[0]
-    run(folder, name, deck_text(deck, corner, cc, rz))
+    run(folder, name, deck_text(deck, corner, cc, rz, gain))
 
 
 def spiceinit():
@@ -105,21 +117,23 @@ def overshoot(time, out, phi2):
         inside = (time > rise) & (time < end)
         peak = np.max(np.sign(step) * (out[inside] - final)) / abs(step)
         worst_peak = max(worst_peak, peak)
+    if worst_peak == -np.inf:
+        raise WaveformError("no amplifying phase with an output step above 0.3 V")
     return worst_peak
 
 
-def run_point(folder, corner, cc, rz):
-    """Settling of the steps, and damping and margin of the amplifying loop, at one point."""
-    row = {"corner": corner["name"], "cc": cc, "rz": rz}
+def run_point(folder, corner, cc, rz, gain):
+    """Settling, first peak and drift of the steps, and both loops' margins, at one point."""
+    row = {"corner": corner["name"], "cc": cc, "rz": rz, "gain": gain}
     try:
-        simulate(folder, DECK, corner, cc, rz)
-        simulate(os.path.join(folder, "ac"), AC_DECK, corner, cc, rz)
-        time, out, phi2, vin = read_waveform(os.path.join(folder, "settle.txt"),
-                                             ["v(out)", "v(phi2)", "v(vin)"])
-        row.update(settle_figures(time, out, phi2, vin))
-        row["overshoot"] = overshoot(time, out, phi2)
+        simulate(folder, DECK, corner, cc, rz, gain)
+        simulate(os.path.join(folder, "ac"), AC_DECK, corner, cc, rz, gain)
+        wave = read_waveform(os.path.join(folder, "settle.txt"), ["v(out)", "v(phi2)", "v(vin)"])
+        row.update(settle_figures(*wave))
+        row["overshoot"] = overshoot(*wave[:3])
+        row["drift_mv"] = held_drift(*wave)
         loops = read_loops(os.path.join(folder, "ac", "loops.txt"))
-        row["damping"], row["margin"] = loops["damping"], loops["pm_amplify_deg"]
+        row.update({name: loops[name] for name in ("damping", "pm_amplify_deg", "pm_reset_deg")})
     except (SimulationError, WaveformError, OSError) as error:
         row["error"] = str(error)
     return row
@@ -132,88 +146,163 @@ def parse_list(text):
 def value(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "k": 1e3, "meg": 1e6}
     match = re.fullmatch(r"([0-9.eE+-]+)(meg|[fpnuk])?", text)
+    if not match:
+        raise ValueError(f"not a value: {text!r}")
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def choose(rows, names, limit):
-    """Least Cc (then Rz) whose first peak stays below limit at every listed corner,
-    with its worst settling time over those corners."""
-    for key in sorted({(row["cc"], row["rz"]) for row in rows},
-                      key=lambda pair: (value(pair[0]), value(pair[1]))):
-        group = [row for row in rows
-                 if (row["cc"], row["rz"]) == key and row["corner"] in names]
-        if len(group) != len(names) or any("error" in row for row in group):
+def missed(row):
+    """The bounds that a point misses, as text."""
+    found = []
+    for name, kind, bound in BOUNDS:
+        if (row[name] > bound) if kind == "max" else (row[name] < bound):
+            found.append(f"{name} {row[name]:.3g}")
+    return found
+
+
+def tunings(rows):
+    """Every (Cc, Rz) of the grid, least Cc first."""
+    return sorted({(row["cc"], row["rz"]) for row in rows}, key=lambda pair: (value(pair[0]), value(pair[1])))
+
+
+def group_of(rows, key, places):
+    return [row for row in rows if (row["cc"], row["rz"]) == key and (row["corner"], row["gain"]) in places]
+
+
+def choose(rows, places, limit, bounded=True):
+    """Least Cc (then Rz) whose first peak stays below limit at every listed (corner, gain),
+    with every bound kept there if bounded, and its worst settling time."""
+    for key in tunings(rows):
+        group = group_of(rows, key, places)
+        if len(group) != len(places) or any("error" in row for row in group):
             continue
-        if max(row["overshoot"] for row in group) <= limit:
+        if max(row["overshoot"] for row in group) <= limit and not (bounded and any(missed(row) for row in group)):
             return key, max(row["settle_us"] for row in group)
     return None
 
 
+def print_rows(rows):
+    print(f"{'Cc':>6} {'Rz':>5} {'corner':>11} {'gain':>4} {'peak %':>8} {'0.1% us':>8} {'1% us':>7} "
+          f"{'drift mV':>8} {'damping':>7} {'PM amp':>6} {'PM reset':>8}")
+    for row in rows:
+        start = f"{row['cc']:>6} {row['rz']:>5} {row['corner']:>11} {row['gain']:>4}"
+        if "error" in row:
+            print(f"{start}  {row['error']}")
+            continue
+        print(f"{start} {100 * row['overshoot']:>8.4f} {row['settle_us']:>8.3f} {row['settle_1pct_us']:>7.3f} "
+              f"{row['drift_mv']:>8.4f} {row['damping']:>7.3f} {row['pm_amplify_deg']:>6.1f} {row['pm_reset_deg']:>8.1f}")
+
+
+def print_worst(rows, places):
+    """Each tuning's worst figures over every corner and gain, and where they are."""
+    print(f"\n{'Cc':>6} {'Rz':>5} {'peak %':>8} {'at':>14} {'0.1% us':>8} {'at':>14} {'PM amp':>6} "
+          f"{'PM reset':>8} {'at':>14} {'drift mV':>8} {'failed':>6}")
+    for key in tunings(rows):
+        group = [row for row in group_of(rows, key, places) if "error" not in row]
+        failed = len(places) - len(group)
+        if not group:
+            print(f"{key[0]:>6} {key[1]:>5}  every point failed")
+            continue
+
+        def at(row):
+            return f"{row['corner']} g{row['gain']}"
+
+        peak = max(group, key=lambda row: row["overshoot"])
+        slow = max(group, key=lambda row: row["settle_us"])
+        reset = min(group, key=lambda row: row["pm_reset_deg"])
+        print(f"{key[0]:>6} {key[1]:>5} {100 * peak['overshoot']:>8.4f} {at(peak):>14} {slow['settle_us']:>8.3f} "
+              f"{at(slow):>14} {min(row['pm_amplify_deg'] for row in group):>6.1f} {reset['pm_reset_deg']:>8.1f} "
+              f"{at(reset):>14} {max(row['drift_mv'] for row in group):>8.4f} {failed:>6}")
+
+
+def write_csv(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, FIELDS, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Run the settle bench over a grid of op-amp Cc and Rz at the corners, "
-                    "print the table, and pick the minimum-settling and the monotonic tuning.")
-    parser.add_argument("--cc", default="0.9p,1p,1.1p,1.2p,1.5p,2.2p",
+        description="Run the settle and ac benches over a grid of op-amp Cc and Rz at the corners "
+                    "and crossings in both gains, print the table, and pick the minimum-settling "
+                    "and the monotonic tuning.")
+    parser.add_argument("--cc", default="0.9p,1p,1.1p,1.2p,1.3p,1.5p,1.8p,2.2p",
                         help="Miller capacitor values, comma-separated (default: %(default)s)")
     parser.add_argument("--rz", default="25k", help="nulling resistor values (default: %(default)s)")
-    parser.add_argument("--corners", default="tt,slow,fast,slow_cold,ff_hot_low",
-                        help="corners of the specification or crossings of its ranges (default: %(default)s)")
+    parser.add_argument("--corners", default="all",
+                        help="corners of the specification or crossings of its ranges, or all of them "
+                             "(default: %(default)s)")
+    parser.add_argument("--gains", default=",".join(map(str, GAINS)),
+                        help="gain settings (default: %(default)s)")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "compsweep"),
                         help="run folder (default: %(default)s)")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once (default: 2)")
     args = parser.parse_args(argv)
 
     known = corners()
-    names = parse_list(args.corners)
+    names = list(known) if args.corners == "all" else parse_list(args.corners)
     for name in names:
         if name not in known:
             parser.error(f"unknown corner {name}")
-    points = [(cc, rz, name) for cc in parse_list(args.cc) for rz in parse_list(args.rz)
-              for name in names]
+    gains = [int(text) for text in parse_list(args.gains)]
+    for gain in gains:
+        if gain not in GAINS:
+            parser.error(f"the stage has no gain {gain}")
+    try:
+        for text in parse_list(args.cc) + parse_list(args.rz):
+            value(text)
+    except ValueError as error:
+        parser.error(str(error))
+    places = [(name, gain) for name in names for gain in gains]
+    points = [(cc, rz, name, gain) for cc in parse_list(args.cc) for rz in parse_list(args.rz)
+              for name, gain in places]
 
     rows = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        jobs = {pool.submit(run_point, os.path.join(args.out, f"{name}_cc{cc}_rz{rz}"),
-                            known[name], cc, rz): (cc, rz, name) for cc, rz, name in points}
+        jobs = [pool.submit(run_point, os.path.join(args.out, f"{name}_g{gain}_cc{cc}_rz{rz}"),
+                            known[name], cc, rz, gain) for cc, rz, name, gain in points]
         for job in concurrent.futures.as_completed(jobs):
             rows.append(job.result())
 
-    rows.sort(key=lambda row: (value(row["cc"]), value(row["rz"]), names.index(row["corner"])))
-    print(f"{'Cc':>6} {'Rz':>6} {'corner':>10} {'overshoot %':>12} {'settle 0.1% us':>15} {'settle 1% us':>13} "
-          f"{'damping':>8} {'margin deg':>10}")
-    for row in rows:
-        if "error" in row:
-            print(f"{row['cc']:>6} {row['rz']:>6} {row['corner']:>10}  {row['error']}")
-            continue
-        print(f"{row['cc']:>6} {row['rz']:>6} {row['corner']:>10} {100 * row['overshoot']:>12.4f} "
-              f"{row['settle_us']:>15.3f} {row['settle_1pct_us']:>13.3f} {row['damping']:>8.3f} {row['margin']:>10.1f}")
+    rows.sort(key=lambda row: (value(row["cc"]), value(row["rz"]), names.index(row["corner"]), row["gain"]))
+    os.makedirs(args.out, exist_ok=True)
+    write_csv(os.path.join(args.out, "compsweep.csv"), rows)
+    print_rows(rows)
+    print_worst(rows, places)
 
-    fastest = choose(rows, names, BAND)
+    failed = [row for row in rows if "error" in row]
+    if failed:
+        print(f"\n{len(failed)} of {len(rows)} points failed to run; no tuning counts a failed point")
+    print()
+    for key in tunings(rows):
+        misses = [f"{row['corner']} g{row['gain']}: {', '.join(missed(row))}"
+                  for row in group_of(rows, key, places) if "error" not in row and missed(row)]
+        if misses:
+            print(f"Cc = {key[0]}, Rz = {key[1]} misses {'; '.join(misses)}")
+
+    fastest = choose(rows, places, BAND)
     if fastest is None:
-        print("no grid point keeps the first peak inside the 0.1% band at every corner")
+        print("no grid point keeps the first peak inside the 0.1% band and every bound at every corner and gain")
         return 1
-    print(f"minimum settling: Cc = {fastest[0][0]}, Rz = {fastest[0][1]}, "
-          f"worst settle {fastest[1]:.3f} us")
-    monotonic = choose(rows, names, MONOTONIC)
-    if monotonic is not None:
-        print(f"monotonic: Cc = {monotonic[0][0]}, Rz = {monotonic[0][1]}, "
-              f"worst settle {monotonic[1]:.3f} us")
-        print(f"settling-time reduction: {monotonic[1] / fastest[1]:.2f}")
-    else:
-        print("no grid point gives a monotonic step at every corner")
+    print(f"minimum settling: Cc = {fastest[0][0]}, Rz = {fastest[0][1]}, worst settle {fastest[1]:.3f} us")
+    # The monotonic tuning is a reference for the settling time only, so the bounds don't apply.
+    monotonic = choose(rows, places, MONOTONIC, bounded=False)
+    if monotonic is None:
+        print("no grid point gives a monotonic step at every corner and gain")
+        return 1
+    print(f"monotonic: Cc = {monotonic[0][0]}, Rz = {monotonic[0][1]}, worst settle {monotonic[1]:.3f} us")
+    print(f"settling-time reduction: {monotonic[1] / fastest[1]:.2f}")
 
-    # The same comparison corner by corner, against each corner's own monotonic tuning
-    status = 0 if monotonic is not None else 1
-    for name in names:
-        tuned = [row for row in rows if row["corner"] == name
-                 and (row["cc"], row["rz"]) == fastest[0] and "error" not in row]
-        plain = choose(rows, [name], MONOTONIC)
-        if not tuned or plain is None:
-            print(f"{name}: no monotonic tuning in the grid")
+    # the same comparison at each corner and gain, against the common monotonic tuning
+    for name, gain in places:
+        pair = [group_of(rows, key, [(name, gain)]) for key in (fastest[0], monotonic[0])]
+        if not all(pair) or any("error" in found[0] for found in pair):
+            print(f"{name} gain {gain}: a tuning failed to run")
             continue
-        print(f"{name}: {tuned[0]['settle_us']:.3f} us at the chosen Cc, monotonic from "
-              f"Cc = {plain[0][0]} at {plain[1]:.3f} us, reduction {plain[1] / tuned[0]['settle_us']:.2f}")
-    return status
+        tuned, plain = pair[0][0]["settle_us"], pair[1][0]["settle_us"]
+        print(f"{name} gain {gain}: {tuned:.3f} us tuned, {plain:.3f} us monotonic, reduction {plain / tuned:.2f}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -53,6 +53,9 @@ xm6 out trimb m6 vss sg13_lv_nmos w=8.8u l=4u
 xm7 out vbp vdd vdd sg13_lv_pmos w=6u l=3u m=9
 
 * compensation
+* cc is the least Miller capacitor whose first peak stays inside the 0.1% band in both
+* gains at every corner and crossing (gain 4 at ff, 1.08 V, 125 C sets it). rz sits a
+* little above 1/gm6, which puts the zero in the left half-plane.
 * Rz is a 1 um wide rppd strip at 260 ohm/sq and Cc a square cap_cmim at 1.5 fF/um2,
 * both sized from the parameters. Cc's bottom plate is on the output to keep its
 * substrate capacitance off the high-impedance node. Rz is folded into four legs, and

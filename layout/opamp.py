@@ -9,10 +9,11 @@ CC = 1.1e-12                 # F, square cap_cmim at 1.5 fF/um2
 RZ = 25e3                    # ohm, rppd at 260 ohm/sq
 RZ_WIDTH = 1.0
 RZ_BENDS = 3
-PAIR_UNIT = (1.25, 1.0)      # xm1, xm2: four units each
-LOAD_TOP = (1.0, 2.0)        # xm3, xm4: two units each
-LOAD_BOTTOM = (0.5, 2.0)     # xm3b, xm4b: two units each
-SOURCE_UNIT = (6.0, 3.0)     # xm5: six units, xm7: nine
+PAIR_UNIT = (1.25, 1.5)      # xm1, xm2: four units each
+LOAD_TOP = (1.0, 2.0)        # xm3, xm4: two units each; xm3g, xm4g: one
+LOAD_BOTTOM = (0.5, 2.0)     # xm3b, xm4b: two units each; xm3gb, xm4gb: one
+SOURCE_UNIT = (6.0, 3.0)     # xm5: six units, xm5g: three, xm7: nine
+SWITCH = (1.0, 0.13)         # xs8, xs3g, xs4g
 M6 = (8.8, 4.0)
 M6B = (2.2, 2.0)
 
@@ -28,6 +29,7 @@ STRIP = 0.15       # their contact strips, centre to activ edge
 GAP = 0.6          # between unit actives
 PITCH = 0.6        # channel tracks
 MARGIN = 1.2       # devices to their ring
+FAR = 0.55         # a far-side gate's lead, activ edge to contact
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -78,11 +80,14 @@ def pin(net, metal, x, y):
 
 
 class Channel:
-    """M2 tracks, one per net, fed by M1 drops from the rows on either side."""
+    """M2 tracks fed by M1 drops from the rows on either side; nets in a tuple share a track."""
 
-    def __init__(self, bottom, nets):
-        self.y = {net: bottom + index * PITCH for index, net in enumerate(nets)}
-        self.ends = {net: [] for net in nets}
+    def __init__(self, bottom, tracks):
+        self.y = {}
+        for index, track in enumerate(tracks):
+            for net in track if isinstance(track, tuple) else (track,):
+                self.y[net] = bottom + index * PITCH
+        self.ends = {net: [] for net in self.y}
 
     def drop(self, net, x, start, width=0.16):
         y = self.y[net]
@@ -105,32 +110,54 @@ class Channel:
                 box("m2", min(xs) - 0.25, self.y[net] - 0.15, max(xs) + 0.25, self.y[net] + 0.15)
 
 
-def mos(kind, size, x, edge, facing, nets, channel):
-    """One unit with its activ edge on `edge` and its channel above (facing 1) or below (-1)."""
+def mos(kind, size, x, edge, facing, nets, channel, far=False):
+    """One unit with its activ edge on `edge` and its channel above (facing 1) or below (-1).
+
+    With far set, the gate is led out on the other side and the place of its via to
+    Metal2 is returned.
+    """
     w, l = size
     place(kind, pya.DTrans(x, edge - w if facing > 0 else edge), w=um(w), l=um(l), ng="1")
     source, gate, drain = nets
     middle = x + DIFF + l / 2
+    channel.drop(source, x + STRIP, edge - facing * 0.1)
+    channel.drop(drain, x + l + 2 * DIFF - STRIP, edge - facing * 0.1)
+    if far:
+        # A 0.13 um gate has no room for its contact between the drops, so it is contacted
+        # beyond the activ's other edge and leaves on Metal2.
+        back = edge - facing * w
+        head = back - facing * FAR
+        box("poly", x + DIFF, back, x + DIFF + l, head)
+        square("poly", middle, head, 0.36)
+        square("cont", middle, head, 0.16)
+        via = head - facing * 0.45
+        box("m1", middle - 0.13, head + facing * 0.13, middle + 0.13, via - facing * 0.145)
+        square("via1", middle, via, 0.19)
+        square("m2", middle, via, 0.29)
+        return middle, via
     head = edge + facing * 0.24
     box("poly", x + DIFF, edge, x + DIFF + l, edge + facing * 0.39)
     square("cont", middle, head, 0.16)
     square("m1", middle, head, 0.26)
-    channel.drop(source, x + STRIP, edge - facing * 0.1)
     channel.drop(gate, middle, head, width=0.26)
-    channel.drop(drain, x + l + 2 * DIFF - STRIP, edge - facing * 0.1)
+    return None
 
 
-def row(kind, units, x, edge, facing, channel):
-    """Units side by side from x, each (size, nets)."""
+def row(kind, units, x, edge, facing, channel, far=()):
+    """Units side by side from x, each (size, nets); returns the gate vias of the units in far."""
     start = x
-    for size, nets in units:
-        mos(kind, size, x, edge, facing, nets, channel)
+    vias = []
+    for index, (size, nets) in enumerate(units):
+        via = mos(kind, size, x, edge, facing, nets, channel, far=index in far)
+        if via:
+            vias.append(via)
         x += size[1] + 2 * DIFF + GAP
 
     # one pSD over the row, because the units' own pSD would leave 0.24 um gaps (pSD.b)
     if kind == "pmos":
-        width = units[0][0][0]
+        width = max(size[0] for size, _ in units)
         box("psd", start - 0.18, edge - facing * (width + 0.3), x - GAP + 0.18, edge + facing * 0.3)
+    return vias
 
 
 def ring(kind, x1, y1, x2, y2):
@@ -172,26 +199,36 @@ m3_unit = (LOAD_TOP, ("ma", "trima", "trima"))
 m4_unit = (LOAD_TOP, ("mb", "trima", "trimb"))
 m3b_unit = (LOAD_BOTTOM, ("vss", "trima", "ma"))
 m4b_unit = (LOAD_BOTTOM, ("vss", "trima", "mb"))
+m3g_unit = (LOAD_TOP, ("m3g", "trima", "d3g"))
+m4g_unit = (LOAD_TOP, ("m4g", "trima", "d4g"))
+m3gb_unit = (LOAD_BOTTOM, ("vss", "trima", "m3g"))
+m4gb_unit = (LOAD_BOTTOM, ("vss", "trima", "m4g"))
 upper_dummy = (LOAD_TOP, ("vss",) * 3)
 lower_dummy = (LOAD_BOTTOM, ("vss",) * 3)
-upper_load = [upper_dummy, m3_unit, m4_unit, m4_unit, m3_unit, upper_dummy]
-lower_load = [lower_dummy, m3b_unit, m4b_unit, m4b_unit, m3b_unit, lower_dummy]
+s3g_unit = (SWITCH, ("d3g", "g8", "trima"))
+s4g_unit = (SWITCH, ("d4g", "g8", "trimb"))
+upper_load = [upper_dummy, m3_unit, m4_unit, m3g_unit, m4g_unit, m4_unit, m3_unit, upper_dummy]
+lower_load = [lower_dummy, m3b_unit, m4b_unit, m3gb_unit, m4gb_unit, m4b_unit, m3b_unit, lower_dummy]
+switches = [s3g_unit, s4g_unit]
 load_width = span(upper_load)
 nmos_width = load_width + 1.0 + M6[1] + 2 * DIFF
 nmos_left = -nmos_width / 2
+switch_left = nmos_left - span(switches) - GAP
 nmos_lower = 2.2 + M6B[0]
-nmos = Channel(nmos_lower + 0.8, ["vss", "mb", "ma", "m6", "trimb", "trima", "out"])
+# m3g and m4g are each local to one column, so they share a track.
+nmos = Channel(nmos_lower + 0.8, ["vss", ("m3g", "m4g"), "mb", "ma", "m6", "trimb", "trima", "d3g", "d4g", "out"])
 nmos_upper = nmos.y["out"] + 0.8
 
-# load: ABBA over abba with dummies
+# load: ABBA over abba with dummies, the gain-8 units in the middle
+# The gain-8 switches start the lower row, gates led out below it.
 row("nmos", upper_load, nmos_left, nmos_upper, -1, nmos)
-row("nmos", lower_load, nmos_left, nmos_lower, 1, nmos)
+g8_vias = row("nmos", switches + lower_load, switch_left, nmos_lower, 1, nmos, far=(0, 1))
 
 # second stage: xm6 over xm6b, gates aligned
 m6_left = nmos_left + load_width + 1.0
 mos("nmos", M6, m6_left, nmos_upper, -1, ("m6", "trimb", "out"), nmos)
 mos("nmos", M6B, m6_left + 1.0, nmos_lower, 1, ("vss", "trimb", "m6"), nmos)
-nmos_ring = ring("ptap1", nmos_left - MARGIN - 1, 0, -nmos_left + MARGIN + 1, nmos_upper + M6[0] + MARGIN + 1)
+nmos_ring = ring("ptap1", switch_left - MARGIN - 1, 0, -nmos_left + MARGIN + 1, nmos_upper + M6[0] + MARGIN + 1)
 nmos_top = nmos_upper + M6[0] + MARGIN + 1
 
 # input pair: ABBA over BAAB in a well on tail
@@ -219,17 +256,23 @@ for channel in (pair_below, pair_above):
         channel.tie("tail", x)
 
 # tail and second-stage source, one well on vdd
-source_pitch = SOURCE_UNIT[1] + 2 * DIFF + GAP
-source_left = -span([(SOURCE_UNIT, None)] * 9) / 2
+# Tail row ABAABAABA under the nine xm7 units, the gain-8 copies as B, matched with xm5.
+# The gain-8 switch starts the row, gate led out below it.
+m5_unit = (SOURCE_UNIT, ("vdd", "vbp", "tail"))
+m5g_unit = (SOURCE_UNIT, ("vdd", "vbp", "tail8"))
+s8_unit = (SWITCH, ("tail8", "g8b", "tail"))
+tail_row = [m5_unit, m5g_unit, m5_unit] * 3
+source_left = -span(tail_row) / 2
+source_start = source_left - span([s8_unit]) - GAP
 source_bottom = pair_top + 2.5
 m5_edge = source_bottom + 1 + MARGIN + SOURCE_UNIT[0]
-sources = Channel(m5_edge + 0.8, ["tail", "vbp", "vdd", "out"])
+sources = Channel(m5_edge + 0.8, ["tail", "tail8", "vbp", "vdd", "out"])
 m7_edge = sources.y["out"] + 0.8
 row("pmos", [(SOURCE_UNIT, ("vdd", "vbp", "out"))] * 9, source_left, m7_edge, -1, sources)
-row("pmos", [(SOURCE_UNIT, ("vdd", "vbp", "tail"))] * 6, source_left + 2 * source_pitch, m5_edge, 1, sources)
+g8b_vias = row("pmos", [s8_unit] + tail_row, source_start, m5_edge, 1, sources, far=(0,))
 source_top = m7_edge + SOURCE_UNIT[0] + MARGIN + 1
-source_ring = ring("ntap1", source_left - MARGIN - 1, source_bottom, -source_left + MARGIN + 1, source_top)
-box("nwell", source_left - MARGIN - 1.3, source_bottom - 0.3, -source_left + MARGIN + 1.3, source_top + 0.3)
+source_ring = ring("ntap1", source_start - MARGIN - 1, source_bottom, -source_left + MARGIN + 1, source_top)
+box("nwell", source_start - MARGIN - 1.3, source_bottom - 0.3, -source_left + MARGIN + 1.3, source_top + 0.3)
 for x in source_ring:
     sources.tie("vdd", x)
 
@@ -252,14 +295,14 @@ rz_zc, rz_trimb = heads[-1], heads[0]
 rz_bottom = res_trans.disp.y - res_box.top
 
 # outer substrate ring
-outer = ring("ptap1", source_left - MARGIN - 8.0, min(-3.0, rz_bottom - 3.0), cap_x + side + 3.0, source_top + 2.5)
+left = source_start - MARGIN - 2.5
+right = -source_left + MARGIN + 2.5
+outer = ring("ptap1", left - 6.5, min(-3.0, rz_bottom - 3.0), cap_x + side + 3.0, source_top + 2.5)
 nmos.tie("vss", nmos_ring[0])
 nmos.tie("vss", nmos_ring[1])
 nmos.tie("vss", outer[0])
 
 # trunks and ports
-left = source_left - MARGIN - 2.5
-right = -source_left + MARGIN + 2.5
 trunk(left, [(sources, "tail"), (pair_above, "tail"), (pair_below, "tail")])
 low, high = trunk(left - 1.0, [(nmos, "trima"), (pair_above, "trima"), (pair_below, "trima")])
 pin("trima", "m3", left - 1.0, low + 0.2)
@@ -269,6 +312,13 @@ low, high = trunk(left - 3.0, [(sources, "vbp")], reach=[source_top])
 pin("vbp", "m3", left - 3.0, high - 0.2)
 low, high = trunk(right + 2.0, [(pair_above, "inp"), (pair_below, "inp")])
 pin("inp", "m3", right + 2.0, low + 0.2)
+
+# gain switches' gates, on Metal2 out of their rows
+for net, vias in (("g8", g8_vias), ("g8b", g8b_vias)):
+    y = vias[0][1]
+    box("m2", left - 4.2, y - 0.15, max(x for x, _ in vias) + 0.145, y + 0.15)
+    square("via2", left - 4.0, y, 0.19)
+    pin(net, "m3", left - 4.0, y)
 
 # trimb: pair, load, second-stage gates and Rz
 low, high = trunk(right, [(nmos, "trimb"), (pair_above, "trimb"), (pair_below, "trimb")], reach=[rz_trimb.y])
