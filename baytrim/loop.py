@@ -15,6 +15,9 @@ COLUMNS = [f"{part}({name})" for name in ("tv_amplify", "ti_amplify", "tv_reset"
 # beta is read where the capacitors alone set it, A0 at the lowest frequency
 BETA_FREQUENCY = 1e3
 
+# largest phase of a negative-feedback loop gain at the lowest frequency, in degrees
+LOW_PHASE_MAX = 120
+
 
 def middlebrook(tv, ti):
     """Loop gain from the voltage and current injection ratios at one break."""
@@ -41,10 +44,19 @@ def value_at(frequency, loop, at):
 
 
 def phase_margin(frequency, loop):
-    """Crossover frequency and 180 degrees plus the loop's phase there."""
+    """Crossover frequency and 180 degrees plus the loop's phase there.
+
+    The phase is unwrapped from the lowest frequency, where a negative-feedback loop gain lies
+    within a right angle or so of the positive real axis (an integrator at -90 degrees, the
+    shunted summing node's lead up to +90), so a loop whose phase has passed -180 degrees
+    before its crossover gets a negative margin rather than one near 360 degrees.
+    """
     fc = crossover(frequency, loop)
-    phase = math.degrees(np.angle(value_at(frequency, loop, fc)))
-    return fc, 180.0 + phase
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > LOW_PHASE_MAX:
+        raise WaveformError(f"the loop gain's phase is {phase[0]:.1f} degrees at {frequency[0]:.3g} Hz, "
+                            "so it is not a negative-feedback loop there")
+    return fc, 180.0 + float(np.interp(math.log(fc), np.log(frequency), phase))
 
 
 def damping(frequency, loop):

@@ -75,6 +75,13 @@ iinject3 0 sum3 dc 0 ac {iac}
 .option itl1=1000
 .nodeset v(out1)=0.7 v(out2)=0.7 v(out3)=0.3 v(innx)=0.3 v(sum2)=0.3 v(sum3)=0.3
 
+* bias lines and load nodes near their values at every corner
+* Without them the operating point of the extracted op-amp and network in gain 8 at fast
+* failed in every gmin and source stepping.
+.nodeset v(iref1)=0.29 v(vbp1)={vdd - 0.38} v(vbpc1)={vdd - 0.5} v(vbpd1)={vdd - 0.29} v(tra1)=0.4 v(trb1)=0.4
+.nodeset v(iref2)=0.29 v(vbp2)={vdd - 0.38} v(vbpc2)={vdd - 0.5} v(vbpd2)={vdd - 0.29} v(tra2)=0.4 v(trb2)=0.4
+.nodeset v(iref3)=0.29 v(vbp3)={vdd - 0.38} v(vbpc3)={vdd - 0.5} v(vbpd3)={vdd - 0.29} v(tra3)=0.4 v(trb3)=0.4
+
 .control
 op
 

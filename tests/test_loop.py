@@ -146,3 +146,19 @@ def test_loop_command_fails_on_missing_or_garbled_files(tmp_path, capsys):
     write_loops(tmp_path / "cut.txt", FREQUENCY[:60], [value[:60] for value in columns])
     assert loop.main([str(tmp_path / "cut.txt")]) != 0
     assert "loop:" in capsys.readouterr().err
+
+
+def test_phase_past_minus_180_before_crossover_gives_a_negative_margin():
+    # three poles at 1 MHz under a gain of 100: the phase passes -180 degrees near 1.7 MHz,
+    # well before |T| falls through 1, where np.angle alone wraps to a positive phase
+    gain = 100 / (1 + S / (2 * math.pi * 1e6)) ** 3
+    fc, margin = loop.phase_margin(FREQUENCY, gain)
+    wc = 2 * math.pi * 1e6 * math.sqrt(100 ** (2 / 3) - 1)
+    assert fc == pytest.approx(wc / (2 * math.pi), rel=2e-3)
+    assert margin == pytest.approx(180 - 3 * math.degrees(math.atan(wc / (2 * math.pi * 1e6))), abs=0.2)
+    assert margin < 0
+
+
+def test_positive_feedback_at_low_frequency_fails():
+    with pytest.raises(WaveformError, match="not a negative-feedback loop"):
+        loop.phase_margin(FREQUENCY, -1000 / (1 + S / (2 * math.pi * 1e3)))
