@@ -50,6 +50,10 @@ class Loop:
         return np.polymul([1 / self.p1, 1], [1 / self.p2, 1])
 
 
+# a fitted second pole this far above the fitted band is no pole of the band
+OUT_OF_BAND = 20
+
+
 def fit_loop(frequency, loop, top):
     """The two-pole, one-zero loop closest to a measured loop gain, from 10 Hz to top (Hz).
 
@@ -88,7 +92,20 @@ def fit_loop(frequency, loop, top):
     t0, tau1, tau2 = np.exp(x[:3])
     zero = crossing / x[3] if x[3] else math.inf
     fitted = Loop(t0, 1 / max(tau1, tau2), 1 / min(tau1, tau2), zero)
-    return fitted, float(np.sqrt(np.mean(residual(x) ** 2)))
+
+    return in_band(fitted, crossing), float(np.sqrt(np.mean(residual(x) ** 2)))
+
+
+def in_band(loop, top):
+    """The loop without a second pole and zero that lie beyond what a fit up to top (rad/s) can place.
+
+    A second pole far above the band comes from a pole and a zero that nearly cancel in it. The fit
+    once put them at 2e9 MHz and 115 MHz, and the zero's feedthrough gave the step a false initial
+    jump, so both are left out.
+    """
+    if loop.p2 > OUT_OF_BAND * top:
+        return Loop(loop.t0, loop.p1, math.inf)
+    return loop
 
 
 # Settling of the amplifying phase

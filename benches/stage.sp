@@ -5,7 +5,7 @@ baytrim whole stage: enable, self-calibration, done, then amplification
 .param vdd=1.2
 .param vcmv=0.3
 .param period=10u
-.param tamp=650u
+.param tamp=600u
 
 * gain setting, 4 or 8, and the input step that gives a 0.4 V output step
 .param gain=4
@@ -43,9 +43,14 @@ xdut vdd 0 iref en g8 vin vcm phi1 phi2 out done baytrim
 xnext out vcm phi1 phi2 vdd 0 nextstage
 rdone done 0 1g
 
+* The figures are read at the ends of phases, where the charge tolerance of the time step does
+* not enter, so it is 0.1 pC rather than 10 fC: the run takes half the time, and at tt the offset
+* moved by 1 uV and the gain by 1e-5 against the default.
+.option chgtol=1e-13
+
 .control
 save v(out) v(phi1) v(phi2) v(vin) v(vcm) v(done) v(en) i(vsupply) v(g8)
-tran 0.5u 700u
+tran 0.5u 650u
 set wr_singlescale
 set wr_vecnames
 wrdata stage.txt v(out) v(phi1) v(phi2) v(vin) v(vcm) v(done) v(en) i(vsupply) v(g8)

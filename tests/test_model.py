@@ -281,3 +281,17 @@ def test_noise_of_gain_8_refers_its_terms_through_8():
     amplifier = model.sampled_noise(27, 3.2e-12, 0.8e-12, 1e-12, 8, 0.1, frequency, np.full(frequency.size, density),
                                     one_pole())["amplifier"]
     assert amplifier == pytest.approx(density ** 2 * math.pi / 2 * bandwidth / 0.1 ** 2 / 64, rel=0.02)
+
+
+def test_second_pole_far_above_the_band_is_left_out():
+    top = 2 * math.pi * 3.4e6
+    runaway = model.Loop(1242.6, 2 * math.pi * 552.6, 2 * math.pi * 2.1e15, 2 * math.pi * 115e6)
+    kept = model.Loop(1005.9, 2 * math.pi * 647.7, 2 * math.pi * 3.47e6, 2 * math.pi * 22.2e6)
+    assert model.in_band(runaway, top) == model.Loop(runaway.t0, runaway.p1, math.inf)
+    assert model.in_band(kept, top) == kept
+    # the runaway pair's feedthrough made the step look slew-limited at 0.26 us; without it the
+    # 1% settling is that of one closed-loop pole, tau ln(100) = 1.07 us
+    tau = 1 / (runaway.p1 * (1 + runaway.t0))
+    assert model.settling_time(runaway, 0.4, 1.52e6, 1e-2) < 0.3e-6
+    assert model.linear_settling(model.in_band(runaway, top), 1e-2) == pytest.approx(tau * math.log(100), rel=1e-3)
+    assert model.settling_time(model.in_band(runaway, top), 0.4, 1.52e6, 1e-2) > 1e-6
