@@ -283,3 +283,69 @@ The model bench found Cc as the op-amp's cap_cmim from zc to out. With the nulli
 out (the planted fault) Cc runs from trimb to out, and the bench stopped with no Miller capacitor.
 It now takes the op-amp's one cap_cmim on out. The settle bench's monotonic tuning still resizes
 only a capacitor from zc to out, which is right for the design as drawn.
+
+Input pair headroom at sf, 1.08 V, 125 C
+----------------------------------------
+
+The crossings had no skewed process, and at sf (slow NMOS, fast PMOS), 1.08 V, 125 C with slow
+passives the input pair had only 43 to 46 mV of saturation margin on the extracted op-amp, under
+the 50 mV rule, although the schematic gave 52 mV. The fast PMOS pair has the least vsg there and
+the slow NMOS load the most vgs, so the pair's drains sit close to the tail. The schematic's pair
+was one 5 um device where the layout has four 1.25 um units, and the narrow units' threshold is
+what the extracted op-amp showed. The schematic now has the drawn units (45 mV at that crossing,
+ac bench on the schematic), and the pair is 1.5 um long instead of 1 um, which raises its vsg and
+with it the tail: 59 mV there, with the load's own margin at ff, 1.08 V, 125 C unchanged at 64 mV
+and 0.7 dB more gain. A wider load bottom (2u/2u) gave the pair 102 mV but cost 3.5 dB of gain
+(65.9 dB at ff, 1.08 V, 125 C) and took the load's top device to 40 mV, so it was not kept. The
+longer pair has 12% less gm1, which the settling times show (1.83 us at slow against 1.61 us).
+
+Gain-8 tail current and the load
+--------------------------------
+
+Gain 8 halves the feedback factor, so it switches in three more tail copies (1.65 uA) to keep the
+settling inside 4 us. With the tail alone the load carried 1.5 times its current at the same size,
+its gate voltage rose, and at sf, 1.08 V, 125 C the pair's xm1 kept only 14 mV of margin in
+gain 8, while the second stage, at its gain-4 current, pulled trimb below trima and left the load's
+xm4 27 mV at ff, 1.08 V, 125 C (ac bench, schematic). Switching in 1.5 times the second stage's
+current as well balanced trimb but left both pair devices at 7 to 17 mV and the gain at 61 dB.
+The fix is one more load unit on each side, switched in on its drain by g8 with the tail, so the
+load runs at its gain-4 current density in both gains: the pair then has more room in gain 8 than
+in gain 4 (82 mV at that crossing), xm4 keeps 67 mV, and trimb stays at trima, so the second stage
+needs no change and the gain-8 systematic offset stays at the gain-4 one. The switches carry only
+the extra units' current, never the pair's or the load's own.
+
+Phase margin past -180 degrees
+------------------------------
+
+The loop figures took the phase at the crossover from the complex loop gain alone, which wraps at
++-180 degrees. With the Miller capacitor a decade small (the planted fault) the reset loop's phase
+in gain 8 at fast passes -180 degrees before the crossover, and the bench printed a margin of
+345 degrees, which met the row. The phase is now unwrapped from the lowest frequency, where the
+loop gain of a negative-feedback loop lies within a right angle of the positive real axis, so such
+a loop gets a negative margin, and a loop that starts near 180 degrees fails the measurement.
+
+Operating point of the extracted blocks in gain 8
+-------------------------------------------------
+
+With the extracted op-amp and network in gain 8 at fast the ac bench's operating point failed in
+every gmin and source stepping ("trouble with node iref1") after ten minutes of CPU, although
+either block alone converged. The deck now gives .nodeset hints on each copy's bias lines and load
+nodes (iref near 0.29 V, vbp at vdd - 0.38 V and the others alike, which is where they sit at
+every corner), and the operating point converges in under 20 s with the same figures elsewhere.
+
+Held drift in gain 8
+--------------------
+
+The settle bench reads the drift from 1.5 us into the amplifying phase with the input at the reset
+level, where the output still makes a small step of nine times the op-amp's offset in gain 8. Gain 8
+settles more slowly, so its figure holds the tail of that step as well as the leakage, and it grows
+with Cc (0.080 mV at slow with 1.1 pF in the compensation sweep on the schematic, 0.110 mV with
+1.2 pF). The figure is kept as it is, as an upper bound of the leakage drift, and it limits Cc from
+above in gain 8.
+
+Reset-loop margin of the extracted op-amp
+-----------------------------------------
+
+The extracted op-amp's reset loop has 6 to 7 degrees less margin than its schematic at slow
+(65.7 against 72.2 degrees in gain 4), from the wiring capacitance on trimb and zc. The least reset
+margin is 61.3 degrees, in gain 8 at slow (ac bench on the extracted op-amp, DAC and network).

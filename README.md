@@ -1,27 +1,37 @@
 # baytrim
 
-Baytrim is a self-trimming micropower switched-capacitor amplifier with a gain of 4, for the
+Baytrim is a self-trimming micropower switched-capacitor amplifier with a gain of 4 or 8, for the
 always-on pressure-bridge interface of an automotive body-electronics chip. It samples its input on
 φ1, amplifies on φ2 into the next stage's 1 pF sampling capacitor, and trims its own op-amp offset
-with a 6-bit current DAC each time it is enabled. It runs on sg13_lv devices of IHP SG13G2 from one
-supply of 1.08 to 1.32 V at -40 to 125 °C, and draws at most 20 µA with its 1 µA reference.
+with a 6-bit current DAC each time it is enabled. The static pin g8 selects the gain. It runs on
+sg13_lv devices of IHP SG13G2 from one supply of 1.08 to 1.32 V at -40 to 125 °C, and draws at most
+20 µA with its 1 µA reference.
 
 ```
-            iref ──► bias ──vbp, vbpc, vbpd─┬──────────────┬──────────────┐
-                                            ▼              ▼              │
- vin ──►┌─────────┐  inn   ┌──────────────────┐  out       │              │
- vcm ──►│ network │───────►│      opamp       │──────┬─────┼──► out ──► next stage (1 pF)
- phi1 ─►│ Cs=4Cu  │◄───────│  Miller, Cc + Rz │      │     │
- phi2 ─►│ Cf=Cu   │  inp   └──────▲─────▲─────┘      │     │
-        └───▲─────┘           trima│     │trimb       │     │
-            │cal, zero          ┌──┴─────┴──┐        │     │
-            │                   │  trimdac  │◄───────┼─────┘
-            │                   └─────▲─────┘        ▼
-            │                    code[5:0]      readgate (NAND2 with cal)
-            │                         │              │ comp
-            └── cal, zero ─────  sar (SystemVerilog) ◄┘ ──► done
-                                      ▲ clk = phi1, en
+            iref ──► bias ──vbp, vbpc, vbpd─┬─────────────────────┬──────────────┐
+                                            ▼                     ▼              │
+ vin ──►┌──────────────┐  inn   ┌──────────────────┐  out        │              │
+ vcm ──►│   network    │───────►│      opamp       │──────┬──────┼──► out ──► next stage (1 pF)
+        │ Cs=16Cu      │◄───────│  Miller, Cc + Rz │      │      │
+        │ Cfa=Cfb=2Cu  │  inp   │  g8: tail, load  │      │      │
+        └──────▲───────┘        └──▲────▲─────▲────┘      │      │
+               │ switch drives  g8 │trima│trimb│          │      │
+        ┌──────┴───────┐           │  ┌──┴─────┴──┐       │      │
+ phi1 ─►│    phases    │───────────┘  │  trimdac  │◄──────┼──────┘
+ phi2 ─►│ early/late φ1│              └─────▲─────┘       ▼
+ g8 ───►│ gain gates   │◄── cal, zero  code[5:0]     readgate (NAND2 with cal)
+        └──────────────┘          │         │              │ comp
+                                  └───  sar (SystemVerilog) ◄┘ ──► done
+                                            ▲ clk = phi1, en
 ```
+
+With g8 low, Cs (3.2 pF) works into Cfa and Cfb together (0.8 pF). With g8 high, Cfb's outer plate
+goes to vcm while the stage amplifies, so only Cfa (0.4 pF) takes the charge and the gain is 8; Cfb
+still follows the output through the unity-gain reset, so the reset loop is the same in both gains.
+g8 also switches in three more tail copies and one more load unit a side in the op-amp, because the
+feedback factor halves in gain 8. g8 may change only while en is low. A change while en is high
+takes effect at once, that period's sample is wrong, and the offset stays trimmed for the other
+gain until the next enable.
 
 ## Results
 
