@@ -13,7 +13,8 @@ from baytrim.spice import ROOT
 CONFIG = ROOT / "signoff" / "baytrim.toml"
 
 # the project's blocks as the documents name them
-BLOCKS = {"opamp": "op-amp", "trimdac": "DAC", "bias": "bias", "network": "network", "readgate": "read gate"}
+BLOCKS = {"opamp": "op-amp", "trimdac": "DAC", "bias": "bias", "phases": "phases", "network": "network",
+          "readgate": "read gate"}
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 

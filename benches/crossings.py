@@ -144,7 +144,9 @@ def read_statuses(path):
     if not path.is_file():
         raise RunError(f"{path}: missing")
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
-    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    # A description may hold an escaped pipe, as in 1/(2\|H\|).
+    cells = [[cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+             for line in lines]
     if not cells or cells[0] != TABLE_HEADER:
         raise RunError(f"{path}: header is {cells[0] if cells else 'missing'}, not {TABLE_HEADER}")
     statuses = {}
@@ -291,7 +293,7 @@ def document(folder, corners, rows, records, results, crossings):
         table(["Crossing", "Process", "Supply (V)", "Temperature (C)", "Resistors", "Capacitors"], corner_lines),
         "\nRuns\n----\n",
         "``make crossings`` runs ``signoff sim benches/crossings.toml BENCH`` for each testbench below, with "
-        "``--corner`` set to the four crossings and ``--samples 0``, each into its own folder under "
+        "``--corner`` set to the crossings above and ``--samples 0``, each into its own folder under "
         "``build/crossings``. ``benches/crossings.py`` then reads signoff's ``spec/values.csv`` and "
         "``spec/table.md`` and the figures printed by every run, and writes this file, which is generated and "
         "should not be edited by hand. A run that fails is listed as failed. The last column gives the netlists "

@@ -106,6 +106,16 @@ def test_table_status(tmp_path):
         read_statuses(path)
 
 
+def test_table_status_with_escaped_pipe(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE + "| damping, 1/(2\\|H\\|) | no limit | 1.3 |  | tt | 1.3 | 1.3 | measured on the schematic (stretch) |\n")
+    statuses = read_statuses(path)
+    assert statuses["damping, 1/(2|H|)"] == "measured on the schematic (stretch)"
+    path.write_text(TABLE + "| damping | no limit | 1.3 | tt |\n")
+    with pytest.raises(RunError, match="cells"):
+        read_statuses(path)
+
+
 @pytest.mark.parametrize("value, row, mark", [
     (19.9, {"max": 20}, ""),
     (20.1, {"max": 20}, " (missed)"),
