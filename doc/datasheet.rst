@@ -1,105 +1,146 @@
 Baytrim datasheet
 =================
 
-Baytrim is a self-trimming micropower switched-capacitor amplifier with a gain of 4, built from
+Baytrim is a self-trimming micropower switched-capacitor amplifier with a gain of 4 or 8, built from
 the sg13_lv devices of IHP SG13G2 for the always-on pressure-bridge interface of an automotive
-body-electronics chip. It samples its input on phi1, amplifies on phi2 into the next stage's 1 pF
-sampling capacitor, and trims its own op-amp offset with a 6-bit current DAC each time it is
-enabled. The op-amp is compensated for minimum settling time rather than for a fixed phase margin,
-and the trim runs each time the stage is enabled rather than once on the tester.
+body-electronics chip. The static pin g8 selects the gain. It samples its input on phi1, amplifies
+on phi2 into the next stage's 1 pF sampling capacitor, and trims its own op-amp offset with a 6-bit
+current DAC each time it is enabled. The op-amp is compensated for minimum settling time rather than
+for a fixed phase margin, and the trim runs each time the stage is enabled rather than once on the
+tester.
 
 Operation
 ---------
 
-In the sampling phase (phi1) the bottom plates of Cs, four units of Cu (400 fF each), take vin
-while their top plates sit at vcm, and the op-amp resets itself in unity gain across Cf, one unit
-of Cu. In the amplifying phase (phi2) the bottom plates go to vcm and the top plates join the
-inverting input, so the charge moves onto Cf and the output settles to::
+The gain network is built from one unit capacitor Cu of 200 fF. The sampling capacitor Cs is 16
+units (3.2 pF), and the feedback capacitor is split into two halves of 2 units (0.4 pF each). Cfa
+is connected from the inverting input inn to out, and Cfb from inn to a node fb, which a
+transmission gate connects to out.
+
+In the sampling phase (phi1) the bottom plates of Cs take vin while their top plates sit at vcm,
+and the op-amp resets itself in unity gain across Cfa and Cfb. In the amplifying phase (phi2) the
+bottom plates go to vcm and the top plates join inn, so the charge moves onto the feedback
+capacitor. With g8 low (gain 4) fb stays on out, so Cfa and Cfb act as one 0.8 pF capacitor and the
+output settles to::
 
     out = vcm + 4 (vin - vcm) + 5 Vos
 
-where Vos is the op-amp's input offset, which the noise gain of 5 multiplies. An input of
-vcm + 0.1 V therefore gives the 0.4 V output step from 0.3 V to 0.7 V on which the settling rows
-are measured. The op-amp is a two-stage Miller amplifier with Cc = 1.1 pF and Rz = 25 kohm,
-chosen so that the first peak of that step just reaches the 0.1% band (see the compensation notes,
-"How the tuning is found"). The top-plate switches open before the bottom-plate switches at the
-end of phi1, so their charge injection does not depend on the signal.
+With g8 high (gain 8) fb goes to vcm through a second gate during phi2. Only Cfa then takes the
+charge, and the output settles to::
 
-When en rises, the bias starts and the search logic raises cal. With cal high the network ties the
-op-amp's inputs to vcm, and the read gate passes the output to the logic as comp. The logic waits 4
-periods of phi1 for the bias, then runs six successive-approximation trials from the MSB. Each
-trial sets its bit, closes the op-amp in unity gain for one period (zero high), lets it run open
-loop for 8 periods and keeps the bit if the output has risen past the read gate's threshold. While
-cal is high the DAC also adds a rounding current, which shifts every decision by half an LSB so
-that the search rounds rather than truncates. On the phi1 edge of the sixth decision cal falls
-and done rises, and the code is held until en falls. The stage must therefore be clocked from enable
-on, and out follows vin only once done is high. With en low the bias is off and the stage draws
-leakage only.
+    out = vcm + 8 (vin - vcm) + 10 Vos
+
+Vos is the op-amp's input offset, which the noise gain multiplies. In gain 8 Cfb still loads inn,
+so the noise gain is 1 + (Cs + Cfb)/Cfa = 10. Referred to the input, the offset is 1.25 Vos in both
+gains. An input step of 0.1 V in gain 4, or 0.05 V in gain 8, gives the 0.4 V output step from
+0.3 V to 0.7 V on which the settling rows are measured.
+
+In gain 8 fb still follows out during phi1, so Cfb is shorted in the reset as in gain 4 and the
+reset loop is the same in both gains. fb goes back to out only when phi1 rises, after the next
+stage has taken its sample, because doing so when phi2 falls would put Cfb's charge on the held
+output. The feedback factor halves in gain 8, and to keep the settling time g8 also switches in
+three more tail copies in the op-amp (through a PMOS switch) and one more self-cascode load unit on
+each side (through NMOS drain switches). The load then runs at the same current density in both
+gains. A unit that is switched out does not float. The idle tail copies hold their side of the
+switch at vdd, and each idle load unit pulls its drain to vss.
+
+The op-amp is a two-stage Miller amplifier with Cc = 1.1 pF and Rz = 25 kohm, chosen so that the
+first peak of the step stays inside the 0.1% band in both gains. Gain 4, whose loop is the less
+damped, sets Cc (see the compensation notes, "How the tuning is found"). The phases block makes an
+early and a late phi1. The top-plate switches and the switches on inn open on the early one and the
+bottom-plate switches on the late one, so the top-plate switches' charge injection does not depend
+on the signal.
+
+When en rises, the bias starts and the search logic raises cal. With cal high both plates of Cs
+sit at vcm, inn is tied to vcm (inp always is), and the read gate passes the output to the logic as
+comp. The logic waits 4 periods of phi1 for the bias, then runs six successive-approximation trials
+from the MSB. Each trial sets its bit, closes the op-amp in unity gain for one period (zero high),
+lets it run open loop for 8 periods and keeps the bit if the output has risen past the read gate's
+threshold. While cal is high the DAC also adds a rounding current, which shifts every decision by
+half an LSB so that the search rounds rather than truncates. On the phi1 edge of the sixth decision
+cal falls and done rises, and the code is held until en falls. The stage must therefore be clocked
+from enable on, and out follows vin only once done is high. With en low the bias is off and the
+stage draws leakage only.
+
+The search trims the op-amp as g8 sets it, because the gain-8 tail and load units change its
+offset. g8 must therefore change only while en is low. A change while en is high takes effect at
+once, the sample of that period is wrong, and the offset stays trimmed for the other gain until the
+next enable.
 
 Pins
 ----
 
 The top level is the subcircuit ``baytrim``.
 
-======  =========  ==================================================================
+======  =========  ========================================================================
 Pin     Direction  Function
-======  =========  ==================================================================
+======  =========  ========================================================================
 vdd     supply     1.08 to 1.32 V
 vss     ground
 iref    input      1 uA reference current, flowing into the pin
 en      input      enable, whose rising edge starts a calibration (low turns the bias off)
+g8      input      gain select, low for a gain of 4 and high for 8, changed only with en low
 vin     input      signal, sampled on phi1
 vcm     input      common mode, 0.3 V
 phi1    input      sampling phase, also the search logic's clock
 phi2    input      amplifying phase
 out     output     0.3 to 0.7 V into the next stage's 1 pF sampling capacitor
 done    output     high from the end of calibration until en falls
-======  =========  ==================================================================
+======  =========  ========================================================================
 
-The blocks are one subcircuit each, and the top level joins them with the internal nets inp, inn,
-vbp, vbpc, vbpd, trima, trimb, code0 to code5, cal, zero and comp.
+The blocks are one subcircuit each. The top level joins them with the internal nets inp, inn, vbp,
+vbpc, vbpd, trima, trimb, code0 to code5, cal, zero, comp and g8b, and with the phases block's
+fifteen switch drives to the network (sample, sampleb, hold, holdb, park, parkb, join, joinb,
+resetn, resetp, tie, fbout, fboutb, fbvcm and fbvcmb).
 
-=========  =============================================  ========================================
-Block      Ports                                          Contents
-=========  =============================================  ========================================
-bias       vdd vss iref en vbp vbpc vbpd                  NMOS self-cascode mirror from iref, PMOS
-                                                          reference diodes for the op-amp (vbp),
-                                                          the DAC cascodes (vbpc) and the DAC units
-                                                          (vbpd), power-down switches on en
-opamp      vdd vss inp inn out vbp trima trimb            PMOS input pair, NMOS self-cascode mirror
-                                                          load (trima on the diode side, trimb on
-                                                          the output side), NMOS self-cascode
-                                                          second stage, cap_cmim Cc and rppd Rz
-                                                          (parameters cc and rz)
-trimdac    vdd vss vbpd vbpc code0 ... code5 cal trima    63 cascoded PMOS units in binary groups,
-           trimb                                          each steered to trima or trimb by its
-                                                          bit, and the rounding current on cal
-network    vdd vss vin vcm phi1 phi2 cal zero inp inn     Cs and Cf of cap_cmim units, NMOS and
-           out                                            CMOS switches with their clock gates and
-                                                          delays, the cal and zero switches
-readgate   vdd vss out cal comp                           NAND of out and cal whose out input draws
-                                                          little current near its threshold
-sarlogic   vdd vss clk en comp code0 ... code5 cal zero   the SystemVerilog search logic in
-           done                                           d_cosim, with the kit's output buffers
-=========  =============================================  ========================================
+=========  ==============================================  =========================================
+Block      Ports                                           Contents
+=========  ==============================================  =========================================
+bias       vdd vss iref en vbp vbpc vbpd                   NMOS self-cascode mirror from iref, PMOS
+                                                           reference diodes for the op-amp (vbp),
+                                                           the DAC cascodes (vbpc) and the DAC units
+                                                           (vbpd), power-down switches on en
+opamp      vdd vss inp inn out vbp trima trimb g8 g8b      PMOS input pair, NMOS self-cascode mirror
+                                                           load (trima on the diode side, trimb on
+                                                           the output side), NMOS self-cascode
+                                                           second stage, cap_cmim Cc and rppd Rz
+                                                           (parameters cc and rz), and the gain-8
+                                                           tail copies and load units with their
+                                                           switches on g8 and g8b
+trimdac    vdd vss vbpd vbpc code0 code1 code2 code3       63 cascoded PMOS units in binary groups,
+           code4 code5 cal trima trimb                     each steered to trima or trimb by its
+                                                           bit, and the rounding current on cal
+phases     vdd vss phi1 phi2 cal zero g8 sample sampleb    the kit's gates that make early and late
+           hold holdb park parkb join joinb resetn         phi1, the network's switch drives from
+           resetp tie fbout fboutb fbvcm fbvcmb g8b        phi1, phi2, cal, zero and g8, and g8b for
+                                                           the op-amp, with estimated wire loads
+network    vdd vss vin vcm inp inn out sample sampleb      Cs, Cfa and Cfb of cap_cmim units, the
+           hold holdb park parkb join joinb resetn         NMOS and CMOS switches with their
+           resetp tie fbout fboutb fbvcm fbvcmb            dummies, and the two gain gates on fb
+readgate   vdd vss out cal comp                            NAND of out and cal whose out input draws
+                                                           little current near its threshold
+sarlogic   vdd vss clk en comp code0 code1 code2 code3     the SystemVerilog search logic in
+           code4 code5 cal zero done                       d_cosim, with the kit's output buffers
+=========  ==============================================  =========================================
 
-The op-amp and the trim DAC are drawn (see Layout below). The bias block, the network and the read
-gate are schematics, and the logic is run as SystemVerilog.
+The op-amp, the trim DAC and the gain network are drawn (see Layout below). The bias block, the
+phases block and the read gate are schematics, and the logic is run as SystemVerilog.
 
 Operating conditions
 --------------------
 
-=========================  =======  =======  =========  ======
-Condition                  Min      Typical  Max        Unit
-=========================  =======  =======  =========  ======
-Supply vdd                 1.08     1.2      1.32       V
-Temperature                -40      27       125        C
-Reference current iref              1                   uA
-Common mode vcm                     0.3                 V
-Input vin                  vcm               vcm + 0.1  V
-Clock frequency                     100                 kHz
-Load on out                         1                   pF
-=========================  =======  =======  =========  ======
+=========================  =======  =======  ==========  ======
+Condition                  Min      Typical  Max         Unit
+=========================  =======  =======  ==========  ======
+Supply vdd                 1.08     1.2      1.32        V
+Temperature                -40      27       125         C
+Reference current iref              1                    uA
+Common mode vcm                     0.3                  V
+Input vin in gain 4        vcm               vcm + 0.1   V
+Input vin in gain 8        vcm               vcm + 0.05  V
+Clock frequency                     100                  kHz
+Load on out                         1                    pF
+=========================  =======  =======  ==========  ======
 
 The two phases do not overlap. In each 10 us period of the testbenches phi2 is high from 0.1 us
 to 4.9 us and phi1 from 5.1 us to 9.9 us, with 5 ns edges, which leaves 0.2 us between them. The
@@ -122,8 +163,10 @@ Results
 -------
 
 Every figure comes from one sign-off run, and the source column says what it was simulated on.
-In the transistor benches (ac, noise, settle, startup, trim and stage) the op-amp and the DAC are
-their extracted layouts and the bias block, the network and the read gate are schematics.
+The rows for gain 8 run the same benches with g8 high. In the transistor benches (ac, noise,
+settle, startup, trim and stage) the op-amp, the DAC and the network are their extracted layouts,
+and the bias block, the phases block and the read gate are schematics. The noise and start-up
+benches have no gain network.
 
 .. include:: results.rst
 
@@ -135,18 +178,25 @@ simulated under it.
 
 .. image:: settling.png
 
-The 0.4 V step at the four corners, with the chosen tuning (Cc = 1.1 pF) and the same amplifier
-tuned for a monotonic step (Cc = 1.5 pF). The lower panel shows the error from the final value in
-percent of the step. The tuned step's first peak stays inside the shaded 0.1% band at every corner
-(it is largest at fast), and the monotonic tuning creeps into the band from below.
+The 0.4 V step in gain 4 at the four corners, with the chosen tuning (Cc = 1.1 pF) and the same
+amplifier tuned for a monotonic step (Cc = 1.5 pF). The lower panel shows the error from the final
+value in percent of the step. The tuned step's first peak stays inside the shaded 0.1% band at every
+corner (it is largest at fast), and the monotonic tuning creeps into the band from below.
+
+.. image:: settling_gain8.png
+
+The 0.4 V step in gain 8 at the four corners, from a 0.05 V input step, with the same two tunings.
+The feedback factor is half that of gain 4, so the loop is more damped and both tunings approach
+the band from below. The chosen tuning settles within 3.38 us at slow, while the monotonic one
+would take 4.26 us there, over the specification's 4 us.
 
 .. image:: loop_gain.png
 
-The loop gain of the amplifying loop (gain network and next-stage load) and of the unity-gain
-reset loop, by Middlebrook's double injection at the op-amp's inverting input, with the phase
-margin in the legend. The amplifying loop's gain falls and its phase rises below about 100 Hz because the 1 Tohm
-shunt on every node loads the summing node there (design notes, "Static gain error read where the
-shunt loads the summing node"), which is far below the crossover.
+The loop gain of the amplifying loop (gain network and next-stage load) and of the unity-gain reset
+loop in gain 4, by Middlebrook's double injection at the op-amp's inverting input, with the phase
+margin in the legend. The amplifying loop's gain falls and its phase rises below about 100 Hz
+because the 1 Tohm shunt on every node loads the summing node there (design notes, "Static gain
+error read where the shunt loads the summing node"), which is far below the crossover.
 
 .. image:: noise.png
 
@@ -160,37 +210,46 @@ Layout
 .. image:: opamp_layout.png
 
 The op-amp, with its input pair and self-cascode load in common-centroid arrays with dummies at the
-ends, Cc as a cap_cmim and Rz as a folded rppd.
+ends, the three gain-8 tail copies interleaved with the six tail copies, Cc as a cap_cmim and Rz as
+a folded rppd.
 
 .. image:: trimdac_layout.png
 
 The trim DAC, whose 63 unit sources and rounding source sit in one common-centroid array inside a
 ring of dummy units.
 
+.. image:: network_layout.png
+
+The gain network, whose 20 units of 200 fF sit in one common-centroid array inside a ring of dummy
+units, with Cs, Cfa and Cfb each point-symmetric about the centre, and whose switches and their
+dummies sit in guard rings beside the array.
+
 Model
 -----
 
 A model of errors and noise (model notes) predicts the stage's settling, static gain error,
-residual offset and sampled noise from block runs that its bench makes at each corner on the same
-extracted op-amp and DAC. Its rows in the table above are the model's figures. Its 1% settling
-time lies within 2.1 to 8.1% of the transistors' at the four corners, against the specification's
-15%.
+residual offset and sampled noise from block runs that its bench makes at each corner and in each
+gain on the same extracted op-amp, DAC and network. Its rows in the table above are the model's
+figures. Its 1% settling time lies within 1.5 to 11.9% of the transistors' in gain 4 and within 0.3
+to 1.5% in gain 8, against the specification's 15%.
 
 .. image:: offset.png
 
-The op-amp's offset before trim (at mid code) and after the search, at each corner: the bars are
-the trim bench's ten transistor samples, and the shaded histograms the model's thousand samples,
-drawn from the kit's mismatch coefficients over the drawn device areas with a fixed seed. After
-the search the two agree (standard deviation 0.105 to 0.160 mV in the model, 0.117 to 0.146 mV in
-the transistor samples), and every model sample lies within 0.321 mV, so the model's yield against
-the 0.8 mV limit is 100% at every corner, and against the stage's 1.0 mV limit also 100%. Before
-trim the transistor samples spread more (2.7 to 2.8 mV against 2.0 to 2.15 mV), which the model
-notes discuss.
+The op-amp's offset before trim (at mid code) and after the search in gain 4, at each corner. The
+bars are the trim bench's ten transistor samples, and the shaded histograms the model's thousand
+samples, drawn from the kit's mismatch coefficients over the drawn device areas with a fixed seed.
+Before trim the ten samples spread with a standard deviation of 1.92 to 2.10 mV and the model with
+2.02 to 2.22 mV. After the search the transistor samples spread by 0.105 to 0.151 mV and the model
+by 0.120 to 0.184 mV, and every model sample lies within 0.376 mV, so the model's yield against the
+0.8 mV limit is 100% at every corner, and against the stage's 1.0 mV limit also 100% in both gains.
+A hundred transistor samples at tt, outside the sign-off, are compared with the model in the model
+notes ("Model against the transistor samples").
 
 The noise of the clocked stage is an estimate from ``.noise``, since ngspice has no periodic noise
-analysis. Referred to the input, one amplified sample carries about 120 uV rms at tt (102 to
-135 uV over the corners), of which the op-amp's density through the closed loop is the largest
-share and kT/C of the sampling and reset capacitors most of the rest.
+analysis. Referred to the input, one amplified sample carries 105 uV rms at tt in gain 4 (91 to
+118 uV over the corners) and 88 uV in gain 8 (76 to 98 uV), of which the op-amp's density through
+the closed loop is the largest share and kT/C of the sampling and reset capacitors most of the
+rest. Every figure in this section comes from the sign-off run of the results table.
 
 Logic
 -----

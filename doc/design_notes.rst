@@ -137,6 +137,12 @@ still covers about four standard deviations, and every sample of both draws trim
 0.26 mV. A larger load would cut the spread at the cost of the mirror pole and of headroom at
 ff, 125 C, and is left for the model's thousand-sample yield to decide.
 
+The op-amp has since been redrawn with four 1.25u/1.5u pair units a side and two load units a side.
+Over the same ten draws the spread is 1.92 to 2.10 mV at the four corners (sign-off run of
+2026-12-22), and over a hundred draws at tt 2.31 mV (``make offsetspread``, model notes). The
+-7.9 mV draw of the old op-amp was one sample near 4 sigma, and ten samples could not show that
+the transistors spread more than the model.
+
 Next-stage load switched ahead of the read point
 ------------------------------------------------
 
@@ -236,7 +242,7 @@ every capacitor. The sign-off checks that this netlist matches the schematic and
 capacitance.
 
 The trim search itself took over four minutes of CPU, most of it at the clock edges, where the
-network's clock buffers and delay cells switch. With cal high every network switch follows cal
+network's clock buffers and delay cells switch (they are now the phases block). With cal high every network switch follows cal
 and zero alone, so the search now holds the network's phases in the reset state and clocks the
 logic from its own phi1, which cuts a run to under a minute with the same selected code. The
 stage bench still runs the calibration with both phases running.
@@ -349,3 +355,50 @@ Reset-loop margin of the extracted op-amp
 The extracted op-amp's reset loop has 6 to 7 degrees less margin than its schematic at slow
 (65.7 against 72.2 degrees in gain 4), from the wiring capacitance on trimb and zc. The least reset
 margin is 61.3 degrees, in gain 8 at slow (ac bench on the extracted op-amp, DAC and network).
+
+Stage run time with the drawn network
+-------------------------------------
+
+With the extracted network beside the extracted op-amp and DAC, one stage run took about 450 s of
+CPU with eight runs at once, and the fourteen stage runs of the two gains set the CI time. The
+time steps at the clock edges dominate it. The figures are read at the ends of phases, where the
+transient's charge tolerance does not enter, so the stage deck now sets chgtol to 0.1 pC instead
+of 10 fC and amplifies for 600 us instead of 650 us. At tt the stage offset moved by 1 uV and the
+gain by 1e-5 against the default tolerance, and the run takes half the time.
+
+Far pole in the model's loop fit
+--------------------------------
+
+At slow_cold in gain 4 the model's 1% settling time was 75% off the transistors'. The fit of the
+loop gain up to five times its crossover had placed a second pole at 2e9 MHz and a zero at 115 MHz,
+a pair that nearly cancels in the band, and the zero's feedthrough gave the modelled step a false
+jump at its start. The model now leaves out the second pole and the zero when the pole lies more
+than twenty times above the fit's top frequency, since the fit can't place them there, and the
+figure at slow_cold is back to about 1.5%.
+
+Network fault and the extracted netlist
+---------------------------------------
+
+The planted network fault moves one Cs unit into the Cfb group in a copy of the layout script. With
+only the layout patched, the extraction check refuses the netlist before any bench runs, because
+the drawn network no longer matches its schematic, and the fault would be caught by LVS alone and
+never by the bench that measures the ratio. The patch therefore makes the same slip in the
+schematic, as a designer who moved the unit in both would. Cs is then 15 units and Cf 5, and the
+ratio bench reads a charge gain near 3 against 3.96 to 4.04.
+
+Junction area of the shorted dummies
+------------------------------------
+
+In gain 8 at fs, 1.08 V, 125 C the held drift of the extracted stage was 0.120 mV against the
+0.1 mV rule, where the schematic gave 0.066 mV (settle bench through ``make crossings``). Some
+0.04 mV of the figure is the tail of the small step that the reset level makes in gain 8, which
+settles more slowly there, and the rest is leakage into inn, which ran at 0.023 mV/us on the
+extracted network against 0.009 mV/us on the schematic. Magic lumps some of a net's diffusion on
+the source of a device whose source and drain are on that net, and gives the join dummy on inn
+2.3 um2 and 30 um of perimeter on its source, where the drawn diffusion on inn is about 0.6 um2
+in all. The netlist reduction then added the source's and the drain's share into one sum per net
+and gave the whole sum to both terminals, which doubled it. The reduction now splits the sum
+between the two terminals, so the net keeps the extracted total, and the drift at that crossing is
+0.098 mV. The lumped area is left as Magic gives it, which errs on the side of more leakage.
+The reduction drops a dummy whose four terminals share one net, and any area lumped on it with it
+(the op-amp's pair dummies on the tail, which is driven).

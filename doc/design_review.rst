@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it and saw only the
-requirements and the plan (rows 1 to 8), and the first cut was reviewed again once every built row
-was met on the schematic (rows 9 to 14). Each finding came with a worked failing case. The design
+requirements and the plan (rows 1 to 8), the first cut was reviewed again once every built row
+was met on the schematic (rows 9 to 14), the drawn core, the model and the logic once they stood
+(rows 15 and 16), and the plan of the later modes before the second gain was built (rows 17 to
+22). Each finding came with a worked failing case. The design
 was fixed as shown, and no requirement was eased. The last column names what covers the finding
 now. Figures in rows 9 to 14 come from ``signoff sim`` of the named bench on the sign-off netlist (the drawn op-amp and DAC
 extracted, the other blocks schematic) unless the row says otherwise.
@@ -135,4 +137,85 @@ extracted, the other blocks schematic) unless the row says otherwise.
        draw now simulates all ten samples at tt and trims them to -0.18 to +0.18 mV
        (``signoff sim signoff/baytrim.toml trim --corner tt --samples 10 --seed 7``).
      - Every bench; the trim bench on that draw.
-
+   * - 15
+     - The crossings left out the skewed processes. At sf, 1.08 V, 125 C with R and C wcs the
+       input pair's saturation margin was 43 mV (xm1) and 46 mV (xm2) against the 50 mV rule, and
+       the DC gain 67.4 dB against 66.
+     - costs the gain and headroom margin
+     - The schematic's pair now has the drawn 1.25 um units, and the pair is 1.5 um long, which
+       raises its vsg and with it the tail (design notes, "Input pair headroom at sf, 1.08 V,
+       125 C"). sf and fs run at 1.08 V at -40 and 125 C in the crossings, in both gains. At sf,
+       1.08 V, 125 C the least margin is 58.8 mV in gain 4 and 81.9 mV in gain 8, with 68.1 and
+       67.8 dB of gain, and the load's own least margin at ff, 1.08 V, 125 C is 64.5 mV.
+     - ``make crossings`` of 2026-12-22 (crossings document): ``saturation_margin``,
+       ``saturation_margin_gain8``, ``dc_gain`` and ``dc_gain_gain8`` at eight crossings, every
+       figure met; the same rows at the four corners in the sign-off run.
+   * - 16
+     - The notes concluded from ten samples a corner that the transistors' offset spreads more
+       than the model's before trim (2.7 to 2.8 mV against 2.0 to 2.15 mV).
+     - misleads the model notes and the README
+     - ``make offsetspread`` runs the trim bench on 100 transistor samples at tt outside CI. On
+       the drawn core of the sign-off run it gives 2.31 mV before trim (95% interval 2.03 to
+       2.68 mV), which holds the model's 2.10 mV, and 0.135 mV after the search against the
+       model's 0.144 mV, every sample within -0.239 to +0.278 mV. The model notes say what ten
+       samples can and cannot show, and the README no longer draws the conclusion.
+     - ``make offsetspread`` and its record of 2026-12-22 22:40 UTC, quoted in the model notes
+       ("Model against the transistor samples").
+   * - 17
+     - Chopper switches in series with the pair's drains and the load would carry the first
+       stage's DC current and take 5 to 6 mV of headroom in every mode.
+     - blocks the chopped op-amp
+     - Applies to the chopped input, which is not built yet. No chopper switch is in the op-amp.
+     - The chopped mode's rows when it is built (``chopped_input`` in the pending list).
+   * - 18
+     - Gain 8 would settle in about 3.5 us at slow, and a smaller switched Cc would also run the
+       unity-gain reset and the search's trials.
+     - threatens ``settle_time_gain8`` and the reset loop
+     - One Cc of 1.1 pF for both gains. g8 switches in three more tail copies (1.65 uA) and one
+       more load unit a side, so the load keeps its current density, and nothing unused floats.
+       Gain 8 settles in 2.40 / 3.38 / 1.74 / 2.68 us (tt / slow / fast / slow_cold) with 61.3 to
+       83.6 degrees of reset margin, and within 3.24 us and with at least 50.2 degrees at the
+       crossings.
+     - ``settle_time_gain8``, ``stability_amplify_gain8`` and ``stability_reset_gain8`` at every
+       corner (sign-off run); the same rows at the crossings (``make crossings``); the search
+       cases in gain 8 (``make searchcases``, worst residual 0.293 mV at slow); the compensation
+       sweep in both gains (compensation notes).
+   * - 19
+     - The chopped two-sample mean keeps every error that does not change sign with the chopper,
+       so a tight stage target could not be met and no row would show that chopping works.
+     - misleads the chopped mode's rows
+     - Applies to the chopped input, which is not built yet.
+     - The chopped mode's rows when it is built (``chopped_input`` in the pending list).
+   * - 20
+     - The stage bench's constants were those of gain 4, and its input alternated every period
+       in step with a chopper.
+     - misreads gain and offset in both modes
+     - The stage bench reads the gain parameter, steps the input by 0.4 V over the gain, and
+       takes the op-amp's offset to the input by 1.25 in both gains (fb follows out during phi1)
+       divided by the gain of the setting. The chopped parts (inputs held for an even number of
+       periods, samples paired by the chopper state, tests on records with an alternating offset)
+       apply to the chopped input, which is not built yet.
+     - ``stage_gain_gain8`` at every corner and ``stage_offset_gain8`` with 3 samples at tt
+       (sign-off run, 7.958 to 7.976 and 0.025 to 0.152 mV); ``injection_gain8``; the tests of
+       the gain parameter and of the injection in both gains.
+   * - 21
+     - Halving Cf for gain 8 would double the held output's drift, and an input chopper would add
+       leakage on inn.
+     - breaks the held-drift rule in gain 8
+     - Cu of 200 fF, Cs 3.2 pF, Cf 0.8 pF in gain 4 and 0.4 pF in gain 8, so no gain has less
+       feedback capacitance than before. The held drift in gain 8 is 0.016 to 0.041 mV at the
+       four corners and 0.036 mV at ff, 1.08 V, 125 C. The largest is 0.098 mV, at fs, 1.08 V,
+       125 C, once the netlist reduction stopped doubling the junction area of the shorted
+       switch dummies on inn (design notes, "Junction area of the shorted dummies"). The
+       chopper's part applies to the chopped input, which is not built yet.
+     - ``held_drift_gain8`` at every corner (sign-off run) and at the crossings (``make
+       crossings``).
+   * - 22
+     - Gain 8 on the first-cut op-amp settled with 4% margin at slow, and Cfb parked on vcm hung
+       on the reset loop (55 degrees at slow against 70 in gain 4).
+     - blocks ``settle_time_gain8`` at the crossings
+     - fb follows out during phi1 in gain 8, so the reset loop is the same in both gains, and g8
+       switches in the tail copies and load units of row 18. The offset factor is 1.25 in both
+       gains.
+     - ``settle_time_gain8`` and ``stability_reset_gain8`` at every corner and crossing;
+       ``saturation_margin_gain8`` (at least 94.3 mV at the corners, 65.5 mV at the crossings).

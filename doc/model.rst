@@ -135,38 +135,38 @@ run's log shows which setting it modelled.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/baytrim.toml model --corner CORNER --schematic``
-at the four corners on 2026-12-22, which ran both gains, on the two-gain network and op-amp. Every
-block, the op-amp included, came from its schematic in these runs, because the op-amp's layout was
-being redrawn for its gain-8 units. They are the model's figures beside the transistors' from the
-same runs.
+The figures below come from the CI run of 2026-12-22 (``bash .ci/run`` on a fresh clone), whose
+results table is in the datasheet. They are the model's, on parameters from the extracted op-amp,
+DAC and network and the schematic bias, phases and read gate, beside the transistors' figures of
+the same run.
 
 Gain 4:
 
 ==========================================  =========  =========  =========  =========
 Figure                                      tt         slow       fast       slow_cold
 ==========================================  =========  =========  =========  =========
-loop T0                                     997        633        1221       1229
-first pole p1 (Hz)                          664        748        731        563
-second pole p2 (MHz)                        3.75       3.17       5.31       3.23
-zero (MHz, left half plane)                 16.4       14.3       29.4       2.72
-beta                                        0.1988     0.1991     0.1986     0.1989
+loop T0                                     1006       635        1235       1243
+first pole p1 (Hz)                          648        734        711        553
+second pole p2 (MHz)                        3.47       2.89       4.82       left out
+zero (MHz, left half plane)                 22.2       18.7       43.8       left out
+beta                                        0.1975     0.1978     0.1974     0.1976
 feedback capacitance (pF)                   0.801      0.881      0.721      0.880
-slew rate (V/us)                            1.74       1.55       1.98       1.52
-1% settling, model (us)                     0.964      1.383      0.715      1.092
-1% settling, transistors (us)               0.902      1.315      0.657      1.063
-model against transistors (%)               7.0        5.2        8.8        2.8
-0.1% settling, model (us)                   1.42       2.05       1.05       1.65
-0.1% settling, transistors (us)             1.23       1.83       0.88       1.57
-static gain error (%)                       0.100      0.157      0.081      0.081
+slew rate (V/us)                            1.73       1.55       1.98       1.52
+1% settling, model (us)                     0.952      1.370      0.704      1.069
+1% settling, transistors (us)               0.876      1.292      0.629      1.053
+model against transistors (%)               8.7        6.1        11.9       1.5
+0.1% settling, model (us)                   1.40       2.02       1.03       1.60
+0.1% settling, transistors (us)             1.19       1.80       0.84       1.56
+static gain error (%)                       0.100      0.158      0.082      0.082
 LSB (mV)                                    0.495      0.631      0.416      0.422
-rounding shift (mV)                         0.437      0.569      0.346      0.380
-decision level v* (mV)                      0.220      0.259      0.203      0.149
+rounding shift (mV)                         0.473      0.595      0.399      0.403
+read gate threshold (V)                     0.615      0.559      0.686      0.527
+decision level v* (mV)                      0.225      0.263      0.207      0.151
 offset before trim, sd (mV)                 2.10       2.02       2.14       2.22
-residual offset, sd (mV)                    0.143      0.185      0.121      0.124
-residual offset, worst (mV)                 0.380      0.375      0.414      0.234
-injection, input-referred (mV)              0.043      0.029      0.059      0.026
-sampled noise, estimate (uV rms)            105        118        96         92
+residual offset, sd (mV)                    0.144      0.184      0.120      0.124
+residual offset, worst (mV)                 0.336      0.375      0.269      0.254
+injection, input-referred (mV)              0.038      0.028      0.060      0.022
+sampled noise, estimate (uV rms)            105        118        96         91
 ==========================================  =========  =========  =========  =========
 
 Gain 8:
@@ -174,140 +174,127 @@ Gain 8:
 ==========================================  =========  =========  =========  =========
 Figure                                      tt         slow       fast       slow_cold
 ==========================================  =========  =========  =========  =========
-loop T0                                     452        295        550        582
-first pole p1 (Hz)                          943        1041       1036       762
-second pole p2 (MHz)                        3.82       3.52       5.32       5.07
-zero (MHz, left half plane)                 9.30       9.23       14.0       3.29
-beta                                        0.0994     0.0995     0.0993     0.0994
+loop T0                                     455        296        555        587
+first pole p1 (Hz)                          922        1023       1010       744
+second pole p2 (MHz)                        3.77       3.38       5.22       3.67
+zero (MHz, left half plane)                 12.3       12.1       19.5       2.8
+beta                                        0.0990     0.0991     0.0990     0.0990
 feedback capacitance (pF)                   0.400      0.440      0.361      0.440
 slew rate (V/us)                            1.93       1.73       2.21       1.69
-1% settling, model (us)                     1.618      2.267      1.210      1.714
-1% settling, transistors (us)               1.605      2.271      1.191      1.744
-model against transistors (%)               0.8        0.1        1.5        1.7
-0.1% settling, model (us)                   2.41       3.38       1.80       2.58
-0.1% settling, transistors (us)             2.36       3.34       1.73       2.61
-static gain error (%)                       0.220      0.337      0.180      0.171
+1% settling, model (us)                     1.627      2.278      1.216      1.729
+1% settling, transistors (us)               1.613      2.286      1.198      1.755
+model against transistors (%)               0.9        0.3        1.5        1.5
+0.1% settling, model (us)                   2.42       3.40       1.81       2.60
+0.1% settling, transistors (us)             2.40       3.38       1.74       2.68
+static gain error (%)                       0.221      0.338      0.181      0.172
 LSB (mV)                                    0.382      0.482      0.323      0.328
-rounding shift (mV)                         0.338      0.436      0.270      0.296
-decision level v* (mV)                      0.183      0.214      0.170      0.122
+rounding shift (mV)                         0.365      0.456      0.311      0.314
+decision level v* (mV)                      0.186      0.217      0.174      0.124
 offset before trim, sd (mV)                 2.02       1.93       2.07       2.13
-residual offset, sd (mV)                    0.109      0.138      0.096      0.096
-residual offset, worst (mV)                 0.319      0.315      0.277      0.205
-injection, input-referred (mV)              0.039      0.025      0.058      0.024
-sampled noise, estimate (uV rms)            87         98         80         77
+residual offset, sd (mV)                    0.109      0.136      0.096      0.095
+residual offset, worst (mV)                 0.272      0.270      0.248      0.205
+injection, input-referred (mV)              0.037      0.027      0.059      0.022
+sampled noise, estimate (uV rms)            88         98         80         76
 ==========================================  =========  =========  =========  =========
 
-In gain 4 the model is slower than the transistors at every corner, by 2.8 to 8.8% at 1% and 5 to
-20% at 0.1%. In gain 8 the loop is a single pole for longer (the crossover falls with beta, well
-below the second pole), and the model lies within 1.7% of the transistors at 1% and within -1 to
-+4% at 0.1%, faster at slow and slow_cold and slower at tt and fast. Beta halves, as planned, and
-the static gain error grows 2.1 to 2.2 times, since the gain-8 units also lower A0 a little. The
-LSB in gain 8 is 0.77 times that of gain 4, because the tail's extra current raises gm1, and the
-residual offset narrows with it. The fit's rms error in log T is 0.017 to 0.041 in both gains.
+In gain 4 the model is slower than the transistors at every corner, by 1.5 to 11.9% at 1% and 3 to
+23% at 0.1%. At slow_cold the fit placed its second pole more than twenty times above its band, a
+pole and zero that nearly cancel there, so the model leaves both out and runs that corner on one
+pole (design notes, "Far pole in the model's loop fit"). In gain 8 the loop is a single pole for
+longer (the crossover falls with beta, well below the second pole), and the model lies within 1.5%
+of the transistors at 1% and within -3 to +4% at 0.1%. Beta halves, as planned, and the static
+gain error grows 2.1 to 2.2 times, since the gain-8 units also lower A0 a little. The LSB in gain 8
+is 0.77 times that of gain 4, because the tail's extra current raises gm1, and the residual offset
+narrows with it. The fit's rms error in log T is 0.017 to 0.039 in both gains. The read gate's
+threshold does not depend on the gain.
 
-Noise terms at tt in gain 8, in uV rms referred to the input: sampling 36.0, reset 40.5, amplifier
-68.3, next stage 8.0, in all 87.5 (gain 4: 36.0, 40.4, 88.2, 16.1, in all 104.7).
+The rounding shift is 0.94 to 0.96 LSB and the decision level 0.36 to 0.50 LSB in both gains, so a
+trial keeps its bit while the offset at its code is above -0.44 to -0.60 LSB, close to the half LSB
+at which a search rounds.
 
-Single-gain stage
------------------
-
-The figures below come from the CI run of 2026-12-22 (``bash .ci/run`` on a fresh clone), whose
-results table is in the datasheet, on the stage as it was before the second gain (Cu of 400 fF,
-Cs = 4 Cu, Cf = Cu, and no gain-8 units). They are the model's, on parameters from the extracted
-op-amp and DAC and the schematic bias block, network and read gate, beside the transistors'
-figures of the same run.
-
-==========================================  =========  =========  =========  =========
-Figure                                      tt         slow       fast       slow_cold
-==========================================  =========  =========  =========  =========
-loop T0                                     1032       634        1269       1262
-first pole p1 (Hz)                          719        830        794        621
-second pole p2 (MHz)                        4.21       3.03       6.17       1.38
-zero (MHz, left half plane)                 31.0       25.7       64.1       1.45
-closed-loop poles (MHz)                     0.92 3.39  0.65 2.44  1.24 5.03  0.85 1.28
-slew rate (V/us)                            1.96       1.76       2.24       1.72
-1% settling, model (us)                     0.844      1.190      0.627      0.906
-1% settling, transistors (us)               0.792      1.129      0.579      0.887
-model against transistors (%)               6.7        5.4        8.1        2.1
-0.1% settling, model (us)                   1.24       1.75       0.92       1.34
-0.1% settling, transistors (us)             1.07       1.55       0.77       1.29
-static gain error (%)                       0.099      0.160      0.080      0.081
-LSB (mV)                                    0.436      0.559      0.363      0.367
-rounding shift (mV)                         0.415      0.526      0.347      0.351
-read gate threshold (V)                     0.615      0.559      0.686      0.527
-decision level v* (mV)                      0.205      0.243      0.188      0.138
-injection, input-referred (mV)              0.070      0.042      0.101      0.040
-sampled noise, estimate (uV rms)            120        135        109        102
-==========================================  =========  =========  =========  =========
-
-The closed-loop poles are computed from the loop parameters that the run prints. The fit's rms
-error in log T is 0.014 to 0.044 (1.4 to 4.4% in magnitude and phase) up to five
-times the crossover. The linear step of 0.4 V would rise at 1.0 to 2.0 V/us at its fastest, under
-the slew rate everywhere but at slow_cold, where it would reach 1.87 V/us against 1.72 V/us, so
-there the model slews for about 20 ns. At slow_cold the second pole and the zero nearly
-cancel, which is why the ac bench's damping figure there (5.7) stands apart. The model is slower
-than the transistors at every corner, by 2 to 8%. At the 0.1% level, to which the model is not
-held, it is 4 to 20% slower.
-
-The rounding shift is 0.94 to 0.96 LSB and the decision level 0.37 to 0.52 LSB, so a trial keeps
-its bit while the offset at its code is above -0.44 to -0.58 LSB, close to the half LSB at which a
-search rounds.
-
-Noise terms at tt, in uV rms referred to the input: sampling 50.8, reset 57.0, amplifier 90.9,
-next stage 16.1, in all 119.8. The amplifier's share is the op-amp's 72 nV/rtHz (at 100 kHz)
-through the closed loop's bandwidth of about 1 MHz, times the noise gain of 5 over the stage's
-gain of 4.
+Noise terms at tt, in uV rms referred to the input: sampling 36.0, reset 40.7, amplifier 88.4, next
+stage 16.1, in all 105.0 in gain 4, and 36.0, 40.6, 68.3 and 8.0, in all 87.6, in gain 8. The
+amplifier's share is the op-amp's 71 nV/rtHz (at 100 kHz) through the closed loop's bandwidth,
+times the noise gain over the stage's gain (5/4 and 10/8). The reset term takes Cs + Cfa + Cfb.
+Cs's top plate is parked on vcm during the reset rather than joined to inn, so inn holds the reset
+noise on less than that, and the term may be understated. The estimate does not resolve this.
 
 Model against the transistor samples
 ------------------------------------
 
 The trim bench's ten transistor samples at each corner use the kit's own mismatch draw, and the
-model's thousand samples the same coefficients over the same areas with its own seed. The residual
-offsets after the search agree in spread:
+model's thousand samples the same coefficients over the same areas with its own seed. In gain 4 in
+the CI run above they agree before and after the search:
 
-=========  =======================================  =======================================
-Corner     transistors, 10 samples (mV)             model, 1000 samples (mV)
-=========  =======================================  =======================================
-tt         mean 0.020, sd 0.122, -0.158 to 0.226    mean 0.014, sd 0.126, -0.213 to 0.265
-slow       mean 0.024, sd 0.136, -0.209 to 0.261    mean -0.004, sd 0.160, -0.287 to 0.321
-fast       mean 0.030, sd 0.117, -0.137 to 0.209    mean 0.019, sd 0.105, -0.163 to 0.279
-slow_cold  mean -0.016, sd 0.146, -0.208 to 0.151   mean -0.024, sd 0.106, -0.214 to 0.233
-=========  =======================================  =======================================
+=========  ==========================================  ==========================================
+Corner     transistors, 10 samples (mV)                model, 1000 samples (mV)
+=========  ==========================================  ==========================================
+tt         before sd 2.01, after sd 0.151,             before sd 2.10, after sd 0.144,
+           after -0.198 to 0.271                       after worst 0.336
+slow       before sd 1.92, after sd 0.146,             before sd 2.02, after sd 0.184,
+           after -0.224 to 0.223                       after worst 0.375
+fast       before sd 2.10, after sd 0.108,             before sd 2.14, after sd 0.120,
+           after -0.168 to 0.175                       after worst 0.269
+slow_cold  before sd 1.98, after sd 0.105,             before sd 2.22, after sd 0.124,
+           after -0.180 to 0.177                       after worst 0.254
+=========  ==========================================  ==========================================
 
-They differ before trim. The transistor samples spread with a standard deviation of 2.67 to
-2.82 mV about a mean of -2.1 to -2.5 mV, and the model's with 2.01 to 2.15 mV about -0.1 to
--0.4 mV (its pair 1.36 mV, its load 1.51 to 1.69 mV, its DAC 0.03 mV). Ten samples give a
-standard deviation to about 25%, and a mean to 0.85 mV, so either difference alone could be
-chance, but the ten samples are the same draws at every corner and all of them lean the same way.
-The one sample at -7.8 to -8.5 mV carries much of it, a draw nearly 4 sigma out in the model. The model
-leaves out the second stage, the tail, the bias copies and the DAC's cascodes and switches, and it
-treats each self-cascode as two linear current sources, which a triode bottom device is only for
-small errors. None of this moves the residual, which the search sets from the LSB, the rounding
-shift and the decision level, and the trim range covers the largest sample either way (11.2 mV
-at the least).
+Ten samples give a standard deviation only to about 25% (the 95% interval spans 0.69 to 1.83 times
+the figure found) and a mean to about 0.6 standard deviations, so the table can show a gross
+disagreement and no finer one. The ten samples are also the same draws at every corner, so the
+four corners are not four independent checks. An earlier op-amp, with a one-device 5 um2 pair and
+a smaller load, gave 2.7 to 2.8 mV before trim over the same ten draws against the model's 2.0 to
+2.15 mV, and the notes then concluded that the transistors spread more than the model. Much of that
+came from one draw near 4 sigma, and ten samples could not carry the conclusion.
 
 A hundred samples tell more. ``make offsetspread`` runs the trim bench on 100 transistor samples at
 tt in gain 4 through ``signoff sim ... --samples 100 --seed 0``, which is the sign-off's own draw, so
-its first ten samples are the ten above. It writes ``build/offsetspread/record.txt`` with the date,
-the command, the seed and the number of samples, the mean and standard deviation of the offset
-before trim with the 95% interval of that standard deviation (from the chi-square law), the least
-and greatest offset before and after the search, and the standard deviation after. With 100
-samples the interval spans 0.88 to 1.16 times the standard deviation found, against 0.69 to 1.83
-times with ten, so a gap of 30% between model and transistors can be told from chance with the
-record and not with the sign-off's ten samples. A sample that fails is listed in the record, and
-the target then fails. Each sample is one trim run of about 30 s of CPU at tt.
+its first ten samples are the ten above (their offsets before trim match the CI run's to the last
+digit). It writes ``build/offsetspread/record.txt`` with the date, the command, the seed and the
+number of samples, the mean and standard deviation of the offset before trim with the 95% interval
+of that standard deviation (from the chi-square law), the least and greatest offset before and
+after the search, and the standard deviation after. A sample that fails is listed in the record,
+and the target then fails. Each sample is one trim run of about 30 s of CPU at tt. The record of
+the run on the netlists of the CI run above:
+
+=======================================  ==========================================================
+Record                                   Value
+=======================================  ==========================================================
+date                                     2026-12-22 22:40 UTC
+command                                  ``signoff sim signoff/baytrim.toml trim --corner tt
+                                         --samples 100 --seed 0 --at gain=4 -j 2``
+seed                                     0 (ngspice seeds 1 to 100)
+netlists                                 extracted op-amp, DAC and network, schematic bias, phases
+                                         and read gate
+failed samples                           0 of 100
+offset before trim                       mean 0.256 mV, sd 2.309 mV (95% interval 2.027 to
+                                         2.682 mV), -4.339 to +6.165 mV
+offset after the search                  sd 0.135 mV, -0.239 to +0.278 mV
+=======================================  ==========================================================
+
+The model's 2.10 mV before trim lies inside the interval of the hundred samples, so the two agree
+within what a hundred samples can tell, although the transistors may spread up to 10% more (the
+point estimate is 2.31 mV). After the search the hundred samples spread by 0.135 mV against the
+model's 0.144 mV, and every one lies within 0.28 mV of zero against the model's worst of 0.336 mV
+over a thousand. The model leaves out the second stage, the tail, the bias copies and the DAC's
+cascodes and switches, and treats each self-cascode as two linear current sources, which a triode
+bottom device is only for small errors. None of this moves the residual, which the search sets
+from the LSB, the rounding shift and the decision level, and the trim range covers the largest
+sample either way (12.9 mV at the least in gain 4 and 10.0 mV in gain 8).
 
 Planted fault
 -------------
 
 The second circuit fault (``tests/faults/nulling_resistor_left_out.patch``) leaves out the
 nulling resistor, in the schematic and in the layout that follows it. The sign-off catches it by
-the reset loop's phase margin. It moves the model's zero, which was measured by hand with
-``signoff sim signoff/baytrim.toml ac`` and ``model`` at tt on a patched copy: the zero goes from
-31.0 MHz in the left half plane to 8.28 MHz in the right half plane, the model's 1% settling time
-from 0.844 us to 0.716 us (the transistors' from 0.792 us to 0.630 us, so the model's error grows
-from 6.7 to 13.6%), and the reset loop's phase margin from 77.5 to 38.1 degrees. The other
-corners were not run with the fault by hand.
+the reset loop's phase margin. It also moves the model's zero. On a patched copy, with the op-amp
+redrawn and extracted, ``signoff sim signoff/baytrim.toml ac`` and ``model`` at tt in gain 4
+(2026-12-22) gave the zero at 9.01 MHz in the right half plane instead of 22.2 MHz in the left,
+the model's 1% settling time 0.825 us instead of 0.952 us and the transistors' 0.698 us instead
+of 0.876 us, so the model's error grows from 8.7 to 18.2% and would fail model_agreement too. The
+reset loop's phase margin falls from 71.9 to 38.4 degrees. The figures without the fault are those
+of the CI run above. The other corners and gain 8 were not run with the fault outside the
+sign-off.
 
 Tests
 -----
