@@ -187,7 +187,7 @@ corner (it is largest at fast), and the monotonic tuning creeps into the band fr
 
 The 0.4 V step in gain 8 at the four corners, from a 0.05 V input step, with the same two tunings.
 The feedback factor is half that of gain 4, so the loop is more damped and both tunings approach
-the band from below. The chosen tuning settles within 3.38 us at slow, while the monotonic one
+the band from below. The chosen tuning settles within 3.37 us at slow, while the monotonic one
 would take 4.26 us there, over the specification's 4 us.
 
 .. image:: loop_gain.png
@@ -230,7 +230,7 @@ Model
 A model of errors and noise (model notes) predicts the stage's settling, static gain error,
 residual offset and sampled noise from block runs that its bench makes at each corner and in each
 gain on the same extracted op-amp, DAC and network. Its rows in the table above are the model's
-figures. Its 1% settling time lies within 1.5 to 11.9% of the transistors' in gain 4 and within 0.3
+figures. Its 1% settling time lies within 4.5 to 11.9% of the transistors' in gain 4 and within 0.2
 to 1.5% in gain 8, against the specification's 15%.
 
 .. image:: offset.png
@@ -246,7 +246,7 @@ A hundred transistor samples at tt, outside the sign-off, are compared with the 
 notes ("Model against the transistor samples").
 
 The noise of the clocked stage is an estimate from ``.noise``, since ngspice has no periodic noise
-analysis. Referred to the input, one amplified sample carries 105 uV rms at tt in gain 4 (91 to
+analysis. Referred to the input, one amplified sample carries 105 uV rms at tt in gain 4 (92 to
 118 uV over the corners) and 88 uV in gain 8 (76 to 98 uV), of which the op-amp's density through
 the closed loop is the largest share and kT/C of the sampling and reset capacitors most of the
 rest. Every figure in this section comes from the sign-off run of the results table.

@@ -374,7 +374,8 @@ loop gain up to five times its crossover had placed a second pole at 2e9 MHz and
 a pair that nearly cancels in the band, and the zero's feedthrough gave the modelled step a false
 jump at its start. The model now leaves out the second pole and the zero when the pole lies more
 than twenty times above the fit's top frequency, since the fit can't place them there, and the
-figure at slow_cold is back to about 1.5%.
+figure at slow_cold came to 1.5% in a CI trial run. In the CI run of the results table the fit put
+the pair inside its band, at 1.67 and 1.6 MHz, so both were kept, and the figure is 4.5%.
 
 Network fault and the extracted netlist
 ---------------------------------------

@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 requirements and the plan (rows 1 to 8), the first cut was reviewed again once every built row
 was met on the schematic (rows 9 to 14), the drawn core, the model and the logic once they stood
 (rows 15 and 16), and the plan of the later modes before the second gain was built (rows 17 to
-22). Each finding came with a worked failing case. The design
+21), with a trial of the planned capacitors after that review (row 22). Each finding came with a worked failing case. The design
 was fixed as shown, and no requirement was eased. The last column names what covers the finding
 now. Figures in rows 9 to 14 come from ``signoff sim`` of the named bench on the sign-off netlist (the drawn op-amp and DAC
 extracted, the other blocks schematic) unless the row says otherwise.
@@ -173,8 +173,8 @@ extracted, the other blocks schematic) unless the row says otherwise.
      - threatens ``settle_time_gain8`` and the reset loop
      - One Cc of 1.1 pF for both gains. g8 switches in three more tail copies (1.65 uA) and one
        more load unit a side, so the load keeps its current density, and nothing unused floats.
-       Gain 8 settles in 2.40 / 3.38 / 1.74 / 2.68 us (tt / slow / fast / slow_cold) with 61.3 to
-       83.6 degrees of reset margin, and within 3.24 us and with at least 50.2 degrees at the
+       Gain 8 settles in 2.40 / 3.37 / 1.74 / 2.68 us (tt / slow / fast / slow_cold) with 61.4 to
+       83.7 degrees of reset margin, and within 3.24 us and with at least 50.2 degrees at the
        crossings.
      - ``settle_time_gain8``, ``stability_amplify_gain8`` and ``stability_reset_gain8`` at every
        corner (sign-off run); the same rows at the crossings (``make crossings``); the search
@@ -196,14 +196,14 @@ extracted, the other blocks schematic) unless the row says otherwise.
        periods, samples paired by the chopper state, tests on records with an alternating offset)
        apply to the chopped input, which is not built yet.
      - ``stage_gain_gain8`` at every corner and ``stage_offset_gain8`` with 3 samples at tt
-       (sign-off run, 7.958 to 7.976 and 0.025 to 0.152 mV); ``injection_gain8``; the tests of
+       (sign-off run, 7.958 to 7.976 and 0.024 to 0.152 mV); ``injection_gain8``; the tests of
        the gain parameter and of the injection in both gains.
    * - 21
      - Halving Cf for gain 8 would double the held output's drift, and an input chopper would add
        leakage on inn.
      - breaks the held-drift rule in gain 8
      - Cu of 200 fF, Cs 3.2 pF, Cf 0.8 pF in gain 4 and 0.4 pF in gain 8, so no gain has less
-       feedback capacitance than before. The held drift in gain 8 is 0.016 to 0.041 mV at the
+       feedback capacitance than before. The held drift in gain 8 is 0.016 to 0.056 mV at the
        four corners and 0.036 mV at ff, 1.08 V, 125 C. The largest is 0.098 mV, at fs, 1.08 V,
        125 C, once the netlist reduction stopped doubling the junction area of the shorted
        switch dummies on inn (design notes, "Junction area of the shorted dummies"). The

@@ -174,7 +174,7 @@ Limits of these figures
 -----------------------
 
 Both corners use the flow's one extraction, so neither corner has its wires at their extreme RC.
-The flow's ``make drc`` with the platform's minimal KLayout deck, run by hand on the same run
+The flow's ``make drc`` with the platform's minimal KLayout deck, run on its own on the same run
 folder, reports 15 items. Every one is a density rule that the deck states for the whole chip, the
 global density of Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and the coverage of
 Activ and Metal1 to Metal5 in any 800 µm window. No width, spacing or enclosure rule fails. The

@@ -145,28 +145,28 @@ Gain 4:
 ==========================================  =========  =========  =========  =========
 Figure                                      tt         slow       fast       slow_cold
 ==========================================  =========  =========  =========  =========
-loop T0                                     1006       635        1235       1243
-first pole p1 (Hz)                          648        734        711        553
-second pole p2 (MHz)                        3.47       2.89       4.82       left out
-zero (MHz, left half plane)                 22.2       18.7       43.8       left out
-beta                                        0.1975     0.1978     0.1974     0.1976
+loop T0                                     1007       636        1236       1244
+first pole p1 (Hz)                          648        734        711        549
+second pole p2 (MHz)                        3.47       2.89       4.82       1.67
+zero (MHz, left half plane)                 22.2       18.7       43.8       1.6
+beta                                        0.1977     0.1980     0.1976     0.1978
 feedback capacitance (pF)                   0.801      0.881      0.721      0.880
 slew rate (V/us)                            1.73       1.55       1.98       1.52
-1% settling, model (us)                     0.952      1.370      0.704      1.069
-1% settling, transistors (us)               0.876      1.292      0.629      1.053
-model against transistors (%)               8.7        6.1        11.9       1.5
-0.1% settling, model (us)                   1.40       2.02       1.03       1.60
-0.1% settling, transistors (us)             1.19       1.80       0.84       1.56
+1% settling, model (us)                     0.951      1.369      0.703      1.099
+1% settling, transistors (us)               0.875      1.289      0.628      1.052
+model against transistors (%)               8.7        6.1        11.9       4.5
+0.1% settling, model (us)                   1.40       2.02       1.03       1.66
+0.1% settling, transistors (us)             1.18       1.79       0.84       1.55
 static gain error (%)                       0.100      0.158      0.082      0.082
 LSB (mV)                                    0.495      0.631      0.416      0.422
 rounding shift (mV)                         0.473      0.595      0.399      0.403
 read gate threshold (V)                     0.615      0.559      0.686      0.527
-decision level v* (mV)                      0.225      0.263      0.207      0.151
+decision level v* (mV)                      0.225      0.264      0.207      0.152
 offset before trim, sd (mV)                 2.10       2.02       2.14       2.22
 residual offset, sd (mV)                    0.144      0.184      0.120      0.124
-residual offset, worst (mV)                 0.336      0.375      0.269      0.254
-injection, input-referred (mV)              0.038      0.028      0.060      0.022
-sampled noise, estimate (uV rms)            105        118        96         91
+residual offset, worst (mV)                 0.336      0.375      0.269      0.253
+injection, input-referred (mV)              0.038      0.025      0.060      0.022
+sampled noise, estimate (uV rms)            105        118        96         92
 ==========================================  =========  =========  =========  =========
 
 Gain 8:
@@ -174,33 +174,34 @@ Gain 8:
 ==========================================  =========  =========  =========  =========
 Figure                                      tt         slow       fast       slow_cold
 ==========================================  =========  =========  =========  =========
-loop T0                                     455        296        555        587
-first pole p1 (Hz)                          922        1023       1010       744
-second pole p2 (MHz)                        3.77       3.38       5.22       3.67
-zero (MHz, left half plane)                 12.3       12.1       19.5       2.8
-beta                                        0.0990     0.0991     0.0990     0.0990
+loop T0                                     455        297        556        588
+first pole p1 (Hz)                          922        1022       1010       744
+second pole p2 (MHz)                        3.77       3.39       5.22       3.68
+zero (MHz, left half plane)                 12.3       12.2       19.5       2.8
+beta                                        0.0991     0.0992     0.0991     0.0991
 feedback capacitance (pF)                   0.400      0.440      0.361      0.440
 slew rate (V/us)                            1.93       1.73       2.21       1.69
-1% settling, model (us)                     1.627      2.278      1.216      1.729
-1% settling, transistors (us)               1.613      2.286      1.198      1.755
-model against transistors (%)               0.9        0.3        1.5        1.5
-0.1% settling, model (us)                   2.42       3.40       1.81       2.60
-0.1% settling, transistors (us)             2.40       3.38       1.74       2.68
-static gain error (%)                       0.221      0.338      0.181      0.172
+1% settling, model (us)                     1.625      2.276      1.215      1.728
+1% settling, transistors (us)               1.611      2.281      1.197      1.754
+model against transistors (%)               0.9        0.2        1.5        1.5
+0.1% settling, model (us)                   2.42       3.39       1.81       2.60
+0.1% settling, transistors (us)             2.40       3.37       1.74       2.68
+static gain error (%)                       0.221      0.338      0.180      0.172
 LSB (mV)                                    0.382      0.482      0.323      0.328
 rounding shift (mV)                         0.365      0.456      0.311      0.314
 decision level v* (mV)                      0.186      0.217      0.174      0.124
 offset before trim, sd (mV)                 2.02       1.93       2.07       2.13
 residual offset, sd (mV)                    0.109      0.136      0.096      0.095
 residual offset, worst (mV)                 0.272      0.270      0.248      0.205
-injection, input-referred (mV)              0.037      0.027      0.059      0.022
+injection, input-referred (mV)              0.037      0.024      0.058      0.022
 sampled noise, estimate (uV rms)            88         98         80         76
 ==========================================  =========  =========  =========  =========
 
-In gain 4 the model is slower than the transistors at every corner, by 1.5 to 11.9% at 1% and 3 to
-23% at 0.1%. At slow_cold the fit placed its second pole more than twenty times above its band, a
-pole and zero that nearly cancel there, so the model leaves both out and runs that corner on one
-pole (design notes, "Far pole in the model's loop fit"). In gain 8 the loop is a single pole for
+In gain 4 the model is slower than the transistors at every corner, by 4.5 to 11.9% at 1% and 7 to
+23% at 0.1%. At slow_cold the second pole and the zero nearly cancel (1.67 and 1.6 MHz), which is
+why the ac bench's damping figure there (3.8) stands apart. A fit that places such a pair more
+than twenty times above its band is run on one pole, because the fit can't place it there (design
+notes, "Far pole in the model's loop fit"), and this run's fits needed no such step. In gain 8 the loop is a single pole for
 longer (the crossover falls with beta, well below the second pole), and the model lies within 1.5%
 of the transistors at 1% and within -3 to +4% at 0.1%. Beta halves, as planned, and the static
 gain error grows 2.1 to 2.2 times, since the gain-8 units also lower A0 a little. The LSB in gain 8
@@ -208,12 +209,12 @@ is 0.77 times that of gain 4, because the tail's extra current raises gm1, and t
 narrows with it. The fit's rms error in log T is 0.017 to 0.039 in both gains. The read gate's
 threshold does not depend on the gain.
 
-The rounding shift is 0.94 to 0.96 LSB and the decision level 0.36 to 0.50 LSB in both gains, so a
-trial keeps its bit while the offset at its code is above -0.44 to -0.60 LSB, close to the half LSB
+The rounding shift is 0.94 to 0.96 LSB and the decision level 0.36 to 0.54 LSB in both gains, so a
+trial keeps its bit while the offset at its code is above -0.42 to -0.60 LSB, close to the half LSB
 at which a search rounds.
 
-Noise terms at tt, in uV rms referred to the input: sampling 36.0, reset 40.7, amplifier 88.4, next
-stage 16.1, in all 105.0 in gain 4, and 36.0, 40.6, 68.3 and 8.0, in all 87.6, in gain 8. The
+Noise terms at tt, in uV rms referred to the input: sampling 36.0, reset 40.7, amplifier 88.3, next
+stage 16.1, in all 104.9 in gain 4, and 36.0, 40.6, 68.2 and 8.0, in all 87.5, in gain 8. The
 amplifier's share is the op-amp's 71 nV/rtHz (at 100 kHz) through the closed loop's bandwidth,
 times the noise gain over the stage's gain (5/4 and 10/8). The reset term takes Cs + Cfa + Cfb.
 Cs's top plate is parked on vcm during the reset rather than joined to inn, so inn holds the reset
@@ -236,7 +237,7 @@ slow       before sd 1.92, after sd 0.146,             before sd 2.02, after sd 
 fast       before sd 2.10, after sd 0.108,             before sd 2.14, after sd 0.120,
            after -0.168 to 0.175                       after worst 0.269
 slow_cold  before sd 1.98, after sd 0.105,             before sd 2.22, after sd 0.124,
-           after -0.180 to 0.177                       after worst 0.254
+           after -0.180 to 0.177                       after worst 0.253
 =========  ==========================================  ==========================================
 
 Ten samples give a standard deviation only to about 25% (the 95% interval spans 0.69 to 1.83 times
@@ -290,9 +291,9 @@ nulling resistor, in the schematic and in the layout that follows it. The sign-o
 the reset loop's phase margin. It also moves the model's zero. On a patched copy, with the op-amp
 redrawn and extracted, ``signoff sim signoff/baytrim.toml ac`` and ``model`` at tt in gain 4
 (2026-12-22) gave the zero at 9.01 MHz in the right half plane instead of 22.2 MHz in the left,
-the model's 1% settling time 0.825 us instead of 0.952 us and the transistors' 0.698 us instead
-of 0.876 us, so the model's error grows from 8.7 to 18.2% and would fail model_agreement too. The
-reset loop's phase margin falls from 71.9 to 38.4 degrees. The figures without the fault are those
+the model's 1% settling time 0.825 us instead of 0.951 us and the transistors' 0.698 us instead
+of 0.875 us, so the model's error grows from 8.7 to 18.2% and would fail model_agreement too. The
+reset loop's phase margin falls from 72.0 to 38.4 degrees. The figures without the fault are those
 of the CI run above. The other corners and gain 8 were not run with the fault outside the
 sign-off.
 
@@ -303,7 +304,7 @@ Tests
 settles to 1% in ln(100) closed-loop time constants and to 0.1% in ln(1000), a slewing step adds
 its slewed part, the gain error of A0 = 1000 and beta = 0.25 is 1/251, a search with the half-LSB
 rounding shift leaves at most half an LSB and one without it truncates to at most one LSB, and the
-decision level of a known wait is as computed by hand. The network's noise gain is 5 and 10 with
+decision level of a known wait matches its closed form. The network's noise gain is 5 and 10 with
 16, 2 and 2 units and the offset factor 1.25 in both gains, a network with unequal halves gives its
 own factors (and swapped halves other ones), and the noise of gain 8 is referred through 8.
 Missing or garbled parameters, a missing kit coefficient, a loop gain with a value that is not

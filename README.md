@@ -59,11 +59,11 @@ Figures of the run of 2026-12-22 (baytrim), to four significant digits. A row wi
 
 | Row | Description | Set by | Limit | tt | slow | fast | slow_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| settle_time (us) | 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 1.186 | 1.798 | 0.8417 | 1.557 | extracted op-amp, DAC and network | met on the schematic |
-| settle_time_stretch (us) | stretch: 0.1% settling time at typical | specification | at most 3 (stretch) | 1.186 |  |  |  | extracted op-amp, DAC and network | met on the schematic (stretch) |
+| settle_time (us) | 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 1.184 | 1.790 | 0.8401 | 1.555 | extracted op-amp, DAC and network | met on the schematic |
+| settle_time_stretch (us) | stretch: 0.1% settling time at typical | specification | at most 3 (stretch) | 1.184 |  |  |  | extracted op-amp, DAC and network | met on the schematic (stretch) |
 | dc_gain (dB) | op-amp open-loop DC gain | specification | at least 66 | 74.04 | 70.06 | 75.84 | 75.84 | extracted op-amp, DAC and network | met on the schematic |
-| stability_amplify (deg) | loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 80.78 | 81.70 | 80.68 | 90.68 | extracted op-amp, DAC and network | met on the schematic |
-| stability_reset (deg) | loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 71.93 | 65.66 | 74.26 | 83.19 | extracted op-amp, DAC and network | met on the schematic |
+| stability_amplify (deg) | loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 80.77 | 81.70 | 80.67 | 90.68 | extracted op-amp, DAC and network | met on the schematic |
+| stability_reset (deg) | loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 72.04 | 65.77 | 74.36 | 83.31 | extracted op-amp, DAC and network | met on the schematic |
 | noise (nV/rtHz) | op-amp input-referred noise density at 100 kHz | specification | at most 120 | 71.00 |  |  |  | extracted op-amp and DAC | met on the schematic |
 | offset_trimmed (mV) | op-amp input offset at the code that the search selects | specification | -0.8 to 0.8 | -0.1976 to 0.2707 | -0.2239 to 0.2232 | -0.1676 to 0.1748 | -0.1800 to 0.1772 | extracted op-amp, DAC and network | met on the schematic |
 | offset_trimmed_stretch (mV) | stretch: residual offset at typical | specification | -0.3 to 0.3 (stretch) | -0.1976 to 0.2707 |  |  |  | extracted op-amp, DAC and network | met on the schematic (stretch) |
@@ -72,31 +72,31 @@ Figures of the run of 2026-12-22 (baytrim), to four significant digits. A row wi
 | done_time (us) | done rises after enable, whole stage on transistors | specification | at most 800 | 585.1 | 585.1 | 585.1 | 585.1 | extracted op-amp, DAC and network | met on the schematic |
 | supply_current (uA) | mean supply current while clocked, bench reference included | specification | at most 20 | 10.60 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
 | stage_gain | output step over input step after self-calibration | specification | 3.96 to 4.04 | 3.990 | 3.987 | 3.990 | 3.992 | extracted op-amp, DAC and network | met on the schematic |
-| stage_offset (mV) | stage offset after self-calibration, referred to the input through the gain of 4 | specification | -1 to 1 | -0.005664 to 0.2852 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
+| stage_offset (mV) | stage offset after self-calibration, referred to the input through the gain of 4 | specification | -1 to 1 | -0.005754 to 0.2851 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
 | startup (us) | every bias current within 5% of its final value after enable | specification | at most 20 | 9.924 | 10.21 | 9.101 | 11.26 | extracted op-amp and DAC | met on the schematic |
-| model_agreement (%) | model 1% settling time against the transistors | specification | at most 15 | 8.684 | 6.057 | 11.88 | 1.478 | model on the extracted op-amp, DAC and network | met on the schematic |
+| model_agreement (%) | model 1% settling time against the transistors | specification | at most 15 | 8.712 | 6.148 | 11.92 | 4.521 | model on the extracted op-amp, DAC and network | met on the schematic |
 | logic_bench | self-checking bench of the search logic around its model | specification | at most 0 | 0.000 |  |  |  | logic | met |
 | logic_reset | outputs unknown after reset in Icarus | specification | at most 0 | 0.000 |  |  |  | logic | met |
 | flow_violations | routing and DRC violations after the stock flow | specification | at most 0 | 0.000 |  |  |  | logic | met |
 | flow_setup (ns) | worst setup slack, slow and fast corners, 5% derate | specification | at least 0 | 97.68 |  |  |  | logic | met |
 | flow_hold (ns) | worst hold slack, slow and fast corners, 5% derate | specification | at least 0 | 0.1673 |  |  |  | logic | met |
-| settle_time_1pct (us) | 1% settling time of the 0.4 V step, for the model's comparison | project | no limit | 0.8758 | 1.292 | 0.6295 | 1.053 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| settle_time_monotonic (us) | 0.1% settling time of the same amplifier tuned for a monotonic step | project | no limit | 1.936 | 2.822 | 1.417 | 2.403 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| settle_reduction | monotonic settling time over minimum settling time | project | no limit | 1.632 | 1.570 | 1.683 | 1.544 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| damping | damping of the amplifying loop's dominant pole pair, 1/(2\|H\|) where the closed loop H = T/(1 + T) of the double-injection loop gain T reaches -90 degrees | project | no limit | 1.302 | 1.394 | 1.276 | 3.763 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| static_gain_error (%) | static gain error of the closed loop, 1/(1 + A0 beta) | project | no limit | 0.1004 | 0.1584 | 0.08168 | 0.08166 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_time_1pct (us) | 1% settling time of the 0.4 V step, for the model's comparison | project | no limit | 0.8745 | 1.289 | 0.6284 | 1.052 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_time_monotonic (us) | 0.1% settling time of the same amplifier tuned for a monotonic step | project | no limit | 1.933 | 2.813 | 1.415 | 2.403 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_reduction | monotonic settling time over minimum settling time | project | no limit | 1.633 | 1.572 | 1.684 | 1.545 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| damping | damping of the amplifying loop's dominant pole pair, 1/(2\|H\|) where the closed loop H = T/(1 + T) of the double-injection loop gain T reaches -90 degrees | project | no limit | 1.302 | 1.393 | 1.276 | 3.769 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| static_gain_error (%) | static gain error of the closed loop, 1/(1 + A0 beta) | project | no limit | 0.1003 | 0.1582 | 0.08160 | 0.08158 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | offset_untrimmed (mV) | op-amp input offset at mid code, before trim | project | no limit | -2.927 to 2.984 | -2.501 to 2.996 | -3.159 to 3.075 | -3.177 to 2.716 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| injection (mV) | stage offset less 1.25 times the op-amp offset at the same code, input-referred | project | no limit | 0.05186 to 0.05831 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| injection (mV) | stage offset less 1.25 times the op-amp offset at the same code, input-referred | project | no limit | 0.05175 to 0.05816 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | supply_current_done (uA) | mean supply current after done, bench reference included | project | no limit | 10.24 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_settle_time_1pct (us) | model: 1% settling time of the 0.4 V step, slewing and then the fitted loop's two poles and zero | project | no limit | 0.9519 | 1.370 | 0.7042 | 1.069 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_gain_error (%) | model: static gain error 1/(1 + A0 beta) | project | no limit | 0.1004 | 0.1584 | 0.08168 | 0.08166 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_settle_time_1pct (us) | model: 1% settling time of the 0.4 V step, slewing and then the fitted loop's two poles and zero | project | no limit | 0.9507 | 1.369 | 0.7034 | 1.099 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_gain_error (%) | model: static gain error 1/(1 + A0 beta) | project | no limit | 0.1003 | 0.1582 | 0.08160 | 0.08158 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | model_offset_spread (mV) | model: standard deviation of the offset before trim, 1000 fixed-seed samples from the kit's Pelgrom coefficients | project | no limit | 2.103 | 2.017 | 2.137 | 2.217 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_residual_spread (mV) | model: standard deviation of the residual offset after the search, same 1000 samples | project | no limit | 0.1444 | 0.1842 | 0.1196 | 0.1239 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_residual_worst (mV) | model: largest residual offset of the 1000 samples | project | no limit | 0.3359 | 0.3751 | 0.2685 | 0.2537 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_residual_spread (mV) | model: standard deviation of the residual offset after the search, same 1000 samples | project | no limit | 0.1444 | 0.1843 | 0.1196 | 0.1239 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_residual_worst (mV) | model: largest residual offset of the 1000 samples | project | no limit | 0.3359 | 0.3751 | 0.2685 | 0.2534 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | model_trim_yield (%) | model: share of the 1000 samples with a residual offset within 0.8 mV | project | no limit | 100.0 | 100.0 | 100.0 | 100.0 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | model_stage_yield (%) | model: share of the 1000 samples with a stage offset within 1.0 mV, injection from the same corner's settle run | project | no limit | 100.0 | 100.0 | 100.0 | 100.0 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| stage_noise_estimate (uV) | estimate from .noise, not a periodic noise analysis: input-referred rms noise of one amplified sample (kT/C terms and the op-amp's density through the closed loop) | project | no limit | 105.0 | 118.0 | 95.99 | 91.24 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| held_drift (mV) | held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level; a quarter of the 0.1% band | project | at most 0.1 | 0.01005 | 0.02897 | 0.001061 | 0.01521 | extracted op-amp, DAC and network | met on the schematic |
+| stage_noise_estimate (uV) | estimate from .noise, not a periodic noise analysis: input-referred rms noise of one amplified sample (kT/C terms and the op-amp's density through the closed loop) | project | no limit | 104.9 | 117.9 | 95.93 | 91.62 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| held_drift (mV) | held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level; a quarter of the 0.1% band | project | at most 0.1 | 0.01005 | 0.01916 | 0.001052 | 0.01524 | extracted op-amp, DAC and network | met on the schematic |
 | saturation_margin (mV) | least vds - vdsat of the devices that must be saturated (op-amp, bias outputs, DAC units and cascodes), 0.7 V out | project | at least 50 | 109.2 | 109.2 | 94.28 | 95.54 | extracted op-amp, DAC and network | met on the schematic |
 | bias_copy_error (mV) | largest difference of an output self-cascode bottom's drain from the input's | project | at most 10 | 5.556 | 6.190 | 5.430 | 2.929 | extracted op-amp, DAC and network | met on the schematic |
 
@@ -104,33 +104,33 @@ Figures of the run of 2026-12-22 (baytrim), to four significant digits. A row wi
 
 | Row | Description | Set by | Limit | tt | slow | fast | slow_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| settle_time_gain8 (us) | gain 8: 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 2.403 | 3.383 | 1.743 | 2.683 | extracted op-amp, DAC and network | met on the schematic |
-| stability_amplify_gain8 (deg) | gain 8: loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 85.41 | 86.12 | 85.31 | 91.98 | extracted op-amp, DAC and network | met on the schematic |
-| stability_reset_gain8 (deg) | gain 8: loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 69.63 | 61.28 | 72.64 | 83.58 | extracted op-amp, DAC and network | met on the schematic |
+| settle_time_gain8 (us) | gain 8: 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 2.403 | 3.370 | 1.741 | 2.680 | extracted op-amp, DAC and network | met on the schematic |
+| stability_amplify_gain8 (deg) | gain 8: loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 85.40 | 86.12 | 85.31 | 91.99 | extracted op-amp, DAC and network | met on the schematic |
+| stability_reset_gain8 (deg) | gain 8: loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 69.77 | 61.43 | 72.77 | 83.74 | extracted op-amp, DAC and network | met on the schematic |
 | stage_gain_gain8 | gain 8: output step over input step after self-calibration | specification | 7.92 to 8.08 | 7.969 | 7.958 | 7.971 | 7.976 | extracted op-amp, DAC and network | met on the schematic |
-| stage_offset_gain8 (mV) | gain 8: stage offset after self-calibration, referred to the input through the gain of 8 | specification | -1 to 1 | 0.02458 to 0.1519 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
-| model_agreement_gain8 (%) | gain 8: model 1% settling time against the transistors | specification | at most 15 | 0.8555 | 0.3214 | 1.539 | 1.473 | model on the extracted op-amp, DAC and network | met on the schematic |
-| held_drift_gain8 (mV) | gain 8: held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level; a quarter of the 0.1% band | project | at most 0.1 | 0.01643 | 0.03702 | 0.01958 | 0.04104 | extracted op-amp, DAC and network | met on the schematic |
+| stage_offset_gain8 (mV) | gain 8: stage offset after self-calibration, referred to the input through the gain of 8 | specification | -1 to 1 | 0.02432 to 0.1517 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
+| model_agreement_gain8 (%) | gain 8: model 1% settling time against the transistors | specification | at most 15 | 0.8557 | 0.2306 | 1.541 | 1.474 | model on the extracted op-amp, DAC and network | met on the schematic |
+| held_drift_gain8 (mV) | gain 8: held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level; a quarter of the 0.1% band | project | at most 0.1 | 0.01628 | 0.05618 | 0.01956 | 0.04073 | extracted op-amp, DAC and network | met on the schematic |
 | saturation_margin_gain8 (mV) | gain 8: least vds - vdsat of the devices that must be saturated, the gain-8 tail copies included, 0.7 V out | project | at least 50 | 109.2 | 130.2 | 94.28 | 95.54 | extracted op-amp, DAC and network | met on the schematic |
 | dc_gain_gain8 (dB) | gain 8: op-amp open-loop DC gain, with the gain-8 tail and load units switched in | project | at least 66 | 73.19 | 69.47 | 74.94 | 75.36 | extracted op-amp, DAC and network | met on the schematic |
 | trim_range_down_gain8 (mV) | gain 8: largest negative input-offset correction of the DAC, from mid code | project | at least 8 | 11.84 | 14.94 | 10.02 | 10.16 | extracted op-amp, DAC and network | met on the schematic |
 | trim_range_up_gain8 (mV) | gain 8: largest positive input-offset correction of the DAC, from mid code | project | at least 8 | 12.22 | 15.41 | 10.34 | 10.49 | extracted op-amp, DAC and network | met on the schematic |
 | supply_current_gain8 (uA) | gain 8: mean supply current while clocked, bench reference included | project | no limit | 12.23 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| injection_gain8 (mV) | gain 8: stage offset less 1.25 times the op-amp offset at the same code, input-referred | project | no limit | 0.04931 to 0.05537 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| static_gain_error_gain8 (%) | gain 8: static gain error of the closed loop, 1/(1 + A0 beta) | project | no limit | 0.2209 | 0.3380 | 0.1806 | 0.1721 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| damping_gain8 | gain 8: damping of the amplifying loop's dominant pole pair, as for gain 4 | project | no limit | 1.897 | 2.059 | 1.861 | 5.927 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| settle_time_1pct_gain8 (us) | gain 8: 1% settling time of the 0.4 V step, for the model's comparison | project | no limit | 1.613 | 2.286 | 1.198 | 1.755 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| settle_time_monotonic_gain8 (us) | gain 8: 0.1% settling time of the same amplifier tuned for a monotonic step | project | no limit | 3.330 | 4.261 | 2.507 | 3.521 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_settle_time_1pct_gain8 (us) | gain 8: model's 1% settling time of the 0.4 V step | project | no limit | 1.627 | 2.278 | 1.216 | 1.729 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| injection_gain8 (mV) | gain 8: stage offset less 1.25 times the op-amp offset at the same code, input-referred | project | no limit | 0.04906 to 0.05513 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| static_gain_error_gain8 (%) | gain 8: static gain error of the closed loop, 1/(1 + A0 beta) | project | no limit | 0.2207 | 0.3376 | 0.1805 | 0.1719 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| damping_gain8 | gain 8: damping of the amplifying loop's dominant pole pair, as for gain 4 | project | no limit | 1.896 | 2.058 | 1.860 | 5.930 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_time_1pct_gain8 (us) | gain 8: 1% settling time of the 0.4 V step, for the model's comparison | project | no limit | 1.611 | 2.281 | 1.197 | 1.754 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_time_monotonic_gain8 (us) | gain 8: 0.1% settling time of the same amplifier tuned for a monotonic step | project | no limit | 3.327 | 4.256 | 2.505 | 3.519 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_settle_time_1pct_gain8 (us) | gain 8: model's 1% settling time of the 0.4 V step | project | no limit | 1.625 | 2.276 | 1.215 | 1.728 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | model_residual_worst_gain8 (mV) | gain 8: model's largest residual offset of the 1000 samples | project | no limit | 0.2717 | 0.2704 | 0.2477 | 0.2054 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | model_stage_yield_gain8 (%) | gain 8: model's share of the 1000 samples with a stage offset within 1.0 mV | project | no limit | 100.0 | 100.0 | 100.0 | 100.0 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| stage_noise_estimate_gain8 (uV) | gain 8: estimate from .noise, not a periodic noise analysis: input-referred rms noise of one amplified sample | project | no limit | 87.57 | 98.10 | 79.88 | 76.48 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| stage_noise_estimate_gain8 (uV) | gain 8: estimate from .noise, not a periodic noise analysis: input-referred rms noise of one amplified sample | project | no limit | 87.51 | 98.03 | 79.83 | 76.43 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 
 <!-- end of the results table -->
 
-Gain 8 settles in 3.38 us at slow, the longest of the eight settling figures, against 4 us. The
+Gain 8 settles in 3.37 us at slow, the longest of the eight settling figures, against 4 us. The
 minimum-settling-time tuning (Cc = 1.1 pF, Rz = 25 kohm) serves both gains. In gain 4 it settles
-1.54 to 1.68 times faster than the same amplifier tuned for a monotonic step (Cc = 1.5 pF), and in
+1.55 to 1.68 times faster than the same amplifier tuned for a monotonic step (Cc = 1.5 pF), and in
 gain 8 the monotonic tuning would take 4.26 us at slow, over the limit. The sweep behind the choice
 is in the compensation notes (`doc/compensation.rst`). g8 switches in three more tail copies and
 the matching load units, so the supply current while clocked is 12.23 uA in gain 8 against
@@ -146,11 +146,11 @@ comparison that can tell the two apart, since ten samples give a standard deviat
 
 The model of errors and noise (`doc/model.rst`) takes its parameters from block runs at each
 corner and in each gain on the same extracted op-amp, DAC and network. Its 1% settling time lies
-within 1.5 to 11.9% of the transistors' in gain 4 and within 0.3 to 1.5% in gain 8 (the
+within 4.5 to 11.9% of the transistors' in gain 4 and within 0.2 to 1.5% in gain 8 (the
 specification allows 15%). Over its thousand fixed-seed mismatch samples the residual offset after
 the search has a standard deviation of 0.120 to 0.184 mV and at most 0.375 mV in gain 4, against
 0.105 to 0.151 mV and at most 0.271 mV over the ten transistor samples a corner. The noise of one
-amplified sample, an estimate from ``.noise``, is 91 to 118 uV rms referred to the input in gain 4
+amplified sample, an estimate from ``.noise``, is 92 to 118 uV rms referred to the input in gain 4
 and 76 to 98 uV in gain 8. The search logic passes its testbench and reset test with no failure and
 no unknown output, and through the stock OpenROAD flow it routes with no violation, with 97.7 ns of
 setup slack and 0.167 ns of hold slack at the worse of the slow and fast corners with a 5% derate
@@ -169,26 +169,26 @@ and the longest settling 3.24 us (both gain 8), and the largest held drift 0.098
 
 ## Run time
 
-Wall time of each bench's runs in the CI run above, eight runs at once on eight cores, from the
+Wall time of each bench's runs in the CI run of the results table, eight runs at once on eight cores, from the
 times of each run's command and log files in the run folder (2026-12-22). A run in gain 8 is a
 separate run of the same bench.
 
 | Bench | Runs in a sign-off | Mean wall time a run | Longest run |
 |---|---|---|---|
-| stage | 14 (one at each corner in each gain, 3 samples at tt in each gain) | 128 s | 140 s |
-| settle (both tunings) | 8 | 95 s | 117 s (slow) |
-| model | 8 | 68 s | 74 s |
-| ac | 8 | 40 s | 56 s |
-| trim | 48 (at each corner 10 samples, one nominal run and one run in gain 8) | 27 s | 38 s |
-| startup | 4 | 4 s | 5 s |
+| stage | 14 (one at each corner in each gain, 3 samples at tt in each gain) | 105 s | 115 s |
+| settle (both tunings) | 8 | 72 s | 80 s |
+| model | 8 | 58 s | 62 s |
+| ac | 8 | 26 s | 35 s |
+| trim | 48 (at each corner 10 samples, one nominal run and one run in gain 8) | 20 s | 23 s |
+| startup | 4 | 3 s | 3 s |
 | noise | 1 | 1 s | 1 s |
-| rtl (no corners) | 1 | 25 s | 25 s |
-| flow (no corners) | 1 | 71 s | 71 s |
+| rtl (no corners) | 1 | 24 s | 24 s |
+| flow (no corners) | 1 | 59 s | 59 s |
 
-The whole of `bash .ci/run` on a fresh clone took 729 s of wall time on eight cores. The four
-configurations run at once. The models configuration's spec check took 637 s and its three planted
-faults 58 s, and each drawn block's configuration 90 s at most (the op-amp's, whose spec check runs
-the ac bench on the extracted op-amp at four corners).
+The whole of `bash .ci/run` on a fresh clone took 577 s of wall time on eight cores. The four
+configurations run at once. The models configuration's spec check took 500 s and its three planted
+faults 57 s, and each drawn block's configuration under a minute. A trial of the same CI earlier
+the same day, before the last change to the netlist reduction, took 729 s.
 
 ## Layout
 
@@ -212,7 +212,7 @@ signoff's extraction and merges the parallel units (`baytrim/reduce.py`). The dr
 sign-off configurations of their own: `signoff/opamp.toml` (DRC, LVS, extraction and the op-amp's
 DC gain from the ac bench), `signoff/trimdac.toml` (the same with the DAC's range from the dac
 bench) and `signoff/network.toml` (the same with the charge ratio of Cs to Cf in gain 4 from the
-ratio bench, 3.994 to 3.996 at the four corners). All three end in SIGNOFF PASS in the run above.
+ratio bench, 3.994 to 3.995 at the four corners). All three end in SIGNOFF PASS in the run above.
 
 ## Running it
 
