@@ -35,16 +35,25 @@ BAND = 1e-3
 # (80 uV, a fifth of the band), which leaves room for the slow droop of the held output.
 MONOTONIC = 2e-4
 
-# bounds of the rows that the tuning must also keep, in both gains
-BOUNDS = [
-    ("settle_us", "max", 4.0),
-    ("pm_amplify_deg", "min", 60.0),
-    ("pm_reset_deg", "min", 45.0),
-    ("drift_mv", "max", 0.1),
-]
+# rows that the tuning must also keep, in both gains
+BOUNDED_ROWS = ("settle_time", "stability_amplify", "stability_reset", "held_drift")
+CONFIG = os.path.join(ROOT, "signoff", "baytrim.toml")
 
 FIELDS = ["cc", "rz", "corner", "gain", "overshoot", "settle_us", "settle_1pct_us", "drift_mv",
           "damping", "pm_amplify_deg", "pm_reset_deg", "error"]
+
+
+def bounds():
+    """(figure, "min" or "max", bound) of each bounded row, from the sign-off's limits and rows."""
+    rows = {}
+    for path in (LIMITS, CONFIG):
+        with open(path, "rb") as handle:
+            rows.update({row["name"]: row for row in tomllib.load(handle).get("spec", [])})
+    found = []
+    for name in BOUNDED_ROWS:
+        figure = rows[name]["figure"].split(".", 1)[1]
+        found += [(figure, kind, rows[name][kind]) for kind in ("min", "max") if kind in rows[name]]
+    return found
 
 
 def corners():
@@ -154,7 +163,7 @@ def value(text):
 def missed(row):
     """The bounds that a point misses, as text."""
     found = []
-    for name, kind, bound in BOUNDS:
+    for name, kind, bound in bounds():
         if (row[name] > bound) if kind == "max" else (row[name] < bound):
             found.append(f"{name} {row[name]:.3g}")
     return found

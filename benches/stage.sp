@@ -43,9 +43,9 @@ xdut vdd 0 iref en g8 vin vcm phi1 phi2 out done baytrim
 xnext out vcm phi1 phi2 vdd 0 nextstage
 rdone done 0 1g
 
-* The figures are read at the ends of phases, where the charge tolerance of the time step does
-* not enter, so it is 0.1 pC rather than 10 fC: the run takes half the time, and at tt the offset
-* moved by 1 uV and the gain by 1e-5 against the default.
+* Charge tolerance 0.1 pC rather than 10 fC, which halves the run. The figures are settled
+* values at the ends of phases, and at tt the offset moved by 1 uV and the gain by 1e-5
+* against the default.
 .option chgtol=1e-13
 
 .control

@@ -17,7 +17,7 @@ xs8 tail g8b tail8 vdd sg13_lv_pmos w=1u l=0.13u
 * Four units of 1.25u a side, as drawn, so that the narrow devices' threshold is simulated.
 * The small area keeps the gate current into inn, which drifts the held output, low.
 * L=1.5u raises vsg, and with it the tail, for the pair's saturation margin at sf,
-* 1.08 V, 125 C (61 mV; 45 mV at L=1u). Wells on the common source.
+* 1.08 V, 125 C (59 mV extracted; 45 mV at L=1u). Wells on the common source.
 xm1 trima inn tail tail sg13_lv_pmos w=1.25u l=1.5u ng=1 m=4
 xm2 trimb inp tail tail sg13_lv_pmos w=1.25u l=1.5u ng=1 m=4
 
