@@ -175,20 +175,21 @@ separate run of the same bench.
 
 | Bench | Runs in a sign-off | Mean wall time a run | Longest run |
 |---|---|---|---|
-| stage | 14 (one at each corner in each gain, 3 samples at tt in each gain) | 105 s | 115 s |
-| settle (both tunings) | 8 | 72 s | 80 s |
-| model | 8 | 58 s | 62 s |
-| ac | 8 | 26 s | 35 s |
-| trim | 48 (at each corner 10 samples, one nominal run and one run in gain 8) | 20 s | 23 s |
+| stage | 14 (one at each corner in each gain, 3 samples at tt in each gain) | 110 s | 119 s |
+| settle (both tunings) | 8 | 80 s | 95 s |
+| model | 8 | 59 s | 63 s |
+| ac | 8 | 30 s | 42 s |
+| trim | 48 (at each corner 10 samples, one nominal run and one run in gain 8) | 23 s | 30 s |
 | startup | 4 | 3 s | 3 s |
 | noise | 1 | 1 s | 1 s |
-| rtl (no corners) | 1 | 24 s | 24 s |
-| flow (no corners) | 1 | 59 s | 59 s |
+| rtl (no corners) | 1 | 26 s | 26 s |
+| flow (no corners) | 1 | 61 s | 61 s |
 
-The whole of `bash .ci/run` on a fresh clone took 577 s of wall time on eight cores. The four
-configurations run at once. The models configuration's spec check took 500 s and its three planted
-faults 57 s, and each drawn block's configuration under a minute. A trial of the same CI earlier
-the same day, before the last change to the netlist reduction, took 729 s.
+The whole of `bash .ci/run` on a fresh clone took 613 s of wall time on eight cores. The four
+configurations run at once. The models configuration's spec check took 540 s and its three planted
+faults 48 s, and each drawn block's configuration about a minute at most. Two earlier runs of the
+same CI that day took 729 s (before the last change to the netlist reduction) and 577 s, and the
+last gave the same figures as this one.
 
 ## Layout
 
