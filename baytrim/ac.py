@@ -14,11 +14,11 @@ DECK = ROOT / "benches" / "ac.sp"
 # Devices that must be saturated, as (label, instance in the deck, subcircuit, drain, gate, source).
 # They are found by their nets, so that every unit of an extracted device is probed too.
 SATURATED = [
-    ("m1", "xamp1", "opamp", "trima", "inn", "tail"),
-    ("m2", "xamp1", "opamp", "trimb", "inp", "tail"),
-    ("m4", "xamp1", "opamp", "trimb", "trima", "mb"),
+    ("m1", "xamp1", "opamp", "trima", "ga", "tail"),
+    ("m2", "xamp1", "opamp", "trimb", "gb", "tail"),
+    ("m4", "xamp1", "opamp", "trimb", "gl", "mb"),
     ("m5", "xamp1", "opamp", "tail", "vbp", "vdd"),
-    ("m6", "xamp1", "opamp", "out", "trimb", "m6"),
+    ("m6", "xamp1", "opamp", "out", "g6", "m6"),
     ("m7", "xamp1", "opamp", "out", "vbp", "vdd"),
     ("nopc", "xbias1", "bias", "vbp", "vbn", "nbp"),
     ("nocc", "xbias1", "bias", "vbpc", "vbn", "nbc"),
@@ -30,7 +30,7 @@ SATURATED = [
 # switched in by gain 8 only; in gain 4 they carry no current
 SATURATED_GAIN8 = [
     ("m5g8", "xamp1", "opamp", "tail8", "vbp", "vdd"),
-    ("m4g8", "xamp1", "opamp", "d4g", "trima", "m4g"),
+    ("m4g8", "xamp1", "opamp", "d4g", "gl", "m4g"),
 ]
 
 

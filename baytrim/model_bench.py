@@ -41,18 +41,18 @@ STAGE_BOUND_MV = 1.0
 # Devices whose mismatch sets the offset, with the ac bench's op-amp instance:
 # (label, subcircuit, drain, gate, source).
 MATCHED = [
-    ("m3", "opamp", "trima", "trima", "ma"),
-    ("m3b", "opamp", "ma", "trima", "vss"),
-    ("m4b", "opamp", "mb", "trima", "vss"),
+    ("m3", "opamp", "trima", "gl", "ma"),
+    ("m3b", "opamp", "ma", "gl", "vss"),
+    ("m4b", "opamp", "mb", "gl", "vss"),
     ("round", "trimdac", "sr", "vbpd", "vdd"),
 ]
 
 # the load unit that g8 adds to each side, top on its switch and bottom
 MATCHED_GAIN8 = [
-    ("m3g", "opamp", "d3g", "trima", "m3g"),
-    ("m3gb", "opamp", "m3g", "trima", "vss"),
-    ("m4g", "opamp", "d4g", "trima", "m4g"),
-    ("m4gb", "opamp", "m4g", "trima", "vss"),
+    ("m3g", "opamp", "d3g", "gl", "m3g"),
+    ("m3gb", "opamp", "m3g", "gl", "vss"),
+    ("m4g", "opamp", "d4g", "gl", "m4g"),
+    ("m4gb", "opamp", "m4g", "gl", "vss"),
 ]
 
 # self-cascode stacks of the load, (bottom, top), diode side first
@@ -177,7 +177,7 @@ ven en 0 {{vdd}}
 vvcm vcms 0 {VCM}
 rvcm vcms inp 2k
 xbias vdd 0 iref en vbp vbpc vbpd bias
-xamp vdd 0 inp out out vbp trima trimb {g8} {g8b} opamp
+xamp vdd 0 inp out out vbp trima trimb {g8} {g8b} vdd 0 opamp
 xdac vdd 0 vbpd vbpc d0 d1 d2 d3 d4 d5 dcal trima trimb trimdac
 {forced}
 vcal dcal 0 {{cal*vdd}}
@@ -286,7 +286,7 @@ def noise_deck(header, netlist, setting):
     """benches/noise.sp on the sign-off's netlist, its op-amp's g8 and g8b pins tied for the gain setting."""
     text = bench_deck(NOISE_DECK, header, netlist)[0]
     pins = "hi lo" if setting == 8 else "lo hi"
-    text, found = re.subn(r"(?m)^(xamp\s.*\strima trimb) lo hi (opamp)$", rf"\1 {pins} \2", text)
+    text, found = re.subn(r"(?m)^(xamp\s.*\strima trimb) lo hi (hi lo opamp)$", rf"\1 {pins} \2", text)
     if found != 1:
         raise SimulationError(f"{NOISE_DECK} has {found} op-amps with g8 and g8b on lo and hi, not one")
     return text

@@ -72,14 +72,14 @@ def circuit(offset_mv):
     """
     # A test offset goes in series with the non-inverting input; without one the input is a plain wire.
     if offset_mv:
-        amplifier = f"xamp vdd 0 inpa inn out vbp trima trimb g8 g8b opamp\nvoffset inpa inp {offset_mv * 1e-3:.6g}"
+        amplifier = f"xamp vdd 0 inpa inn out vbp trima trimb g8 g8b cha chb opamp\nvoffset inpa inp {offset_mv * 1e-3:.6g}"
     else:
-        amplifier = "xamp vdd 0 inp inn out vbp trima trimb g8 g8b opamp"
+        amplifier = "xamp vdd 0 inp inn out vbp trima trimb g8 g8b cha chb opamp"
     return f"""xbias vdd 0 iref en vbp vbpc vbpd bias
 {amplifier}
 xdac vdd 0 vbpd vbpc d0 d1 d2 d3 d4 d5 dcal trima trimb trimdac
-xphases vdd 0 phi1 phi2 dcal dzero g8 sample sampleb hold holdb park parkb join joinb
-+ resetn resetp tie fbout fboutb fbvcm fbvcmb g8b phases
+xphases vdd 0 phi1 phi2 dcal dzero g8 dchs sample sampleb hold holdb park parkb join joinb
++ resetn resetp tie fbout fboutb fbvcm fbvcmb g8b cha chb phases
 xnet vdd 0 vin vcm inp inn out sample sampleb hold holdb park parkb join joinb
 + resetn resetp tie fbout fboutb fbvcm fbvcmb network
 xread vdd 0 out dcal comp readgate
@@ -131,7 +131,7 @@ def search_deck(header, netlist, vdd, offset_mv, stop_us, setting):
 .param vcmv=0.3 period=10u
 
 {circuit(offset_mv)}
-xsar vdd 0 clock en comp d0 d1 d2 d3 d4 d5 dcal dzero done sarlogic
+xsar vdd 0 clock en comp 0 d0 d1 d2 d3 d4 d5 dcal dzero done dchs sarlogic
 {sources(True, setting)}
 rdone done 0 1g
 
@@ -175,6 +175,7 @@ def dc_deck(header, netlist, code, offset_mv, setting):
 {forced}
 vcal dcal 0 0
 vzero dzero 0 0
+vchs dchs 0 0
 {sources(False, setting)}
 
 .control

@@ -12,6 +12,9 @@ baytrim op-amp open-loop gain and loop stability in both phases
 * gain setting, 4 or 8
 .param gain=4
 
+* chopper state, 0 (state A) or 1 (state B), held
+.param chop=0
+
 * supply, common mode, mid code with cal low
 vsupply vdd 0 {vdd}
 vvcm vcm 0 0.3
@@ -19,6 +22,7 @@ ven en 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
 vg8 g8 0 {vdd*(gain - 4)/4}
+vchs chs 0 {vdd*chop}
 
 * Each copy has its own bias block, so the signal injected into one copy can't reach
 * another through the shared gate lines.
@@ -28,10 +32,10 @@ vg8 g8 0 {vdd*(gain - 4)/4}
 * frequency the op-amp runs open loop, driven on inn, with its amplifying-phase load.
 iref1 vdd iref1 1u
 xbias1 vdd 0 iref1 en vbp1 vbpc1 vbpd1 bias
-xamp1 vdd 0 inp1 inn1 out1 vbp1 tra1 trb1 g8 g8b1 opamp
+xamp1 vdd 0 inp1 inn1 out1 vbp1 tra1 trb1 g8 g8b1 cha1 chb1 opamp
 xdac1 vdd 0 vbpd1 vbpc1 lo lo lo lo lo hi lo tra1 trb1 trimdac
-xphases1 vdd 0 lo hi lo lo g8 sample1 sampleb1 hold1 holdb1 park1 parkb1 join1 joinb1
-+ resetn1 resetp1 tie1 fbout1 fboutb1 fbvcm1 fbvcmb1 g8b1 phases
+xphases1 vdd 0 lo hi lo lo g8 chs sample1 sampleb1 hold1 holdb1 park1 parkb1 join1 joinb1
++ resetn1 resetp1 tie1 fbout1 fboutb1 fbvcm1 fbvcmb1 g8b1 cha1 chb1 phases
 xnet1 vdd 0 vcm vcm inp1 innx out1 sample1 sampleb1 hold1 holdb1 park1 parkb1 join1 joinb1
 + resetn1 resetp1 tie1 fbout1 fboutb1 fbvcm1 fbvcmb1 network
 xload1 out1 vcm lo hi vdd 0 nextstage
@@ -45,10 +49,10 @@ efb1 fb1 0 vol='v(out1) - 0.4'
 * one at a time, hold for any ratio of the impedances on the two sides.
 iref2 vdd iref2 1u
 xbias2 vdd 0 iref2 en vbp2 vbpc2 vbpd2 bias
-xamp2 vdd 0 inp2 inn2 out2 vbp2 tra2 trb2 g8 g8b2 opamp
+xamp2 vdd 0 inp2 inn2 out2 vbp2 tra2 trb2 g8 g8b2 cha2 chb2 opamp
 xdac2 vdd 0 vbpd2 vbpc2 lo lo lo lo lo hi lo tra2 trb2 trimdac
-xphases2 vdd 0 lo hi lo lo g8 sample2 sampleb2 hold2 holdb2 park2 parkb2 join2 joinb2
-+ resetn2 resetp2 tie2 fbout2 fboutb2 fbvcm2 fbvcmb2 g8b2 phases
+xphases2 vdd 0 lo hi lo lo g8 chs sample2 sampleb2 hold2 holdb2 park2 parkb2 join2 joinb2
++ resetn2 resetp2 tie2 fbout2 fboutb2 fbvcm2 fbvcmb2 g8b2 cha2 chb2 phases
 xnet2 vdd 0 vcm vcm inp2 sum2 out2 sample2 sampleb2 hold2 holdb2 park2 parkb2 join2 joinb2
 + resetn2 resetp2 tie2 fbout2 fboutb2 fbvcm2 fbvcmb2 network
 xload2 out2 vcm lo hi vdd 0 nextstage
@@ -60,10 +64,10 @@ efb2 fb2 0 vol='v(out2) - 0.4'
 * reset loop, unity gain through the network's closed switch
 iref3 vdd iref3 1u
 xbias3 vdd 0 iref3 en vbp3 vbpc3 vbpd3 bias
-xamp3 vdd 0 inp3 inn3 out3 vbp3 tra3 trb3 g8 g8b3 opamp
+xamp3 vdd 0 inp3 inn3 out3 vbp3 tra3 trb3 g8 g8b3 cha3 chb3 opamp
 xdac3 vdd 0 vbpd3 vbpc3 lo lo lo lo lo hi lo tra3 trb3 trimdac
-xphases3 vdd 0 hi lo lo lo g8 sample3 sampleb3 hold3 holdb3 park3 parkb3 join3 joinb3
-+ resetn3 resetp3 tie3 fbout3 fboutb3 fbvcm3 fbvcmb3 g8b3 phases
+xphases3 vdd 0 hi lo lo lo g8 chs sample3 sampleb3 hold3 holdb3 park3 parkb3 join3 joinb3
++ resetn3 resetp3 tie3 fbout3 fboutb3 fbvcm3 fbvcmb3 g8b3 cha3 chb3 phases
 xnet3 vdd 0 vcm vcm inp3 sum3 out3 sample3 sampleb3 hold3 holdb3 park3 parkb3 join3 joinb3
 + resetn3 resetp3 tie3 fbout3 fboutb3 fbvcm3 fbvcmb3 network
 * the next stage resets its capacitor to vcm while this one resets

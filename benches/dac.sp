@@ -23,7 +23,7 @@ vforce5 d5 0 {c5*vdd}
 vcal dcal 0 0
 
 * op-amp in unity gain
-xamp vdd 0 inp out out vbp trima trimb 0 vdd opamp
+xamp vdd 0 inp out out vbp trima trimb 0 vdd vdd 0 opamp
 xdac vdd 0 vbpd vbpc d0 d1 d2 d3 d4 d5 dcal trima trimb trimdac
 
 .control

@@ -17,7 +17,7 @@ vlo lo 0 0
 * open loop at 0.7 V out, as in the ac bench
 * The servo holds the output through a huge inductor and the 1 F capacitor grounds
 * the drive for noise, so the op-amp runs open loop from 1 Hz up.
-xamp vdd 0 vcm inn out vbp trima trimb lo hi opamp
+xamp vdd 0 vcm inn out vbp trima trimb lo hi hi lo opamp
 xdac vdd 0 vbpd vbpc lo lo lo lo lo hi lo trima trimb trimdac
 vdrive inn innx dc 0 ac 1
 lservo innx fb 1e12

@@ -13,6 +13,9 @@ baytrim stage settling: 0.4 V output steps at mid code
 .param gain=4
 .param step={0.4/gain}
 
+* chopper state, 0 (state A) or 1 (state B), held
+.param chop=0
+
 * supply, reference and common mode
 vsupply vdd 0 {vdd}
 iref vdd iref 1u
@@ -43,13 +46,14 @@ rphi1 phi1s phi1 2k
 vhi hi 0 {vdd}
 vlo lo 0 0
 vg8 g8 0 {vdd*(gain - 4)/4}
+vchs chs 0 {vdd*chop}
 
 * the stage
 xbias vdd 0 iref en vbp vbpc vbpd bias
-xamp vdd 0 inp inn out vbp trima trimb g8 g8b opamp
+xamp vdd 0 inp inn out vbp trima trimb g8 g8b cha chb opamp
 xdac vdd 0 vbpd vbpc lo lo lo lo lo hi lo trima trimb trimdac
-xphases vdd 0 phi1 phi2 lo lo g8 sample sampleb hold holdb park parkb join joinb
-+ resetn resetp tie fbout fboutb fbvcm fbvcmb g8b phases
+xphases vdd 0 phi1 phi2 lo lo g8 chs sample sampleb hold holdb park parkb join joinb
++ resetn resetp tie fbout fboutb fbvcm fbvcmb g8b cha chb phases
 xnet vdd 0 vin vcm inp inn out sample sampleb hold holdb park parkb join joinb
 + resetn resetp tie fbout fboutb fbvcm fbvcmb network
 

@@ -12,6 +12,10 @@ baytrim whole stage: enable, self-calibration, done, then amplification
 .param step={0.4/gain}
 vg8 g8 0 {vdd*(gain - 4)/4}
 
+* chop pin, sampled by the logic when en rises
+.param chop=0
+vchop chop 0 {vdd*chop}
+
 * supply and bench reference
 vsupply vdd 0 {vdd}
 iref vdd iref 1u
@@ -37,11 +41,12 @@ rphi2 phi2s phi2 2k
 vphi1 phi1s 0 pwl(0 {vdd} 5n 0 5.1u 0 5.105u {vdd} 9.9u {vdd} 9.905u 0 10.005u 0) r=5n
 rphi1 phi1s phi1 2k
 
-xdut vdd 0 iref en g8 vin vcm phi1 phi2 out done baytrim
+xdut vdd 0 iref en g8 chop vin vcm phi1 phi2 out done chs baytrim
 
 * next stage: 1 pF sampled on phi2, reset to vcm on phi1
 xnext out vcm phi1 phi2 vdd 0 nextstage
 rdone done 0 1g
+rchs chs 0 1g
 
 * Charge tolerance 0.1 pC rather than 10 fC, which halves the run. The figures are settled
 * values at the ends of phases, and at tt the offset moved by 1 uV and the gain by 1e-5

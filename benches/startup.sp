@@ -25,7 +25,7 @@ vlo lo 0 0
 * blocks
 * The op-amp runs in unity gain into its amplifying-phase load.
 xbias vddbias 0 iref en vbp vbpc vbpd bias
-xamp vddamp 0 vcm out out vbp trima trimb lo hi opamp
+xamp vddamp 0 vcm out out vbp trima trimb lo hi hi lo opamp
 xdac vdddac 0 vbpd vbpc lo lo lo lo lo hi lo trima trimb trimdac
 xcl out 0 cap_cmim w=28.9u l=28.9u
 

@@ -1,4 +1,4 @@
-* baytrim: self-trimming switched-capacitor stage, gain 4 or 8
+* baytrim: self-trimming switched-capacitor stage, gain 4 or 8, chopped input
 .include bias.spice
 .include opamp.spice
 .include trimdac.spice
@@ -7,16 +7,16 @@
 .include readgate.spice
 .include sar.spice
 
-.subckt baytrim vdd vss iref en g8 vin vcm phi1 phi2 out done
+.subckt baytrim vdd vss iref en g8 chop vin vcm phi1 phi2 out done chs
 xbias vdd vss iref en vbp vbpc vbpd bias
-xamp vdd vss inp inn out vbp trima trimb g8 g8b opamp
+xamp vdd vss inp inn out vbp trima trimb g8 g8b cha chb opamp
 xdac vdd vss vbpd vbpc code0 code1 code2 code3 code4 code5 cal trima trimb trimdac
-xphases vdd vss phi1 phi2 cal zero g8 sample sampleb hold holdb park parkb join joinb
-+ resetn resetp tie fbout fboutb fbvcm fbvcmb g8b phases
+xphases vdd vss phi1 phi2 cal zero g8 chs sample sampleb hold holdb park parkb join joinb
++ resetn resetp tie fbout fboutb fbvcm fbvcmb g8b cha chb phases
 xnet vdd vss vin vcm inp inn out sample sampleb hold holdb park parkb join joinb
 + resetn resetp tie fbout fboutb fbvcm fbvcmb network
 xread vdd vss out cal comp readgate
-xsar vdd vss phi1 en comp code0 code1 code2 code3 code4 code5 cal zero done sarlogic
+xsar vdd vss phi1 en comp chop code0 code1 code2 code3 code4 code5 cal zero done chs sarlogic
 
 * routing between blocks, estimated
 xwinn inn vss cparasitic c=3f

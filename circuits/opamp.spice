@@ -1,6 +1,6 @@
 * opamp: two-stage Miller amplifier, PMOS input pair
 * Junction areas are left at zero, so the kit's MOS subcircuit computes as, ad, ps and pd.
-.subckt opamp vdd vss inp inn out vbp trima trimb g8 g8b cc=1.1p rz=25k
+.subckt opamp vdd vss inp inn out vbp trima trimb g8 g8b cha chb cc=1.1p rz=25k
 
 * tail, 3.3 uA
 * Six copies of the bias reference device. W/L=2 at 0.55 uA each keeps vdsat low,
@@ -18,8 +18,16 @@ xs8 tail g8b tail8 vdd sg13_lv_pmos w=1u l=0.13u
 * The small area keeps the gate current into inn, which drifts the held output, low.
 * L=1.5u raises vsg, and with it the tail, for the pair's saturation margin at sf,
 * 1.08 V, 125 C (59 mV extracted; 45 mV at L=1u). Wells on the common source.
-xm1 trima inn tail tail sg13_lv_pmos w=1.25u l=1.5u ng=1 m=4
-xm2 trimb inp tail tail sg13_lv_pmos w=1.25u l=1.5u ng=1 m=4
+xm1 trima ga tail tail sg13_lv_pmos w=1.25u l=1.5u ng=1 m=4
+xm2 trimb gb tail tail sg13_lv_pmos w=1.25u l=1.5u ng=1 m=4
+
+* input chopper
+* State A (cha high): inn on M1, inp on M2; state B (chb high): swapped. NMOS only,
+* because inn floats while the stage amplifies and a PMOS half would leak from its well.
+xcia ga cha inn vss sg13_lv_nmos w=0.3u l=0.13u
+xcib gb cha inp vss sg13_lv_nmos w=0.3u l=0.13u
+xcja ga chb inp vss sg13_lv_nmos w=0.3u l=0.13u
+xcjb gb chb inn vss sg13_lv_nmos w=0.3u l=0.13u
 
 * mirror load
 * Self-cascode pairs with one gate, because a stacked cascode has no room under the
@@ -27,28 +35,39 @@ xm2 trimb inp tail tail sg13_lv_pmos w=1.25u l=1.5u ng=1 m=4
 * both bottoms carry the same current at the same drain voltage. The top device
 * (W/L=1) is the one that must stay saturated: W/L=1 rather than 2 gives it the
 * gate drive for 50 mV of margin at ff, 125 C. Two units a device, as drawn.
-xm3b ma trima vss vss sg13_lv_nmos w=0.5u l=2u m=2
-xm3 trima trima ma vss sg13_lv_nmos w=1u l=2u m=2
-xm4b mb trima vss vss sg13_lv_nmos w=0.5u l=2u m=2
-xm4 trimb trima mb vss sg13_lv_nmos w=1u l=2u m=2
+xm3b ma gl vss vss sg13_lv_nmos w=0.5u l=2u m=2
+xm3 trima gl ma vss sg13_lv_nmos w=1u l=2u m=2
+xm4b mb gl vss vss sg13_lv_nmos w=0.5u l=2u m=2
+xm4 trimb gl mb vss sg13_lv_nmos w=1u l=2u m=2
 
 * gain-8 load
 * One unit more a side, switched in on its drain, so the load keeps its current density,
 * and with it its gate voltage and the pair's headroom, at the tail's 1.5 times current.
 * Off, each unit pulls its own drain to vss.
-xm3gb m3g trima vss vss sg13_lv_nmos w=0.5u l=2u
-xm3g d3g trima m3g vss sg13_lv_nmos w=1u l=2u
+xm3gb m3g gl vss vss sg13_lv_nmos w=0.5u l=2u
+xm3g d3g gl m3g vss sg13_lv_nmos w=1u l=2u
 xs3g trima g8 d3g vss sg13_lv_nmos w=1u l=0.13u
-xm4gb m4g trima vss vss sg13_lv_nmos w=0.5u l=2u
-xm4g d4g trima m4g vss sg13_lv_nmos w=1u l=2u
+xm4gb m4g gl vss vss sg13_lv_nmos w=0.5u l=2u
+xm4g d4g gl m4g vss sg13_lv_nmos w=1u l=2u
 xs4g trimb g8 d4g vss sg13_lv_nmos w=1u l=0.13u
+
+* mirror gate line
+* The load's gates follow node a in state A and node b in state B, so the diode moves
+* with the input pair. No DC current flows through these switches.
+xcga gl cha trima vss sg13_lv_nmos w=1u l=0.13u
+xcgb gl chb trimb vss sg13_lv_nmos w=1u l=0.13u
+
+* output tap
+* The second stage's gate and Rz on node b in state A and on node a in state B.
+xcta g6 cha trimb vss sg13_lv_nmos w=2u l=0.13u
+xctb g6 chb trima vss sg13_lv_nmos w=2u l=0.13u
 
 * second stage, 5 uA
 * The load's self-cascode at 2.2 times its W/L, so trimb sits at trima with the DAC at
 * mid code. The top device is 4 um long for the second stage's gain; the bottom stays
 * at 2 um to keep the gate capacitance on trimb, which sets the reset-phase margin, small.
-xm6b m6 trimb vss vss sg13_lv_nmos w=2.2u l=2u
-xm6 out trimb m6 vss sg13_lv_nmos w=8.8u l=4u
+xm6b m6 g6 vss vss sg13_lv_nmos w=2.2u l=2u
+xm6 out g6 m6 vss sg13_lv_nmos w=8.8u l=4u
 * One long device, no cascode: it has 0.38 V at slow with the output at 0.7 V.
 xm7 out vbp vdd vdd sg13_lv_pmos w=6u l=3u m=9
 
@@ -61,6 +80,6 @@ xm7 out vbp vdd vdd sg13_lv_pmos w=6u l=3u m=9
 * substrate capacitance off the high-impedance node. Rz is folded into four legs, and
 * the kit's model adds 2w/1.85 + ps (1.2676 um) for each of the three bends, so the
 * legs are sized for rz/260 squares in all.
-xrz trimb zc vss rppd w=1u l={(rz/260 - 3*1.2676)/4*1u} b=3
+xrz g6 zc vss rppd w=1u l={(rz/260 - 3*1.2676)/4*1u} b=3
 xcc zc out cap_cmim w={sqrt(cc/1.5e-15)*1u} l={sqrt(cc/1.5e-15)*1u}
 .ends

@@ -1,7 +1,7 @@
-* phases: switch drives of the gain network from phi1, phi2, cal, zero and g8
+* phases: switch drives of the gain network and the op-amp's chopper
 * Junction areas are left at zero, so the kit's MOS subcircuit computes as, ad, ps and pd.
-.subckt phases vdd vss phi1 phi2 cal zero g8 sample sampleb hold holdb park parkb join joinb
-+ resetn resetp tie fbout fboutb fbvcm fbvcmb g8b
+.subckt phases vdd vss phi1 phi2 cal zero g8 chs sample sampleb hold holdb park parkb join joinb
++ resetn resetp tie fbout fboutb fbvcm fbvcmb g8b cha chb
 
 * clock and mode inputs
 xinvp1 p1b phi1 vdd vss sg13g2_inv_1
@@ -54,6 +54,12 @@ xgfboutb fboutb fbout vdd vss sg13g2_inv_1
 xgfbvcm fbvcm g8b p2b cal vdd vss sg13g2_nor3_1
 xgfbvcmb fbvcmb fbvcm vdd vss sg13g2_inv_1
 
+* chopper state
+* chs low is state A. Both drives come through two gates from chs, so they change together.
+xinvchs chsb chs vdd vss sg13g2_inv_1
+xgcha cha chsb vdd vss sg13g2_buf_1
+xgchb chb chsb vdd vss sg13g2_inv_1
+
 * wire loads to the network's switches, estimated for a block placed beside the array
 xwsample sample vss cparasitic c=3f
 xwsampleb sampleb vss cparasitic c=3f
@@ -71,4 +77,6 @@ xwfboutb fboutb vss cparasitic c=3f
 xwfbvcm fbvcm vss cparasitic c=3f
 xwfbvcmb fbvcmb vss cparasitic c=3f
 xwg8b g8b vss cparasitic c=5f
+xwcha cha vss cparasitic c=3f
+xwchb chb vss cparasitic c=3f
 .ends

@@ -3,6 +3,8 @@
 // the bias, then runs six trials from the MSB. Every trial sets its bit, holds
 // zero high for one period, waits K periods and keeps the bit if comp is low.
 // After the last trial cal falls and done rises, and the code is held until en falls.
+// chop is sampled when en rises. With it high, the chopper state chs toggles on every
+// clk rise after done; it is low (state A) from en until done, and while chop was low.
 
 `timescale 1ns / 1ps
 
@@ -13,10 +15,12 @@ module sar #(
     input  logic       clk,
     input  logic       en,
     input  logic       comp,
+    input  logic       chop,
     output logic [5:0] code,
     output logic       cal,
     output logic       zero,
-    output logic       done
+    output logic       done,
+    output logic       chs
 );
 
     localparam int Longest = (W > K) ? W : K;
@@ -35,6 +39,8 @@ module sar #(
     logic [5:0] code_reg;
     logic zero_reg;
     logic risen;
+    logic chop_held;
+    logic chs_reg;
 
     // Only a clean 0 means the output rose. An x or z on comp falls to the
     // default branch and clears the bit, so no unknown is ever stored.
@@ -90,10 +96,24 @@ module sar #(
         end
     end
 
+    // chop is taken once an enable, so a change while en is high waits for the next one
+    always_ff @(posedge en) begin
+        chop_held <= chop;
+    end
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            chs_reg <= 1'b0;
+        end else if (state == Hold && chop_held) begin
+            chs_reg <= ~chs_reg;
+        end
+    end
+
     // Gating by en keeps the outputs defined before the first clock edge.
     assign code = en ? code_reg : MidCode;
     assign zero = en & zero_reg;
     assign done = en & (state == Hold);
     assign cal  = en & (state != Hold);
+    assign chs  = en & chs_reg;
 
 endmodule
