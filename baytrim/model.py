@@ -31,34 +31,61 @@ def positive(name, value):
 
 @dataclass(frozen=True)
 class Loop:
-    """T(s) = t0 (1 + s/zero) / ((1 + s/p1) (1 + s/p2)), with p1, p2 and zero in rad/s.
+    """T(s) = t0 (1 + s/zero) / ((1 + s/p1) (1 + s/p2)) (1 + s/doublet_zero) / (1 + s/doublet_pole).
 
-    A negative zero lies in the right half plane, and zero = inf means none.
+    Poles and zeros are in rad/s. A negative zero lies in the right half plane, and inf means
+    none. The doublet is the pole and zero of the bias line vbp near the crossover: the output
+    swing reaches vbp through the second-stage source's gate-drain capacitance, and vbp answers
+    with the bias block's conductance over the gate capacitance of every copy on it.
     """
     t0: float
     p1: float
     p2: float
     zero: float = math.inf
+    doublet_pole: float = math.inf
+    doublet_zero: float = math.inf
 
     def __call__(self, s):
-        return self.t0 * (1 + s / self.zero) / ((1 + s / self.p1) * (1 + s / self.p2))
+        return (self.t0 * (1 + s / self.zero) / ((1 + s / self.p1) * (1 + s / self.p2))
+                * (1 + s / self.doublet_zero) / (1 + s / self.doublet_pole))
 
     def numerator(self):
-        return np.array([self.t0 / self.zero, self.t0])
+        return np.polymul([self.t0 / self.zero, self.t0], [1 / self.doublet_zero, 1])
 
     def denominator(self):
-        return np.polymul([1 / self.p1, 1], [1 / self.p2, 1])
+        return np.polymul(np.polymul([1 / self.p1, 1], [1 / self.p2, 1]), [1 / self.doublet_pole, 1])
 
 
 # a fitted second pole this far above the fitted band is no pole of the band
 OUT_OF_BAND = 20
 
+# The doublet is looked for from this far below the crossover, and kept only where both of
+# its frequencies lie between that and the top of the band.
+DOUBLET_BELOW = 100
+
+
+def levenberg_marquardt(residual, x, iterations=300):
+    """Least squares of residual(x) from a start, with numerical derivatives."""
+    damping = 1e-2
+    for _ in range(iterations):
+        r = residual(x)
+        jacobian = np.array([(residual(x + d) - r) / 1e-7 for d in np.eye(len(x)) * 1e-7]).T
+        normal, gradient = jacobian.T @ jacobian, jacobian.T @ r
+        step = np.linalg.lstsq(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient, rcond=None)[0]
+        if np.sum(residual(x + step) ** 2) < np.sum(r ** 2):
+            x, damping = x + step, max(damping / 3, 1e-9)
+        else:
+            damping *= 5
+    return x
+
 
 def fit_loop(frequency, loop, top):
-    """The two-pole, one-zero loop closest to a measured loop gain, from 10 Hz to top (Hz).
+    """The loop model closest to a measured loop gain from 10 Hz to top (Hz), and its rms log error.
 
     The fit minimises the complex log error, so magnitude and phase weigh alike at every
-    frequency. Levenberg-Marquardt on (log t0, log 1/p1, log 1/p2, wc/zero).
+    frequency. Two poles and a zero are fitted first. What they leave is searched for the
+    bias line's doublet, which shows as a dip in the phase of the measured loop over the
+    fitted one near the crossover, and all six are then fitted together from there.
     """
     frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
     band = (frequency >= 10) & (frequency <= top)
@@ -69,31 +96,51 @@ def fit_loop(frequency, loop, top):
     s, measured = 2j * np.pi * frequency[band], loop[band]
     crossing = 2 * np.pi * top
 
-    def model(x):
+    def two_poles(x):
         t0, tau1, tau2 = np.exp(x[:3])
         return t0 * (1 + s * x[3] / crossing) / ((1 + s * tau1) * (1 + s * tau2))
 
-    def residual(x):
-        error = np.log(model(x) / measured)
-        return np.concatenate([error.real, error.imag])
+    def with_doublet(x):
+        pole, zero = np.exp(x[4:6])
+        return two_poles(x) * (1 + s / zero) / (1 + s / pole)
+
+    def residual_of(shape):
+        def residual(x):
+            with np.errstate(all="ignore"):
+                error = np.log(shape(x) / measured)
+            error = np.concatenate([error.real, error.imag])
+            # a step that overflows is refused by its huge error
+            return error if np.all(np.isfinite(error)) else np.full(error.shape, 1e3)
+        return residual
 
     start = abs(measured[0])
-    x = np.array([math.log(start), math.log(start / crossing), math.log(1 / crossing), 0.0])
-    damping = 1e-2
-    for _ in range(300):
-        r = residual(x)
-        jacobian = np.array([(residual(x + d) - r) / 1e-7 for d in np.eye(4) * 1e-7]).T
-        normal, gradient = jacobian.T @ jacobian, jacobian.T @ r
-        step = np.linalg.lstsq(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient, rcond=None)[0]
-        if np.sum(residual(x + step) ** 2) < np.sum(r ** 2):
-            x, damping = x + step, max(damping / 3, 1e-9)
-        else:
-            damping *= 5
+    x = levenberg_marquardt(residual_of(two_poles),
+                            np.array([math.log(start), math.log(start / crossing), math.log(1 / crossing), 0.0]))
+    plain = loop_of(x, crossing)
+    plain_error = float(np.sqrt(np.mean(residual_of(two_poles)(x) ** 2)))
+
+    # doublet, started at the deepest phase dip of the measured loop over the plain fit
+    lowest = crossing / (2 * np.pi * DOUBLET_BELOW * 5)
+    near = frequency[band] >= lowest
+    if near.sum() < 4:
+        return in_band(plain, crossing), plain_error
+    dip = 2 * np.pi * frequency[band][near][np.argmin(np.angle(measured[near] / plain(s[near])))]
+    x = levenberg_marquardt(residual_of(with_doublet), np.concatenate([x, [math.log(dip / 1.01), math.log(dip * 1.01)]]))
+    pole, zero = np.exp(x[4:6])
+    if not (2 * np.pi * lowest <= min(pole, zero) and max(pole, zero) <= crossing):
+        return in_band(plain, crossing), plain_error
+    fitted = loop_of(x[:4], crossing)
+    fitted = Loop(fitted.t0, fitted.p1, fitted.p2, fitted.zero, float(pole), float(zero))
+    return in_band(fitted, crossing), float(np.sqrt(np.mean(residual_of(with_doublet)(x) ** 2)))
+
+
+def loop_of(x, crossing):
+    """The two-pole loop of the fit's parameters (log t0, log 1/p, log 1/p, crossing/zero)."""
     t0, tau1, tau2 = np.exp(x[:3])
     zero = crossing / x[3] if x[3] else math.inf
-    fitted = Loop(t0, 1 / max(tau1, tau2), 1 / min(tau1, tau2), zero)
-
-    return in_band(fitted, crossing), float(np.sqrt(np.mean(residual(x) ** 2)))
+    # a time constant that the fit drove to zero is a pole at infinity
+    with np.errstate(divide="ignore"):
+        return Loop(float(t0), float(1 / max(tau1, tau2)), float(np.float64(1) / min(tau1, tau2)), float(zero))
 
 
 def in_band(loop, top):
@@ -104,7 +151,7 @@ def in_band(loop, top):
     jump, so both are left out.
     """
     if loop.p2 > OUT_OF_BAND * top:
-        return Loop(loop.t0, loop.p1, math.inf)
+        return Loop(loop.t0, loop.p1, math.inf, math.inf, loop.doublet_pole, loop.doublet_zero)
     return loop
 
 

@@ -143,8 +143,11 @@ def network_instance(netlist_text):
     return "xnet " + " ".join(nets.get(port, "lo") for port in ports) + " network"
 
 
-def points_deck(header, netlist, vdd, miller, network, setting):
-    """Op-amp and DAC in unity gain at codes 0, 32 and 63 and at 32 with cal, the capacitors, and the read gate."""
+def points_deck(header, netlist, vdd, miller, network, setting, chop=0):
+    """Op-amp and DAC in unity gain at codes 0, 32 and 63 and at 32 with cal, the capacitors, and the read gate.
+
+    chop = 1 holds the op-amp in chopper state B.
+    """
     codes = " ".join(f"c{bit}=0" for bit in range(model.BITS))
     forced = "\n".join(f"vforce{bit} d{bit} 0 {{c{bit}*vdd}}" for bit in range(model.BITS))
     points = []
@@ -157,6 +160,7 @@ def points_deck(header, netlist, vdd, miller, network, setting):
                   for name, devices in network.items()}
     capacitors |= {"cc": f"@c.xamp.{miller}.c1[capacitance]", "cnext": "@c.xnext.xcl.c1[capacitance]"}
     g8, g8b = ("vdd", "0") if setting == 8 else ("0", "vdd")
+    cha, chb = ("0", "vdd") if chop else ("vdd", "0")
     netlist_text = Path(netlist).read_text()
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
     used = sorted({name.lower() for name in re.findall(r"(?i)\b(sg13g2_\w+)\b", NEXT_STAGE.read_text())})
@@ -177,7 +181,7 @@ ven en 0 {{vdd}}
 vvcm vcms 0 {VCM}
 rvcm vcms inp 2k
 xbias vdd 0 iref en vbp vbpc vbpd bias
-xamp vdd 0 inp out out vbp trima trimb {g8} {g8b} vdd 0 opamp
+xamp vdd 0 inp out out vbp trima trimb {g8} {g8b} {cha} {chb} opamp
 xdac vdd 0 vbpd vbpc d0 d1 d2 d3 d4 d5 dcal trima trimb trimdac
 {forced}
 vcal dcal 0 {{cal*vdd}}
@@ -282,11 +286,11 @@ def samples_of(values, counts, area, points, pelgrom, setting):
     return trim, rounding, {"pair": pair, "load": load, "dac": dac}
 
 
-def noise_deck(header, netlist, setting):
-    """benches/noise.sp on the sign-off's netlist, its op-amp's g8 and g8b pins tied for the gain setting."""
+def noise_deck(header, netlist, setting, chop=0):
+    """benches/noise.sp on the sign-off's netlist, its op-amp's g8, g8b, cha and chb pins tied for the setting and state."""
     text = bench_deck(NOISE_DECK, header, netlist)[0]
-    pins = "hi lo" if setting == 8 else "lo hi"
-    text, found = re.subn(r"(?m)^(xamp\s.*\strima trimb) lo hi (hi lo opamp)$", rf"\1 {pins} \2", text)
+    pins = ("hi lo" if setting == 8 else "lo hi") + (" lo hi" if chop else " hi lo")
+    text, found = re.subn(r"(?m)^(xamp\s.*\strima trimb) lo hi hi lo (opamp)$", rf"\1 {pins} \2", text)
     if found != 1:
         raise SimulationError(f"{NOISE_DECK} has {found} op-amps with g8 and g8b on lo and hi, not one")
     return text
@@ -360,11 +364,15 @@ def predict(folder, header, netlist, vdd, temperature, setting):
         "settle_error_pct": 100 * abs(settle_coarse * 1e6 / transistors_figures["settle_1pct_us"] - 1),
         "model_settle_us": settle_fine * 1e6,
         "settle_us": transistors_figures["settle_us"],
+        "settle_fine_error_pct": 100 * abs(settle_fine * 1e6 / transistors_figures["settle_us"] - 1),
         "loop_t0": loop.t0,
         "pole1_hz": loop.p1 / (2 * math.pi),
         "loop_poles": 2 if math.isfinite(loop.p2) else 1,
         **({"pole2_mhz": loop.p2 / (2e6 * math.pi)} if math.isfinite(loop.p2) else {}),
         **({"zero_mhz": loop.zero / (2e6 * math.pi)} if math.isfinite(loop.zero) else {}),
+        "loop_doublet": int(math.isfinite(loop.doublet_pole)),
+        **({"doublet_pole_mhz": loop.doublet_pole / (2e6 * math.pi), "doublet_zero_mhz": loop.doublet_zero / (2e6 * math.pi)}
+           if math.isfinite(loop.doublet_pole) else {}),
         "fit_error": fit_error,
         "slew_v_per_us": slew * 1e-6,
         "beta": beta,

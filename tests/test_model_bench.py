@@ -24,7 +24,7 @@ X7 inn out cap_cmim w=11.5u l=11.5u
 X8 fb inn cap_cmim w=11.5u l=11.5u
 C0 inn out 0.31f
 .ends
-.subckt opamp vdd vss inp inn out vbp trima trimb g8 g8b
+.subckt opamp vdd vss inp inn out vbp trima trimb g8 g8b cha chb
 X1 top bot cap_cmim w=1u l=1u
 .ends
 """
@@ -47,11 +47,11 @@ def test_a_network_without_a_group_fails():
         model_bench.capacitors_of(EXTRACTED.replace("network", "gainnet"))
 
 
-@pytest.mark.parametrize("setting, pins", [(4, "0 vdd"), (8, "vdd 0")])
-def test_points_deck_takes_the_setting_and_sums_each_group(tmp_path, setting, pins):
+@pytest.mark.parametrize("setting, chop, pins", [(4, 0, "0 vdd vdd 0"), (8, 0, "vdd 0 vdd 0"), (4, 1, "0 vdd 0 vdd")])
+def test_points_deck_takes_the_setting_and_sums_each_group(tmp_path, setting, chop, pins):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(EXTRACTED)
-    deck = model_bench.points_deck("header.spice", netlist, 1.2, "xcc", model_bench.capacitors_of(EXTRACTED), setting)
+    deck = model_bench.points_deck("header.spice", netlist, 1.2, "xcc", model_bench.capacitors_of(EXTRACTED), setting, chop)
     assert f"xamp vdd 0 inp out out vbp trima trimb {pins} opamp" in deck
     assert "let cap_cfa = @c.xnet.x3.c1[capacitance] + @c.xnet.x7.c1[capacitance]" in deck
     assert "let cap_cs = @c.xnet.x0.c1[capacitance] + @c.xnet.x1.c1[capacitance] + @c.xnet.x2.c1[capacitance]" in deck
@@ -62,16 +62,16 @@ def test_points_deck_takes_the_setting_and_sums_each_group(tmp_path, setting, pi
     assert network[1 + ports.index("out")] == "nout"
 
 
-@pytest.mark.parametrize("setting, pins", [(4, "lo hi"), (8, "hi lo")])
-def test_noise_deck_ties_the_gain_pins(tmp_path, setting, pins):
+@pytest.mark.parametrize("setting, chop, pins", [(4, 0, "lo hi hi lo"), (8, 0, "hi lo hi lo"), (8, 1, "hi lo lo hi")])
+def test_noise_deck_ties_the_gain_pins(tmp_path, setting, chop, pins):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(EXTRACTED)
-    deck = model_bench.noise_deck("header.spice", netlist, setting)
+    deck = model_bench.noise_deck("header.spice", netlist, setting, chop)
     assert re.findall(r"(?m)^xamp .*$", deck) == [f"xamp vdd 0 vcm inn out vbp trima trimb {pins} opamp"]
 
 
 def test_noise_deck_without_the_pins_fails(tmp_path, monkeypatch):
-    text = (ROOT / "benches" / "noise.sp").read_text().replace("trimb lo hi opamp", "trimb 0 vdd opamp")
+    text = (ROOT / "benches" / "noise.sp").read_text().replace("trimb lo hi hi lo opamp", "trimb 0 vdd vdd 0 opamp")
     monkeypatch.setattr(model_bench, "bench_deck", lambda *arguments: (text, ""))
     with pytest.raises(SimulationError, match="not one"):
         model_bench.noise_deck("header.spice", tmp_path / "cells.spice", 8)
