@@ -34,9 +34,10 @@ FIT_SPAN = 5
 # the reset switch's own injection counts as the network's.
 RESET_READ = 0.25e-6
 
-# the specification's bounds for the yields
+# the specification's bounds for the yields, and the project's target for the chopped mean
 TRIMMED_BOUND_MV = 0.8
 STAGE_BOUND_MV = 1.0
+CHOPPED_TARGET_UV = 50
 
 # Devices whose mismatch sets the offset, with the ac bench's op-amp instance:
 # (label, subcircuit, drain, gate, source).
@@ -44,6 +45,7 @@ MATCHED = [
     ("m3", "opamp", "trima", "gl", "ma"),
     ("m3b", "opamp", "ma", "gl", "vss"),
     ("m4b", "opamp", "mb", "gl", "vss"),
+    ("m6b", "opamp", "m6", "g6", "vss"),
     ("round", "trimdac", "sr", "vbpd", "vdd"),
 ]
 
@@ -156,6 +158,8 @@ def points_deck(header, netlist, vdd, miller, network, setting, chop=0):
         levels = "\n".join(f"alterparam c{bit}={(code >> bit) & 1}" for bit in range(model.BITS))
         points.append(f"{levels}\nalterparam cal={cal}\nreset\nop\nlet offset_{label} = 1000*(v(out) - v(inp))\n"
                       f'echo "dc_{label} = $&offset_{label}"')
+        if label == "mid":
+            points.append('let balance = 1000*(v(xamp.g6) - v(xamp.gl))\necho "dc_balance = $&balance"')
     capacitors = {name: " + ".join(f"@c.xnet.{device}.c1[capacitance]" for device in devices)
                   for name, devices in network.items()}
     capacitors |= {"cc": f"@c.xamp.{miller}.c1[capacitance]", "cnext": "@c.xnext.xcl.c1[capacitance]"}
@@ -197,7 +201,7 @@ vread rin 0 0
 xread vdd 0 rin vdd comp readgate
 
 .control
-save v(out) v(inp) v(comp)
+save v(out) v(inp) v(comp) v(xamp.g6) v(xamp.gl)
 {chr(10).join(points)}
 {probes}
 dc vread 0 {vdd:.4g} 1m
@@ -242,6 +246,10 @@ def samples_of(values, counts, area, points, pelgrom, setting):
     def quantity(name, label):
         return sum_of(values, counts, name, label)
 
+    def stack_shares(bottom, top):
+        gms_top = quantity("gm", top) + quantity("gmb", top)
+        return model.stack_weights(quantity("gm", bottom), quantity("gds", bottom), gms_top)
+
     def device(label):
         device_area, kind = area[label]
         return model.current_error(random, quantity("gm", label), abs(quantity("ids", label)), device_area,
@@ -251,14 +259,15 @@ def samples_of(values, counts, area, points, pelgrom, setting):
     pair = (device("m2") - device("m1")) / gm1
 
     # self-cascode load: bottom in triode, top saturated
-    loads = []
+    loads, conductances = [], []
     for side in STACKS[setting]:
-        error = 0.0
+        error, conductance = 0.0, 0.0
         for bottom, top in side:
-            gms_top = quantity("gm", top) + quantity("gmb", top)
-            share_bottom, share_top = model.stack_weights(quantity("gm", bottom), quantity("gds", bottom), gms_top)
+            share_bottom, share_top = stack_shares(bottom, top)
             error = error + share_bottom * device(bottom) + share_top * device(top)
+            conductance += share_bottom * quantity("gm", bottom) + share_top * quantity("gm", top)
         loads.append(error)
+        conductances.append(conductance)
     load = (loads[1] - loads[0]) / gm1
 
     # DAC groups: relative current error of each, from its units' area
@@ -283,7 +292,35 @@ def samples_of(values, counts, area, points, pelgrom, setting):
 
     untrimmed = points["dc_mid"] * 1e-3 + pair + load + dac
     trim = model.TrimSamples(untrimmed, -weight * (1 + relative))
-    return trim, rounding, {"pair": pair, "load": load, "dac": dac}
+
+    # Second stage: the gate voltage that M6's stack needs to sink M7's current, against the load
+    # diode's gate voltage, over the first stage's gain. The diode is the load's a side in state A
+    # and its b side in state B, so the two-state mean holds the mean of both.
+    share_bottom, share_top = stack_shares("m6b", "m6")
+    second = share_bottom * quantity("gm", "m6b") + share_top * quantity("gm", "m6")
+    needed = (device("m7") - (share_bottom * device("m6b") + share_top * device("m6"))) / second
+    diodes = 0.5 * (loads[0] / conductances[0] + loads[1] / conductances[1])
+    gain1 = first_stage_gain(values, counts, setting)
+    chopped = (points["dc_balance"] * 1e-3 + needed + diodes) / gain1
+    return trim, rounding, {"pair": pair, "load": load, "dac": dac, "chopped": chopped, "first_gain": gain1,
+                            "chopped_second": needed / gain1, "chopped_diodes": diodes / gain1}
+
+
+def first_stage_gain(values, counts, setting):
+    """gm1 over the conductance of node b: M2's and the output self-cascodes' of the load.
+
+    A self-cascode with its bottom in triode has the output conductance gds_top gds_bottom /
+    (gms_top + gds_bottom + gds_top).
+    """
+    def quantity(name, label):
+        return sum_of(values, counts, name, label)
+
+    conductance = quantity("gds", "m2")
+    for bottom, top in STACKS[setting][1]:
+        gds_bottom, gds_top = quantity("gds", bottom), quantity("gds", top)
+        gms_top = quantity("gm", top) + quantity("gmb", top)
+        conductance += gds_top * gds_bottom / (gms_top + gds_bottom + gds_top)
+    return model.positive("first-stage gain", quantity("gm", "m2") / conductance)
 
 
 def noise_deck(header, netlist, setting, chop=0):
@@ -312,7 +349,7 @@ def predict(folder, header, netlist, vdd, temperature, setting):
     (folder / "points").mkdir(parents=True, exist_ok=True)
     text = points_deck(header, netlist, vdd, miller_name(netlist_text), capacitors_of(netlist_text), setting)
     log = run(folder / "points", "points", text)
-    wanted = [f"dc_{name}" for name in ("low", "mid", "high", "cal", "threshold")] + \
+    wanted = [f"dc_{name}" for name in ("low", "mid", "high", "cal", "threshold", "balance")] + \
              [f"cap_{name}" for name in ("cs", "cfa", "cfb", "cc", "cnext")]
     points = printed(log, r"dc_\w+|cap_\w+", wanted)
     network = model.Network(*(model.positive(name, points[name]) for name in ("cap_cs", "cap_cfa", "cap_cfb")))
@@ -392,6 +429,14 @@ def predict(folder, header, netlist, vdd, temperature, setting):
         "residual_worst_mv": after["worst"],
         "trim_yield_pct": after["yield_pct"],
         "injection_mv": share,
+        "first_gain_db": 20 * math.log10(shares["first_gain"]),
+        "balance_uv": points["dc_balance"] * 1e3 / shares["first_gain"],
+        "chopped_mean_uv": float(np.mean(shares["chopped"])) * 1e6,
+        "chopped_sd_uv": float(np.std(shares["chopped"])) * 1e6,
+        "chopped_worst_uv": float(np.max(np.abs(shares["chopped"]))) * 1e6,
+        "chopped_second_sd_uv": float(np.std(shares["chopped_second"])) * 1e6,
+        "chopped_diodes_sd_uv": float(np.std(shares["chopped_diodes"])) * 1e6,
+        "chopped_yield_pct": float(100 * np.mean(np.abs(shares["chopped"]) <= CHOPPED_TARGET_UV * 1e-6)),
         "stage_offset_sd_mv": whole["sd"],
         "stage_offset_worst_mv": whole["worst"],
         "stage_yield_pct": whole["yield_pct"],
