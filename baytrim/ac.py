@@ -1,10 +1,11 @@
 """ac bench: the open-loop gain, both loops by double injection, and the saturation margins."""
 
+import math
 import re
 import sys
 from pathlib import Path
 
-from baytrim.bench import GainError, environment, gain, report
+from baytrim.bench import SettingError, chop, environment, gain, report
 from baytrim.loop import read_loops
 from baytrim.measure import WaveformError
 from baytrim.spice import ROOT, SimulationError, bench_deck, printed, run, units_of
@@ -61,9 +62,9 @@ def probes(netlist_text, devices=SATURATED):
     return "\n".join(lines), {label: len(devices) for label, devices in units.items()}
 
 
-def deck(header, netlist, devices=SATURATED, setting=4):
-    """benches/ac.sp on the sign-off's netlist in a gain setting, with the device probes after its operating point."""
-    text, blocks = bench_deck(DECK, header, netlist, setting)
+def deck(header, netlist, devices=SATURATED, setting=4, chopper=0):
+    """benches/ac.sp on the sign-off's netlist in a gain and chopper setting, with the device probes after its operating point."""
+    text, blocks = bench_deck(DECK, header, netlist, setting, chopper)
     lines, counts = probes(blocks, devices)
     text, found = re.subn(r"(?m)^op$", f"op\n{lines}", text, count=1)
     if found != 1:
@@ -73,6 +74,9 @@ def deck(header, netlist, devices=SATURATED, setting=4):
 
 def margins(values, counts):
     """Least saturation margin in mV of each label, and of all of them."""
+    wanted = [f"vsat_{label}_{index}" for label, count in counts.items() for index in range(count)]
+    if broken := [name for name in wanted if not math.isfinite(values[name])]:
+        raise SimulationError(f"{', '.join(broken)} is no finite number")
     figures = {f"margin_{label}_mv": 1e3 * min(values[f"vsat_{label}_{index}"] for index in range(count))
                for label, count in counts.items()}
     figures["margin_min_mv"] = min(figures.values())
@@ -88,34 +92,45 @@ def sums(values, counts):
     return figures
 
 
-def run_deck(folder, header, netlist, devices=SATURATED, setting=4):
+def deck_figures_of(log):
+    """The ac deck's own printed figures, each a finite number."""
+    figures = {}
+    for name, value in re.findall(r"(?m)^(dc_gain_db|copy_\w+|out_dc_v)\s*=\s*(\S*)\s*$", log):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"ngspice printed {name} = {value!r}, which is no number") from None
+        if not math.isfinite(figures[name]):
+            raise SimulationError(f"ngspice printed {name} = {value}, which is no finite number")
+    for name in ("dc_gain_db", "copy_error_mv", "out_dc_v"):
+        if name not in figures:
+            raise SimulationError(f"ngspice printed no {name}")
+    return figures
+
+
+def run_deck(folder, header, netlist, devices=SATURATED, setting=4, chopper=0):
     """The ac deck's own figures, every probed quantity by name, and the unit count of each label."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text, counts = deck(header, netlist, devices, setting)
+    text, counts = deck(header, netlist, devices, setting, chopper)
     log = run(folder, "ac", text)
     wanted = [f"{quantity}_{label}_{index}" for label, count in counts.items()
               for index in range(count) for quantity in QUANTITIES]
     values = printed(log, rf"(?:{'|'.join(QUANTITIES)})_\w+", wanted)
-    deck_figures = {name: float(value) for name, value in
-                    re.findall(r"(?m)^(dc_gain_db|copy_\w+|out_dc_v)\s*=\s*(\S+)", log)}
-    for name in ("dc_gain_db", "copy_error_mv", "out_dc_v"):
-        if name not in deck_figures:
-            raise SimulationError(f"ngspice printed no {name}")
-    return deck_figures, values, counts
+    return deck_figures_of(log), values, counts
 
 
-def simulate(folder, header, netlist, setting):
-    deck_figures, values, counts = run_deck(folder, header, netlist, saturated(setting), setting)
-    return ({"gain_setting": setting} | deck_figures | margins(values, counts) | sums(values, counts)
-            | read_loops(Path(folder) / "loops.txt"))
+def simulate(folder, header, netlist, setting, chopper=0):
+    deck_figures, values, counts = run_deck(folder, header, netlist, saturated(setting), setting, chopper)
+    return ({"gain_setting": setting, "chop_setting": chopper} | deck_figures | margins(values, counts)
+            | sums(values, counts) | read_loops(Path(folder) / "loops.txt"))
 
 
 def main(argv=None):
     found = environment("ac", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
     if found is None:
         return 2
-    return report("ac", lambda: simulate(*found, gain()), (SimulationError, WaveformError, GainError, OSError))
+    return report("ac", lambda: simulate(*found, gain(), chop()), (SimulationError, WaveformError, SettingError, OSError))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from baytrim.bench import GainError, environment, gain, report
+from baytrim.bench import SettingError, chop, environment, gain, report
 from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform, settling_time, worst
 from baytrim.spice import ROOT, SimulationError, bench_deck, run
 
@@ -101,23 +101,33 @@ def miller_resized(text, capacitance):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, header, netlist, setting):
-    """Runs of the tuned and the monotonic amplifier in a gain setting, each in a folder of its own."""
+def simulate(folder, header, netlist, setting, chopper=0):
+    """Runs of the tuned and the monotonic amplifier in a gain and chopper setting, each in a folder of its own.
+
+    With chop = 1 the monotonic run is left out to save CI time, because no chopped row
+    uses its figures.
+    """
     folder = Path(folder)
+    runs = [("tuned", Path(netlist))]
+    if not chopper:
+        runs.append(("monotonic", folder / "monotonic" / "cells.spice"))
     paths = []
-    for name, cells in (("tuned", Path(netlist)), ("monotonic", folder / "monotonic" / "cells.spice")):
+    for name, cells in runs:
         (folder / name).mkdir(parents=True, exist_ok=True)
         if name == "monotonic":
             cells.write_text(miller_resized(Path(netlist).read_text(), MONOTONIC_CC))
-        run(folder / name, "settle", bench_deck(DECK, header, cells, setting)[0])
+        run(folder / name, "settle", bench_deck(DECK, header, cells, setting, chopper)[0])
         paths.append(folder / name / "settle.txt")
     return paths
 
 
-def figures_of(tuned_path, monotonic_path):
-    waves = [read_waveform(path, COLUMNS) for path in (tuned_path, monotonic_path)]
-    tuned, monotonic = (settle_figures(*wave) for wave in waves)
-    return compared(tuned, monotonic) | {"drift_mv": held_drift(*waves[0])}
+def figures_of(tuned_path, monotonic_path=None):
+    """Figures of the tuned run, compared with the monotonic run's where there is one."""
+    wave = read_waveform(tuned_path, COLUMNS)
+    tuned = settle_figures(*wave)
+    if monotonic_path is not None:
+        tuned = compared(tuned, settle_figures(*read_waveform(monotonic_path, COLUMNS)))
+    return tuned | {"drift_mv": held_drift(*wave)}
 
 
 def main(argv=None):
@@ -132,10 +142,10 @@ def main(argv=None):
         return 2
 
     def compute():
-        setting = gain()
-        return {"gain_setting": setting} | figures_of(*simulate(*found, setting))
+        setting, chopper = gain(), chop()
+        return {"gain_setting": setting, "chop_setting": chopper} | figures_of(*simulate(*found, setting, chopper))
 
-    return report("settle", compute, (WaveformError, SimulationError, GainError, OSError))
+    return report("settle", compute, (WaveformError, SimulationError, SettingError, OSError))
 
 if __name__ == "__main__":
     sys.exit(main())

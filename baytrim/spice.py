@@ -1,5 +1,6 @@
 """Running ngspice for the command benches, and reading the devices of a netlist."""
 
+import math
 import os
 import re
 import subprocess
@@ -30,13 +31,18 @@ def run(folder, name, text):
 
 
 def printed(log, pattern, wanted):
-    """name = number lines of a log whose names match pattern; every wanted name must be there."""
+    """name = number lines of a log whose names match pattern; every wanted name must be there.
+
+    A value that is no finite number fails: ngspice prints nan for a measure that found nothing.
+    """
     found = {}
     for name, value in re.findall(rf"(?m)^({pattern}) = (\S*)\s*$", log):
         try:
             found[name] = float(value)
         except ValueError:
             raise SimulationError(f"ngspice printed {name} = {value!r}, which is no number") from None
+        if not math.isfinite(found[name]):
+            raise SimulationError(f"ngspice printed {name} = {value}, which is no finite number")
     if missing := [name for name in wanted if name not in found]:
         raise SimulationError(f"ngspice printed no {', '.join(missing)}")
     return found
@@ -56,25 +62,38 @@ def kit_subcircuits(names, defined):
     return "\n".join(blocks)
 
 
-def with_gain(text, gain):
-    """A deck's text with its default gain setting (.param gain=4) replaced by gain."""
-    text, found = re.subn(r"(?m)^\.param gain=4$", f".param gain={gain}", text)
+def with_parameter(text, name, default, value):
+    """A deck's text with its one line .param name=default replaced by the value."""
+    text, found = re.subn(rf"(?m)^\.param {name}={default}$", f".param {name}={value}", text)
     if found != 1:
-        raise SimulationError(f"the deck has {found} lines '.param gain=4', not one, so it can't take gain {gain}")
+        raise SimulationError(f"the deck has {found} lines '.param {name}={default}', not one, "
+                              f"so it can't take {name} {value}")
     return text
 
 
-def bench_deck(path, header, netlist, gain=None):
+def with_gain(text, gain):
+    """A deck's text with its default gain setting (.param gain=4) replaced by gain."""
+    return with_parameter(text, "gain", 4, gain)
+
+
+def with_chop(text, chop):
+    """A deck's text with its default chopper setting (.param chop=0) replaced by chop."""
+    return with_parameter(text, "chop", 0, chop)
+
+
+def bench_deck(path, header, netlist, gain=None, chop=None):
     """A bench deck of benches/ on the sign-off's header and netlist, and the blocks' texts.
 
     A block that the netlist does not define (one not listed for the bench) keeps the deck's
-    own include of its schematic, with the kit's standard cells that it uses. A gain setting,
-    where given, replaces the deck's default. Returns the deck and every block's netlist text.
+    own include of its schematic, with the kit's standard cells that it uses. A gain or chopper
+    setting, where given, replaces the deck's default. Returns the deck and every block's netlist text.
     """
     path = Path(path)
     title, body = path.read_text().split("\n", 1)
     if gain is not None:
         body = with_gain(body, gain)
+    if chop is not None:
+        body = with_chop(body, chop)
     cells = Path(netlist).read_text()
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", cells)}
     kept = []

@@ -22,7 +22,7 @@ vforce4 d4 0 {c4*vdd}
 vforce5 d5 0 {c5*vdd}
 vcal dcal 0 0
 
-* op-amp in unity gain
+* op-amp in unity gain, gain 4 and chopper state A
 xamp vdd 0 inp out out vbp trima trimb 0 vdd vdd 0 opamp
 xdac vdd 0 vbpd vbpc d0 d1 d2 d3 d4 d5 dcal trima trimb trimdac
 
@@ -65,5 +65,7 @@ if range_down_mv < range_mv
 end
 print offset_code0_mv offset_code32_mv offset_code63_mv
 print range_up_mv range_down_mv range_mv
+let chop_setting = 0
+print chop_setting
 .endc
 .end

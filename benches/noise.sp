@@ -14,7 +14,7 @@ xbias vdd 0 iref en vbp vbpc vbpd bias
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-* open loop at 0.7 V out, as in the ac bench
+* open loop at 0.7 V out, as in the ac bench, gain 4 and chopper state A
 * The servo holds the output through a huge inductor and the 1 F capacitor grounds
 * the drive for noise, so the op-amp runs open loop from 1 Hz up.
 xamp vdd 0 vcm inn out vbp trima trimb lo hi hi lo opamp
@@ -41,6 +41,8 @@ setplot noise1
 * 100 kHz is point 40 of the 20-a-decade grid from 1 kHz
 let input_nv = inoise_spectrum[40]*1e9
 print input_nv
+let chop_setting = 0
+print chop_setting
 
 * input-referred spectrum for the datasheet's plot
 set wr_singlescale

@@ -23,7 +23,7 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * blocks
-* The op-amp runs in unity gain into its amplifying-phase load.
+* The op-amp runs in unity gain into its amplifying-phase load, in chopper state A.
 xbias vddbias 0 iref en vbp vbpc vbpd bias
 xamp vddamp 0 vcm out out vbp trima trimb lo hi hi lo opamp
 xdac vdddac 0 vbpd vbpc lo lo lo lo lo hi lo trima trimb trimdac
@@ -71,5 +71,7 @@ let dac_ua = dac_final*1e6
 let off_na = -supply_off*1e9
 let unit_na = dac_final*1e9/63
 print settle_us bias_ua opamp_ua dac_ua off_na unit_na
+let chop_setting = 0
+print chop_setting
 .endc
 .end
