@@ -1,6 +1,8 @@
 """Tests of the waveform measurements on signals with known answers."""
 
 import math
+import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -452,6 +454,64 @@ def test_miller_resized_needs_exactly_one_capacitor():
 def test_settle_command_needs_both_files(tmp_path, capsys):
     (good, _), _ = write_settle_pair(tmp_path)
     assert settle.main([str(good)]) == 2
+
+
+def signoff_variables(monkeypatch, **settings):
+    """Every SIGNOFF_ variable cleared, then the given ones set."""
+    for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(name)
+    for name, value in settings.items():
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(value))
+
+
+def fake_settle_runs(monkeypatch):
+    """Stands in for ngspice in the settle bench: writes a waveform and keeps each run's folder and settings."""
+    runs = []
+
+    def fake_run(folder, name, text):
+        settings = dict(re.findall(r"(?m)^\.param (gain|chop)=(\S+)$", text))
+        runs.append((Path(folder).name, settings["gain"], settings["chop"]))
+        zetas = [0.6, 0.6, 0.5, 0.6] if Path(folder).name == "tuned" else [1.2, 1.2, 1.2, 1.2]
+        time, out, _, phi2, vin, _ = clocked_stage(zetas)
+        write_waveform(Path(folder) / "settle.txt", time, {"v(out)": out, "v(phi2)": phi2, "v(vin)": vin})
+        return ""
+
+    monkeypatch.setattr(settle, "run", fake_run)
+    return runs
+
+
+@pytest.mark.parametrize("setting", [4, 8])
+def test_settle_with_chop_runs_the_tuned_amplifier_alone(setting, tmp_path, monkeypatch, capsys):
+    (tmp_path / "cells.spice").write_text(MILLER_NETLIST)
+    signoff_variables(monkeypatch, dir=tmp_path / "run", header="h", netlist=tmp_path / "cells.spice", gain=setting, chop="1")
+    runs = fake_settle_runs(monkeypatch)
+    assert settle.main([]) == 0
+    assert runs == [("tuned", str(setting), "1")]
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["gain_setting", "chop_setting", "settle_us", "settle_1pct_us", "drift_mv"]
+    assert (printed["gain_setting"], printed["chop_setting"]) == (str(setting), "1")
+
+
+def test_settle_without_chop_compares_the_monotonic_tuning(tmp_path, monkeypatch, capsys):
+    (tmp_path / "cells.spice").write_text(MILLER_NETLIST)
+    signoff_variables(monkeypatch, dir=tmp_path / "run", header="h", netlist=tmp_path / "cells.spice")
+    runs = fake_settle_runs(monkeypatch)
+    assert settle.main([]) == 0
+    assert runs == [("tuned", "4", "0"), ("monotonic", "4", "0")]
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["gain_setting", "chop_setting", "settle_us", "settle_1pct_us", "settle_mono_us",
+                             "settle_ratio", "drift_mv"]
+    assert printed["chop_setting"] == "0"
+    assert float(printed["settle_ratio"]) > 1
+
+
+@pytest.mark.parametrize("text", ["2", "B"])
+def test_settle_refuses_a_chopper_setting_it_does_not_have(text, tmp_path, monkeypatch, capsys):
+    signoff_variables(monkeypatch, dir=tmp_path, header="h", netlist=tmp_path / "cells.spice", chop=text)
+    runs = fake_settle_runs(monkeypatch)
+    assert settle.main([]) == 1
+    assert runs == []
+    assert "SIGNOFF_CHOP" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name", ["wave_missing_column.txt", "wave_nan.txt", "wave_backwards.txt"])
