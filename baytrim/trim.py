@@ -1,4 +1,4 @@
-"""Trim bench: the search logic in a transient, then DC offsets at the code that it selects; and its offset spread over samples."""
+"""Trim bench: the search logic in a transient, then DC offsets at the code that it selects in both chopper states; and its offset spread over samples."""
 
 import argparse
 import datetime
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from baytrim.bench import GainError, environment, gain, report
+from baytrim.bench import SettingError, chop, environment, gain, report
 from baytrim.spice import ROOT, SimulationError, kit_subcircuits, printed, run
 
 MID_CODE = 32
@@ -86,7 +86,7 @@ xread vdd 0 out dcal comp readgate
 """
 
 
-def sources(search, setting):
+def sources(search, setting, chopper=0):
     """Supply, reference, the g8 pin of the setting, common mode and the network's phases, held in the reset state.
 
     With cal high every switch of the network follows cal and zero alone, so the search run
@@ -94,12 +94,15 @@ def sources(search, setting):
     from a phi1 of its own. After done the held phi1 is the reset phase in which the held
     offset is read, and at t = 0 it closes the op-amp for the operating point, with en high
     so that the bias is on. en then falls at 1 us, which resets the logic, and rises at 10 us.
-    The stage bench runs the same calibration with both phases running.
+    The stage bench runs the same calibration with both phases running. The search run's logic
+    gets the chop pin of the setting, which changes nothing before done.
     """
     if search:
-        timing = """ven ens 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 10u 0 10.005u {vdd})
-vclock clocks 0 pwl(0 {vdd} 5n 0 5.1u 0 5.105u {vdd} 9.9u {vdd} 9.905u 0 10.005u 0) r=5n
-rclock clocks clock 2k"""
+        chop_level = "{vdd}" if chopper else "0"
+        timing = f"""ven ens 0 pwl(0 {{vdd}} 1u {{vdd}} 1.005u 0 10u 0 10.005u {{vdd}})
+vclock clocks 0 pwl(0 {{vdd}} 5n 0 5.1u 0 5.105u {{vdd}} 9.9u {{vdd}} 9.905u 0 10.005u 0) r=5n
+rclock clocks clock 2k
+vchop chop 0 {chop_level}"""
     else:
         timing = "ven ens 0 {vdd}"
     level = "{vdd}" if setting == 8 else "0"
@@ -118,8 +121,8 @@ rvin vcm vin 2k
 """
 
 
-def search_deck(header, netlist, vdd, offset_mv, stop_us, setting):
-    """The search in a transient. It also reads the offset at the end of the last reset phase."""
+def search_deck(header, netlist, vdd, offset_mv, stop_us, setting, chopper=0):
+    """The search in a transient. It also reads the offset and the chopper state at the end of the last reset phase."""
     threshold = f"{vdd / 2:.4g}"
     pick = "\n".join(f"let b{bit} = v(d{bit})[last] gt {threshold}" for bit in range(BITS))
     bits = " + ".join(f"{1 << bit}*b{bit}" for bit in range(BITS))
@@ -131,12 +134,12 @@ def search_deck(header, netlist, vdd, offset_mv, stop_us, setting):
 .param vcmv=0.3 period=10u
 
 {circuit(offset_mv)}
-xsar vdd 0 clock en comp 0 d0 d1 d2 d3 d4 d5 dcal dzero done dchs sarlogic
-{sources(True, setting)}
+xsar vdd 0 clock en comp chop d0 d1 d2 d3 d4 d5 dcal dzero done dchs sarlogic
+{sources(True, setting, chopper)}
 rdone done 0 1g
 
 .control
-save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(done) v(out) v(inp)
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(done) v(out) v(inp) v(dchs)
 tran 1u {stop_us}u
 let last = length(time) - 1
 {pick}
@@ -145,26 +148,36 @@ let finished = v(done)[last] gt {threshold}
 meas tran done_at when v(done)={threshold} rise=1
 meas tran held_out find v(out) at={held:.6g}
 meas tran held_inp find v(inp) at={held:.6g}
+meas tran held_chs find v(dchs) at={held:.6g}
 let held = 1000*(held_out - held_inp)
+let state_b = held_chs gt {threshold}
 echo "search_code = $&code"
 echo "search_finished = $&finished"
 echo "search_done_s = $&done_at"
 echo "search_held_mv = $&held"
+echo "search_state_b = $&state_b"
 .endc
 .end
 """
 
 
 def dc_deck(header, netlist, code, offset_mv, setting):
-    """Op-amp and DAC closed in unity gain by the network's reset switch, at four codes."""
+    """Op-amp and DAC closed in unity gain by the network's reset switch, at four codes in state A and the selected one in B.
+
+    At the selected code in state A it also reads the second stage's balance, its gate less the load's.
+    """
     forced = "\n".join(f"vforce{bit} d{bit} 0 {{c{bit}*vdd}}" for bit in range(BITS))
     points = []
-    for label, value in (("selected", code), ("mid", MID_CODE), ("low", 0), ("high", FULL_CODE)):
+    for label, value, state in (("selected", code, 0), ("mid", MID_CODE, 0), ("low", 0, 0), ("high", FULL_CODE, 0),
+                                ("selected_b", code, 1)):
         # alterparam takes one parameter a line
-        levels = "\n".join(f"alterparam c{bit}={(value >> bit) & 1}" for bit in range(BITS))
+        levels = "\n".join(f"alterparam {name}={level}" for name, level in
+                           [*((f"c{bit}", (value >> bit) & 1) for bit in range(BITS)), ("chs", state)])
         points.append(f"{levels}\nreset\nop\nlet offset_{label} = 1000*(v(out) - v(inp))\n"
                       f"echo \"dc_{label} = $&offset_{label}\"")
-    codes = " ".join(f"c{bit}=0" for bit in range(BITS))
+        if label == "selected":
+            points.append("let balance = 1000*(v(xamp.g6) - v(xamp.gl))\necho \"dc_balance = $&balance\"")
+    codes = " ".join(f"c{bit}=0" for bit in range(BITS)) + " chs=0"
     return f"""* baytrim trim DC points
 .include "{header}"
 .include "{netlist}"
@@ -175,11 +188,11 @@ def dc_deck(header, netlist, code, offset_mv, setting):
 {forced}
 vcal dcal 0 0
 vzero dzero 0 0
-vchs dchs 0 0
+vchs dchs 0 {{chs*vdd}}
 {sources(False, setting)}
 
 .control
-save v(out) v(inp)
+save v(out) v(inp) v(xamp.g6) v(xamp.gl)
 {chr(10).join(points)}
 .endc
 .end
@@ -190,9 +203,11 @@ def parse(log, wanted):
     return printed(log, r"search_\w+|dc_\w+", wanted)
 
 
-def figures(search, points, setting):
+def figures(search, points, setting, chopper=0):
     if search["search_finished"] != 1:
         raise SimulationError("the search never raised done")
+    if search["search_state_b"] != 0:
+        raise SimulationError("the search run was in chopper state B when its offset was held, not in state A")
 
     # Both runs must hold the same sample: the held offset of the search run is the DC point at its code.
     if abs(search["search_held_mv"] - points["dc_selected"]) > HELD_TOLERANCE_MV:
@@ -200,27 +215,31 @@ def figures(search, points, setting):
                         f"at its code ({points['dc_selected']:.4f} mV), so the two runs did not draw the same sample")
     return {
         "gain_setting": setting,
+        "chop_setting": chopper,
         "code": int(search["search_code"]),
         "done_us": search["search_done_s"] * 1e6,
         "offset_mv": points["dc_selected"],
+        "offset_b_mv": points["dc_selected_b"],
+        "offset_chopped_mv": 0.5 * (points["dc_selected"] + points["dc_selected_b"]),
+        "balance_mv": points["dc_balance"],
         "offset_untrimmed_mv": points["dc_mid"],
         "range_up_mv": points["dc_low"] - points["dc_mid"],
         "range_down_mv": points["dc_mid"] - points["dc_high"],
     }
 
 
-def simulate(folder, header, netlist, vdd, setting, offset_mv=0.0, stop_us=STOP_US):
+def simulate(folder, header, netlist, vdd, setting, offset_mv=0.0, stop_us=STOP_US, chopper=0):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
     (folder / "search_blocks.spice").write_text(blocks_netlist(folder, netlist, True))
-    log = run(folder, "search", search_deck(header, netlist, vdd, offset_mv, stop_us, setting))
-    search = parse(log, ["search_code", "search_finished", "search_done_s", "search_held_mv"])
+    log = run(folder, "search", search_deck(header, netlist, vdd, offset_mv, stop_us, setting, chopper))
+    search = parse(log, ["search_code", "search_finished", "search_done_s", "search_held_mv", "search_state_b"])
 
     (folder / "points_blocks.spice").write_text(blocks_netlist(folder, netlist, False))
     log = run(folder, "points", dc_deck(header, netlist, int(search["search_code"]), offset_mv, setting))
-    points = parse(log, ["dc_selected", "dc_mid", "dc_low", "dc_high"])
-    return figures(search, points, setting)
+    points = parse(log, ["dc_selected", "dc_mid", "dc_low", "dc_high", "dc_selected_b", "dc_balance"])
+    return figures(search, points, setting, chopper)
 
 
 # Spread of the offset over mismatch samples
@@ -417,8 +436,8 @@ def main(argv=None):
     if found is None:
         return 2
     folder, header, netlist, vdd = found
-    return report("trim", lambda: simulate(folder, header, netlist, float(vdd), gain(), args.offset_mv, args.stop_us),
-                  (SimulationError, GainError, OSError))
+    return report("trim", lambda: simulate(folder, header, netlist, float(vdd), gain(), args.offset_mv, args.stop_us, chop()),
+                  (SimulationError, SettingError, OSError))
 
 
 if __name__ == "__main__":
