@@ -13,7 +13,12 @@ baytrim whole stage: enable, self-calibration, done, then amplification
 vg8 g8 0 {vdd*(gain - 4)/4}
 
 * chop pin, sampled by the logic when en rises
+* Chopped, the input holds each level for two periods, so that each level is amplified once
+* in each chopper state (vcm, vcm, vcm + step, vcm + step after done), and the run ends
+* after those four samples.
 .param chop=0
+.param hold={1 + chop}
+.param tstop={650u - 10u*chop}
 vchop chop 0 {vdd*chop}
 
 * supply and bench reference
@@ -27,10 +32,12 @@ ven ens 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 10u 0 10.005u {vdd})
 ren ens en 2k
 vvcm vcms 0 {vcmv}
 rvcm vcms vcm 2k
-vvin vins 0 pwl(0 {vcmv} {tamp+2.5u} {vcmv} {tamp+2.505u} {vcmv+step}
-+ {tamp+12.5u} {vcmv+step} {tamp+12.505u} {vcmv}
-+ {tamp+22.5u} {vcmv} {tamp+22.505u} {vcmv+step}
-+ {tamp+32.5u} {vcmv+step} {tamp+32.505u} {vcmv})
+.param tfirst={tamp + 2.5u + (hold - 1)*period}
+.param tspan={hold*period}
+vvin vins 0 pwl(0 {vcmv} {tfirst} {vcmv} {tfirst+5n} {vcmv+step}
++ {tfirst+tspan} {vcmv+step} {tfirst+tspan+5n} {vcmv}
++ {tfirst+2*tspan} {vcmv} {tfirst+2*tspan+5n} {vcmv+step}
++ {tfirst+3*tspan} {vcmv+step} {tfirst+3*tspan+5n} {vcmv})
 rvin vins vin 2k
 
 * non-overlapping phases, phi2 amplifies first in each period
@@ -53,11 +60,13 @@ rchs chs 0 1g
 * against the default.
 .option chgtol=1e-13
 
+.tran 0.5u {tstop}
+
 .control
-save v(out) v(phi1) v(phi2) v(vin) v(vcm) v(done) v(en) i(vsupply) v(g8)
-tran 0.5u 650u
+save v(out) v(phi1) v(phi2) v(vin) v(vcm) v(done) v(en) i(vsupply) v(g8) v(chs)
+run
 set wr_singlescale
 set wr_vecnames
-wrdata stage.txt v(out) v(phi1) v(phi2) v(vin) v(vcm) v(done) v(en) i(vsupply) v(g8)
+wrdata stage.txt v(out) v(phi1) v(phi2) v(vin) v(vcm) v(done) v(en) i(vsupply) v(g8) v(chs)
 .endc
 .end

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from baytrim import settle, stage
-from baytrim.bench import GainError
+from baytrim.bench import ChopError, GainError
 from baytrim.measure import (WaveformError, edges, mean_over, phase_value, phases, read_waveform,
                              settling_time, worst)
 
@@ -527,19 +527,24 @@ NOMINAL = {4: 3.98, 8: 7.96}
 
 
 def calibrated_stage(setting=4, gain=None, offset=0.5e-3, done_at=610.5e-6, supply_mean=12e-6, vin_switch=2.5e-6,
-                     reset_offset=0.3e-3, edge_kick=0.0, bumps=None, input_step=None):
+                     reset_offset=0.3e-3, edge_kick=0.0, bumps=None, input_step=None, stop=700e-6, hold=1,
+                     first_state=None, state_offset=0.0, state_reset=0.0, chs_every=1):
     """Waveforms of a whole-stage run in a gain setting: calibration from en at 20 us, then settled amplifying phases.
 
-    Period k samples vin = vcm + 0.4 V/setting when k is odd and vin = vcm when k is
-    even, whether vin moves in phi1 (vin_switch 2.5 us) or in phi2 (7.5 us). The amplifying
+    Period k samples vin = vcm + 0.4 V/setting when (k - 1) // hold is odd (hold 1: k odd) and vin = vcm
+    otherwise, whether vin moves in phi1 (vin_switch 2.5 us) or in phi2 (7.5 us). The amplifying
     phases hold vcm + gain (vin - vcm) + setting * offset, and the reset phases vcm + reset_offset.
     edge_kick moves the output by that fraction of its distance from vcm from 20 ns
     before each clock's falling crossing, as a switch turning off would.
+
+    first_state "A" or "B" chops the record: chs changes at the phi1 rise of every chs_every-th period
+    from the first period after done, whose state is first_state, and the offsets of state A are
+    offset + state_offset and reset_offset + state_reset, those of state B offset - state_offset
+    and reset_offset - state_reset. With first_state None chs stays low.
     """
     gain = NOMINAL[setting] if gain is None else gain
     input_step = 0.4 / setting if input_step is None else input_step
     vcm = 0.3
-    stop = 700e-6
     time = with_clock_corners(irregular_time(stop, 20e-9, seed=9), [0.1e-6, 4.9e-6, 5.1e-6, 9.9e-6], stop)
     time = np.union1d(time, [20e-6 - EDGE / 2, 20e-6 + EDGE / 2, done_at - EDGE / 2, done_at + EDGE / 2])
     kick_starts = [start + k * PERIOD for k in range(int(stop / PERIOD)) for start in (4.88e-6, 9.88e-6)]
@@ -552,15 +557,31 @@ def calibrated_stage(setting=4, gain=None, offset=0.5e-3, done_at=610.5e-6, supp
     g8 = np.full_like(time, 1.2 if setting == 8 else 0.0)
 
     def level(period):
-        return np.where(period % 2 == 1, vcm + input_step, vcm)
+        high = ((period - 1) // hold) % 2 == 1 if hold > 1 else period % 2 == 1
+        return np.where(high, vcm + input_step, vcm)
 
     shift = 1 if vin_switch > 5e-6 else 0
     vin = level(((time - vin_switch) // PERIOD).astype(int) + shift)
     sampled = level((time // PERIOD).astype(int))
+
+    # chopper state of each period, from its phi1 rise (0.1 us into it), +1 in state A and -1 in B
+    first = int(done_at // PERIOD)
+    periods = ((time - 0.1e-6) // PERIOD).astype(int)
+    if first_state is None:
+        sign = np.ones_like(time)
+        chs = np.zeros_like(time)
+    else:
+        flips = np.clip(periods - first, 0, None) // chs_every
+        state_b = (flips % 2 == 1) != (first_state == "B")
+        state_b &= periods >= first
+        sign = np.where(state_b, -1.0, 1.0)
+        chs = np.where(state_b, 1.2, 0.0)
+
     vcm_wave = np.full_like(time, vcm)
     # settled level through phi2 and a little past its end, reset level otherwise
     amplifying = (phase_in_period > 5.1e-6) & (phase_in_period < 9.95e-6)
-    out = np.where(amplifying, vcm + gain * (sampled - vcm) + setting * offset, vcm + reset_offset)
+    out = np.where(amplifying, vcm + gain * (sampled - vcm) + setting * (offset + sign * state_offset),
+                   vcm + reset_offset + sign * state_reset)
     kicked = ((phase_in_period > 4.88e-6) & (phase_in_period < 5.0e-6)) | (phase_in_period > 9.88e-6)
     out = np.where(kicked, out + edge_kick * (out - vcm), out)
     supply = -(supply_mean + 6e-6 * np.sin(2 * math.pi * time / PERIOD))
@@ -568,7 +589,7 @@ def calibrated_stage(setting=4, gain=None, offset=0.5e-3, done_at=610.5e-6, supp
     for period, extra in (bumps or []):
         inside = (time > period * PERIOD + 2e-6) & (time < period * PERIOD + 7e-6)
         supply = np.where(inside, supply - extra, supply)
-    return time, out, phi1, phi2, vin, vcm_wave, done, en, supply, g8
+    return time, out, phi1, phi2, vin, vcm_wave, done, en, supply, g8, chs
 
 
 def figures_of(setting=4, **options):
@@ -640,15 +661,15 @@ def test_stage_signs_follow_the_circuit(setting):
 
 
 def test_stage_g8_must_match_the_setting():
-    time, out, phi1, phi2, vin, vcm, done, en, supply, g8 = calibrated_stage(8)
+    time, out, phi1, phi2, vin, vcm, done, en, supply, g8, chs = calibrated_stage(8)
     with pytest.raises(WaveformError, match="not of gain 4"):
-        stage.stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply, g8, 4)
+        stage.stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply, g8, chs, 4)
     with pytest.raises(WaveformError, match="not of gain 8"):
-        stage.stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply, 1.2 - g8, 8)
+        stage.stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply, 1.2 - g8, chs, 8)
     # g8 that drops for a moment
     dropped = np.where((time > 300e-6) & (time < 301e-6), 0.0, g8)
     with pytest.raises(WaveformError, match="low at 300"):
-        stage.stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply, dropped, 8)
+        stage.stage_figures(time, out, phi1, phi2, vin, vcm, done, en, supply, dropped, chs, 8)
 
 
 @pytest.mark.parametrize("setting", [2, 6, 16])
@@ -659,7 +680,7 @@ def test_stage_refuses_a_gain_it_does_not_have(setting):
 
 def test_stage_supply_is_over_whole_periods():
     # a ripple at the clock frequency averages out only over whole periods
-    time, out, phi1, phi2, vin, vcm, done, en, supply, _ = calibrated_stage(supply_mean=12e-6)
+    time, out, phi1, phi2, vin, vcm, done, en, supply, _, _ = calibrated_stage(supply_mean=12e-6)
     assert stage.supply_current(time, supply, phi1, 610.5e-6) == pytest.approx(12e-6, rel=1e-3)
     assert mean_over(time, -supply, 620e-6, 675e-6) != pytest.approx(12e-6, rel=1e-2)
 
@@ -689,15 +710,15 @@ def test_stage_without_done_fails(setting):
 
 @pytest.mark.parametrize("setting", [4, 8])
 def test_stage_swapped_edges_fail(setting):
-    time, out, phi1, phi2, vin, vcm, done, en, supply, g8 = calibrated_stage(setting)
+    time, out, phi1, phi2, vin, vcm, done, en, supply, g8, chs = calibrated_stage(setting)
     with pytest.raises(WaveformError, match="done"):
-        stage.stage_figures(time, out, phi1, phi2, vin, vcm, 1.2 - done, en, supply, g8, setting)
+        stage.stage_figures(time, out, phi1, phi2, vin, vcm, 1.2 - done, en, supply, g8, chs, setting)
     with pytest.raises(WaveformError, match="en"):
-        stage.stage_figures(time, out, phi1, phi2, vin, vcm, done, 1.2 - en, supply, g8, setting)
+        stage.stage_figures(time, out, phi1, phi2, vin, vcm, done, 1.2 - en, supply, g8, chs, setting)
     with pytest.raises(WaveformError, match="inverted"):
-        stage.stage_figures(time, out, phi1, 1.2 - phi2, vin, vcm, done, en, supply, g8, setting)
+        stage.stage_figures(time, out, phi1, 1.2 - phi2, vin, vcm, done, en, supply, g8, chs, setting)
     keep = time < 697e-6
-    waves = [wave[keep] for wave in (time, out, phi1, 1.2 - phi2, vin, vcm, done, en, supply, g8)]
+    waves = [wave[keep] for wave in (time, out, phi1, 1.2 - phi2, vin, vcm, done, en, supply, g8, chs)]
     with pytest.raises(WaveformError, match="inverted"):
         stage.stage_figures(*waves, setting)
 
@@ -707,60 +728,217 @@ def write_stage(path, setting=4, **options):
     write_waveform(path, time, dict(zip(stage.COLUMNS, waves)))
 
 
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
 @pytest.mark.parametrize("setting", [4, 8])
 def test_stage_command(setting, tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_GAIN", str(setting))
+    signoff_variables(monkeypatch, gain=setting)
     write_stage(tmp_path / "stage.txt", setting)
     assert stage.main([str(tmp_path / "stage.txt")]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert list(printed) == ["gain_setting", "done_us", "gain", "offset_mv", "reset_offset_mv", "injection_mv",
-                             "supply_ua", "supply_done_ua"]
+    printed = printed_figures(capsys)
+    assert list(printed) == ["gain_setting", "chop_setting", "done_us", "gain", "offset_mv", "reset_offset_mv",
+                             "injection_mv", "supply_ua", "supply_done_ua"]
     assert float(printed["gain_setting"]) == setting
+    assert float(printed["chop_setting"]) == 0
     assert float(printed["gain"]) == pytest.approx(NOMINAL[setting], rel=1e-5)
     assert float(printed["offset_mv"]) == pytest.approx(0.5, rel=1e-4)
 
 
-def test_stage_command_takes_gain_4_when_none_is_named(tmp_path, capsys, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_GAIN", raising=False)
+def test_stage_command_takes_gain_4_and_chop_0_when_none_is_named(tmp_path, capsys, monkeypatch):
+    signoff_variables(monkeypatch)
     write_stage(tmp_path / "stage.txt", 4)
     assert stage.main([str(tmp_path / "stage.txt")]) == 0
-    assert "gain_setting = 4" in capsys.readouterr().out
+    printed = printed_figures(capsys)
+    assert (printed["gain_setting"], printed["chop_setting"]) == ("4", "0")
 
 
 @pytest.mark.parametrize("text", ["6", "eight", ""])
 def test_stage_command_refuses_another_gain(text, tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_GAIN", text)
+    signoff_variables(monkeypatch, gain=text)
     write_stage(tmp_path / "stage.txt", 4)
     assert stage.main([str(tmp_path / "stage.txt")]) != 0
     assert "SIGNOFF_GAIN" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("text", ["2", "on", ""])
+def test_stage_command_refuses_another_chopper_setting(text, tmp_path, capsys, monkeypatch):
+    signoff_variables(monkeypatch, chop=text)
+    write_stage(tmp_path / "stage.txt", 4)
+    assert stage.main([str(tmp_path / "stage.txt")]) != 0
+    assert "SIGNOFF_CHOP" in capsys.readouterr().err
+
+
 def test_stage_command_fails_on_a_record_of_the_other_gain(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_GAIN", "8")
+    signoff_variables(monkeypatch, gain=8)
     write_stage(tmp_path / "stage.txt", 4)
     assert stage.main([str(tmp_path / "stage.txt")]) != 0
     assert "not of gain 8" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("column", ["i(vsupply)", "v(g8)"])
-def test_stage_command_fails_on_missing_column(column, tmp_path):
+@pytest.mark.parametrize("column", ["i(vsupply)", "v(g8)", "v(chs)"])
+def test_stage_command_fails_on_missing_column(column, tmp_path, capsys, monkeypatch):
+    signoff_variables(monkeypatch)
     time, *waves = calibrated_stage()
     columns = dict(zip(stage.COLUMNS, waves))
     del columns[column]
     write_waveform(tmp_path / "stage.txt", time, columns)
     assert stage.main([str(tmp_path / "stage.txt")]) != 0
+    assert f"no column '{column}'" in capsys.readouterr().err
 
 
-def test_stage_command_fails_on_a_truncated_record(tmp_path):
+def test_stage_command_fails_on_a_truncated_record(tmp_path, capsys, monkeypatch):
+    signoff_variables(monkeypatch)
     time, *waves = calibrated_stage()
     keep = time < 600e-6
     write_waveform(tmp_path / "stage.txt", time[keep], {name: wave[keep] for name, wave in zip(stage.COLUMNS, waves)})
     assert stage.main([str(tmp_path / "stage.txt")]) != 0
+    assert "done never rises" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("name", ["wave_nan.txt", "wave_empty.txt", "wave_ragged.txt", "no_such_file.txt"])
-def test_stage_command_fails_on_garbled_or_missing_file(name):
-    assert stage.main([str(CASES / name)]) != 0
+def garbled_stage(path, row, change):
+    """A whole stage record with one of its data rows changed, written as ngspice writes it."""
+    write_stage(path)
+    lines = path.read_text().splitlines()
+    lines[row] = change(lines[row])
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda line: " ".join(line.split()[:3] + ["nan"] + line.split()[4:]), "NaN or infinite"),
+    (lambda line: " ".join(line.split()[:3] + ["inf"] + line.split()[4:]), "NaN or infinite"),
+    (lambda line: " ".join(line.split()[:-1]), "10 values for 11 columns"),
+    (lambda line: " ".join(line.split()[:3] + ["0.3.1"] + line.split()[4:]), "not a number"),
+])
+def test_stage_command_fails_on_a_garbled_row(change, message, tmp_path, capsys, monkeypatch):
+    signoff_variables(monkeypatch)
+    garbled_stage(tmp_path / "stage.txt", 5000, change)
+    assert stage.main([str(tmp_path / "stage.txt")]) != 0
+    assert f"stage.txt:5001: {message}" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, message", [("", "empty waveform file"), (None, "no such waveform file")])
+def test_stage_command_fails_on_an_empty_or_missing_file(text, message, tmp_path, capsys, monkeypatch):
+    signoff_variables(monkeypatch)
+    if text is not None:
+        (tmp_path / "stage.txt").write_text(text)
+    assert stage.main([str(tmp_path / "stage.txt")]) != 0
+    assert message in capsys.readouterr().err
+
+
+# chopped stage
+
+CHOPPED = {"stop": 690e-6, "hold": 2, "state_offset": 0.8e-3, "state_reset": 0.6e-3}
+
+
+def chopped_figures(setting=4, first_state="A", **options):
+    return stage.stage_figures(*calibrated_stage(setting, first_state=first_state, **(CHOPPED | options)), setting, 1)
+
+
+@pytest.mark.parametrize("first_state", ["A", "B"])
+@pytest.mark.parametrize("setting", [4, 8])
+def test_chopped_stage_takes_the_means_of_its_pairs(setting, first_state):
+    # offsets 0.5 +/- 0.8 mV at the input and reset levels 0.3 +/- 0.6 mV, in states A and B
+    figures = chopped_figures(setting, first_state)
+    assert (figures["gain_setting"], figures["chop_setting"]) == (setting, 1)
+    assert figures["gain"] == pytest.approx(NOMINAL[setting], rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(0.5, rel=1e-4)
+    assert figures["offset_a_mv"] == pytest.approx(1.3, rel=1e-4)
+    assert figures["offset_b_mv"] == pytest.approx(-0.3, rel=1e-4)
+    assert figures["reset_offset_mv"] == pytest.approx(0.3, rel=1e-4)
+    # each sample's injection: 1.3 - 1.25 x 0.9 in A, -0.3 - 1.25 x (-0.3) in B
+    assert figures["injection_mv"] == pytest.approx(0.5 * (0.175 + 0.075), rel=1e-4)
+    assert figures["offset_less_injection_mv"] == pytest.approx(1.25 * 0.3, rel=1e-4)
+    assert figures["done_us"] == pytest.approx(590.5, abs=1e-6)
+    assert figures["supply_ua"] == pytest.approx(12.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("first_state", ["A", "B"])
+def test_chopped_stage_cancels_only_what_changes_sign(first_state):
+    # an offset that alternates with the state leaves no trace in the means; one that does not stays
+    figures = chopped_figures(4, first_state, offset=-0.2e-3, state_offset=2e-3, reset_offset=0.1e-3, state_reset=1e-3)
+    assert figures["offset_mv"] == pytest.approx(-0.2, rel=1e-4)
+    assert figures["offset_a_mv"] == pytest.approx(1.8, rel=1e-4)
+    assert figures["offset_b_mv"] == pytest.approx(-2.2, rel=1e-4)
+    assert figures["gain"] == pytest.approx(NOMINAL[4], rel=1e-6)
+    assert figures["offset_less_injection_mv"] == pytest.approx(0.125, rel=1e-4)
+
+
+def test_chopped_stage_with_an_odd_count_of_samples_fails():
+    # to 700 us the record holds nine amplified samples after done
+    with pytest.raises(WaveformError, match="9 amplified samples after done, an odd count"):
+        chopped_figures(stop=700e-6)
+
+
+@pytest.mark.parametrize("first_state", ["A", "B"])
+def test_chopped_stage_with_a_pair_in_one_state_fails(first_state):
+    with pytest.raises(WaveformError, match=f"both in state {first_state}"):
+        chopped_figures(4, first_state, chs_every=2)
+
+
+def test_chopped_stage_with_a_pair_across_two_levels_fails():
+    # the input changes every period, so each pair holds one sample at vcm and one above
+    with pytest.raises(WaveformError, match="not one level"):
+        chopped_figures(hold=1)
+
+
+def test_chopped_stage_needs_a_chs_that_toggles_after_done():
+    waves = calibrated_stage(4, first_state=None, **CHOPPED)
+    with pytest.raises(WaveformError, match="chs does not toggle after done"):
+        stage.stage_figures(*waves, 4, 1)
+    # chs that toggles before done only
+    time = waves[0]
+    early = np.where((time > 300e-6) & (time < 310e-6), 1.2, 0.0)
+    with pytest.raises(WaveformError, match="chs does not toggle after done"):
+        stage.stage_figures(*waves[:-1], early, 4, 1)
+
+
+def test_chs_that_moves_with_chop_0_fails():
+    with pytest.raises(WaveformError, match="not of chop 0"):
+        stage.stage_figures(*calibrated_stage(4, first_state="A", **CHOPPED), 4, 0)
+
+
+@pytest.mark.parametrize("setting", [4, 8])
+def test_chop_0_figures_are_those_of_the_last_samples(setting):
+    # without chopping the record of today's bench, five samples after done, gives today's figures
+    figures = stage.stage_figures(*calibrated_stage(setting, stop=660e-6), setting, 0)
+    assert "offset_less_injection_mv" not in figures
+    assert figures["gain"] == pytest.approx(NOMINAL[setting], rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(0.5, rel=1e-4)
+    assert figures["injection_mv"] == pytest.approx(0.5 - 1.25 * 0.3, rel=1e-4)
+
+
+@pytest.mark.parametrize("setting", [2, 6])
+def test_chopped_stage_refuses_a_gain_it_does_not_have(setting):
+    with pytest.raises(GainError):
+        stage.stage_figures(*calibrated_stage(4, first_state="A", **CHOPPED), setting, 1)
+
+
+@pytest.mark.parametrize("chopper", [2, -1])
+def test_stage_refuses_a_chopper_setting_it_does_not_have(chopper):
+    with pytest.raises(ChopError):
+        stage.stage_figures(*calibrated_stage(4), 4, chopper)
+
+
+@pytest.mark.parametrize("first_state", ["A", "B"])
+def test_chopped_stage_command(first_state, tmp_path, capsys, monkeypatch):
+    signoff_variables(monkeypatch, gain="8", chop="1.0")
+    write_stage(tmp_path / "stage.txt", 8, first_state=first_state, **CHOPPED)
+    assert stage.main([str(tmp_path / "stage.txt")]) == 0
+    printed = printed_figures(capsys)
+    assert list(printed) == ["gain_setting", "chop_setting", "done_us", "gain", "offset_mv", "offset_a_mv", "offset_b_mv",
+                             "reset_offset_mv", "injection_mv", "offset_less_injection_mv", "supply_ua", "supply_done_ua"]
+    assert (printed["gain_setting"], printed["chop_setting"]) == ("8", "1")
+    assert float(printed["gain"]) == pytest.approx(NOMINAL[8], rel=1e-5)
+    assert float(printed["offset_mv"]) == pytest.approx(0.5, rel=1e-4)
+
+
+def test_chopped_stage_command_fails_on_an_unchopped_record(tmp_path, capsys, monkeypatch):
+    signoff_variables(monkeypatch, chop="1")
+    write_stage(tmp_path / "stage.txt", 4, **CHOPPED)
+    assert stage.main([str(tmp_path / "stage.txt")]) != 0
+    assert "not of chop 1" in capsys.readouterr().err
 
 
 def test_settle_ignores_the_switching_glitch_at_the_end():
