@@ -95,12 +95,29 @@ def test_damping_fails_on_a_first_order_loop():
 
 # figures and the command
 
+DOMINANT = 2 * math.pi * 200.0
+SECOND = 2 * math.pi * 0.5e6
+
+
 def gain_and_loops(a0=3000.0, beta=0.2):
-    dominant = 2 * math.pi * 200.0
-    gain = -a0 / (1 + S / dominant) / (1 + S / (2 * math.pi * 8e6))
-    amplify = -beta * gain
-    reset = -gain / (1 + S / (2 * math.pi * 30e6))
-    return gain, amplify, reset
+    """Open-loop gain -A0/((1 + s/a)(1 + s/b)), the amplifying loop beta times it, the reset loop the whole of it."""
+    gain = -a0 / (1 + S / DOMINANT) / (1 + S / SECOND)
+    return gain, -beta * gain, -gain
+
+
+def two_pole_answers(k, a=DOMINANT, b=SECOND):
+    """Crossover (Hz), phase margin and damping figure of K/((1 + s/a)(1 + s/b)) in closed form.
+
+    |T| = 1 where (1 + w^2/a^2)(1 + w^2/b^2) = K^2, a quadratic in w^2. The closed loop's
+    denominator s^2/(ab) + s(1/a + 1/b) + 1 + K puts -90 degrees at wn^2 = ab(1 + K), where
+    |H| = K/(wn (1/a + 1/b)).
+    """
+    first = 1 / a ** 2 + 1 / b ** 2
+    square = (-first + math.sqrt(first ** 2 + 4 * (k * k - 1) / (a * b) ** 2)) * (a * b) ** 2 / 2
+    crossing = math.sqrt(square)
+    margin = 180 - math.degrees(math.atan(crossing / a) + math.atan(crossing / b))
+    natural = math.sqrt(a * b * (1 + k))
+    return crossing / (2 * math.pi), margin, natural * (1 / a + 1 / b) / (2 * k)
 
 
 def test_gain_error_from_a0_and_beta():
@@ -122,16 +139,27 @@ def injection_ratios(forward, ratio):
 
 
 def test_loop_command(tmp_path, capsys):
-    gain, amplify, reset = gain_and_loops()
+    gain, amplify, reset = gain_and_loops(a0=3000.0, beta=0.2)
     # the return side is ten times the op-amp input's impedance in both loops
     columns = [*injection_ratios(amplify * 11, 10.0), *injection_ratios(reset * 11, 10.0), gain]
     write_loops(tmp_path / "loops.txt", FREQUENCY, columns)
     assert loop.main([str(tmp_path / "loops.txt")]) == 0
     printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-    direct = loop.loop_figures(FREQUENCY, amplify, reset, gain)
-    assert set(printed) == set(direct)
-    for name, value in direct.items():
-        assert printed[name] == pytest.approx(value, rel=1e-4)
+    assert set(printed) == {"cross_amplify_mhz", "pm_amplify_deg", "cross_reset_mhz", "pm_reset_deg", "damping", "beta",
+                            "gain_error_pct"}
+
+    # amplifying loop K = 600, about 76 degrees; reset loop K = 3000, about 48 degrees
+    crossing, margin, damping = two_pole_answers(600.0)
+    assert printed["cross_amplify_mhz"] == pytest.approx(crossing / 1e6, rel=2e-3)
+    assert printed["pm_amplify_deg"] == pytest.approx(margin, abs=0.1)
+    assert 75 < margin < 78
+    assert printed["damping"] == pytest.approx(damping, rel=1e-2)
+    crossing, margin, _ = two_pole_answers(3000.0)
+    assert printed["cross_reset_mhz"] == pytest.approx(crossing / 1e6, rel=2e-3)
+    assert printed["pm_reset_deg"] == pytest.approx(margin, abs=0.1)
+    assert 47 < margin < 50
+    assert printed["beta"] == pytest.approx(0.2, rel=1e-6)
+    assert printed["gain_error_pct"] == pytest.approx(100 / 601, rel=1e-4)
 
 
 def test_loop_command_fails_on_missing_or_garbled_files(tmp_path, capsys):

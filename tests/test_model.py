@@ -47,8 +47,9 @@ def test_slewing_adds_the_slewed_part_of_the_step():
 
 
 def test_no_slewing_when_the_slew_rate_is_ample():
+    # the step's fastest rate is 0.4/tau, a tenth of the slew rate, so it settles as one pole, tau ln(100)
     tau = closed_time_constant()
-    assert model.settling_time(one_pole(), 0.4, 10 / tau, 1e-2) == pytest.approx(model.linear_settling(one_pole(), 1e-2))
+    assert model.settling_time(one_pole(), 0.4, 10 / tau, 1e-2) == pytest.approx(tau * math.log(100), rel=2e-3)
 
 
 def test_slew_rate_takes_the_smaller_limit():
@@ -284,14 +285,17 @@ def test_noise_of_gain_8_refers_its_terms_through_8():
 
 
 def test_second_pole_far_above_the_band_is_left_out():
-    top = 2 * math.pi * 3.4e6
-    runaway = model.Loop(1242.6, 2 * math.pi * 552.6, 2 * math.pi * 2.1e15, 2 * math.pi * 115e6)
-    kept = model.Loop(1005.9, 2 * math.pi * 647.7, 2 * math.pi * 3.47e6, 2 * math.pi * 22.2e6)
+    # round loops of the two kinds that a fit up to 3 MHz returns: one whose second pole
+    # and zero ran away far above the band, and one whose second pole lies in it
+    top = 2 * math.pi * 3e6
+    runaway = model.Loop(1200, 2 * math.pi * 500, 2 * math.pi * 2e15, 2 * math.pi * 100e6)
+    kept = model.Loop(1000, 2 * math.pi * 600, 2 * math.pi * 3.5e6, 2 * math.pi * 20e6)
     assert model.in_band(runaway, top) == model.Loop(runaway.t0, runaway.p1, math.inf)
     assert model.in_band(kept, top) == kept
-    # the runaway pair's feedthrough made the step look slew-limited at 0.26 us; without it the
-    # 1% settling is that of one closed-loop pole, tau ln(100) = 1.07 us
+    # the runaway pair's feedthrough makes the step look slew-limited at 0.26 us; without it the
+    # 1% settling is that of one closed-loop pole, tau ln(100) = 1.22 us
     tau = 1 / (runaway.p1 * (1 + runaway.t0))
-    assert model.settling_time(runaway, 0.4, 1.52e6, 1e-2) < 0.3e-6
+    assert tau * math.log(100) == pytest.approx(1.2205e-6, rel=1e-4)
+    assert model.settling_time(runaway, 0.4, 1.5e6, 1e-2) < 0.3e-6
     assert model.linear_settling(model.in_band(runaway, top), 1e-2) == pytest.approx(tau * math.log(100), rel=1e-3)
-    assert model.settling_time(model.in_band(runaway, top), 0.4, 1.52e6, 1e-2) > 1e-6
+    assert model.settling_time(model.in_band(runaway, top), 0.4, 1.5e6, 1e-2) > 1e-6
