@@ -1,6 +1,7 @@
 """Tests of the search cases' parsing, bisection and worst residual."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -221,5 +222,28 @@ def test_cases_in_both_gains_make_a_document(tmp_path, monkeypatch):
         low, high = level["bracket"]
         assert high - low <= RESOLUTION * 0.5
     text = searchcases.document(record, LIMIT, tmp_path)
-    assert "| 8 " in text or " 8 " in text
+    worst = tables(text)["Worst residual (mV)"]
+    assert [(row[0], row[1], row[-1]) for row in worst] == [("4", "tt", "met"), ("8", "tt", "met")]
+    assert {row[0] for row in tables(text)["Trial"]} == {"4", "8"}
+    assert "each gain (4 and 8 here)" in text
     assert text.count("just above the MSB level") == 2
+
+
+def test_a_document_of_gain_4_alone_has_no_gain_8_rows(tmp_path, monkeypatch):
+    fake = FakeSignoff()
+    monkeypatch.setattr(searchcases.subprocess, "run", fake)
+    record = searchcases.measure(tmp_path, 2, gains=[4], level_corners=["tt"], sweep_corners=[])
+    text = searchcases.document(record, LIMIT, tmp_path)
+    assert [row[0] for row in tables(text)["Worst residual (mV)"]] == ["4"]
+    assert {row[0] for row in tables(text)["Trial"]} == {"4"}
+    assert "each gain (4 here)" in text
+
+
+def tables(text):
+    """The rows of each list-table of a document, by the third cell of its header row."""
+    found = {}
+    for block in text.split(".. list-table::")[1:]:
+        rows = [[cell.strip() for cell in re.split(r"\n\s+- ", row)] for row in re.split(r"\n   \* - ", "\n" + block)[1:]]
+        rows[-1][-1] = rows[-1][-1].split("\n")[0]
+        found[rows[0][2]] = rows[1:]
+    return found
