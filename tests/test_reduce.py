@@ -1,6 +1,6 @@
 import pytest
 
-from baytrim.reduce import NetlistError, number, reduce_lines
+from baytrim.reduce import NetlistError, main, number, reduce_file, reduce_lines
 
 
 def devices(lines):
@@ -50,3 +50,68 @@ def test_shorted_dummy_keeps_the_extracted_total():
 def test_device_with_m_already_fails():
     with pytest.raises(NetlistError, match="m="):
         reduce_lines([".subckt a d g s b", "X1 d g s b sg13_lv_nmos w=1u l=1u m=2", ".ends"])
+
+
+# error paths
+
+@pytest.mark.parametrize("text, value", [("0.2p", 0.2e-12), ("1.5u", 1.5e-6), ("3meg", 3e6), ("2e-3", 2e-3), ("-4k", -4e3)])
+def test_numbers_with_their_scale(text, value):
+    assert number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1.2x", "u2", "nan"])
+def test_a_garbled_number_fails(text):
+    with pytest.raises(NetlistError, match="not a number"):
+        number(text)
+
+
+@pytest.mark.parametrize("text", ["1.2.3", ".", "1..2"])
+def test_a_number_with_stray_points_fails_as_a_netlist_error(text):
+    # the pattern lets these through to float(), so they must still fail with the netlist's own error
+    with pytest.raises(NetlistError, match="not a number"):
+        number(text)
+
+
+def test_a_word_that_is_no_parameter_fails():
+    with pytest.raises(NetlistError, match="no parameter"):
+        reduce_lines([".subckt a d g s b", "X1 d g s b sg13_lv_nmos w=1u l=1u extra", ".ends"])
+
+
+def test_a_garbled_diffusion_fails():
+    with pytest.raises(NetlistError, match="not a number"):
+        reduce_lines([".subckt a d g s b", "X1 d g s b sg13_lv_nmos ad=0.2q w=1u l=1u", ".ends"])
+
+
+def test_transistors_after_the_last_ends_fail():
+    with pytest.raises(NetlistError, match="after the last .ends"):
+        reduce_lines([".subckt a d g s b", ".ends", "X1 d g s b sg13_lv_nmos w=1u l=1u"])
+
+
+def test_a_file_without_a_subcircuit_fails(tmp_path):
+    (tmp_path / "extracted.spice").write_text("X1 d g s b sg13_lv_nmos w=1u l=1u\n")
+    (tmp_path / "schematic.spice").write_text(".subckt a d g s b\n.ends\n")
+    with pytest.raises(NetlistError, match="no subcircuit"):
+        reduce_file(tmp_path / "extracted.spice", tmp_path / "reduced.spice", tmp_path / "schematic.spice")
+    assert not (tmp_path / "reduced.spice").exists()
+
+
+def test_the_command_reports_its_errors(tmp_path, capsys):
+    assert main([str(tmp_path / "extracted.spice")]) == 2
+    assert "usage" in capsys.readouterr().err
+    assert main([str(tmp_path / "missing.spice"), str(tmp_path / "reduced.spice"), str(tmp_path / "schematic.spice")]) == 1
+    assert "reduce:" in capsys.readouterr().err
+    (tmp_path / "extracted.spice").write_text(".subckt a d g s b\nX1 d g s b sg13_lv_nmos w=1u l=1u m=4\n.ends\n")
+    (tmp_path / "schematic.spice").write_text(".subckt a d g s b\n.ends\n")
+    assert main([str(tmp_path / "extracted.spice"), str(tmp_path / "reduced.spice"), str(tmp_path / "schematic.spice")]) == 1
+    assert "X1 already has m=4" in capsys.readouterr().err
+    assert not (tmp_path / "reduced.spice").exists()
+
+
+def test_the_command_writes_the_reduced_netlist(tmp_path, capsys):
+    (tmp_path / "extracted.spice").write_text(".subckt a d g s b\nX1 d g s b sg13_lv_nmos w=1u l=1u\n"
+                                              "X2 s g d b sg13_lv_nmos w=1u l=1u\nX3 b b b b sg13_lv_nmos w=1u l=1u\n.ends\n")
+    (tmp_path / "schematic.spice").write_text(".subckt a d g s b\nxm1 d g s b sg13_lv_nmos w=2u l=1u\n.ends\n")
+    assert main([str(tmp_path / "extracted.spice"), str(tmp_path / "reduced.spice"), str(tmp_path / "schematic.spice")]) == 0
+    assert "1 parallel units merged, 1 dummies dropped" in capsys.readouterr().out
+    lines = (tmp_path / "reduced.spice").read_text().splitlines()
+    assert lines[1:] == [".subckt a d g s b", "X1 d g s b sg13_lv_nmos w=1u l=1u m=2", ".ends"]
