@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -24,17 +25,20 @@ NOTED = {
     "settle.drift_mv": "drift of the held output over the amplifying phase (mV)",
     "trim.code": "code selected by the search",
     "trim.offset_untrimmed_mv": "offset at mid code (mV)",
+    "trim.offset_chopped_mv": "mean of the offsets in states A and B at the selected code (mV)",
+    "trim.balance_mv": "second stage's balance at the selected code in state A, V(g6) - V(gl) (mV)",
 }
 
 # A row with signoff's at key runs its bench with those parameters, and signoff names the run
-# "CORNER gain=8" in its log and values and CORNER_gain_8 in its run folders.
-SETTINGS = [{}, {"gain": 8}]
+# "CORNER gain=8 chop=1" in its log and values and CORNER_gain_8_chop_1 in its run folders.
+SETTINGS = [{}, {"gain": 8}, {"chop": 1}, {"gain": 4, "chop": 1}, {"gain": 8, "chop": 1}]
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = re.compile(rf"^\w+={NUMBER}(?:, \w+={NUMBER})*$")
 PRINTED = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", re.M)
+NOT_FINITE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:nan|inf(?:inity)?))\s*$", re.M | re.I)
 
 
 class RunError(ValueError):
@@ -102,10 +106,13 @@ def read_log(path, bench):
 
 
 def printed(folder):
-    """Every 'name = number' line of a run's logs, the last value of each name."""
+    """Every 'name = number' line of a run's logs, the last value of each name; a nan or inf fails."""
     logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
     if not logs:
         raise RunError(f"{folder}: no run log")
+    for log in logs:
+        if broken := NOT_FINITE.search(log.read_text()):
+            raise RunError(f"{log}: {broken[1]} = {broken[2]} is no finite number")
     return {name: float(value) for log in logs for name, value in PRINTED.findall(log.read_text())}
 
 
@@ -136,6 +143,8 @@ def read_values(path):
             values[line[0], line[1]] = float(line[2])
         except ValueError:
             raise RunError(f"{path}:{number}: value {line[2]!r} is no number") from None
+        if not math.isfinite(values[line[0], line[1]]):
+            raise RunError(f"{path}:{number}: value {line[2]!r} is no finite number")
     return values
 
 
@@ -190,7 +199,12 @@ def judged(bench, rows):
 
 
 def bench_results(bench, folder, rows, crossings):
-    """The run record and one table line for each judged figure."""
+    """The run record and one table line for each judged figure.
+
+    A row that signoff judged in this run shows signoff's own values and status, with no mark of
+    ours. A figure that signoff did not judge (a stand-in, or a row with samples, which --samples 0
+    leaves out) is compared here with its row's bound, and marked (missed) outside it.
+    """
     record = read_log(folder / f"{bench}.log", bench)
     spec = folder / bench / "spec"
     if record["exit"] == "2" and not spec.exists():
@@ -202,25 +216,25 @@ def bench_results(bench, folder, rows, crossings):
     for figure, row, note in judged(bench, rows):
         name = figure.split(".")[1]
         setting = setting_of(row)
+        about = row.get("about", row["name"])
+        by_signoff = note is None and about in statuses
         cells = []
         for crossing in crossings:
             run = record["runs"].get(where(crossing, setting))
-            if (row["name"], where(crossing, setting)) in values and note is None:
-                value = values[row["name"], where(crossing, setting)]
+            if by_signoff and (row["name"], where(crossing, setting)) in values:
+                cells.append(f"{values[row['name'], where(crossing, setting)]:.4g}")
             elif not isinstance(run, dict):
                 cells.append("failed")
-                continue
+            elif by_signoff:
+                cells.append("no value")
             elif name in (figures := printed(spec / bench / folder_name(crossing, setting))):
-                value = figures[name]
+                cells.append(f"{figures[name]:.4g}{verdict(figures[name], row)}")
             else:
                 cells.append("not printed")
-                continue
-            cells.append(f"{value:.4g}{verdict(value, row)}")
-        about = row.get("about", row["name"])
-        if note:
-            status = f"compared here, {note}"
-        elif about in statuses:
+        if by_signoff:
             status = statuses[about]
+        elif note:
+            status = f"compared here, {note}"
         elif row.get("samples"):
             status = "compared here, a row with samples, which --samples 0 leaves out"
         else:
@@ -273,10 +287,13 @@ def document(folder, corners, rows, records, results, crossings):
     failures = [f"- ``{bench}`` at {name}: {run}" for bench, record in records.items()
                 for name in run_names(record, crossings) if not isinstance(record["runs"].get(name), dict)
                 for run in [record["runs"].get(name, "no line for this crossing in the log")]]
-    missed = sum(cell.endswith("(missed)") for lines in results.values() for line in lines for cell in line)
-    failed = sum(cell in ("failed", "not printed") for lines in results.values() for line in lines for cell in line)
-    tally = (f"{missed} {'figure misses its bound' if missed == 1 else 'figures miss their bounds'} and "
-             f"{failed} {'figure is' if failed == 1 else 'figures are'} missing")
+    missed_rows = sum(line[-1].startswith("missed") for lines in results.values() for line in lines)
+    missed = sum(cell.endswith("(missed)") for lines in results.values() for line in lines for cell in line[2:-1])
+    failed = sum(cell in ("failed", "not printed", "no value") for lines in results.values() for line in lines
+                 for cell in line[2:-1])
+    tally = (f"signoff marks {missed_rows} {'row' if missed_rows == 1 else 'rows'} missed, "
+             f"{missed} {'figure compared here misses its bound' if missed == 1 else 'figures compared here miss their bounds'} "
+             f"and {failed} {'figure is' if failed == 1 else 'figures are'} missing")
 
     parts = [
         ".. Generated by benches/crossings.py from the runs of make crossings. Edit the script, not this file.\n",
@@ -284,8 +301,8 @@ def document(folder, corners, rows, records, results, crossings):
         "The sign-off holds the stage at tt, slow (ss, 1.08 V, 125 C), fast (ff, 1.32 V, -40 C) and slow_cold. "
         "Those corners move process, supply, temperature and passives together, so a few combinations that the "
         "specification's ranges also allow are never simulated there. We run each block's shortest testbench once "
-        "at these crossings, outside CI, on the nominal sample (no mismatch), in both gain settings where the "
-        "testbench takes the gain. slow_cold is the sign-off's own corner for slow and cold, ff_hot_low is fast "
+        "at these crossings, outside CI, on the nominal sample (no mismatch), in both gain settings and both "
+        "chopper settings where the testbench takes them. slow_cold is the sign-off's own corner for slow and cold, ff_hot_low is fast "
         "transistors hot at low supply, and ss_rc_bcs and ff_rc_wcs put the passives at the opposite end from the "
         "transistors. The skewed processes (sf: slow NMOS and fast PMOS, fs the reverse) run at low supply at both "
         "ends of the temperature range with slow passives. sf at 125 C is where the input pair has the least room "
@@ -300,12 +317,14 @@ def document(folder, corners, rows, records, results, crossings):
         "that signoff simulated, from the run's own folder. Every figure below comes from them.\n",
         table(["Testbench", "Block", "Command", "Date (UTC)", "Exit status", "Netlists"], run_lines),
         "\nResults\n-------\n",
-        "Each figure is held to the bound of the row named beside it, from the specification's limits or the "
-        "project's rows. A row whose name ends in _gain8 runs its testbench with g8 high, as the sign-off does. A "
-        "figure outside its bound is marked (missed). The last column is the row's status in signoff's table over "
-        "all the crossings. The rows with samples are left out by ``--samples 0``, and the DAC testbench has no row "
-        "of its own, so those figures are compared by this script against the same "
-        f"bounds. At these crossings {tally}.\n",
+        "Each figure belongs to the row named beside it, from the specification's limits or the project's rows. "
+        "A row whose name ends in _gain8 runs its testbench with g8 high, and one that ends in _chop with chop "
+        "high (chopper state B where the testbench holds one state), as the sign-off does. For the rows that "
+        "signoff judged in these runs, the figures are signoff's own values and the last column is signoff's "
+        "status from its table over all the crossings. The rows with samples are left out by ``--samples 0``, "
+        "and the DAC testbench has no row of its own, so those figures are compared by this script against "
+        "the same bounds, marked (missed) outside them, and their last column says so. "
+        f"At these crossings {tally}.\n",
     ]
     for bench, lines in results.items():
         parts.append(f"\n``{bench}`` ({BLOCKS[bench]})\n" + "~" * (len(bench) + len(BLOCKS[bench]) + 7) + "\n")

@@ -33,6 +33,7 @@ ROW = {"name": "startup", "figure": "startup.settle_us", "max": 20, "unit": "us"
 
 
 def write(folder, log=LOG, values=VALUES, table=TABLE):
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "startup.log").write_text(log)
     spec = folder / "startup" / "spec"
     spec.mkdir(parents=True)
@@ -129,9 +130,63 @@ def test_verdict(value, row, mark):
     assert verdict(value, row) == mark
 
 
-def test_bench_results_mark_misses_and_failures(tmp_path):
+def test_bench_results_show_signoffs_values_and_status(tmp_path):
+    # signoff judged the row, so its values and status are shown with no mark of ours
     record, lines = bench_results("startup", write(tmp_path), [ROW], ["slow_cold", "ff_hot_low", "ss_rc_bcs", "ff_rc_wcs"])
-    assert lines == [["``startup``", "at most 20 us", "10.88", "25.5 (missed)", "failed", "failed", "missed on the schematic"]]
+    assert lines == [["``startup``", "at most 20 us", "10.88", "25.5", "failed", "failed", "missed on the schematic"]]
+
+
+def test_signoffs_status_is_shown_as_it_is(tmp_path):
+    # a status that disagrees with our own reading of the bound is still signoff's to give
+    table = TABLE.replace("missed on the schematic", "met on the schematic")
+    _, lines = bench_results("startup", write(tmp_path, table=table), [ROW], ["slow_cold", "ff_hot_low"])
+    assert lines == [["``startup``", "at most 20 us", "10.88", "25.5", "met on the schematic"]]
+
+
+def test_a_row_signoff_did_not_judge_is_compared_here(tmp_path):
+    # a row with samples is left out of a --samples 0 run, so its figures are held to the bound here
+    row = dict(ROW, name="startup_samples", samples=10, about="not in the table")
+    _, lines = bench_results("startup", write(tmp_path), [row], ["slow_cold", "ff_hot_low", "ss_rc_bcs"])
+    assert lines == [["``startup_samples``", "at most 20 us", "10.88", "25.5 (missed)", "failed",
+                      "compared here, a row with samples, which --samples 0 leaves out"]]
+    row = dict(ROW, name="startup_other", about="not in the table")
+    _, lines = bench_results("startup", write(tmp_path / "again"), [row], ["ff_hot_low", "slow_cold"])
+    assert lines == [["``startup_other``", "at most 20 us", "25.5 (missed)", "10.88",
+                      "compared here, not in signoff's table of this run"]]
+
+
+def test_a_judged_run_without_a_value_shows_so(tmp_path):
+    values = VALUES.replace("startup,ff_hot_low,25.5,us,schematic\n", "")
+    _, lines = bench_results("startup", write(tmp_path, values=values), [ROW], ["slow_cold", "ff_hot_low"])
+    assert lines[0][2:4] == ["10.88", "no value"]
+
+
+# figures that are no number
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf", "NaN"])
+def test_values_that_are_not_finite_fail(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES + f"startup,ss_rc_bcs,{text},us,schematic\n")
+    with pytest.raises(RunError, match="values.csv:4: .* no finite number"):
+        read_values(path)
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf", "NaN"])
+def test_printed_figures_that_are_not_finite_fail(tmp_path, text):
+    folder = write(tmp_path) / "startup" / "spec" / "startup" / "slow_cold"
+    (folder / "post.log").write_text(f"drift_mv = {text}\n")
+    with pytest.raises(RunError, match=f"post.log: drift_mv = {text} is no finite number"):
+        printed(folder)
+
+
+def test_a_run_that_printed_nan_counts_as_failed(tmp_path):
+    log = LOG.replace("startup slow_cold: settle_us=10.88, bias_ua=1.8062", "startup slow_cold: settle_us=nan, bias_ua=1.8062")
+    path = tmp_path / "startup.log"
+    path.write_text(log)
+    assert read_log(path, "startup")["runs"]["slow_cold"] == "settle_us=nan, bias_ua=1.8062"
+    row = dict(ROW, about="not in the table")
+    _, lines = bench_results("startup", write(tmp_path / "run", log=log), [row], ["slow_cold", "ff_hot_low"])
+    assert lines[0][2:4] == ["failed", "25.5 (missed)"]
 
 
 def test_bench_results_without_values_fail(tmp_path):
@@ -160,6 +215,7 @@ exit: 1
 """
 GAIN8_VALUES = VALUES + "startup_gain8,slow_cold gain=8,12.5,us,schematic\n"
 ROW8 = dict(ROW, name="startup_gain8", at={"gain": 8}, about="gain 8: " + ROW["about"])
+GAIN8_TABLE = TABLE + f"| {ROW8['about']} | at most 20 | 12.5 | us | slow_cold gain=8 | 12.5 | 12.5 | met on the schematic |\n"
 
 
 def test_run_names_of_both_settings(tmp_path):
@@ -175,10 +231,41 @@ def test_run_names_of_both_settings(tmp_path):
 
 
 def test_gain8_row_takes_its_own_runs(tmp_path):
-    folder = write(tmp_path, log=GAIN8_LOG, values=GAIN8_VALUES)
+    folder = write(tmp_path, log=GAIN8_LOG, values=GAIN8_VALUES, table=GAIN8_TABLE)
     _, lines = bench_results("startup", folder, [ROW, ROW8], ["slow_cold", "ff_hot_low"])
-    assert lines[0][2:4] == ["10.88", "25.5 (missed)"]
-    assert lines[1][:4] == ["``startup_gain8``", "at most 20 us", "12.5", "failed"]
+    assert lines[0][2:] == ["10.88", "25.5", "missed on the schematic"]
+    assert lines[1] == ["``startup_gain8``", "at most 20 us", "12.5", "failed", "met on the schematic"]
+
+
+CHOP_LOG = """command: signoff sim benches/crossings.toml startup --corner slow_cold,ff_hot_low
+date: 2026-12-23 06:00
+startup slow_cold: settle_us=10.88, bias_ua=1.8062
+startup ff_hot_low: settle_us=25.5 and 1 more
+startup slow_cold chop=1: settle_us=11.5, bias_ua=1.81
+startup ff_hot_low chop=1: settle_us=19.5, bias_ua=1.88
+startup slow_cold gain=8 chop=1: settle_us=13.5, bias_ua=1.91
+startup ff_hot_low gain=8 chop=1: ngspice: Error: timestep too small; see run.log
+exit: 0
+"""
+
+
+def test_rows_of_the_chopper_settings_take_their_own_runs(tmp_path):
+    assert crossings.where("slow", {"gain": 8, "chop": 1}) == "slow gain=8 chop=1"
+    assert crossings.folder_name("slow", {"gain": 8, "chop": 1}) == "slow_gain_8_chop_1"
+    values = VALUES + "startup_chop,slow_cold chop=1,11.5,us,schematic\nstartup_chop,ff_hot_low chop=1,19.5,us,schematic\n"
+    chop_row = dict(ROW, name="startup_chop", at={"chop": 1}, about="chop: " + ROW["about"])
+    both_row = dict(ROW, name="startup_gain8_chop", at={"gain": 8, "chop": 1}, about="not in the table")
+    table = TABLE + f"| {chop_row['about']} | at most 20 | 19.5 | us | ff_hot_low chop=1 | 11.5 | 19.5 | met on the schematic |\n"
+    folder = write(tmp_path, log=CHOP_LOG, values=values, table=table)
+    run = folder / "startup" / "spec" / "startup" / "slow_cold_gain_8_chop_1"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("settle_us = 13.5\n")
+    _, lines = bench_results("startup", folder, [chop_row, both_row], ["slow_cold", "ff_hot_low"])
+    assert lines[0] == ["``startup_chop``", "at most 20 us", "11.5", "19.5", "met on the schematic"]
+    assert lines[1][:4] == ["``startup_gain8_chop``", "at most 20 us", "13.5", "failed"]
+    path = folder / "startup.log"
+    assert crossings.run_names(read_log(path, "startup"), ["slow_cold"]) == [
+        "slow_cold", "slow_cold chop=1", "slow_cold gain=8 chop=1"]
 
 
 def test_noted_figures_in_each_setting(tmp_path, monkeypatch):
@@ -191,3 +278,15 @@ def test_noted_figures_in_each_setting(tmp_path, monkeypatch):
     lines = crossings.noted_lines(folder, records, [ROW], ["slow_cold", "ff_hot_low"])
     assert lines == [["``startup.bias_ua``", "bias current (uA)", "1.806", "1.87"],
                      ["``startup.bias_ua`` (gain 8)", "bias current (uA)", "1.9", "failed"]]
+
+
+def test_document_counts_signoffs_misses_apart_from_its_own(tmp_path):
+    folder = write(tmp_path)
+    own = dict(ROW, name="startup_samples", samples=10, about="not in the table")
+    record, lines = bench_results("startup", folder, [ROW, own], ["slow_cold", "ff_hot_low", "ss_rc_bcs"])
+    corners = [{"name": name, "process": "ss", "vdd": 1.08, "temp": -40} for name in ("slow_cold", "ff_hot_low", "ss_rc_bcs")]
+    text = crossings.document(folder, corners, [ROW, own], {"startup": record}, {"startup": lines},
+                              ["slow_cold", "ff_hot_low", "ss_rc_bcs"])
+    assert ("signoff marks 1 row missed, 1 figure compared here misses its bound and 2 figures are missing" in text)
+    assert "     - missed on the schematic" in text
+    assert "``startup`` at ss_rc_bcs: ngspice: Error: timestep too small; see run.log" in text
