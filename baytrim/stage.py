@@ -157,7 +157,7 @@ def amplified_samples(time, out, phi1, phi2, vin, vcm, chs, after):
 
 
 def paired_levels(samples, setting):
-    """Means of the last pair at vcm and of the last pair above it, and the samples of that pair at vcm.
+    """The last pair of samples above vcm and the last pair at vcm.
 
     Consecutive samples are paired from the first after done. Each pair must hold one sample in
     state A and one in state B, at one input level.
