@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import itertools
 import math
 import re
 import sys
@@ -30,8 +31,9 @@ NOTED = {
 }
 
 # A row with signoff's at key runs its bench with those parameters, and signoff names the run
-# "CORNER gain=8 chop=1" in its log and values and CORNER_gain_8_chop_1 in its run folders.
-SETTINGS = [{}, {"gain": 8}, {"chop": 1}, {"gain": 4, "chop": 1}, {"gain": 8, "chop": 1}]
+# "CORNER chop=1 gain=8" in its log and values and CORNER_chop_1_gain_8 in its run folders, the
+# parameters in the order of their names (seen in signoff sim runs of 2026-12-23).
+SETTINGS = [{}, {"gain": 8}, {"chop": 1}, {"chop": 1, "gain": 4}, {"chop": 1, "gain": 8}]
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -60,12 +62,12 @@ def load(path):
 
 def where(crossing, setting):
     """signoff's name of a run: the corner, then each parameter of the row's at key."""
-    return " ".join([crossing, *(f"{name}={value:g}" for name, value in setting.items())])
+    return " ".join([crossing, *(f"{name}={value:g}" for name, value in sorted(setting.items()))])
 
 
 def folder_name(crossing, setting):
     """signoff's run folder name of a corner and parameters."""
-    return "_".join([crossing, *(f"{name}_{value:g}" for name, value in setting.items())])
+    return "_".join([crossing, *(f"{name}_{value:g}" for name, value in sorted(setting.items()))])
 
 
 def run_names(record, crossings):
@@ -75,8 +77,16 @@ def run_names(record, crossings):
     return [where(crossing, setting) for setting in ran for crossing in crossings]
 
 
-def setting_of(row):
-    return dict(row.get("at", {}))
+def settings_of(row):
+    """Every combination of the parameters of a row's at key; a list of values is a sweep."""
+    at = row.get("at", {})
+    names = sorted(at)
+    choices = [value if isinstance(value, list) else [value] for value in (at[name] for name in names)]
+    return [dict(zip(names, combination)) for combination in itertools.product(*choices)]
+
+
+def setting_label(setting):
+    return "".join(f" ({name} {value:g})" for name, value in sorted(setting.items()))
 
 
 def read_log(path, bench):
@@ -213,9 +223,8 @@ def bench_results(bench, folder, rows, crossings):
         values, statuses = read_values(spec / "values.csv"), read_statuses(spec / "table.md")
 
     lines = []
-    for figure, row, note in judged(bench, rows):
+    for (figure, row, note), setting in ((found, setting) for found in judged(bench, rows) for setting in settings_of(found[1])):
         name = figure.split(".")[1]
-        setting = setting_of(row)
         about = row.get("about", row["name"])
         by_signoff = note is None and about in statuses
         cells = []
@@ -240,7 +249,8 @@ def bench_results(bench, folder, rows, crossings):
         else:
             status = "compared here, not in signoff's table of this run"
         kind = " (stretch)" if row.get("stretch") else ""
-        lines.append([f"``{row['name']}``{kind}", limit_text(row), *cells, status])
+        swept = setting_label({key: value for key, value in setting.items() if isinstance(row["at"][key], list)})
+        lines.append([f"``{row['name']}``{swept}{kind}", limit_text(row), *cells, status])
     record["netlists"] = netlists(folder / bench)
     return record, lines
 
@@ -265,7 +275,7 @@ def noted_lines(folder, records, rows, crossings):
                     cells.append(f"{figures[name]:.4g}")
                 else:
                     cells.append("not printed")
-            label = f"``{figure}``" + "".join(f" ({key} {value:g})" for key, value in setting.items())
+            label = f"``{figure}``" + setting_label(setting)
             lines.append([label, about, *cells])
     return lines
 

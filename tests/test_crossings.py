@@ -243,21 +243,25 @@ startup slow_cold: settle_us=10.88, bias_ua=1.8062
 startup ff_hot_low: settle_us=25.5 and 1 more
 startup slow_cold chop=1: settle_us=11.5, bias_ua=1.81
 startup ff_hot_low chop=1: settle_us=19.5, bias_ua=1.88
-startup slow_cold gain=8 chop=1: settle_us=13.5, bias_ua=1.91
-startup ff_hot_low gain=8 chop=1: ngspice: Error: timestep too small; see run.log
+startup slow_cold chop=1 gain=4: settle_us=11.5, bias_ua=1.81
+startup ff_hot_low chop=1 gain=4: settle_us=19.5, bias_ua=1.88
+startup slow_cold chop=1 gain=8: settle_us=13.5, bias_ua=1.91
+startup ff_hot_low chop=1 gain=8: ngspice: Error: timestep too small; see run.log
 exit: 0
 """
 
 
 def test_rows_of_the_chopper_settings_take_their_own_runs(tmp_path):
-    assert crossings.where("slow", {"gain": 8, "chop": 1}) == "slow gain=8 chop=1"
-    assert crossings.folder_name("slow", {"gain": 8, "chop": 1}) == "slow_gain_8_chop_1"
+    # signoff names the parameters in the order of their names, whatever the row's order
+    assert crossings.where("slow", {"gain": 8, "chop": 1}) == "slow chop=1 gain=8"
+    assert crossings.folder_name("slow", {"gain": 8, "chop": 1}) == "slow_chop_1_gain_8"
+    assert crossings.setting_label({"gain": 8, "chop": 1}) == " (chop 1) (gain 8)"
     values = VALUES + "startup_chop,slow_cold chop=1,11.5,us,schematic\nstartup_chop,ff_hot_low chop=1,19.5,us,schematic\n"
     chop_row = dict(ROW, name="startup_chop", at={"chop": 1}, about="chop: " + ROW["about"])
     both_row = dict(ROW, name="startup_gain8_chop", at={"gain": 8, "chop": 1}, about="not in the table")
     table = TABLE + f"| {chop_row['about']} | at most 20 | 19.5 | us | ff_hot_low chop=1 | 11.5 | 19.5 | met on the schematic |\n"
     folder = write(tmp_path, log=CHOP_LOG, values=values, table=table)
-    run = folder / "startup" / "spec" / "startup" / "slow_cold_gain_8_chop_1"
+    run = folder / "startup" / "spec" / "startup" / "slow_cold_chop_1_gain_8"
     run.mkdir(parents=True)
     (run / "run.log").write_text("settle_us = 13.5\n")
     _, lines = bench_results("startup", folder, [chop_row, both_row], ["slow_cold", "ff_hot_low"])
@@ -265,7 +269,21 @@ def test_rows_of_the_chopper_settings_take_their_own_runs(tmp_path):
     assert lines[1][:4] == ["``startup_gain8_chop``", "at most 20 us", "13.5", "failed"]
     path = folder / "startup.log"
     assert crossings.run_names(read_log(path, "startup"), ["slow_cold"]) == [
-        "slow_cold", "slow_cold chop=1", "slow_cold gain=8 chop=1"]
+        "slow_cold", "slow_cold chop=1", "slow_cold chop=1 gain=4", "slow_cold chop=1 gain=8"]
+
+
+def test_a_swept_row_has_a_line_for_each_value(tmp_path):
+    values = VALUES + ("startup_chop,slow_cold chop=1 gain=4,11.5,us,schematic\n"
+                       "startup_chop,ff_hot_low chop=1 gain=4,19.5,us,schematic\n"
+                       "startup_chop,slow_cold chop=1 gain=8,13.5,us,schematic\n")
+    row = dict(ROW, name="startup_chop", at={"gain": [4, 8], "chop": 1}, about="chop: " + ROW["about"])
+    table = TABLE + f"| {row['about']} | at most 20 | 19.5 | us | ff_hot_low chop=1 gain=4 | 11.5 | 19.5 | met on the schematic |\n"
+    folder = write(tmp_path, log=CHOP_LOG, values=values, table=table)
+    assert crossings.settings_of(row) == [{"chop": 1, "gain": 4}, {"chop": 1, "gain": 8}]
+    assert crossings.settings_of(ROW) == [{}]
+    _, lines = bench_results("startup", folder, [row], ["slow_cold", "ff_hot_low"])
+    assert lines == [["``startup_chop`` (gain 4)", "at most 20 us", "11.5", "19.5", "met on the schematic"],
+                     ["``startup_chop`` (gain 8)", "at most 20 us", "13.5", "failed", "met on the schematic"]]
 
 
 def test_noted_figures_in_each_setting(tmp_path, monkeypatch):
