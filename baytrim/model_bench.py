@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from baytrim import model
-from baytrim.bench import GainError, environment, gain, report
+from baytrim.bench import ChopError, GainError, chop, environment, gain, report
 from baytrim.ac import run_deck, saturated
 from baytrim.loop import BETA_FREQUENCY, crossover, read_loop_gains, value_at
 from baytrim.measure import END_MARGIN, WaveformError, phase_value, phases, read_waveform
@@ -333,13 +333,13 @@ def noise_deck(header, netlist, setting, chop=0):
     return text
 
 
-def predict(folder, header, netlist, vdd, temperature, setting):
+def predict(folder, header, netlist, vdd, temperature, setting, chopper=0):
     folder = Path(folder)
     netlist_text = Path(netlist).read_text()
     devices = probed(setting)
 
     # ac run in the setting: loop gain, open-loop gain and operating point
-    deck_figures, values, counts = run_deck(folder / "ac", header, netlist, devices, setting)
+    deck_figures, values, counts = run_deck(folder / "ac", header, netlist, devices, setting, chopper)
     frequency, loop_gain, _, gain = read_loop_gains(folder / "ac" / "loops.txt")
     loop, fit_error = model.fit_loop(frequency, loop_gain, FIT_SPAN * crossover(frequency, loop_gain))
     open_loop = model.positive("open-loop gain", 10 ** (deck_figures["dc_gain_db"] / 20))
@@ -347,7 +347,7 @@ def predict(folder, header, netlist, vdd, temperature, setting):
 
     # DC points of op-amp and DAC, capacitors and the read gate's threshold
     (folder / "points").mkdir(parents=True, exist_ok=True)
-    text = points_deck(header, netlist, vdd, miller_name(netlist_text), capacitors_of(netlist_text), setting)
+    text = points_deck(header, netlist, vdd, miller_name(netlist_text), capacitors_of(netlist_text), setting, chopper)
     log = run(folder / "points", "points", text)
     wanted = [f"dc_{name}" for name in ("low", "mid", "high", "cal", "threshold", "balance")] + \
              [f"cap_{name}" for name in ("cs", "cfa", "cfb", "cc", "cnext")]
@@ -358,7 +358,7 @@ def predict(folder, header, netlist, vdd, temperature, setting):
 
     # input-referred noise density of the op-amp
     (folder / "noise").mkdir(parents=True, exist_ok=True)
-    run(folder / "noise", "noise", noise_deck(header, netlist, setting))
+    run(folder / "noise", "noise", noise_deck(header, netlist, setting, chopper))
     noise_frequency, density = read_waveform(folder / "noise" / "noise.txt", ["inoise_spectrum"], first="frequency")
 
     # settling
@@ -379,7 +379,7 @@ def predict(folder, header, netlist, vdd, temperature, setting):
 
     # transistors: the settle deck in the same setting on the same blocks
     (folder / "settle").mkdir(parents=True, exist_ok=True)
-    run(folder / "settle", "settle", bench_deck(SETTLE_DECK, header, netlist, setting)[0])
+    run(folder / "settle", "settle", bench_deck(SETTLE_DECK, header, netlist, setting, chopper)[0])
     wave = read_waveform(folder / "settle" / "settle.txt", SETTLE_COLUMNS)
     transistors_figures = settle_figures(*wave)
     share = injection(*wave, setting, network.noise_gain(setting))
@@ -396,6 +396,7 @@ def predict(folder, header, netlist, vdd, temperature, setting):
     whole = model.figures_of_spread(stage, STAGE_BOUND_MV)
     return {
         "gain_setting": setting,
+        "chop_setting": chopper,
         "model_settle_1pct_us": settle_coarse * 1e6,
         "settle_1pct_us": transistors_figures["settle_1pct_us"],
         "settle_error_pct": 100 * abs(settle_coarse * 1e6 / transistors_figures["settle_1pct_us"] - 1),
@@ -450,8 +451,8 @@ def main(argv=None):
     if found is None:
         return 2
     folder, header, netlist, vdd, temperature = found
-    return report("model", lambda: predict(folder, header, netlist, float(vdd), float(temperature), gain()),
-                  (SimulationError, WaveformError, model.ModelError, GainError, OSError, ValueError))
+    return report("model", lambda: predict(folder, header, netlist, float(vdd), float(temperature), gain(), chop()),
+                  (SimulationError, WaveformError, model.ModelError, GainError, ChopError, OSError, ValueError))
 
 
 if __name__ == "__main__":
