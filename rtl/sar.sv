@@ -1,10 +1,8 @@
-// Successive-approximation search of the 6-bit offset trim code.
-// When en rises, cal goes high at once and the logic waits W clock periods for
-// the bias, then runs six trials from the MSB. Every trial sets its bit, holds
-// zero high for one period, waits K periods and keeps the bit if comp is low.
-// After the last trial cal falls and done rises, and the code is held until en falls.
-// chop is sampled when en rises. With it high, the chopper state chs toggles on every
-// clk rise after done; it is low (state A) from en until done, and while chop was low.
+// Successive-approximation search of the 6-bit offset trim code, clocked by phi1.
+// When en rises, cal goes high, the bias gets W periods, and six trials from the MSB
+// each reset the op-amp for one period (zero), wait K periods and keep the bit if comp
+// is low. Then cal falls, done rises and the code is held until en falls.
+// chop is sampled on en's rise, and while it was high chs toggles at every clk rise after done.
 
 `timescale 1ns / 1ps
 
@@ -96,11 +94,16 @@ module sar #(
         end
     end
 
-    // chop is taken once an enable, so a change while en is high waits for the next one
+    // chop is taken once an enable, so a change while en is high waits for the next one.
+    // As with comp, an x or z reads as low and holds state A.
     always_ff @(posedge en) begin
-        chop_held <= chop;
+        case (chop)
+            1'b1:    chop_held <= 1'b1;
+            default: chop_held <= 1'b0;
+        endcase
     end
 
+    // chopper state
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             chs_reg <= 1'b0;
