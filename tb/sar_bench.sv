@@ -20,10 +20,12 @@ module sar_bench;
     logic en = 1'b0;
     logic comp;
     logic comp_model;
+    logic chop = 1'b0;
     logic [5:0] code;
     logic cal;
     logic zero;
     logic done;
+    logic chs;
 
     // comp override
     logic overridden = 1'b0;
@@ -39,10 +41,12 @@ module sar_bench;
         .clk (clk),
         .en  (en),
         .comp(comp),
+        .chop(chop),
         .code(code),
         .cal (cal),
         .zero(zero),
-        .done(done)
+        .done(done),
+        .chs (chs)
     );
 
     trim_model #(
@@ -74,60 +78,113 @@ module sar_bench;
     // unknown outputs
     // Icarus 13 returns 1 from $isunknown of a concatenation even when every bit is known, so
     // we test the XOR reduction of a vector instead.
-    function automatic logic unknown(input logic [8:0] bits);
+    function automatic logic unknown(input logic [9:0] bits);
         return ^bits === 1'bx;
     endfunction
 
     task automatic check_known();
-        if (unknown({code, cal, zero, done}))
-            fail($sformatf("unknown output, code %b cal %b zero %b done %b", code, cal, zero, done));
+        if (unknown({code, cal, zero, done, chs}))
+            fail($sformatf("unknown output, code %b cal %b zero %b done %b chs %b", code, cal, zero, done, chs));
     endtask
 
     // Sampled at power-up, then once at the end of every time step in which a clock edge, en
     // or any output moved.
     initial #0.001 check_known();
 
-    always @(clk, en, code, cal, zero, done) begin
+    always @(clk, en, code, cal, zero, done, chs) begin
         #0.001;
         check_known();
     end
 
     // schedule
+    // chop_taken is the bench's own reading of chop at en's rise, where only a clean 1 counts.
     int edges = 0;
     logic held_valid = 1'b0;
     logic [5:0] held;
+    logic chop_taken = 1'b0;
 
     always @(posedge en) begin
         edges = 0;
         held_valid = 1'b0;
+        chop_taken = chop === 1'b1;
         #0.001;
-        if (cal !== 1'b1 || zero !== 1'b0 || done !== 1'b0)
-            fail($sformatf("after en rose, cal %b zero %b done %b", cal, zero, done));
+        if (cal !== 1'b1 || zero !== 1'b0 || done !== 1'b0 || chs !== 1'b0)
+            fail($sformatf("after en rose, cal %b zero %b done %b chs %b", cal, zero, done, chs));
     end
 
     always @(negedge en) begin
         #0.001;
-        if (cal !== 1'b0 || zero !== 1'b0 || done !== 1'b0)
-            fail($sformatf("after en fell, cal %b zero %b done %b", cal, zero, done));
+        if (cal !== 1'b0 || zero !== 1'b0 || done !== 1'b0 || chs !== 1'b0)
+            fail($sformatf("after en fell, cal %b zero %b done %b chs %b", cal, zero, done, chs));
     end
 
     always @(posedge clk) if (en === 1'b1) edges++;
 
+    // chopper state moves
+    // cal and done are read in the same time step as the clock edge, before any register
+    // has taken it, so they are the values that the edge saw.
+    realtime rose_at = -1.0;
+    realtime fell_at = -1.0;
+    logic cal_at_edge;
+    logic done_at_edge;
+
+    always @(posedge clk) begin
+        rose_at = $realtime;
+        cal_at_edge = cal;
+        done_at_edge = done;
+    end
+
+    always @(negedge en) fell_at = $realtime;
+
+    // Power-up is left to the check of known outputs.
+    always @(chs) begin
+        if ($realtime > 0.0) begin
+            if ($realtime == fell_at) begin
+                if (chs !== 1'b0) fail($sformatf("chs went to %b as en fell", chs));
+            end else if ($realtime != rose_at || en !== 1'b1) begin
+                fail($sformatf("chs went to %b away from a rising clock edge with en high", chs));
+            end else if (cal_at_edge !== 1'b0 || done_at_edge !== 1'b1) begin
+                fail($sformatf("edge %0d, chs went to %b with cal %b and done %b", edges, chs, cal_at_edge, done_at_edge));
+            end else if (!chop_taken) begin
+                fail($sformatf("edge %0d, chs went to %b with chop low when en rose", edges, chs));
+            end
+        end
+    end
+
+    // chop changes while en is high: after the given edges, and every period with wobble
+    int flip_edges[2] = '{-1, -1};
+    logic wobble = 1'b0;
+    logic flip_early = 1'b0;
+
+    always @(negedge clk) begin
+        if (en === 1'b1) begin
+            if (wobble) chop = ~chop;
+            foreach (flip_edges[f]) if (flip_edges[f] == edges) chop = ~chop;
+        end
+    end
+
+    // a twentieth of a period after en rises, before any clock edge
+    always @(posedge en) if (flip_early) #(Period / 20) chop = ~chop;
+
     always @(negedge clk) begin
         if (en !== 1'b1) begin
-            if (cal !== 1'b0 || zero !== 1'b0 || done !== 1'b0)
-                fail($sformatf("en low, cal %b zero %b done %b", cal, zero, done));
+            if (cal !== 1'b0 || zero !== 1'b0 || done !== 1'b0 || chs !== 1'b0)
+                fail($sformatf("en low, cal %b zero %b done %b chs %b", cal, zero, done, chs));
         end else begin
             logic zero_due;
             logic done_due;
+            logic chs_due;
             zero_due = edges >= FirstZero && edges < DoneEdges && (edges - FirstZero) % TrialEdges == 0;
             done_due = edges >= DoneEdges;
+            chs_due = done_due && chop_taken && (edges - DoneEdges) % 2 == 1;
             if (zero !== zero_due)
                 fail($sformatf("edge %0d, zero %b where %b is due", edges, zero, zero_due));
             if (cal !== !done_due)
                 fail($sformatf("edge %0d, cal %b where %b is due", edges, cal, !done_due));
             if (done !== done_due)
                 fail($sformatf("edge %0d, done %b where %b is due", edges, done, done_due));
+            if (chs !== chs_due)
+                fail($sformatf("edge %0d, chs %b where %b is due (chop %b at en's rise)", edges, chs, chs_due, chop_taken));
             if (done_due && !held_valid) begin
                 held = code;
                 held_valid = 1'b1;
@@ -155,9 +212,11 @@ module sar_bench;
 
     int started = 0;
 
-    // One search from now: en rises at once and falls after done has been held for hold
-    // periods, a quarter period after a clock edge. With stir, comp moves during the hold.
-    task automatic enable(input real centre, input real lsb, input comp_mode_t mode, input int hold, input bit stir);
+    // One search from now: chop is set, en rises at once and falls after done has been held
+    // for hold periods, a quarter period after a clock edge. With stir, comp moves during the hold.
+    task automatic enable(input real centre, input real lsb, input comp_mode_t mode, input int hold, input bit stir,
+                          input logic chop_level);
+        chop = chop_level;
         model.set_offset((centre - 32.0) * lsb, lsb, mode == Ramp ? 0.1 * model.Threshold : 0.0);
         overridden = mode == Unknown || mode == Floating;
         comp_forced = mode == Unknown ? 1'bx : 1'bz;
@@ -187,11 +246,12 @@ module sar_bench;
         overridden = 1'b0;
     endtask
 
-    // en rises at one of four phases of the period, never on a clock edge
+    // en rises at one of four phases of the period, never on a clock edge, and chop is high
+    // for four searches in a row, then low for four, so that it meets every phase
     task automatic search(input real centre, input real lsb, input comp_mode_t mode);
         @(negedge clk);
         #(Period * (0.1 + 0.25 * (started % 4)));
-        enable(centre, lsb, mode, 2, 1'b0);
+        enable(centre, lsb, mode, 3, 1'b0, (started / 4) % 2 == 0);
     endtask
 
     // en falls after some clock edges, stays low, and a whole search follows
@@ -199,6 +259,7 @@ module sar_bench;
         model.set_offset((first - 32.0) * lsb, lsb, 0.0);
         expect_low = -1;
         expect_high = -1;
+        chop = 1'b1;
         @(negedge clk);
         #(Period / 8) en = 1'b1;
         started++;
@@ -206,7 +267,21 @@ module sar_bench;
         if (on_edge) en = 1'b0;
         else #(Period / 4) en = 1'b0;
         #(low_time);
-        enable(second, lsb, Clean, 2, 1'b0);
+        enable(second, lsb, Clean, 3, 1'b0, 1'b1);
+    endtask
+
+    // one search with chop changed while en is high, then one more to show the new level taken
+    task automatic chop_change(input logic first, input int at_edge, input int again, input bit early, input bit every);
+        flip_edges = '{at_edge, again};
+        flip_early = early;
+        wobble = every;
+        @(negedge clk);
+        #(Period / 4) enable(36.25, 0.40e-3, Clean, 13, 1'b0, first);
+        flip_edges = '{-1, -1};
+        flip_early = 1'b0;
+        wobble = 1'b0;
+        @(negedge clk);
+        #(Period / 4) enable(27.75, 0.40e-3, Clean, 13, 1'b0, chop);
     endtask
 
     real steps[3] = '{0.30e-3, 0.40e-3, 0.55e-3};
@@ -258,14 +333,44 @@ module sar_bench;
         // comp moves while the code is held
         scenario = "comp moves after done";
         @(negedge clk);
-        #(Period / 4) enable(45.25, 0.40e-3, Clean, 12, 1'b1);
+        #(Period / 4) enable(45.25, 0.40e-3, Clean, 12, 1'b1, 1'b1);
         @(negedge clk);
-        #(Period / 4) enable(2.75, 0.40e-3, Ramp, 12, 1'b1);
+        #(Period / 4) enable(2.75, 0.40e-3, Ramp, 13, 1'b1, 1'b0);
 
-        // long hold
+        // long hold, en falling with chs high and then low
         scenario = "long hold";
         @(negedge clk);
-        #(Period / 4) enable(33.25, 0.55e-3, Clean, 40, 1'b0);
+        #(Period / 4) enable(33.25, 0.55e-3, Clean, 41, 1'b0, 1'b1);
+        @(negedge clk);
+        #(Period / 4) enable(30.75, 0.55e-3, Clean, 40, 1'b0, 1'b1);
+        @(negedge clk);
+        #(Period / 4) enable(33.25, 0.55e-3, Clean, 41, 1'b0, 1'b0);
+
+        // chop unknown or undriven when en rises
+        scenario = "chop unknown at enable";
+        @(negedge clk);
+        #(Period / 4) enable(12.25, 0.40e-3, Clean, 13, 1'b0, 1'bx);
+        scenario = "chop undriven at enable";
+        @(negedge clk);
+        #(Period / 4) enable(50.75, 0.40e-3, Clean, 13, 1'b0, 1'bz);
+
+        // chop changed while en is high
+        scenario = "chop rose just after en";
+        chop_change(1'b0, -1, -1, 1'b1, 1'b0);
+        scenario = "chop fell just after en";
+        chop_change(1'b1, -1, -1, 1'b1, 1'b0);
+        scenario = "chop rose in start-up";
+        chop_change(1'b0, 3, -1, 1'b0, 1'b0);
+        scenario = "chop fell mid-search";
+        chop_change(1'b1, 30, -1, 1'b0, 1'b0);
+        scenario = "chop rose on the done edge";
+        chop_change(1'b0, DoneEdges, -1, 1'b0, 1'b0);
+        scenario = "chop fell after done and rose again";
+        chop_change(1'b1, DoneEdges + 4, DoneEdges + 7, 1'b0, 1'b0);
+        scenario = "chop moving every period from low";
+        chop_change(1'b0, -1, -1, 1'b0, 1'b1);
+        scenario = "chop moving every period from high";
+        chop_change(1'b1, -1, -1, 1'b0, 1'b1);
 
         // en falls mid-search, between edges and on an edge
         foreach (drops[d]) begin
