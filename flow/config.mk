@@ -30,9 +30,12 @@ export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # clock tree
-# Liberty's fanout limit of 8 holds on the clock too, at the leaves and at the root.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Liberty's fanout limit of 8 holds on the clock too, at the leaves and at the root. The tree
+# is built on clk alone: the SDC's second clock sits on the chop register's pin, and without
+# -clk_nets the tree builder takes the en net that reaches that pin as a clock net. Dummy loads
+# are left out, since their floating outputs carry no parasitics.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+	-distance_between_buffers 100 -clk_nets clk -dont_use_dummy_load
 
 # filler
 # No decaps, and the fillers go in before detailed routing, which then routes around them.
