@@ -1,7 +1,7 @@
 Search logic in the stock flow
 ==============================
 
-The search logic is the only digital block of the stage, about 140 cells. We take the same
+The search logic is the only digital block of the stage, about 145 cells. We take the same
 SystemVerilog that runs in ngspice through the kit's stock OpenROAD-flow-scripts on ihp-sg13g2,
 from synthesis to a routed and finished GDS, and then time the finished block at the slow and
 fast corners with a 5% derate. ``python3 flow/run.py FOLDER`` runs it with every log, report and
@@ -12,14 +12,15 @@ and hold_slack_ns).
 What the flow does
 ------------------
 
-Yosys reads ``rtl/sar.sv`` through read_slang and maps it to 115 kit cells (1905 µm²). It
-re-encodes the three states one-hot, so the block holds 20 flip-flops (sg13g2_dfrbpq_1, all reset
-by en): state 3, count 4, trial 6, code 6 and zero 1. The floorplan is a 140 µm square die with the
+Yosys reads ``rtl/sar.sv`` through read_slang and maps it to 119 kit cells (2012 µm²). It
+re-encodes the three states one-hot, so the block holds 22 flip-flops (sg13g2_dfrbpq_1): state 3,
+count 4, trial 6, code 6, zero 1 and chs 1, all clocked by φ1 and reset by en, and chop_held,
+which en's rise clocks and nothing resets. The floorplan is a 140 µm square die with the
 core 20 µm inside it, where the platform's power ring on TopMetal1 and TopMetal2 fits around the
 core. Placement adds a kit buffer at each data port and splits nets with a fanout above 8. The
-clock tree has five sg13g2_buf_4, a root and four leaves, and hold repair then puts one delay cell
-(sg13g2_dlygate4sd3_1) on comp and one on en, because their minimum input delays leave out our own
-clock tree (see the constraints below). Fillers go in before detailed routing, which uses Metal2
+clock tree is built on clk alone and has five sg13g2_buf_4, a root and four leaves. Hold repair
+then puts one delay cell (sg13g2_dlygate4sd3_1) on comp and one on en, because their minimum input
+delays leave out our own clock tree (see the constraints below). Fillers go in before detailed routing, which uses Metal2
 to Metal5, and the flow extracts the routed block with its own rules and writes the GDS.
 
 The script then runs OpenSTA twice on the finished database, once with the slow Liberty and once
@@ -57,9 +58,13 @@ Flow settings
    * - FASTROUTE_TCL
      - layer adjustment 0.3 on Metal2 to Metal5
      - with the tracks above, this cut routing time to a third on another block here
-   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
-     - 8, 100 µm
-     - the Liberty's fanout limit of 8 holds on the clock too, at the leaves and at the root
+   * - CTS_ARGS
+     - the flow's own arguments, with a cluster size of 8, 100 µm between buffers,
+       ``-clk_nets clk`` and ``-dont_use_dummy_load``
+     - the Liberty's fanout limit of 8 holds on the clock too, at the leaves and at the root.
+       Without ``-clk_nets`` the tree builder also takes the en net that reaches the chop
+       register as a clock net, and the dummy loads that it adds to balance the leaves leave
+       drivers with no parasitics
    * - FILL_CELLS, PRE_DETAIL_ROUTE_TCL
      - sg13g2_fill_1 and sg13g2_fill_2, placed by ``flow/filler.tcl``
      - no decaps, and fillers placed before detailed routing leave it clean
@@ -83,10 +88,14 @@ not the specification's.
    * - clock phi1 on clk
      - 10 µs
      - φ1 at 100 kHz
+   * - clock en on the clock pin of chop_held
+     - 10 µs, high for the first 5 µs, asynchronous to phi1
+     - times chop at the one register that en clocks (judgement). The clock sits on the pin, not
+       on the en port, so that the flow still buffers en and repairs its hold as a reset net
    * - derate, early and late
      - 0.95, 1.05
      - 5% on every cell and net delay
-   * - input transition, clk, en and comp
+   * - input transition, clk, en, chop and comp
      - 2.5 ns
      - the slowest edge in the kit's tables. The benches' 5 ns ramps are 3 ns from 20 to 80%, so
        φ1 and en must reach the logic through a buffer in the chip (judgement)
@@ -109,10 +118,14 @@ not the specification's.
    * - en, min
      - 0
      - as for comp
+   * - chop, max and min, after en falls
+     - 0.1 µs and 0
+     - chop is a static pin that the chip's control logic moves only while en is low, up to
+       0.1 µs after en falls (judgement)
    * - outputs, max
      - 9.8 µs
-     - code, cal, zero and done must settle within 0.2 µs of φ1 rising, the gap between phases,
-       and long before φ1 falls 4.8 µs later (judgement)
+     - code, cal, zero, chs and done must settle within 0.2 µs of φ1 rising, the gap between
+       phases, and long before φ1 falls 4.8 µs later (judgement)
    * - outputs, min
      - 0
      - no block holds an output across the edge, because in cal the network ignores the phases,
@@ -124,12 +137,17 @@ alone, so the start of the search is at most one period late. Likewise comp is a
 threshold crossing, and a register that samples it as it moves has the rest of the period, the
 next trial's reset, to settle. OpenSTA can judge neither hazard.
 
+The chop register is clocked by en, which is asynchronous to φ1, and it feeds chs_reg. That path
+is left untimed by the asynchronous clock groups, because chs_reg reads chop_held only in Hold,
+at least 58 periods of φ1 after en rose. The latency from the en port to the register's clock pin
+(about 1 ns) is not in the clock, which the 5 µs margins on chop cover many times over.
+
 Results
 -------
 
-The figures below come from ``make flow`` at commit f6652ce, the configuration as committed.
-``signoff sim signoff/baytrim.toml flow --corner tt`` at the same commit printed the same three
-figures.
+The figures below come from ``signoff sim signoff/baytrim.toml flow`` on 2026-12-23 at commit
+da01e5e, which printed route_violations = 0, setup_slack_ns = 97.189 and hold_slack_ns = 0.1499.
+``python3 flow/run.py`` on the same files, run on its own the same day, gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -143,32 +161,33 @@ figures.
      -
      - 0
    * - worst setup slack (ns)
-     - 97.68
-     - 98.92
-     - 97.68
+     - 97.19
+     - 98.72
+     - 97.19
    * - worst hold slack (ns)
-     - 0.430
-     - 0.167
-     - 0.167
+     - 0.432
+     - 0.150
+     - 0.150
    * - power, the tool's default switching activity (µW)
-     - 0.23
      - 0.24
+     - 0.25
      -
 
 The worst setup path at both corners runs from en to the outputs. en arrives 0.1 µs after the
-edge, the path takes about 2.3 ns, and the outputs are due at 0.2 µs. The worst hold path at the
-fast corner is comp into code_reg[5], with en's removal at the trial registers 4 ps behind it. The
-flow's own report, which times both corners in one session, gave 0.162 ns of hold slack.
+edge, the path takes about 2.8 ns at the slow corner, and the outputs are due at 0.2 µs. The worst
+hold check at the fast corner is en's removal at code_reg[5], through the hold delay cell and the
+input buffer. At the slow corner it is chs_reg's own feedback loop. The chop register has about
+4.9 µs of setup slack and 5 µs of hold slack against its en clock at both corners.
 
-The finished block holds 136 cells (2070 µm²) besides 2052 fillers, 21.9% of the 9435 µm² core:
-the 115 cells of synthesis, 5 clock buffers, 2 input and 9 output buffers, 7 buffers that split
+The finished block holds 144 cells (2201 µm²) besides 2015 fillers, 23.3% of the 9435 µm² core:
+the 119 cells of synthesis, 5 clock buffers, 3 input and 10 output buffers, 9 buffers that split
 nets with a high fanout and 2 hold delay cells, less 4 buffers of synthesis that placement
 removed. Detailed routing left no antenna violation either. The power estimate is about 0.2 µA
 of supply current at either corner, 1% of the specification's 20 µA, but it uses the tool's
 default activity rather than the search's own.
 
-The run took 52 s of wall time and 63 s of CPU time on two cores (the signoff run, 60 s and 73 s),
-a small part of the 30 minutes that CI aims at.
+The signoff run took 88 s of wall time and 110 s of CPU time on two cores, a small part of the
+30 minutes that CI aims at.
 
 Limits of these figures
 -----------------------
