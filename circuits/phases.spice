@@ -55,7 +55,10 @@ xgfbvcm fbvcm g8b p2b cal vdd vss sg13g2_nor3_1
 xgfbvcmb fbvcmb fbvcm vdd vss sg13g2_inv_1
 
 * chopper state
-* chs low is state A. Both drives come through two gates from chs, so they change together.
+* chs low is state A. The drives overlap by 20 to 120 ps, which joins inn to inp and node a
+* to node b only while the reset holds each pair within a few mV. A break-before-make pair
+* left the op-amp's ga, gb, gl and g6 floating as the switches opened, and kicked the output by
+* 6 to 8 mV against 2 to 3 mV, with the same settling inside the reset.
 xinvchs chsb chs vdd vss sg13g2_inv_1
 xgcha cha chsb vdd vss sg13g2_buf_1
 xgchb chb chsb vdd vss sg13g2_inv_1
@@ -77,6 +80,7 @@ xwfboutb fboutb vss cparasitic c=3f
 xwfbvcm fbvcm vss cparasitic c=3f
 xwfbvcmb fbvcmb vss cparasitic c=3f
 xwg8b g8b vss cparasitic c=5f
-xwcha cha vss cparasitic c=3f
-xwchb chb vss cparasitic c=3f
+* chopper drives, about 100 um to the op-amp's switches
+xwcha cha vss cparasitic c=17f
+xwchb chb vss cparasitic c=17f
 .ends
