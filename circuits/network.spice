@@ -6,7 +6,7 @@
 * non-inverting input
 * An always-on gate ties inp to vcm in every mode. Its NMOS half has the size of the
 * inn tie, so both inputs see about the same source resistance to vcm during cal.
-xinp inp vdd vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xinp inp vdd vcm vss sg13_lv_nmos w=0.15u l=0.13u
 xinpp inp vss vcm vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * capacitors
@@ -42,17 +42,23 @@ xsamplep bot sampleb vin vdd sg13_lv_pmos w=2u l=0.13u
 xhold bot hold vcm vss sg13_lv_nmos w=2u l=0.13u
 xholdp bot holdb vcm vdd sg13_lv_pmos w=2u l=0.13u
 
-* top-plate switches
+* top-plate switches and inn tie
 * NMOS only, like the unity-gain switch below: the top plate joins the floating inn
-* while the stage amplifies.
+* while the stage amplifies. The kit draws any width under 0.3u with 0.3u contact
+* squares, so narrowing keeps the junction area on the floating node and saves only
+* channel leakage (0.04 pA a switch at fs, 1.08 V, 125 C). At 0.15u the on-resistance
+* is 5.7 kohm at tt and 14.9 kohm at slow_cold, against 5.2 and 13.3 kohm at 0.3u.
+* The park switch stays at 0.3u, so that its 0.15u dummy still takes half its charge.
+* Cs settles through it and the 2 kohm sources with a time constant under 0.1 us.
 xpark top park vcm vss sg13_lv_nmos w=0.3u l=0.13u
 * Narrow, because its gate current flows into inn all through the amplifying phase.
 xjoin top join inn vss sg13_lv_nmos w=0.15u l=0.13u
-xtie inn tie vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xtie inn tie vcm vss sg13_lv_nmos w=0.15u l=0.13u
 
 * unity-gain switch
 * NMOS only, as the top-plate switches: a PMOS half leaks from its n-well into the
-* floating inn at 125 C and drifts the held output.
+* floating inn at 125 C and drifts the held output. 0.3u for the half-width dummy, as for
+* the park switch. Cf across it puts its pole next to its zero, near 13 MHz at slow_cold.
 xresetn inn resetn out vss sg13_lv_nmos w=0.3u l=0.13u
 
 * gain gates on fb
@@ -67,6 +73,8 @@ xfbvcmp fb fbvcmb vcm vdd sg13_lv_pmos w=1u l=0.13u
 * Half-width dummies with source and drain shorted take back the half of the channel
 * charge that each opening switch leaves on the top plate or on inn. The join dummy is
 * full width, since the whole join channel charge comes from the floating node.
+* Magic gives the second terminal of a shorted device the Metal1 area and perimeter of
+* its net, so inn and top reach their switches on Metal2 and Metal3 to keep that small.
 xdpark top parkb top vss sg13_lv_nmos w=0.15u l=0.13u
 xdjoin inn joinb inn vss sg13_lv_nmos w=0.15u l=0.13u
 xdresetn inn resetp inn vss sg13_lv_nmos w=0.15u l=0.13u

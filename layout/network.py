@@ -26,7 +26,7 @@ LINES = {"bot": 2.0, "out": 5.75, "fb": 9.5}  # Metal4 lines under a row, from t
 
 # switches as (name, w, drain, gate, source), left to right
 NMOS = [
-    ("xtie", 0.3, "inn", "tie", "vcm"),
+    ("xtie", 0.15, "inn", "tie", "vcm"),
     ("xdjoin", 0.15, "inn", "joinb", "inn"),
     ("xjoin", 0.15, "top", "join", "inn"),
     ("xdpark", 0.15, "top", "parkb", "top"),
@@ -37,7 +37,7 @@ NMOS = [
     ("xfbvcm", 1.0, "fb", "fbvcm", "vcm"),
     ("xsample", 2.0, "bot", "sample", "vin"),
     ("xhold", 2.0, "bot", "hold", "vcm"),
-    ("xinp", 0.3, "inp", "vdd", "vcm"),
+    ("xinp", 0.15, "inp", "vdd", "vcm"),
 ]
 PMOS = [
     ("xinpp", 0.3, "inp", "vss", "vcm"),
@@ -47,7 +47,11 @@ PMOS = [
     ("xholdp", 2.0, "bot", "holdb", "vcm"),
 ]
 RISERS = ["top", "inn", "bot", "out", "fb", "vcm", "vin", "inp"]
-NMOS_TRACKS = ["top", "inn", "bot", "out", "fb", "vcm", "vin", "inp"]
+NMOS_TRACKS = ["inn", "top", "bot", "out", "fb", "vcm", "vin", "inp"]
+# Magic gives the second terminal of a shorted dummy the whole Metal1 area and perimeter
+# of its net as junction, so the dummies' nets leave their contacts on Metal2 (inn, first
+# track) and Metal3 (top, across the inn track) instead of Metal1.
+LIFTED = {"inn": "m2", "top": "m3"}
 PMOS_TRACKS = ["bot", "out", "fb", "vcm", "vin", "inp"]
 GAP = 0.6          # between switch actives
 PITCH = 0.6        # channel tracks
@@ -142,6 +146,21 @@ class Channel:
         square("via1", x, y, 0.19)
         self.ends[net].append(x)
 
+    def lift(self, net, x, start, edge):
+        """Via just below an active whose channel is below it, and the rest of the way on Metal2 or Metal3."""
+        y, via = self.y[net], edge - 0.2
+        box("m1", x - 0.08, via, x + 0.08, start)
+        square("m1", x, via, 0.29)
+        square("via1", x, via, 0.19)
+        if LIFTED[net] == "m2":
+            box("m2", x - 0.145, y, x + 0.145, via + 0.145)
+        else:
+            box("m2", x - 0.13, via - 0.23, x + 0.13, via + 0.33)   # 0.146 um2 for M2.d
+            square("via2", x, via, 0.19)
+            box("m3", x - 0.145, y - 0.145, x + 0.145, via + 0.145)
+            square("via2", x, y, 0.19)
+        self.ends[net].append(x)
+
     def draw(self):
         for net, xs in self.ends.items():
             if xs:
@@ -177,7 +196,12 @@ def switch_row(kind, devices, x, edge, facing, channel, gate_ends):
         strips = sorted(shape.dbbox().center().x for shape in cell.shapes(layout.layer(8, 0)).each())
         base = edge if facing < 0 else edge - w
         for net, strip in zip((source, drain), (strips[0], strips[-1])):
-            channel.drop(net, x + strip, edge - facing * 0.1)
+            if net in LIFTED:
+                if facing > 0:
+                    raise ValueError(f"{name}: {net} is lifted off Metal1 only in the NMOS row")
+                channel.lift(net, x + strip, edge - facing * 0.1, edge)
+            else:
+                channel.drop(net, x + strip, edge - facing * 0.1)
 
         # gate pad beyond the far end of the channel, contact 0.38 um out of the active
         middle = x + poly.center().x
