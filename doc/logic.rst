@@ -337,6 +337,16 @@ would be x at that point. A copy of the test with en declared as 0 and never dri
 ``unknown_outputs = 10``, every one of them at that point. While en is low the outputs are known in either case, because they are
 gated by en. The trim and stage benches start with en high and lower it at 1 us.
 
+In the stage
+------------
+
+The stage bench runs the same RTL in d_cosim. In ``signoff sim signoff/baytrim.toml stage --corner
+tt --schematic --at chop=1`` on 2026-12-23 at commit 92ae9d6 (schematics of every block), the deck
+of the nominal gain-4 run was run again with chs and the phases block's cha and chb saved. done
+rose 585.1 µs after en. chs stayed low and cha high through all 59 periods from en to done, then
+toggled on each of the five following φ1 rises, 2.7 ns after φ1 crossed half the supply, and cha
+and chb followed as the complement and the copy of chs in every period.
+
 Planted fault
 -------------
 
