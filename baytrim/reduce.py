@@ -64,14 +64,19 @@ def reduce_lines(lines, schematic=frozenset()):
             name, (drain, gate, source, bulk), model, values = first
             if (gate.lower(), bulk.lower(), source.lower(), drain.lower()) in schematic:
                 drain, source = source, drain
-            # junction area and perimeter on each net, shared out over the merged units. A device
-            # with its source on its drain's net has both terminals' diffusion in one sum, which
-            # is split between them so that the net keeps the extracted total.
-            terminals = 2 if drain == source else 1
+            # junction area and perimeter on each net, shared out over the merged units
             for parameter, net, kind in (("ad", drain, "area"), ("as", source, "area"),
                                          ("pd", drain, "perimeter"), ("ps", source, "perimeter")):
                 if parameter in values:
-                    values[parameter] = f"{diffusion[net, kind] / (count * terminals):.6g}"
+                    values[parameter] = f"{diffusion[net, kind] / count:.6g}"
+
+            # Magic gives the empty terminal of a device whose source and drain share a net the
+            # whole net's Metal1 area and perimeter (2.3 um2 and 30 um on inn), not diffusion.
+            # Zero lets the kit's MOS subcircuit compute the drawn PCell's diffusion from w.
+            if drain == source:
+                for parameter in AREAS:
+                    if parameter in values:
+                        values[parameter] = "0"
             if count > 1:
                 values["m"] = str(count)
             text = " ".join(f"{parameter}={value}" for parameter, value in values.items())

@@ -37,14 +37,15 @@ def test_parallel_units_merge_and_keep_their_diffusion():
     assert on_net(found, "d", "pd", "ps") == pytest.approx(6e-6)
 
 
-def test_shorted_dummy_keeps_the_extracted_total():
-    # a charge dummy with source and drain on one net, its extracted area lumped on one side
+def test_shorted_dummy_takes_its_drawn_diffusion():
+    # a charge dummy with source and drain on one net, the net's Metal1 lumped on one side
     lines = [".subckt a inn g b",
              "X1 inn g inn b sg13_lv_nmos ad=0.1p pd=1.3u as=2.3p ps=29.7u w=0.15u l=0.13u",
+             "X2 inn g out b sg13_lv_nmos ad=0.1p pd=1.3u as=0.2p ps=2.3u w=0.15u l=0.13u",
              ".ends"]
     found = devices(reduce_lines(lines)[0])
-    assert on_net(found, "inn", "ad", "as") == pytest.approx(2.4e-12)
-    assert on_net(found, "inn", "pd", "ps") == pytest.approx(31e-6)
+    assert found["X1"][1] == {"ad": 0, "pd": 0, "as": 0, "ps": 0, "w": 0.15e-6, "l": 0.13e-6}
+    assert (found["X2"][1]["ad"], found["X2"][1]["as"]) == pytest.approx((0.1e-12, 0.2e-12))
 
 
 def test_device_with_m_already_fails():
