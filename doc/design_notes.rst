@@ -403,3 +403,78 @@ between the two terminals, so the net keeps the extracted total, and the drift a
 0.098 mV. The lumped area is left as Magic gives it, which errs on the side of more leakage.
 The reduction drops a dummy whose four terminals share one net, and any area lumped on it with it
 (the op-amp's pair dummies on the tail, which is driven).
+
+What Magic gives a shorted dummy
+--------------------------------
+
+The note above took the 2.3 um2 on the join dummy for lumped diffusion. It is not diffusion. For a
+device whose source and drain are on one net, Magic's netlister fills the terminal it has no
+diffusion for with the whole net's Metal1 area and perimeter (2.31 um2 and 29.7 um on inn, 0.94 um2
+on top). Small flattened test layouts showed the same for a separate dummy and for one that shares
+its diffusion with the join switch, so no drawing of a shorted dummy extracts as drawn. Leading inn
+and top off Metal1 at the switch contacts cut the figures to 0.97 and 0.55 um2. The netlist
+reduction now sets the area and perimeter of a device whose source and drain share a net to zero,
+and the kit's MOS subcircuit computes the drawn PCell's diffusion from its width. A netlist with
+the drawn areas typed in gave 0.076 mV of held drift at fs, 1.08 V, 125 C in gain 8, against
+0.083 mV with Magic's figures after the rerouting and 0.094 mV before it (settle bench on the
+extracted network and the schematic op-amp, 2026-12-23).
+
+Narrow switches keep their junctions
+------------------------------------
+
+The tie, reset and park switches on inn and on Cs's top plate were to be narrowed from 0.3 um
+toward 0.15 um to cut their leakage. Below 0.3 um the kit's PCell keeps its 0.3 um contact squares,
+so a 0.15 um device has 0.1005 um2 of diffusion a side against 0.102 at 0.3 um, with more
+perimeter, and its leakage at fs, 1.08 V, 125 C falls by only 0.04 pA (DC deck). The on-resistance
+rises from 5.2 to 5.7 kohm at tt and from 13.3 to 14.9 kohm at slow_cold. The inn tie and the NMOS
+half of the inp tie went to 0.15 um. The park and reset switches stay at 0.3 um, because their
+half-width charge dummies can't be narrower than 0.15 um. Most of the held drift at that crossing
+is the tail of the reset level's small step in gain 8, not leakage: in the second half of the
+window the output moves by 0.008 mV before the change and 0.001 mV after it.
+
+Model's settling in gain 4 and the bias line's doublet
+------------------------------------------------------
+
+Once the network grew to Cs = 3.2 pF and Cf = 0.8 pF, the model's 1% settling time in gain 4 lay
+4.5 to 11.9% above the transistors' and its 0.1% figure 7 to 23% above (CI run of 2026-12-22),
+while gain 8 agreed within 1.5%. The two-pole fit matched the measured loop gain within a few
+tenths of a dB near the crossover, but the step of the measured loop itself, integrated from its
+real part, settled faster than the fit's: -0.63% of error at 1 us against -0.82% (tt, gain 4). The
+difference sat between 100 kHz and 2 MHz, a lag of 0.6 degrees and a 1.4% dip in magnitude around
+0.5 MHz. Decoupling the vbp lines of the ac deck with 10 nF made it disappear, so it is a doublet of
+the bias line: the output swing reaches vbp through the gate-drain capacitance of the nine M7
+copies, and vbp answers with the bias block's conductance over the gate capacitance of every copy
+on it. A fit with a pole-zero pair reproduced the integrated step. The model's loop now carries
+the doublet, found from the dip in phase of the measured loop over the two-pole fit and then fitted
+with the rest, and kept only where both its frequencies lie in the fitted band. On the schematic
+op-amp with the chopper switches (model bench, 2026-12-23) the 1% agreement in gain 4 became 2.2,
+0.6 and 0.3% at tt, slow and slow_cold, and the 0.1% agreement 5.4, 4.6 and 1.4%. The doublet lies
+at 1.00 and 1.07 MHz at tt. The last CI run gives the figures on the extracted blocks.
+
+Clock of the chop register
+--------------------------
+
+The chop pin is sampled by a register that en clocks. A clock on the en port left en unbuffered
+with 32 loads, gave -0.218 ns of hold slack at slow and -0.136 ns at fast, and made the clock tree
+builder build an en tree. The clock now sits on the register's own clock pin, the tree is built on
+clk alone, and phi1 and en are asynchronous groups, because chs_reg reads the register at least 58
+periods after en rises. The tree builder also added dummy loads whose outputs carry no parasitics,
+which the flow script's annotation check refused, so they are turned off.
+
+Break-before-make chopper drive
+-------------------------------
+
+A drive with a NOR pair, so that both switch phases are low for a moment, left ga, gb, gl and g6
+floating for 80 to 240 ps and kicked the output by -6 to -8 mV when the state changed, against +2
+and -3 mV for the plain pair of gates, whose overlap is 78 ps at tt. Both returned within 0.05 mV of
+the reset level equally fast (167 ns at tt, 213 ns at slow) and ended phi1 at the same level within
+10 uV, so the plain pair stays.
+
+Solver tolerance in the chopped stage figures
+---------------------------------------------
+
+The stage bench's first state-A sample after done read 0.3723 mV with chop high and 0.3615 mV with
+chop low, although the two circuits are the same until chs first toggles. A rerun of the chopped
+deck at reltol 1e-5 gave 0.3588 mV for state A, -0.2606 mV for state B and 0.0491 mV for their mean,
+against 0.0622 mV at the sign-off's 1e-4. The chopped stage offset is therefore good to about
+13 uV, and the op-amp's two-state mean is held from the trim bench's DC points instead.
