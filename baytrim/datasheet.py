@@ -21,8 +21,10 @@ LOGIC_BENCHES = {"rtl", "flow"}
 
 NOT_MEASURED = "not measured"
 
-# Rows without signoff's at key run the benches' default setting, gain 4.
+# Rows without signoff's at key run the benches' default setting, gain 4; the rows with chop = 1
+# have a section of their own.
 DEFAULT_SETTING = "Gain 4"
+CHOPPED_SETTING = "Chopped input"
 
 
 def number(value):
@@ -44,10 +46,28 @@ def limit_words(row):
 
 
 def setting_title(setting):
-    """Heading of the rows of one setting: Gain 4 for the default, Gain 8 for at = {gain = 8}."""
+    """Heading of the rows of one setting: Gain 4 for the default, Gain 8 for at = {gain = 8}, and
+    Chopped input for every setting with chop = 1."""
+    values = dict(setting)
+    if values.get("chop"):
+        return CHOPPED_SETTING
     if not setting:
         return DEFAULT_SETTING
     return " ".join(f"{name} {value:g}" for name, value in setting).capitalize()
+
+
+def combinations(setting):
+    """Each combination of a row's at key, a list of values making one per value, as sorted pairs."""
+    found = [()]
+    for name, value in setting:
+        found = [done + ((name, choice),) for done in found for choice in (value if isinstance(value, list) else [value])]
+    return [tuple(sorted(combination)) for combination in found]
+
+
+def swept_words(row, combination):
+    """What tells one combination of a swept row from the others, such as 'gain 8'."""
+    swept = [name for name, value in row.setting if isinstance(value, list)]
+    return ", ".join(f"{name} {value:g}" for name, value in combination if name in swept)
 
 
 def row_figures(row, values, path):
@@ -130,7 +150,7 @@ def results(run, config=CONFIG):
             if value.corner not in row.corners:
                 raise RunError(f"{path}: {row.name} has a figure at {value.corner}, which is not one of its corners "
                                f"({', '.join(row.corners)})")
-            if value.setting != row.setting:
+            if value.setting not in combinations(row.setting):
                 raise RunError(f"{path}: {row.name} has a figure at {value.corner} with parameters "
                                f"{dict(value.setting)}, not the row's {dict(row.setting)}")
 
@@ -140,17 +160,20 @@ def results(run, config=CONFIG):
         description = row.about.replace("|", "\\|")
         if description not in status:
             raise RunError(f"{spec_folder(run) / 'table.md'}: no row described {row.about!r} ({row.name})")
-        figures = row_figures(row, by_row[row.name], path)
-        entries.append({
-            "row": f"{row.name} ({row.unit})" if row.unit else row.name,
-            "description": row.about,
-            "set by": "specification" if row.specification else "project",
-            "limit": limit_words(row),
-            **{corner: figures.get(corner, "") for corner in corners},
-            "source": source(run, row, bool(by_row[row.name])),
-            "status": status[description],
-            "setting": setting_title(row.setting),
-        })
+        for combination in combinations(row.setting):
+            found = [value for value in by_row[row.name] if value.setting == combination]
+            figures = row_figures(row, found, path)
+            name = ", ".join(part for part in (row.name, swept_words(row, combination)) if part)
+            entries.append({
+                "row": f"{name} ({row.unit})" if row.unit else name,
+                "description": row.about,
+                "set by": "specification" if row.specification else "project",
+                "limit": limit_words(row),
+                **{corner: figures.get(corner, "") for corner in corners},
+                "source": source(run, row, bool(found)),
+                "status": status[description],
+                "setting": setting_title(combination),
+            })
     return corners, entries
 
 

@@ -315,3 +315,43 @@ def test_figures_of_the_wrong_setting_fail(project8, capsys, line, words):
     lines[1] = line
     path.write_text("\n".join(lines) + "\n")
     fails(project8, capsys, *words)
+
+
+# a row swept over the gain with chop high, in a section of its own
+
+SWEPT = """
+[[spec]]
+name = "settle_chop"
+figure = "settle.settle_us"
+at = {gain = [4, 8], chop = 1}
+max = 4
+unit = "us"
+about = "settling in state B"
+"""
+
+
+def test_a_swept_row_gives_one_line_a_value_under_the_chopped_input(project):
+    config = project / "signoff" / "small.toml"
+    config.write_text(CONFIG + SWEPT)
+    spec = project / "run" / "spec"
+    for folder in ("settle/tt_chop_1_gain_4", "settle/slow_chop_1_gain_8"):
+        (spec / folder).mkdir(parents=True)
+        (spec / folder / "cells.spice").write_text(CELLS)
+    with open(spec / "values.csv", "a") as stream:
+        stream.write("settle_chop,tt chop=1 gain=4,1.2153,us,schematic\nsettle_chop,slow chop=1 gain=4,1.8165,us,schematic\n"
+                     "settle_chop,tt chop=1 gain=8,2.3521,us,schematic\nsettle_chop,slow chop=1 gain=8,3.3356,us,schematic\n")
+    with open(spec / "table.md", "a") as stream:
+        stream.write("| settling in state B | at most 4 | 3.3356 | us | slow chop=1 gain=8 | 1.2153 | 3.3356 | met on the schematic |\n")
+    assert generate(project) == 0
+    readme = (project / "README.md").read_text()
+    chopped = readme.split("### Chopped input", 1)[1]
+    assert "| settle_chop, gain 4 (us) | settling in state B | project | at most 4 | 1.215 | 1.817 |" in chopped
+    assert "| settle_chop, gain 8 (us) | settling in state B | project | at most 4 | 2.352 | 3.336 |" in chopped
+    assert "settle_chop" not in readme.split("### Chopped input", 1)[0]
+
+
+def test_a_swept_row_with_a_value_outside_its_sweep_fails(project, capsys):
+    (project / "signoff" / "small.toml").write_text(CONFIG + SWEPT)
+    with open(project / "run" / "spec" / "values.csv", "a") as stream:
+        stream.write("settle_chop,tt chop=1 gain=6,1.2153,us,schematic\n")
+    fails(project, capsys, "settle_chop", "gain")
