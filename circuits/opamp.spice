@@ -1,6 +1,6 @@
 * opamp: two-stage Miller amplifier, PMOS input pair
 * Junction areas are left at zero, so the kit's MOS subcircuit computes as, ad, ps and pd.
-.subckt opamp vdd vss inp inn out vbp trima trimb g8 g8b cha chb cc=1.1p rz=25k
+.subckt opamp vdd vss inp inn out vbp trima trimb g8 g8b cha chb cc=1.1p rz=35k
 
 * tail, 3.3 uA
 * Six copies of the bias reference device. W/L=2 at 0.55 uA each keeps vdsat low,
@@ -24,10 +24,12 @@ xm2 trimb gb tail tail sg13_lv_pmos w=1.25u l=1.5u ng=1 m=4
 * input chopper
 * State A (cha high): inn on M1, inp on M2; state B (chb high): swapped. NMOS only,
 * because inn floats while the stage amplifies and a PMOS half would leak from its well.
-xcia ga cha inn vss sg13_lv_nmos w=0.3u l=0.13u
-xcib gb cha inp vss sg13_lv_nmos w=0.3u l=0.13u
-xcja ga chb inp vss sg13_lv_nmos w=0.3u l=0.13u
-xcjb gb chb inn vss sg13_lv_nmos w=0.3u l=0.13u
+* W=0.15u, the least width, is 14.9 kohm at 0.3 V at slow_cold and 12.7 kohm at slow,
+* under 20 kohm. Drawn as two stacks, so inn and inp each sit on one shared diffusion.
+xcia ga cha inn vss sg13_lv_nmos w=0.15u l=0.13u
+xcib gb cha inp vss sg13_lv_nmos w=0.15u l=0.13u
+xcja ga chb inp vss sg13_lv_nmos w=0.15u l=0.13u
+xcjb gb chb inn vss sg13_lv_nmos w=0.15u l=0.13u
 
 * mirror load
 * Self-cascode pairs with one gate, because a stacked cascode has no room under the
@@ -54,27 +56,35 @@ xs4g trimb g8 d4g vss sg13_lv_nmos w=1u l=0.13u
 * mirror gate line
 * The load's gates follow node a in state A and node b in state B, so the diode moves
 * with the input pair. No DC current flows through these switches.
-xcga gl cha trima vss sg13_lv_nmos w=1u l=0.13u
-xcgb gl chb trimb vss sg13_lv_nmos w=1u l=0.13u
+* W=2u for the pole with gl's capacitance: 130 MHz at slow_cold in gain 8, where node a
+* sits at 0.47 V and the switch is weakest, 27 times the reset crossover (4.8 MHz).
+xcga gl cha trima vss sg13_lv_nmos w=2u l=0.13u
+xcgb gl chb trimb vss sg13_lv_nmos w=2u l=0.13u
 
 * output tap
 * The second stage's gate and Rz on node b in state A and on node a in state B.
+* W=2u for the pole with g6's capacitance: 99 MHz at slow_cold in gain 8, 20 times the
+* reset crossover. Its resistance is outside Rz's loop, so it does not help the zero.
 xcta g6 cha trimb vss sg13_lv_nmos w=2u l=0.13u
 xctb g6 chb trima vss sg13_lv_nmos w=2u l=0.13u
 
 * second stage, 5 uA
-* The load's self-cascode at 2.2 times its W/L, so trimb sits at trima with the DAC at
-* mid code. The top device is 4 um long for the second stage's gain; the bottom stays
-* at 2 um to keep the gate capacitance on trimb, which sets the reset-phase margin, small.
-xm6b m6 g6 vss vss sg13_lv_nmos w=2.2u l=2u
-xm6 out g6 m6 vss sg13_lv_nmos w=8.8u l=4u
+* Balanced at out = vcm: with the DAC's whole current in the load, g6 sits within 1 mV of
+* gl at 0.3 V out at every corner (the chopper can't remove this term). The bottom is
+* the load's 2 um unit a little narrower, five of them, so g6 tracks gl over process and
+* temperature. The top is 4 um long for the second stage's gain, at the W/L that centres
+* the balance. Its gate area, 53 um2 on g6, sets the reset margin with Cc.
+xm6b m6 g6 vss vss sg13_lv_nmos w=0.47u l=2u m=5
+xm6 out g6 m6 vss sg13_lv_nmos w=2.4u l=4u m=5
 * One long device, no cascode: it has 0.38 V at slow with the output at 0.7 V.
 xm7 out vbp vdd vdd sg13_lv_pmos w=6u l=3u m=9
 
 * compensation
 * cc is the least Miller capacitor whose first peak stays inside the 0.1% band in both
-* gains at every corner and crossing (gain 4 at ff, 1.08 V, 125 C sets it). rz sits a
-* little above 1/gm6, which puts the zero in the left half-plane.
+* gains and chopper states at every corner and crossing (gain 4 at ff, 1.08 V, 125 C
+* sets it). rz must stay above 1/gm6 wherever gm6 is least: 1/gm6 is 27.9 kohm at 125 C
+* while the bcs rppd reads 0.91 times its value there, so 25 kohm would put the zero in
+* the right half-plane. 35 kohm keeps 14% over it.
 * Rz is a 1 um wide rppd strip at 260 ohm/sq and Cc a square cap_cmim at 1.5 fF/um2,
 * both sized from the parameters. Cc's bottom plate is on the output to keep its
 * substrate capacitance off the high-impedance node. Rz is folded into four legs, and
