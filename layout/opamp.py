@@ -6,7 +6,7 @@ import pya
 
 # sizes from the schematic (um)
 CC = 1.1e-12                 # F, square cap_cmim at 1.5 fF/um2
-RZ = 25e3                    # ohm, rppd at 260 ohm/sq
+RZ = 35e3                    # ohm, rppd at 260 ohm/sq
 RZ_WIDTH = 1.0
 RZ_BENDS = 3
 PAIR_UNIT = (1.25, 1.5)      # xm1, xm2: four units each
@@ -14,8 +14,10 @@ LOAD_TOP = (1.0, 2.0)        # xm3, xm4: two units each; xm3g, xm4g: one
 LOAD_BOTTOM = (0.5, 2.0)     # xm3b, xm4b: two units each; xm3gb, xm4gb: one
 SOURCE_UNIT = (6.0, 3.0)     # xm5: six units, xm5g: three, xm7: nine
 SWITCH = (1.0, 0.13)         # xs8, xs3g, xs4g
-M6 = (8.8, 4.0)
-M6B = (2.2, 2.0)
+M6_TOP = (2.4, 4.0)          # xm6: five units
+M6_BOTTOM = (0.47, 2.0)      # xm6b: five units
+INPUT_SWITCH = (0.15, 0.13)  # xcia, xcjb on inn and xcib, xcja on inp, a stack each
+CHOPPER_SWITCH = (2.0, 0.13) # xcga, xcgb on gl and xcta, xctb on g6, a stack each
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -77,6 +79,10 @@ def pin(net, metal, x, y):
     square(metal, x, y, 0.4)
     top.shapes(layout.layer(number, 2)).insert(pya.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
     top.shapes(layout.layer(number, 25)).insert(pya.DText(net, pya.DTrans(x, y)))
+
+
+def label(net, metal, x, y):
+    top.shapes(layout.layer(LAYERS[metal][0], 25)).insert(pya.DText(net, pya.DTrans(x, y)))
 
 
 class Channel:
@@ -160,6 +166,41 @@ def row(kind, units, x, edge, facing, channel, far=()):
     return vias
 
 
+def series_pair(kind, size, x, edge, nets, heads, channel):
+    """Two units in series on one activ below the channel, sharing the middle diffusion.
+
+    nets are (outer, gate, middle, gate, outer). Both gates are led out below the row to
+    their heads, and the places of their vias to Metal2 are returned with the stack's end.
+    """
+    w, l = size
+    cell = layout.create_cell(kind, "SG13_dev", {"w": um(w), "l": um(l), "ng": "1"})
+    active = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["activ"]))).bbox().to_dtype(layout.dbu)
+    poly = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["poly"]))).bbox().to_dtype(layout.dbu)
+
+    # The second unit's source contact sits on the first unit's drain contact. Under 0.3 um the
+    # kit draws a dogbone whose contact pads are taller than w, so its height is read back.
+    pitch = active.width() - 2 * STRIP
+    bottom = edge - active.height()
+    for index in (0, 1):
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x + index * pitch, bottom)))
+    for index, net in ((0, nets[0]), (1, nets[2]), (2, nets[4])):
+        channel.drop(net, x + index * pitch + STRIP, edge - 0.1)
+
+    vias = []
+    for index, head in enumerate(heads):
+        left = x + index * pitch + poly.left
+        middle = left + l / 2
+        box("poly", left, bottom + poly.bottom, left + l, head)
+        square("poly", middle, head, 0.36)
+        square("cont", middle, head, 0.16)
+        via = head - 0.45
+        box("m1", middle - 0.13, head + 0.13, middle + 0.13, via - 0.145)
+        square("via1", middle, via, 0.19)
+        square("m2", middle, via, 0.29)
+        vias.append((middle, via))
+    return vias, x + pitch + active.width()
+
+
 def ring(kind, x1, y1, x2, y2):
     """Tap ring 1 um wide on the box, of ptap1 or ntap1 strips. Returns the sides' centres."""
     # The side strips stop 0.1 um short of the others, so that no contacts overlap, and
@@ -190,50 +231,94 @@ def trunk(x, ends, reach=()):
     return min(ys) - 0.25, max(ys) + 0.25
 
 
+def unit_is_dummy(nets):
+    return len(set(nets)) == 1
+
+
 def span(units):
     return sum(size[1] + 2 * DIFF + GAP for size, _ in units) - GAP
 
 
+def series_span(size):
+    """Width of a two-unit stack's activ."""
+    cell = layout.create_cell("nmos", "SG13_dev", {"w": um(size[0]), "l": um(size[1]), "ng": "1"})
+    width = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["activ"]))).bbox().to_dtype(layout.dbu).width()
+    return 2 * width - 2 * STRIP
+
+
 # NMOS units
-m3_unit = (LOAD_TOP, ("ma", "trima", "trima"))
-m4_unit = (LOAD_TOP, ("mb", "trima", "trimb"))
-m3b_unit = (LOAD_BOTTOM, ("vss", "trima", "ma"))
-m4b_unit = (LOAD_BOTTOM, ("vss", "trima", "mb"))
-m3g_unit = (LOAD_TOP, ("m3g", "trima", "d3g"))
-m4g_unit = (LOAD_TOP, ("m4g", "trima", "d4g"))
-m3gb_unit = (LOAD_BOTTOM, ("vss", "trima", "m3g"))
-m4gb_unit = (LOAD_BOTTOM, ("vss", "trima", "m4g"))
+m3_unit = (LOAD_TOP, ("ma", "gl", "trima"))
+m4_unit = (LOAD_TOP, ("mb", "gl", "trimb"))
+m3b_unit = (LOAD_BOTTOM, ("vss", "gl", "ma"))
+m4b_unit = (LOAD_BOTTOM, ("vss", "gl", "mb"))
+m3g_unit = (LOAD_TOP, ("m3g", "gl", "d3g"))
+m4g_unit = (LOAD_TOP, ("m4g", "gl", "d4g"))
+m3gb_unit = (LOAD_BOTTOM, ("vss", "gl", "m3g"))
+m4gb_unit = (LOAD_BOTTOM, ("vss", "gl", "m4g"))
+m6_unit = (M6_TOP, ("m6", "g6", "out"))
+m6b_unit = (M6_BOTTOM, ("vss", "g6", "m6"))
 upper_dummy = (LOAD_TOP, ("vss",) * 3)
 lower_dummy = (LOAD_BOTTOM, ("vss",) * 3)
+m6_dummy = (M6_TOP, ("vss",) * 3)
+m6b_dummy = (M6_BOTTOM, ("vss",) * 3)
 s3g_unit = (SWITCH, ("d3g", "g8", "trima"))
 s4g_unit = (SWITCH, ("d4g", "g8", "trimb"))
 upper_load = [upper_dummy, m3_unit, m4_unit, m3g_unit, m4g_unit, m4_unit, m3_unit, upper_dummy]
 lower_load = [lower_dummy, m3b_unit, m4b_unit, m3gb_unit, m4gb_unit, m4b_unit, m3b_unit, lower_dummy]
+upper_m6 = [m6_unit] * 5 + [m6_dummy]
+lower_m6 = [m6b_unit] * 5 + [m6b_dummy]
 switches = [s3g_unit, s4g_unit]
+
+# chopper stacks, each mirrored about its middle so that a and b, and inn and inp, are wired alike
+stacks = [
+    (INPUT_SWITCH, ("ga", "cha", "inn", "chb", "gb")),
+    (INPUT_SWITCH, ("gb", "cha", "inp", "chb", "ga")),
+    (CHOPPER_SWITCH, ("trima", "cha", "gl", "chb", "trimb")),
+    (CHOPPER_SWITCH, ("trimb", "cha", "g6", "chb", "trima")),
+]
+
 load_width = span(upper_load)
-nmos_width = load_width + 1.0 + M6[1] + 2 * DIFF
+nmos_width = load_width + GAP + span(upper_m6)
 nmos_left = -nmos_width / 2
-switch_left = nmos_left - span(switches) - GAP
-nmos_lower = 2.2 + M6B[0]
+nmos_right = -nmos_left
+m6_left = nmos_left + load_width + GAP
+
+# The lower row's gates are led out below it: the gain-8 switches' on one Metal2 line, then
+# cha and chb of every stack on two more, one under the other.
+nmos_lower = 6.2
+stack_heads = (nmos_lower - CHOPPER_SWITCH[0] - FAR, nmos_lower - CHOPPER_SWITCH[0] - FAR - 1.0)
 # m3g and m4g are each local to one column, so they share a track.
-nmos = Channel(nmos_lower + 0.8, ["vss", ("m3g", "m4g"), "mb", "ma", "m6", "trimb", "trima", "d3g", "d4g", "out"])
+nmos = Channel(nmos_lower + 0.8, ["vss", ("m3g", "m4g"), "mb", "ma", "m6", "gl", "g6", "trimb", "trima",
+                                  "ga", "gb", "inn", "inp", "d3g", "d4g", "out"])
 nmos_upper = nmos.y["out"] + 0.8
 
-# load: ABBA over abba with dummies, the gain-8 units in the middle
-# The gain-8 switches start the lower row, gates led out below it.
+# load: ABBA over abba with dummies, the gain-8 units in the middle; the second stage beside it
 row("nmos", upper_load, nmos_left, nmos_upper, -1, nmos)
-g8_vias = row("nmos", switches + lower_load, switch_left, nmos_lower, 1, nmos, far=(0, 1))
+row("nmos", upper_m6, m6_left, nmos_upper, -1, nmos)
+row("nmos", lower_load, nmos_left, nmos_lower, 1, nmos)
+# Each xm6b unit sits under its xm6 unit, so that the drops of the two rows clear each other.
+# The end dummy sits 1 um in, where its drain drop lands on the upper dummy's gate drop.
+for index, (size, nets) in enumerate(lower_m6):
+    shift = 1.0 if unit_is_dummy(nets) else 0.0
+    mos("nmos", size, m6_left + index * (M6_TOP[1] + 2 * DIFF + GAP) + shift, nmos_lower, 1, nets, nmos)
 
-# second stage: xm6 over xm6b, gates aligned
-m6_left = nmos_left + load_width + 1.0
-mos("nmos", M6, m6_left, nmos_upper, -1, ("m6", "trimb", "out"), nmos)
-mos("nmos", M6B, m6_left + 1.0, nmos_lower, 1, ("vss", "trimb", "m6"), nmos)
-nmos_ring = ring("ptap1", switch_left - MARGIN - 1, 0, -nmos_left + MARGIN + 1, nmos_upper + M6[0] + MARGIN + 1)
-nmos_top = nmos_upper + M6[0] + MARGIN + 1
+# gain-8 switches and chopper stacks start the lower row
+x = nmos_left - GAP
+chopper_vias = {"cha": [], "chb": []}
+for size, nets in reversed(stacks):
+    width = series_span(size)
+    vias, _ = series_pair("nmos", size, x - width, nmos_lower, nets, stack_heads, nmos)
+    chopper_vias[nets[1]].append(vias[0])
+    chopper_vias[nets[3]].append(vias[1])
+    x -= width + GAP
+switch_left = x - span(switches)
+g8_vias = row("nmos", switches, switch_left, nmos_lower, 1, nmos, far=(0, 1))
+nmos_top = nmos_upper + M6_TOP[0] + MARGIN + 1
+nmos_ring = ring("ptap1", switch_left - MARGIN - 1, 0, nmos_right + MARGIN + 1, nmos_top)
 
 # input pair: ABBA over BAAB in a well on tail
-m1_unit = (PAIR_UNIT, ("tail", "inn", "trima"))
-m2_unit = (PAIR_UNIT, ("tail", "inp", "trimb"))
+m1_unit = (PAIR_UNIT, ("tail", "ga", "trima"))
+m2_unit = (PAIR_UNIT, ("tail", "gb", "trimb"))
 dummy = (PAIR_UNIT, ("tail",) * 3)
 pair_rows = [
     [dummy, m1_unit, m2_unit, m2_unit, m1_unit, dummy],
@@ -241,14 +326,14 @@ pair_rows = [
 ]
 pair_left = -span(pair_rows[0]) / 2
 pair_bottom = nmos_top + 3.0
-pair_nets = ["tail", "trima", "trimb", "inn", "inp"]
+pair_nets = ["tail", "trima", "trimb", "ga", "gb"]
 pair_below = Channel(pair_bottom + 1 + 1.0, pair_nets[::-1])
 pair_lower = pair_below.y["tail"] + 0.8
 pair_upper = pair_lower + 2 * PAIR_UNIT[0] + 1.0
 pair_above = Channel(pair_upper + 0.8, pair_nets)
 row("pmos", pair_rows[1], pair_left, pair_lower, -1, pair_below)
 row("pmos", pair_rows[0], pair_left, pair_upper, 1, pair_above)
-pair_top = pair_above.y["inp"] + 1.0 + 1
+pair_top = pair_above.y["gb"] + 1.0 + 1
 pair_ring = ring("ntap1", pair_left - 2.5, pair_bottom, -pair_left + 2.5, pair_top)
 box("nwell", pair_left - 2.8, pair_bottom - 0.3, -pair_left + 2.8, pair_top + 0.3)
 for channel in (pair_below, pair_above):
@@ -276,9 +361,13 @@ box("nwell", source_start - MARGIN - 1.3, source_bottom - 0.3, -source_left + MA
 for x in source_ring:
     sources.tie("vdd", x)
 
+# trunk columns either side of the widest region
+left = min(source_start - MARGIN - 2.5, switch_left - MARGIN - 3.5)
+right = max(-source_left + MARGIN + 2.5, nmos_right + MARGIN + 3.5)
+
 # compensation: Cc above Rz, right of the trunks
 side = snap(math.sqrt(CC / 1.5e-15))
-cap_x = -source_left + MARGIN + 8.0
+cap_x = right + 5.5
 cap_y = source_top - side - 0.6
 place("cmim", pya.DTrans(cap_x, cap_y), w=um(side), l=um(side))
 
@@ -291,13 +380,11 @@ res_trans = pya.DTrans(pya.DTrans.R180, pya.DVector(cap_x + 1.0 + res_box.right,
 top.insert(pya.DCellInstArray(resistor.cell_index(), res_trans))
 heads = sorted((res_trans * shape.dbbox().center() for shape in resistor.shapes(layout.layer(8, 2)).each()),
                key=lambda point: point.x + point.y)
-rz_zc, rz_trimb = heads[-1], heads[0]
+rz_zc, rz_g6 = heads[-1], heads[0]
 rz_bottom = res_trans.disp.y - res_box.top
 
 # outer substrate ring
-left = source_start - MARGIN - 2.5
-right = -source_left + MARGIN + 2.5
-outer = ring("ptap1", left - 6.5, min(-3.0, rz_bottom - 3.0), cap_x + side + 3.0, source_top + 2.5)
+outer = ring("ptap1", left - 9.5, min(-3.0, rz_bottom - 3.0), cap_x + side + 3.0, source_top + 2.5)
 nmos.tie("vss", nmos_ring[0])
 nmos.tie("vss", nmos_ring[1])
 nmos.tie("vss", outer[0])
@@ -306,26 +393,36 @@ nmos.tie("vss", outer[0])
 trunk(left, [(sources, "tail"), (pair_above, "tail"), (pair_below, "tail")])
 low, high = trunk(left - 1.0, [(nmos, "trima"), (pair_above, "trima"), (pair_below, "trima")])
 pin("trima", "m3", left - 1.0, low + 0.2)
-low, high = trunk(left - 2.0, [(pair_above, "inn"), (pair_below, "inn")])
-pin("inn", "m3", left - 2.0, low + 0.2)
 low, high = trunk(left - 3.0, [(sources, "vbp")], reach=[source_top])
 pin("vbp", "m3", left - 3.0, high - 0.2)
-low, high = trunk(right + 2.0, [(pair_above, "inp"), (pair_below, "inp")])
-pin("inp", "m3", right + 2.0, low + 0.2)
+low, high = trunk(right, [(nmos, "trimb"), (pair_above, "trimb"), (pair_below, "trimb")])
+pin("trimb", "m3", right, low + 0.2)
 
-# gain switches' gates, on Metal2 out of their rows
-for net, vias in (("g8", g8_vias), ("g8b", g8b_vias)):
+# pair gates: ga on the left and gb on the right, from the pair down to the input stacks
+trunk(left - 2.0, [(nmos, "ga"), (pair_above, "ga"), (pair_below, "ga")])
+trunk(right + 2.0, [(nmos, "gb"), (pair_above, "gb"), (pair_below, "gb")])
+
+# inputs, side by side on the left, so that their tracks are equally long
+for net, x in (("inn", left - 5.0), ("inp", left - 6.0)):
+    low, high = trunk(x, [(nmos, net)], reach=[nmos.y["vss"]])
+    pin(net, "m3", x, low + 0.2)
+
+# gain and chopper switches' gates, on Metal2 out of their rows
+for net, vias in (("g8", g8_vias), ("g8b", g8b_vias), ("cha", chopper_vias["cha"]), ("chb", chopper_vias["chb"])):
     y = vias[0][1]
     box("m2", left - 4.2, y - 0.15, max(x for x, _ in vias) + 0.145, y + 0.15)
     square("via2", left - 4.0, y, 0.19)
     pin(net, "m3", left - 4.0, y)
 
-# trimb: pair, load, second-stage gates and Rz
-low, high = trunk(right, [(nmos, "trimb"), (pair_above, "trimb"), (pair_below, "trimb")], reach=[rz_trimb.y])
-box("m2", right - 0.25, rz_trimb.y - 0.15, rz_trimb.x, rz_trimb.y + 0.15)
-square("via2", right, rz_trimb.y, 0.19)
-stack(rz_trimb.x, rz_trimb.y, "m1", "m2")
-pin("trimb", "m3", right, low + 0.2)
+# g6: second-stage gates, the tap stack's middle and Rz
+trunk(right + 1.0, [(nmos, "g6")], reach=[rz_g6.y])
+box("m2", right + 1.0 - 0.25, rz_g6.y - 0.15, rz_g6.x, rz_g6.y + 0.15)
+square("via2", right + 1.0, rz_g6.y, 0.19)
+stack(rz_g6.x, rz_g6.y, "m1", "m2")
+
+# The inner nets are labelled, so that the extracted netlist keeps the names the benches probe.
+for net in ("ga", "gb", "gl", "g6"):
+    label(net, "m2", nmos.ends[net][0], nmos.y[net])
 
 # out: both stages and the bottom plate of Cc
 low, high = trunk(right + 4.0, [(nmos, "out"), (sources, "out")], reach=[cap_y + 1.5])
