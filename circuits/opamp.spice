@@ -56,14 +56,14 @@ xs4g trimb g8 d4g vss sg13_lv_nmos w=1u l=0.13u
 * mirror gate line
 * The load's gates follow node a in state A and node b in state B, so the diode moves
 * with the input pair. No DC current flows through these switches.
-* W=2u for the pole with gl's capacitance: 130 MHz at slow_cold in gain 8, where node a
-* sits at 0.47 V and the switch is weakest, 27 times the reset crossover (4.8 MHz).
+* W=2u for the pole with gl's capacitance: 118 MHz at slow_cold in gain 8, where node a
+* sits at 0.47 V and the switch is weakest, 18 times the reset crossover (6.4 MHz).
 xcga gl cha trima vss sg13_lv_nmos w=2u l=0.13u
 xcgb gl chb trimb vss sg13_lv_nmos w=2u l=0.13u
 
 * output tap
 * The second stage's gate and Rz on node b in state A and on node a in state B.
-* W=2u for the pole with g6's capacitance: 99 MHz at slow_cold in gain 8, 20 times the
+* W=2u for the pole with g6's capacitance: 116 MHz at slow_cold in gain 8, 18 times the
 * reset crossover. Its resistance is outside Rz's loop, so it does not help the zero.
 xcta g6 cha trimb vss sg13_lv_nmos w=2u l=0.13u
 xctb g6 chb trima vss sg13_lv_nmos w=2u l=0.13u
