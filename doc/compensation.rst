@@ -2,15 +2,16 @@ Compensation
 ============
 
 The op-amp is a Miller two-stage amplifier with a cap_cmim Miller capacitor Cc and
-an rppd nulling resistor Rz in series from the first-stage output (trimb) to the
-output. Both are parameters of the ``opamp`` subcircuit, and the defaults are the
+an rppd nulling resistor Rz in series from the second stage's gate node (g6) to the
+output. g6 is the first stage's output node b in chopper state A and node a in state B, through
+the output-tap switch. Both are parameters of the ``opamp`` subcircuit, and the defaults are the
 chosen tuning. One Cc serves both gain settings:
 
 =========  ========  ==============================================================
 Parameter  Value     Device
 =========  ========  ==============================================================
 cc         1.1 pF    cap_cmim, 27.08 um square
-rz         25 kohm   rppd, 1 um wide, four legs of 23.09 um with three bends (b=3)
+rz         35 kohm   rppd, 1 um wide, four legs of 32.70 um with three bends (b=3)
 =========  ========  ==============================================================
 
 We size the stage for bandwidth first and then pick Cc for minimum settling time. A
@@ -19,12 +20,14 @@ edge of the error band and never leaves it (Walling, Shekhar and Allstot, "Wideb
 CMOS Amplifier Design: Time-Domain Considerations", Section II). For the 0.1% band of
 the 0.4 V step the first peak may reach 0.4 mV.
 
-At tt Rz sits a little above 1/gm6, which moves the right-half-plane zero of the
-Miller capacitor into the left half-plane. The transconductance of the second stage's
-self-cascode (xm6 over xm6b) taken as one device is 47 uS at tt at the 4.77 uA that the
-ac bench prints for xm7 on the extracted op-amp (an ngspice DC sweep of the two devices
-alone at tt, drain at 0.7 V, a check made once and not kept in the repository), so 1/gm6
-is 21 kohm there.
+Rz must stay above 1/gm6 at every corner and crossing, so that the right-half-plane zero of
+the Miller capacitor stays in the left half-plane. The zero takes its control voltage at M6's
+gate, so the tap switch's resistance, which sits between node b (or a) and g6, does not count
+toward it. The composite transconductance of the second stage (xm6 over xm6b, the ac bench's
+operating point on the schematic, 2026-12-23) is 34.4 uS at slow and at ss_rc_bcs and 35.7 uS at
+ff_hot_low, so 1/gm6 is 27.9 to 29.1 kohm when hot, while the rppd reads 0.91 times its value
+with bcs passives at 125 C. The 25 kohm of the first tuning was therefore below 1/gm6 at the hot
+bcs crossings. 35 kohm keeps about 14% over it there.
 
 The two gains load the loop differently. In gain 4 the feedback factor is about 0.195
 and the output carries the whole 0.8 pF of Cf, so the amplifying loop crosses over
@@ -177,7 +180,7 @@ the first peak, and the sweep does not separate the two.
 Nulling resistor
 ----------------
 
-Rz stays at 25 kohm. A shorter run at the chosen Cc took Rz from 15 to 35 kohm at the
+Before the chopper, a shorter run at the chosen Cc took Rz from 15 to 35 kohm at the
 three places that bind (ff_hot_low, slow and ss_rc_bcs, both gains), and a second run
 took 1 pF with 30 and 35 kohm at the same places::
 
@@ -199,7 +202,45 @@ Cc     Rz       First peak (ff_hot_low, 4)  Settle 0.1%  Least PM reset
 A lower Rz leaves the band (15 kohm) or sits on its edge (20 kohm) and costs reset margin.
 A higher Rz lowers the first peak and adds reset margin, but slows the settling by about
 1% for each 5 kohm, and it does not let Cc come down to 1 pF, whose first peak stays
-outside the band even at 35 kohm. So the sweep gives no reason to move Rz.
+outside the band even at 35 kohm. So that sweep gave no reason to move Rz. It judged Rz by the step and the margins
+alone, and the check of Rz against 1/gm6 above moved it to 35 kohm.
+
+With the chopper
+----------------
+
+The chopper puts a switch between each first-stage node and g6 (the output tap) and between
+each node and the load's gate line. Both are sized so that their poles lie well above the reset
+loop's crossover (118 and 116 MHz at slow_cold in gain 8, where the gate drive is least,
+against a crossover of 6.4 MHz). The sweep was run again with the switches in, in both chopper
+states and both gains, at the four corners and the seven crossings, on the schematic
+(2026-12-23, 132 points, one of which failed to run: fs_cold_low, gain 4, state B at 30 kohm,
+'timestep too small')::
+
+    python3 benches/compsweep.py --cc 1.1p --rz 25k,30k,35k --jobs 2
+    python3 benches/compsweep.py --cc 1p --rz 35k --corners ff_hot_low --jobs 2
+
+=====  =======  ============================  =================  ======================  =============================
+Cc     Rz       First peak                    Settle 0.1%        Least PM reset          Held drift
+=====  =======  ============================  =================  ======================  =============================
+1.1p   25 k     0.085%, ff_hot_low 4 B        3.34 us, slow 8 A  58.1 deg, ss_rc_bcs 8 B  0.175 mV, slow 8 B
+1.1p   30 k     0.069%, ff_hot_low 4 B        3.38 us, slow 8 A  63.6 deg, ss_rc_bcs 8 B  0.178 mV, slow 8 B
+1.1p   35 k     0.056%, ff_hot_low 4 B        3.42 us, slow 8 A  68.7 deg, ss_rc_bcs 8 B  0.182 mV, slow 8 B
+1p     35 k     0.113%, ff_hot_low 4 B        1.44 us            70.5 deg                 0.028 mV
+=====  =======  ============================  =================  ======================  =============================
+
+The two states settle within 0.5% of each other and their margins agree within 0.1 degree at
+every place, since the switches are the same in both states. At 1 pF the first peak leaves the
+band at ff_hot_low in gain 4 even at 35 kohm, so Cc stays at 1.1 pF. With Rz at 35 kohm the
+first peak is 0.056% at its highest and the least reset margin 68.7 degrees.
+
+No point of the grid keeps the held drift under 0.1 mV in gain 8 in state B: 0.175 to 0.182 mV at
+slow, 0.137 to 0.145 mV at fs_hot_low and 0.111 to 0.115 mV at ss_rc_bcs, against 0.067 mV in
+state A at slow. The figure holds the tail of the small step that the output makes from the reset
+level in gain 8 (nine times the op-amp's offset, which the settle bench leaves at mid code) as
+well as the leakage. In state A the leakage pulls against that tail at slow, and in state B, where
+the offset has changed sign, with it. The loop of gain 8 is overdamped and settles this tail
+slowly, and Rz barely moves it. The project's row held_drift_chop stays open for this reason
+(the sign-off's pending list).
 
 What was not run
 ----------------
@@ -208,5 +249,5 @@ The sweep runs on the schematic only, with no mismatch. The extracted op-amp is 
 the sign-off's own settle and ac testbenches at the four corners, which print the same
 figures. The Rz runs cover three places, not every corner and crossing. Saturation
 margins and DC gain are not part of the sweep, since Cc and Rz do not move the operating
-point. They are held by the ac testbench and the crossings. The chopped input is not built
-yet, so its state B is not swept.
+point. They are held by the ac testbench and the crossings. The chopper sweep ran on the
+schematic of the op-amp as it stands, before its layout was redrawn.

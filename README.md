@@ -3,7 +3,8 @@
 Baytrim is a self-trimming micropower switched-capacitor amplifier with a gain of 4 or 8, for the
 always-on pressure-bridge interface of an automotive body-electronics chip. It samples its input on
 φ1, amplifies on φ2 into the next stage's 1 pF sampling capacitor, and trims its own op-amp offset
-with a 6-bit current DAC each time it is enabled. The static pin g8 selects the gain. It runs on
+with a 6-bit current DAC each time it is enabled. The static pin g8 selects the gain, and the
+static pin chop chops the op-amp's first stage. It runs on
 sg13_lv devices of IHP SG13G2 from one supply of 1.08 to 1.32 V at -40 to 125 °C, and draws at most
 20 µA with its 1 µA reference.
 
@@ -14,15 +15,16 @@ sg13_lv devices of IHP SG13G2 from one supply of 1.08 to 1.32 V at -40 to 125 °
  vcm ──►│   network    │───────►│      opamp       │──────┬──────┼──► out ──► next stage (1 pF)
         │ Cs=16Cu      │◄───────│  Miller, Cc + Rz │      │      │
         │ Cfa=Cfb=2Cu  │  inp   │  g8: tail, load  │      │      │
-        └──────▲───────┘        └──▲────▲─────▲────┘      │      │
-               │ switch drives  g8 │trima│trimb│          │      │
-        ┌──────┴───────┐           │  ┌──┴─────┴──┐       │      │
- phi1 ─►│    phases    │───────────┘  │  trimdac  │◄──────┼──────┘
- phi2 ─►│ early/late φ1│              └─────▲─────┘       ▼
- g8 ───►│ gain gates   │◄── cal, zero  code[5:0]     readgate (NAND2 with cal)
-        └──────────────┘          │         │              │ comp
-                                  └───  sar (SystemVerilog) ◄┘ ──► done
-                                            ▲ clk = phi1, en
+        └──────▲───────┘        │ cha/chb: chopper │      │      │
+               │ switch drives  └──▲────▲─────▲────┘      │      │
+        ┌──────┴───────┐ g8, cha,  │trima│trimb│          │      │
+ phi1 ─►│    phases    │ chb ──────┘  ┌──┴─────┴──┐       │      │
+ phi2 ─►│ early/late φ1│              │  trimdac  │◄──────┼──────┘
+ g8 ───►│ gain gates   │◄── cal, zero └─────▲─────┘       ▼
+        │ chopper drive│◄── chs   code[5:0] │      readgate (NAND2 with cal)
+        └──────────────┘     │              │              │ comp
+                             └──── sar (SystemVerilog) ◄───┘ ──► done, chs
+                                     ▲ clk = phi1, en, chop
 ```
 
 With g8 low, Cs (3.2 pF) works into Cfa and Cfb together (0.8 pF). With g8 high, Cfb's outer plate
