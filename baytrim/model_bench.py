@@ -388,8 +388,8 @@ def predict(folder, header, netlist, vdd, temperature, setting, chopper=0):
     noise = model.sampled_noise(temperature, network.sampling, network.feedback_a + network.feedback_b, next_stage,
                                 setting, beta, noise_frequency, density, loop)
 
-    np.savetxt(folder / "statistics.txt", np.column_stack([untrimmed, residual, stage]), fmt="%.6f",
-               header="offset_untrimmed_mv residual_mv stage_offset_mv", comments="")
+    np.savetxt(folder / "statistics.txt", np.column_stack([untrimmed, residual, stage, shares["chopped"] * 1e3]),
+               fmt="%.6f", header="offset_untrimmed_mv residual_mv stage_offset_mv chopped_mean_mv", comments="")
 
     before = model.figures_of_spread(untrimmed, TRIMMED_BOUND_MV)
     after = model.figures_of_spread(residual, TRIMMED_BOUND_MV)

@@ -13,15 +13,15 @@ from baytrim.measure import WaveformError, phase_value, read_waveform, settling_
 from baytrim.runs import CONFIG, RunError, load_config, read_printed, row_named, run_name, source_words, spec_folder
 from baytrim.spice import ROOT
 
-PLOTS = ("step", "step8", "loops", "noise", "offset")
+PLOTS = ("step", "step8", "loops", "noise", "offset", "chopped")
 FILES = {"step": "settling.png", "step8": "settling_gain8.png", "loops": "loop_gain.png", "noise": "noise.png",
-         "offset": "offset.png"}
+         "offset": "offset.png", "chopped": "chopped.png"}
 
 # signoff's run folders of a row with at = {gain = 8} are named CORNER_gain_8
 GAIN8_FOLDER = "_gain_8"
 
 STATISTICS = "statistics.txt"
-STATISTICS_COLUMNS = ["offset_untrimmed_mv", "residual_mv", "stage_offset_mv"]
+STATISTICS_COLUMNS = ["offset_untrimmed_mv", "residual_mv", "stage_offset_mv", "chopped_mean_mv"]
 STATISTICS_ROWS_MIN = 10
 
 NOISE_AT = 1e5
@@ -241,6 +241,57 @@ def draw_offset(plt, offsets, row, caption, path):
     save(figure, caption, path)
 
 
+def read_chopped(run, row):
+    """Offsets in states A and B and their mean at the searched code of every transistor sample, and the model's means."""
+    folder = spec_folder(run)
+    found = {}
+    for corner in row.corners:
+        samples = [read_printed(folder / "trim" / f"{corner}_sample_{sample}" / "command.log",
+                                ["offset_mv", "offset_b_mv", "offset_chopped_mv"]) for sample in range(1, row.samples + 1)]
+        found[corner] = {
+            "a": np.array([sample["offset_mv"] for sample in samples]),
+            "b": np.array([sample["offset_b_mv"] for sample in samples]),
+            "mean": np.array([sample["offset_chopped_mv"] for sample in samples]) * 1e3,
+            "model": read_statistics(folder / "model" / corner / STATISTICS)["chopped_mean_mv"] * 1e3}
+    return found
+
+
+def draw_chopped(plt, found, row, caption, path):
+    figure, axes = plt.subplots(1, 2, figsize=(9, 4.6), sharey=True)
+    corners = list(found)
+    for level, corner in enumerate(corners):
+        axes[0].plot(found[corner]["a"], np.full(found[corner]["a"].size, level + 0.12), "|", color="tab:blue",
+                     markersize=10, markeredgewidth=1.2, label="state A" if level == 0 else None)
+        axes[0].plot(found[corner]["b"], np.full(found[corner]["b"].size, level - 0.12), "|", color="tab:orange",
+                     markersize=10, markeredgewidth=1.2, label="state B" if level == 0 else None)
+    axes[0].set_title("Op-amp offset at the searched code")
+    axes[0].set_xlabel("input offset (mV)")
+    axes[0].legend(fontsize=7, loc="lower right")
+
+    values = [found[corner][name] for corner in corners for name in ("mean", "model")]
+    low, high = min(min(v.min() for v in values), 1e3 * row.low), max(max(v.max() for v in values), 1e3 * row.high)
+    bins = np.linspace(low, high, 41)
+    for level, corner in enumerate(corners):
+        counts, _ = np.histogram(found[corner]["model"], bins=bins)
+        height = 0.75 * counts / counts.max()
+        axes[1].fill_between(bins, level, level + np.append(height, height[-1]), step="post",
+                             color=COLOURS.get(corner), alpha=0.35, linewidth=0)
+        axes[1].plot(found[corner]["mean"], np.full(found[corner]["mean"].size, level), "|", color="black",
+                     markersize=12, markeredgewidth=1.2)
+    for bound in (row.low, row.high):
+        axes[1].axvline(1e3 * bound, color="tab:red", linestyle="--", linewidth=0.8)
+    axes[1].set_title("Two-state mean")
+    axes[1].set_xlabel("input offset (uV)")
+    model_size = min(found[corner]["model"].size for corner in corners)
+    axes[1].text(0.98, 0.98, f"bars: {row.samples} transistor samples a corner\nshaded: model, {model_size} samples "
+                 f"a corner\ndashed: target of {row.name}", transform=axes[1].transAxes, ha="right", va="top", fontsize=7)
+    for axis in axes:
+        axis.grid(True, axis="x", linewidth=0.3)
+    axes[0].set_yticks(range(len(corners)), corners)
+    axes[0].set_ylim(-0.5, len(corners) + 0.5)
+    save(figure, caption, path)
+
+
 # drawing
 
 def pyplot():
@@ -303,6 +354,10 @@ def main(argv=None):
             offset_row = row_named(rows, "offset_trimmed")
             data["offset"] = read_offsets(run, offset_row)
             sources["offset"] = f"bars: {source_words(run, 'trim')}; shaded: model"
+        if "chopped" in wanted:
+            chopped_row = row_named(rows, "offset_chopped")
+            data["chopped"] = read_chopped(run, chopped_row)
+            sources["chopped"] = f"bars: {source_words(run, 'trim')}; shaded: model"
         plt = pyplot() if wanted else None
     except (WaveformError, RunError, PlotError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
@@ -321,8 +376,10 @@ def main(argv=None):
             draw_loops(plt, data[plot], caption, path)
         elif plot == "noise":
             draw_noise(plt, data[plot], row_named(rows, "noise").high, caption, path)
-        else:
+        elif plot == "offset":
             draw_offset(plt, data[plot], offset_row, caption, path)
+        else:
+            draw_chopped(plt, data[plot], chopped_row, caption, path)
         print(f"plots: wrote {path}")
     for plot in left_out:
         print(f"plots: left out the {plot} plot (--leave-out {plot}), {FILES[plot]} not written")

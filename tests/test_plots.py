@@ -8,7 +8,7 @@ from baytrim.runs import RunError
 
 CORNERS = ["tt", "slow", "fast", "slow_cold"]
 SAMPLES = 10
-OTHERS = ["--leave-out", "step", "--leave-out", "step8", "--leave-out", "loops", "--leave-out", "noise"]
+OTHERS = ["--leave-out", "step", "--leave-out", "step8", "--leave-out", "loops", "--leave-out", "noise", "--leave-out", "chopped"]
 STEP8_OUT = ["--leave-out", "step8"]
 
 CELLS = """* The cells of bench trim
@@ -30,10 +30,13 @@ CELLS = """* The cells of bench trim
 """
 
 
+HEADER = "offset_untrimmed_mv residual_mv stage_offset_mv chopped_mean_mv\n"
+
+
 def statistics(path, rows=50, seed=1):
     generator = np.random.default_rng(seed)
     table = np.column_stack([generator.normal(-1.5, 2.7, rows), generator.uniform(-0.3, 0.3, rows),
-                             generator.normal(0, 0.2, rows)])
+                             generator.normal(0, 0.2, rows), generator.normal(0, 0.03, rows)])
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savetxt(path, table, header=" ".join(plots.STATISTICS_COLUMNS), comments="", fmt="%.6f")
 
@@ -49,6 +52,8 @@ def run(tmp_path):
             folder.mkdir(parents=True)
             (folder / "cells.spice").write_text(CELLS)
             (folder / "command.log").write_text(f"code = 30\noffset_mv = {0.02 * sample - 0.1:.4f}\n"
+                                                f"offset_b_mv = {0.1 - 0.03 * sample:.4f}\n"
+                                                f"offset_chopped_mv = {0.005 * sample - 0.025:.4f}\n"
                                                 f"offset_untrimmed_mv = {sample - 6.5:.4f}\nrange_up_mv = 13.6\n")
         statistics(spec / "model" / corner / plots.STATISTICS)
     return tmp_path / "run"
@@ -96,11 +101,11 @@ def test_leaving_the_offset_plot_out_is_said(run, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text, words", [
-    ("offset_untrimmed_mv residual_mv\n1 2\n", "header"),
-    ("offset_untrimmed_mv residual_mv stage_offset_mv\n" + "1 2 3\n" * 20 + "1 x 3\n", ":22: not a number"),
-    ("offset_untrimmed_mv residual_mv stage_offset_mv\n" + "1 2 3\n" * 20 + "1 2\n", ":22: 2 values"),
-    ("offset_untrimmed_mv residual_mv stage_offset_mv\n" + "1 2 3\n" * 20 + "1 nan 3\n", "NaN"),
-    ("offset_untrimmed_mv residual_mv stage_offset_mv\n" + "1 2 3\n" * 5, "5 rows"),
+    ("offset_untrimmed_mv residual_mv stage_offset_mv\n1 2 3\n", "header"),
+    (HEADER + "1 2 3 4\n" * 20 + "1 x 3 4\n", ":22: not a number"),
+    (HEADER + "1 2 3 4\n" * 20 + "1 2 3\n", ":22: 3 values"),
+    (HEADER + "1 2 3 4\n" * 20 + "1 nan 3 4\n", "NaN"),
+    (HEADER + "1 2 3 4\n" * 5, "5 rows"),
     ("", "header"),
 ])
 def test_garbled_model_statistics_fail(tmp_path, text, words):
@@ -175,3 +180,27 @@ def test_noise_short_of_100_khz_fails(run, tmp_path, capsys):
 def test_missing_run_fails(tmp_path, capsys):
     assert draw(tmp_path / "nowhere", tmp_path) == 1
     assert "nowhere" in capsys.readouterr().err
+
+
+def test_chopped_offsets_of_the_samples(run):
+    corners, rows = plots.load_config()
+    found = plots.read_chopped(run, plots.row_named(rows, "offset_chopped"))
+    assert list(found) == CORNERS
+    assert found["tt"]["a"][0] == pytest.approx(-0.08) and found["tt"]["b"][0] == pytest.approx(0.07)
+    assert found["slow"]["mean"] == pytest.approx([5.0 * sample - 25 for sample in range(1, SAMPLES + 1)])
+    assert found["tt"]["model"].size == 50
+
+
+def test_chopped_plot_is_drawn(run, tmp_path, capsys):
+    assert draw(run, tmp_path, *[f"--leave-out={plot}" for plot in plots.PLOTS if plot != "chopped"]) == 0
+    assert (tmp_path / "doc" / "chopped.png").stat().st_size > 5000
+    assert "wrote" in capsys.readouterr().out
+
+
+def test_a_trim_log_without_state_b_fails(run, tmp_path, capsys):
+    log = run / "spec" / "trim" / "fast_sample_4" / "command.log"
+    log.write_text(log.read_text().replace("offset_b_mv", "offset_c_mv"))
+    assert draw(run, tmp_path, "--leave-out=step", "--leave-out=step8", "--leave-out=loops", "--leave-out=noise",
+                "--leave-out=offset") == 1
+    error = capsys.readouterr().err
+    assert "fast_sample_4" in error and "offset_b_mv" in error
