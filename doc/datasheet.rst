@@ -3,7 +3,8 @@ Baytrim datasheet
 
 Baytrim is a self-trimming micropower switched-capacitor amplifier with a gain of 4 or 8, built from
 the sg13_lv devices of IHP SG13G2 for the always-on pressure-bridge interface of an automotive
-body-electronics chip. The static pin g8 selects the gain. It samples its input on phi1, amplifies
+body-electronics chip. The static pin g8 selects the gain, and the static pin chop chops the
+op-amp's first stage. It samples its input on phi1, amplifies
 on phi2 into the next stage's 1 pF sampling capacitor, and trims its own op-amp offset with a 6-bit
 current DAC each time it is enabled. The op-amp is compensated for minimum settling time rather than
 for a fixed phase margin, and the trim runs each time the stage is enabled rather than once on the
@@ -44,7 +45,7 @@ each side (through NMOS drain switches). The load then runs at the same current 
 gains. A unit that is switched out does not float. The idle tail copies hold their side of the
 switch at vdd, and each idle load unit pulls its drain to vss.
 
-The op-amp is a two-stage Miller amplifier with Cc = 1.1 pF and Rz = 25 kohm, chosen so that the
+The op-amp is a two-stage Miller amplifier with Cc = 1.1 pF and Rz = 35 kohm, chosen so that the
 first peak of the step stays inside the 0.1% band in both gains. Gain 4, whose loop is the less
 damped, sets Cc (see the compensation notes, "How the tuning is found"). The phases block makes an
 early and a late phi1. The top-plate switches and the switches on inn open on the early one and the
@@ -67,6 +68,25 @@ offset. g8 must therefore change only while en is low. A change while en is high
 once, the sample of that period is wrong, and the offset stays trimmed for the other gain until the
 next enable.
 
+With chop high the op-amp's first stage is chopped once calibration is done. Three pairs of NMOS
+switches, driven by cha and chb from the logic's chs, swap the roles of the input pair's halves,
+the load's halves and the DAC's two outputs. In state A (chs low) inn drives M1, the load's gates
+follow node a (trima), and the second stage's gate and Rz sit on node b (trimb), as without the
+chopper. In state B inn drives M2, the load's gates follow node b, and the second stage's gate
+and Rz sit on node a. The signal keeps its polarity and its range, and every first-stage error,
+the trim's correction included, changes sign. No chopper switch carries DC current, so the
+chopper costs no headroom, and with chop low the stage stays in state A.
+
+The search always runs in state A. After done, while chop is high, the logic toggles chs at every
+rise of phi1, so the state changes inside the unity-gain reset and its switch charge settles
+before the sampling switches open. Consecutive amplified samples then carry the first stage's
+residual offset with opposite signs, and chs tells the next stage which state each sample comes
+from. A next stage averages each pair of consecutive samples (one with chs low, one with chs
+high). For example, with a residual of +0.2 mV in state A the samples of a held input read
+vcm + 4 (vin - vcm) + 1.0 mV and vcm + 4 (vin - vcm) - 1.0 mV in turn (the noise gain of 5 on
++0.2 and -0.2 mV), and their mean loses that term. chop is sampled when en rises, so like g8 it
+may change only while en is low. A change while en is high changes nothing until the next enable.
+
 Pins
 ----
 
@@ -80,18 +100,20 @@ vss     ground
 iref    input      1 uA reference current, flowing into the pin
 en      input      enable, whose rising edge starts a calibration (low turns the bias off)
 g8      input      gain select, low for a gain of 4 and high for 8, changed only with en low
+chop    input      chopped input, high to chop the op-amp's first stage after done, changed only with en low
 vin     input      signal, sampled on phi1
 vcm     input      common mode, 0.3 V
 phi1    input      sampling phase, also the search logic's clock
 phi2    input      amplifying phase
 out     output     0.3 to 0.7 V into the next stage's 1 pF sampling capacitor
 done    output     high from the end of calibration until en falls
+chs     output     chopper state of the sample being amplified, low for state A and high for state B
 ======  =========  ========================================================================
 
 The blocks are one subcircuit each. The top level joins them with the internal nets inp, inn, vbp,
-vbpc, vbpd, trima, trimb, code0 to code5, cal, zero, comp and g8b, and with the phases block's
-fifteen switch drives to the network (sample, sampleb, hold, holdb, park, parkb, join, joinb,
-resetn, resetp, tie, fbout, fboutb, fbvcm and fbvcmb).
+vbpc, vbpd, trima, trimb, code0 to code5, cal, zero, comp, g8b, cha and chb, and with the phases
+block's fifteen switch drives to the network (sample, sampleb, hold, holdb, park, parkb, join,
+joinb, resetn, resetp, tie, fbout, fboutb, fbvcm and fbvcmb).
 
 =========  ==============================================  =========================================
 Block      Ports                                           Contents
@@ -101,26 +123,30 @@ bias       vdd vss iref en vbp vbpc vbpd                   NMOS self-cascode mir
                                                            the DAC cascodes (vbpc) and the DAC units
                                                            (vbpd), power-down switches on en
 opamp      vdd vss inp inn out vbp trima trimb g8 g8b      PMOS input pair, NMOS self-cascode mirror
-                                                           load (trima on the diode side, trimb on
-                                                           the output side), NMOS self-cascode
+           cha chb                                         load (trima on the diode side in state A,
+                                                           trimb in state B), NMOS self-cascode
                                                            second stage, cap_cmim Cc and rppd Rz
-                                                           (parameters cc and rz), and the gain-8
-                                                           tail copies and load units with their
-                                                           switches on g8 and g8b
+                                                           (parameters cc and rz), the gain-8 tail
+                                                           copies and load units with their switches
+                                                           on g8 and g8b, and the chopper's input,
+                                                           gate-line and output-tap switch pairs on
+                                                           cha and chb
 trimdac    vdd vss vbpd vbpc code0 code1 code2 code3       63 cascoded PMOS units in binary groups,
            code4 code5 cal trima trimb                     each steered to trima or trimb by its
                                                            bit, and the rounding current on cal
-phases     vdd vss phi1 phi2 cal zero g8 sample sampleb    the kit's gates that make early and late
-           hold holdb park parkb join joinb resetn         phi1, the network's switch drives from
-           resetp tie fbout fboutb fbvcm fbvcmb g8b        phi1, phi2, cal, zero and g8, and g8b for
-                                                           the op-amp, with estimated wire loads
+phases     vdd vss phi1 phi2 cal zero g8 chs sample        the kit's gates that make early and late
+           sampleb hold holdb park parkb join joinb        phi1, the network's switch drives from
+           resetn resetp tie fbout fboutb fbvcm fbvcmb     phi1, phi2, cal, zero and g8, g8b for the
+           g8b cha chb                                     op-amp, and the chopper drives cha and chb
+                                                           from chs, with estimated wire loads
 network    vdd vss vin vcm inp inn out sample sampleb      Cs, Cfa and Cfb of cap_cmim units, the
            hold holdb park parkb join joinb resetn         NMOS and CMOS switches with their
            resetp tie fbout fboutb fbvcm fbvcmb            dummies, and the two gain gates on fb
 readgate   vdd vss out cal comp                            NAND of out and cal whose out input draws
                                                            little current near its threshold
-sarlogic   vdd vss clk en comp code0 code1 code2 code3     the SystemVerilog search logic in
-           code4 code5 cal zero done                       d_cosim, with the kit's output buffers
+sarlogic   vdd vss clk en comp chop code0 code1 code2      the SystemVerilog search logic and the
+           code3 code4 code5 cal zero done chs             chopper state in d_cosim, with the kit's
+                                                           output buffers
 =========  ==============================================  =========================================
 
 The op-amp, the trim DAC and the gain network are drawn (see Layout below). The bias block, the

@@ -24,6 +24,8 @@ gm and current of every matched device    ac deck, operating point of the open-l
 tail and second-stage currents            ac deck, operating point
 offset at codes 0, 32 and 63              DC points of op-amp and DAC in unity gain, cal low
 rounding shift                            DC point at code 32 with cal high, less the one with cal low
+second stage's balance V(g6) - V(gl)      DC point at code 32, cal low
+first-stage gain A1                       ac deck, gm and gds of the pair and the b-side load stacks
 read gate threshold                       DC sweep of the read gate's out input with cal high
 Cs, Cfa, Cfb, Cc, next stage's 1 pF       the simulator's values of the netlist's cap_cmim at the corner, by their nets
 input noise density                       noise bench (``.noise``), 1 kHz to 10 MHz
@@ -35,12 +37,22 @@ K and the clock period                    the logic's d_cosim wrapper, and the 1
 Settling
 --------
 
-The loop gain is fitted with two poles and a zero between 10 Hz and five times its crossover::
+The loop gain is fitted between 10 Hz and five times its crossover with two poles, a zero and
+the doublet of the bias line::
 
-    T(s) = T0 (1 + s/wz) / ((1 + s/p1) (1 + s/p2))
+    T(s) = T0 (1 + s/wz) / ((1 + s/p1) (1 + s/p2)) * (1 + s/zd) / (1 + s/pd)
 
-The closed loop T/(1 + T) then has two poles s1 and s2, the roots of
-(1 + s/p1)(1 + s/p2) + T0 (1 + s/wz) = 0, and its step response follows by partial fractions.
+The doublet is a pole pd and a zero zd close together near the crossover. The output swing
+reaches the bias line vbp through the gate-drain capacitance of the second-stage source's nine
+copies, and vbp answers with the bias block's conductance over the gate capacitance of every copy
+on it. The pair moves the loop's magnitude by about 1% and its phase by about half a degree, and
+the settling's tail follows it (design notes, "Model's settling in gain 4 and the bias line's
+doublet"). The fit first places the two poles and the zero, then starts the doublet at the
+deepest dip in phase of the measured loop over that fit and fits all six together. A doublet
+with either frequency outside the fitted band is no doublet of the band and is left out, and the
+bench prints whether it kept one (``loop_doublet``) and where (``doublet_pole_mhz`` and
+``doublet_zero_mhz``). The closed loop T/(1 + T) has the roots of the denominator plus the
+numerator for its poles, and its step response follows by partial fractions.
 The output slews while the linear response would move faster than the slew rate
 
     SR = min(I5 / Cc, I7 / (Cc + CL)),   CL = C_next + Cf (1 - beta)
@@ -50,7 +62,8 @@ most the second-stage source's I7 for Cc and the load together. Cf is the feedba
 the setting (below), and I5 includes the gain-8 tail copies when g8 switches them in. With r the largest slope of the
 linear unit step, the output slews until the part of the step left is SR/r, and the linear loop
 settles the rest. The figure compared with the transistors is the 1% settling time of the 0.4 V
-step.
+step, and the 0.1% settling time is compared beside it (``settle_fine_error_pct``, a row with no
+bound).
 
 Static gain error
 -----------------
@@ -85,6 +98,30 @@ its noise gain), to the offset factor NG/G times the residual.
 The thousand samples use a fixed seed, so every run draws the same ones. The figures are reported
 with no bound, and their yields are against the specification's 0.8 mV for the trimmed offset and
 1.0 mV for the stage.
+
+Chopped two-state mean
+----------------------
+
+In state B the input pair, the load and the DAC swap roles, so every first-stage term of the
+offset changes sign, and the mean of the offsets in the two states holds what does not: the
+second stage's need at its gate against the load diode's gate voltage, over the first stage's
+gain A1. The DC points read at out = vcm, and there the second stage needs its gate g6 at the
+voltage at which M6's stack sinks M7's current. In state A the diode is the load's a side and in
+state B its b side, so the mean holds the mean of the two diodes::
+
+    V2 = (Vbal + (dI7 - dI6)/G6 + (dI3/G3 + dI4/G4)/2) / A1
+
+Vbal is the balance V(g6) - V(gl) of the nominal DC point at mid code. dI6, dI3 and dI4 are the
+current errors of the second stage's self-cascode and of the two load stacks at fixed terminal
+voltages, drawn as for the offset above (the stack weights included), and dI7 that of the
+second-stage source. G is each stack's transconductance, the bottom's and top's gm in the stack's
+weights. A1 is gm1 over the conductance of node b, M2's gds and the output conductance of the
+b-side stacks, gds_top gds_bottom / (gms_top + gds_bottom + gds_top). The chopper's own charge
+does not reach the DC points, and in the stage it falls inside the unity-gain reset, whose loop
+absorbs it before the sampling switches open. The thousand samples of V2 use the same draws of
+the load as the offset before trim, and the bench prints their mean, standard deviation and
+largest magnitude, the shares of the second stage and of the diodes, and their yield against the
+project's target of 50 uV.
 
 Sampled noise
 -------------
@@ -131,6 +168,12 @@ shows it. For example, Cs = 3 pF with Cfa = 0.5 pF and Cfb = 0.3 pF gives 1.19 i
 in gain 8. The stage bench divides by the setting's gain and takes 1.25 as it stands.
 The bench prints ``gain_setting``, ``feedback_pf`` and ``offset_factor`` beside its figures, so a
 run's log shows which setting it modelled.
+
+With chop = 1 (``SIGNOFF_CHOP``) the bench holds the op-amp in chopper state B in every deck of its
+own, the ac deck, the DC points, the noise deck and the settle deck, and prints
+``chop_setting = 1``. The model's agreement in state B is the row model_agreement_chop. The
+two-state mean does not depend on the state the bench holds, since it is built from the terms
+that do not flip.
 
 Results
 -------
@@ -309,6 +352,11 @@ decision level of a known wait matches its closed form. The network's noise gain
 own factors (and swapped halves other ones), and the noise of gain 8 is referred through 8.
 Missing or garbled parameters, a missing kit coefficient, a loop gain with a value that is not
 finite, a negative noise density and a gain that the network does not have must each fail.
+
+``tests/test_model_doublet.py`` checks the step of a loop with a pole and zero pair against its
+closed form, that a cancelled pair changes nothing, that the fit finds a known doublet and the
+settling it gives, that a loop without one settles as the loop, and that the doublet moves the
+settling time by more than the fit's tolerance.
 
 ``tests/test_model_bench.py`` finds Cs, Cfa and Cfb by their plates in the schematic and in an
 extracted network with the extractor's names, plates in either order and dummies, reads a known
