@@ -131,3 +131,24 @@ def test_network_instance_follows_the_netlist_ports_by_name():
         model_bench.network_instance(".subckt network vss vdd inn\n.ends\n")
     with pytest.raises(SimulationError, match="no subcircuit network"):
         model_bench.network_instance(".subckt opamp vdd vss\n.ends\n")
+
+
+# first-stage gain from the ac deck's probes
+
+def test_first_stage_gain_of_known_conductances():
+    # gds of M2 0.1 uS; the b-side stack's bottom 2 uS and top 0.05 uS with gm + gmb 24 uS gives
+    # 0.05 * 2 / (24 + 2 + 0.05) = 0.003839 uS, so node b sees 0.103839 uS and gm1 of 24 uS
+    # gives a gain of 231.13.
+    values = {"gm_m2_0": 24e-6, "gds_m2_0": 0.1e-6, "gds_m4b_0": 2e-6, "gm_m4b_0": 30e-6,
+              "gds_m4_0": 0.05e-6, "gm_m4_0": 20e-6, "gmb_m4_0": 4e-6}
+    counts = {"m2": 1, "m4b": 1, "m4": 1}
+    assert model_bench.first_stage_gain(values, counts, 4) == pytest.approx(231.13, rel=1e-4)
+
+
+def test_first_stage_gain_adds_the_gain_8_stack():
+    values = {"gm_m2_0": 24e-6, "gds_m2_0": 0.1e-6, "gds_m4b_0": 2e-6, "gm_m4b_0": 30e-6,
+              "gds_m4_0": 0.05e-6, "gm_m4_0": 20e-6, "gmb_m4_0": 4e-6,
+              "gds_m4gb_0": 2e-6, "gm_m4gb_0": 30e-6, "gds_m4g_0": 0.05e-6, "gm_m4g_0": 20e-6, "gmb_m4g_0": 4e-6}
+    counts = {"m2": 1, "m4b": 1, "m4": 1, "m4gb": 1, "m4g": 1}
+    # a second stack adds 0.003839 uS: 24 / 0.107678 = 222.89
+    assert model_bench.first_stage_gain(values, counts, 8) == pytest.approx(222.89, rel=1e-4)
