@@ -17,13 +17,15 @@ include benches/searchcases.mk
 
 # drawn blocks: one KLayout script each, GDS under build/layout
 KLAYOUT ?= klayout
-KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# the kit's PCell library writes each preprocessed cell to <cell>_pre.py in TMPDIR and deletes it
+# after loading, so layout runs side by side (make -j, sign-off fault builds) each get their own
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp/$*
 DRAWN := opamp trimdac network
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.py
-	mkdir -p build/layout
+	mkdir -p build/layout build/tmp/$*
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $< -rd gds=$@
 
 # extracted netlists of the drawn blocks, parallel units merged and dummies dropped
@@ -37,6 +39,7 @@ build/reduced/%.spice: build/layout/%.gds circuits/%.spice baytrim/reduce.py lay
 pictures: $(DRAWN:%=doc/%_layout.png)
 
 doc/%_layout.png: layout/%.py
+	mkdir -p build/tmp/$*
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $< -rd gds=build/layout/$*.gds -rd png=$@
 
 # datasheet pictures and results table from a sign-off run folder; the pictures need matplotlib
