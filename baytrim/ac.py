@@ -13,10 +13,13 @@ from baytrim.spice import ROOT, SimulationError, bench_deck, printed, run, units
 DECK = ROOT / "benches" / "ac.sp"
 
 # Devices that must be saturated, as (label, instance in the deck, subcircuit, drain, gate, source).
+# Both load halves are probed: the chopper makes M3 the diode in state A and M4 in state B,
+# and the other half is the mirror's output device on the second stage's gate.
 # They are found by their nets, so that every unit of an extracted device is probed too.
 SATURATED = [
     ("m1", "xamp1", "opamp", "trima", "ga", "tail"),
     ("m2", "xamp1", "opamp", "trimb", "gb", "tail"),
+    ("m3", "xamp1", "opamp", "trima", "gl", "ma"),
     ("m4", "xamp1", "opamp", "trimb", "gl", "mb"),
     ("m5", "xamp1", "opamp", "tail", "vbp", "vdd"),
     ("m6", "xamp1", "opamp", "out", "g6", "m6"),
@@ -31,6 +34,7 @@ SATURATED = [
 # switched in by gain 8 only; in gain 4 they carry no current
 SATURATED_GAIN8 = [
     ("m5g8", "xamp1", "opamp", "tail8", "vbp", "vdd"),
+    ("m3g8", "xamp1", "opamp", "d3g", "gl", "m3g"),
     ("m4g8", "xamp1", "opamp", "d4g", "gl", "m4g"),
 ]
 
