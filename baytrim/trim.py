@@ -140,6 +140,8 @@ rdone done 0 1g
 
 .control
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(done) v(out) v(inp) v(dchs)
+* trtol 3 for the XSPICE logic rather than ngspice's 1, as in the stage bench
+set xtrtol=3
 tran 1u {stop_us}u
 let last = length(time) - 1
 {pick}

@@ -64,6 +64,10 @@ rchs chs 0 1g
 
 .control
 save v(out) v(phi1) v(phi2) v(vin) v(vcm) v(done) v(en) i(vsupply) v(g8) v(chs)
+* ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices (the logic here); 3 takes
+* 19% fewer iterations, and at tt with chop high the gain moved by 2e-4 and the offsets by
+* under 1 uV against 1 (7 moved the gain by 0.26%, so it stays off).
+set xtrtol=3
 run
 set wr_singlescale
 set wr_vecnames
