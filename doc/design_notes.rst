@@ -478,3 +478,39 @@ chop low, although the two circuits are the same until chs first toggles. A reru
 deck at reltol 1e-5 gave 0.3588 mV for state A, -0.2606 mV for state B and 0.0491 mV for their mean,
 against 0.0622 mV at the sign-off's 1e-4. The chopped stage offset is therefore good to about
 13 uV, and the op-amp's two-state mean is held from the trim bench's DC points instead.
+
+Load margin at ff, 1.08 V, 125 C after the second stage's balance
+-------------------------------------------------------------------
+
+Balancing the second stage at out = vcm left the mirror's output side, whose drain is M6's gate,
+5.6 mV under the diode side with the output held at 0.7 V, so the load's top device there had
+48.9 mV of saturation margin at ff, 1.08 V, 125 C in gain 4, in both chopper states (``make
+crossings``, extracted op-amp), against 50. The ac bench probed only M4, the output side in state A;
+it now probes both halves, since M3 is the output side in state B. The top device's gate drive is
+the knob, and the pair's margin at sf, 1.08 V, 125 C pays for it through the higher gate line
+(``signoff sim benches/crossings.toml ac trim --schematic``, 2026-12-23):
+
+=================  ==========================  ==========================
+load top W/L       load at ff, 1.08 V, 125 C   pair at sf, 1.08 V, 125 C
+=================  ==========================  ==========================
+0.5 (1u/2u)        48.9 mV                     58.7 mV
+0.45 (0.9u/2u)     54.2 mV                     54.0 mV
+0.4 (0.8u/2u)      56.1 mV                     48.2 mV
+=================  ==========================  ==========================
+
+The load's top is now 0.9u/2u. The second stage's top followed it to keep its balance: at 2.16u
+the balance went from -0.21 to -0.62 mV at the sign-off corners to -1.58 to -0.55 mV, and 2.07u
+centres it at -0.72 to +0.57 mV (trim bench, schematic, nominal sample). Its gate area on g6 fell
+from 53 to 46 um2.
+
+CI run time and trtol of the logic
+----------------------------------
+
+The CI run after the chopper landed took 2698 s, against 613 s before it. The chopper adds seven
+stage runs, eight settle runs, twelve ac runs and four model runs, and the same stage deck took 163 s
+and 285 s alone on this machine within one hour, so the machine's own speed moves the figure too
+(``ngspice`` ``rusage``: the same 102 thousand iterations both times, 88% of the time in the PSP
+model's evaluation). ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. At 3 the
+stage deck takes 82 thousand iterations rather than 102, and at tt with chop high the gain moved by
+2e-4 and every offset by under 1 uV; at 7 it takes 59 thousand, and the gain moved by 0.26%. The
+stage deck and the trim bench's search deck now set 3.
