@@ -507,10 +507,10 @@ CI run time and trtol of the logic
 ----------------------------------
 
 The CI run after the chopper landed took 2698 s, against 613 s before it. The chopper adds seven
-stage runs, eight settle runs, twelve ac runs and four model runs, and the same stage deck took 163 s
-and 285 s alone on this machine within one hour, so the machine's own speed moves the figure too
-(``ngspice`` ``rusage``: the same 102 thousand iterations both times, 88% of the time in the PSP
-model's evaluation). ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. At 3 the
+stage runs, eight settle runs, twelve ac runs and four model runs. The machine's own speed moves the
+figure too: at tt the stage deck from before the chopper took 163 s alone and the chopped one 285 s
+alone, an hour apart, yet side by side the two took 335 s each (``ngspice`` ``rusage``: 102 thousand
+iterations in both, 88% of the time in the PSP model's evaluation). ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. At 3 the
 stage deck takes 82 thousand iterations rather than 102, and at tt with chop high the gain moved by
 2e-4 and every offset by under 1 uV; at 7 it takes 59 thousand, and the gain moved by 0.26%. The
 stage deck and the trim bench's search deck now set 3.
