@@ -514,3 +514,15 @@ iterations in both, 88% of the time in the PSP model's evaluation). ngspice cuts
 stage deck takes 82 thousand iterations rather than 102, and at tt with chop high the gain moved by
 2e-4 and every offset by under 1 uV; at 7 it takes 59 thousand, and the gain moved by 0.26%. The
 stage deck and the trim bench's search deck now set 3.
+
+Planted chopper fault: an error is no catch
+-------------------------------------------
+
+The planted fault that leaves the state-B output tap on node b was first set to fail the settling
+row in state B. In the CI run of 2026-12-23 the settle bench on the patched copy stopped with an
+error in all eight runs (no amplifying phase with the input at the reset level, since the reset
+no longer brings the output near the input), and signoff counts an error as no catch. The stage
+bench with chop high measures the fault: at tt its state-B samples come from an op-amp with only
+the second stage's gain, and the stage's gain reads 2.378 in gain 4 and 3.639 in gain 8
+(``signoff sim`` of the stage bench on the patched copy). The fault now names ``stage_gain_chop``.
+The ac bench's operating point did not converge on the patched op-amp within 6 minutes.
