@@ -242,6 +242,13 @@ the offset has changed sign, with it. The loop of gain 8 is overdamped and settl
 slowly, and Rz barely moves it. The project's row held_drift_chop stays open for this reason
 (the sign-off's pending list).
 
+This sweep ran before the load's top device went from W/L = 0.5 to 0.45 and the second stage's
+top from 2.4 to 2.07 um (design notes, "Load margin at ff, 1.08 V, 125 C after the second stage's
+balance"), and was not rerun after it. The smaller gate on g6 raised the reset margin: in the CI
+run of 2026-12-23 on the extracted op-amp it is 69.3 to 89.4 degrees at the four corners in both
+gains and states, and ``make crossings`` of the same day gives 55.4 degrees at its least (ss,
+1.08 V, 125 C, bcs, gain 8, state B).
+
 What was not run
 ----------------
 

@@ -226,9 +226,41 @@ error read where the shunt loads the summing node"), which is far below the cros
 
 .. image:: noise.png
 
-The op-amp's input-referred noise density at tt, open loop at 0.7 V out with the DAC at mid code.
-Flicker noise sets the density at 100 kHz (the curve falls nearly as one over the square root of
-frequency up to a few hundred kilohertz), and the density rises again above about 2 MHz.
+The op-amp's input-referred noise density at tt, open loop at 0.7 V out with the DAC at mid code,
+in state A. The curve falls nearly as one over the square root of frequency from 3 to 10 kHz (270
+to 155 nV/rtHz) and flattens above, toward the white floor of about 63 nV/rtHz that it reaches
+between 300 kHz and 1 MHz. At 100 kHz the density is 72.2 nV/rtHz, of which the white floor
+carries about three quarters of the power ((62.7/72.2)^2) and flicker noise the rest. It rises
+again above about 2 MHz. Figures from the noise bench of the CI run of 2026-12-23 (extracted
+op-amp and DAC).
+
+Chopped input
+-------------
+
+Chopping removes what flips with the state: the first stage's residual offset after the trim and
+its flicker noise, which moves up to half the sampling rate. The mean of a state-A and a state-B
+sample keeps what does not flip: the network's charge injection, the second stage's term (its
+balance, M6's gate less the load diode's, over the first stage's gain of 33 to 36 dB) and the
+chopper's own charge at each change of state, which the reset takes up before the next sample.
+
+.. image:: chopped.png
+
+The op-amp's offset at the searched code in gain 4, from the trim bench's DC points in both
+states, for the ten transistor samples at each corner, and their two-state mean beside the
+model's thousand means. In the CI run of 2026-12-23 (extracted op-amp, DAC and network) the offset
+lies within -0.215 to +0.204 mV in state A and -0.38 to +0.31 mV in state B, and the two-state
+mean within -0.119 to +0.061 mV, with a standard deviation of 44 to 61 uV at a corner. 12 of the 40
+samples lie outside the project's +-50 uV target, which stays open. The second stage's balance
+spreads by 2.3 to 2.7 mV and sets most of the mean. The model's means spread by 31 to 39 uV, about
+two thirds of the transistors' spread. Its random part comes from the second stage's and the load
+diodes' mismatch (22.5 and 23.1 uV at tt), and what it leaves out has not been found.
+
+The whole stage with chop high keeps its gain at 3.986 to 3.990 at the four corners, and the mean
+of its two samples lies within -0.021 to +0.089 mV at tt over three samples, of which the
+injection is 0.039 to 0.050 mV. In state B the op-amp settles in 0.85 to 1.84 us in gain 4 and 1.77
+to 3.41 us in gain 8, with 69.3 to 89.4 degrees of reset-loop margin and 69.5 to 74.9 dB of DC
+gain, all within 0.5 degrees and 0.01 dB of state A. The held output's drift in gain 8 in state B
+is 0.204 mV at slow, against the project's 0.1 mV, and stays open.
 
 Layout
 ------
@@ -236,8 +268,9 @@ Layout
 .. image:: opamp_layout.png
 
 The op-amp, with its input pair and self-cascode load in common-centroid arrays with dummies at the
-ends, the three gain-8 tail copies interleaved with the six tail copies, Cc as a cap_cmim and Rz as
-a folded rppd.
+ends, the three gain-8 tail copies interleaved with the six tail copies, the chopper's four switch
+stacks (inputs, gate line and output tap) placed symmetrically beside the pair and the load so
+that both states see the same parasitics, Cc as a cap_cmim and Rz as a folded rppd.
 
 .. image:: trimdac_layout.png
 
@@ -254,36 +287,38 @@ Model
 -----
 
 A model of errors and noise (model notes) predicts the stage's settling, static gain error,
-residual offset and sampled noise from block runs that its bench makes at each corner and in each
-gain on the same extracted op-amp, DAC and network. Its rows in the table above are the model's
-figures. Its 1% settling time lies within 4.5 to 11.9% of the transistors' in gain 4 and within 0.2
-to 1.5% in gain 8, against the specification's 15%.
+residual offset, chopped two-state mean and sampled noise from block runs that its bench makes at
+each corner, in each gain and chopper state, on the same extracted op-amp, DAC and network. Its
+rows in the table above are the model's figures. Its 1% settling time lies within 1.1 to 7.2% of
+the transistors' in gain 4, 1.0 to 2.4% in gain 8 and 0.2 to 9.3% in state B, against the
+specification's 15%, and its 0.1% settling time within 0.3 to 8.4% in gain 4.
 
 .. image:: offset.png
 
 The op-amp's offset before trim (at mid code) and after the search in gain 4, at each corner. The
 bars are the trim bench's ten transistor samples, and the shaded histograms the model's thousand
 samples, drawn from the kit's mismatch coefficients over the drawn device areas with a fixed seed.
-Before trim the ten samples spread with a standard deviation of 1.92 to 2.10 mV and the model with
-2.02 to 2.22 mV. After the search the transistor samples spread by 0.105 to 0.151 mV and the model
-by 0.120 to 0.184 mV, and every model sample lies within 0.376 mV, so the model's yield against the
+Before trim the ten samples spread with a standard deviation of 2.35 to 2.57 mV and the model with
+1.99 to 2.17 mV. After the search the transistor samples spread by 0.093 to 0.145 mV and the model
+by 0.118 to 0.182 mV, and every model sample lies within 0.343 mV, so the model's yield against the
 0.8 mV limit is 100% at every corner, and against the stage's 1.0 mV limit also 100% in both gains.
-A hundred transistor samples at tt, outside the sign-off, are compared with the model in the model
-notes ("Model against the transistor samples").
+The model notes ("Model against the transistor samples") say what ten samples can tell.
 
 The noise of the clocked stage is an estimate from ``.noise``, since ngspice has no periodic noise
-analysis. Referred to the input, one amplified sample carries 105 uV rms at tt in gain 4 (92 to
-118 uV over the corners) and 88 uV in gain 8 (76 to 98 uV), of which the op-amp's density through
+analysis. Referred to the input, one amplified sample carries 106 uV rms at tt in gain 4 (94 to
+122 uV over the corners) and 89 uV in gain 8 (79 to 101 uV), of which the op-amp's density through
 the closed loop is the largest share and kT/C of the sampling and reset capacitors most of the
-rest. Every figure in this section comes from the sign-off run of the results table.
+rest. Every figure in this section comes from the CI run of 2026-12-23 (the results table).
 
 Logic
 -----
 
 The search logic passes a self-checking SystemVerilog testbench around a model of the op-amp, DAC
-and read gate (search logic notes), with no failure over 1633 searches: offsets across the whole
-trim range and either side of every code boundary, en falling mid-search, and comp at x or moving
-across its threshold at a decision edge. Its reset test in Icarus finds no unknown output. Through
-the kit's stock OpenROAD flow (flow notes) the logic is 136 cells on a 140 um square die, routed
-with no violation, with 97.7 ns of setup slack and 0.167 ns of hold slack at the worse of the slow
-and fast corners with a 5% derate, against the 10 us clock of phi1.
+and read gate (search logic notes), with no failure over 1653 searches: offsets across the whole
+trim range and either side of every code boundary, en falling mid-search, comp at x or moving
+across its threshold at a decision edge, and chop high and low, with chs checked to stay still
+while cal is high or the sampled chop is low and to toggle every period after done with chop
+high. Its reset test in Icarus finds no unknown output. Through the kit's stock OpenROAD flow
+(flow notes) the logic is FLOW_CELLS cells on a 140 um square die, routed with no violation, with
+FLOW_SETUP ns of setup slack and FLOW_HOLD ns of hold slack at the worse of the slow and fast
+corners with a 5% derate, against the 10 us clock of phi1 (CI run of RUN_DATE).

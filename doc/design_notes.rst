@@ -526,3 +526,30 @@ bench with chop high measures the fault: at tt its state-B samples come from an 
 the second stage's gain, and the stage's gain reads 2.378 in gain 4 and 3.639 in gain 8
 (``signoff sim`` of the stage bench on the patched copy). The fault now names ``stage_gain_chop``.
 The ac bench's operating point did not converge on the patched op-amp within 6 minutes.
+
+Two-state mean of the chopped op-amp: three attempts
+----------------------------------------------------
+
+The project's target for the op-amp's two-state mean is +-50 uV at every corner over the ten
+samples. Chopping leaves the second stage's balance (M6's gate less the load diode's) over the
+first stage's gain, so both the balance's systematic part and its random part count. Three
+attempts were run on the op-amp during its design (trim and ac benches, 2026-12-23):
+
+1. The first cut kept M6 balanced at 0.7 V out. The nominal sample's two-state mean was -207 uV at
+   slow_cold and +422 uV at ff, 1.08 V, 125 C, the systematic term of review row 31.
+2. M6 as a replica of the load (its top at the load's 2 um length), so that its gate tracks the
+   diode's at vcm, cost the second stage's gain: 65.83 dB of DC gain at sf, 1.08 V, 125 C in gain
+   8, against 66.
+3. A load of twice the width and length, for less mismatch in the diodes, left 48 degrees of reset
+   margin and 35 mV of saturation margin on the load's output side.
+
+The op-amp keeps M6's bottom as the load's 2 um unit a little narrower under a 4 um top that
+centres the balance at vcm. The systematic part is then small (the nominal sample's two-state
+mean lies within -12 to +13 uV at the four corners, its balance within -0.72 to +0.57 mV), and
+the random part stays: 44 to 61 uV of standard
+deviation over the ten samples at a corner, 12 of 40 outside +-50 uV (CI run of 2026-12-23). The
+balance spreads by 2.3 to 2.7 mV over a first-stage gain of 33 to 36 dB. Holding every sample within
++-50 uV would take the standard deviation under about 20 uV, a third of today's, which needs about
+nine times the gate area of the second stage and the diodes; attempt 3, at four times the load's
+area, already broke the reset loop and the headroom. The row stays in
+the pending list with its best figure.

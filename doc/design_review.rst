@@ -4,11 +4,15 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and saw only the
 requirements and the plan (rows 1 to 8), the first cut was reviewed again once every built row
 was met on the schematic (rows 9 to 14), the drawn core, the model and the logic once they stood
-(rows 15 and 16), and the plan of the later modes before the second gain was built (rows 17 to
-21), with a trial of the planned capacitors after that review (row 22). Each finding came with a worked failing case. The design
-was fixed as shown, and no requirement was eased. The last column names what covers the finding
-now. Figures in rows 9 to 14 come from ``signoff sim`` of the named bench on the sign-off netlist (the drawn op-amp and DAC
-extracted, the other blocks schematic) unless the row says otherwise.
+(rows 15 and 16), the plan of the later modes before the second gain was built (rows 17 to 21),
+with a trial of the planned capacitors after that review (row 22), the landing of gain 8 (rows 23
+to 27), and the plan of the chopper and of the margins over the whole range (rows 28 to 31), with
+a trial of the gain-8 budget after it (row 32). Each finding came with a worked failing case. The
+design was fixed as shown, and no requirement was eased. The last column names what covers the
+finding now. Figures in rows 9 to 14 come from ``signoff sim`` of the named bench on the first
+cut's sign-off netlist (the drawn op-amp and DAC extracted, the other blocks schematic), run on
+2026-12-21 and 2026-12-22, unless the row says otherwise. Rows 23, 24, 25, 29 and 32 belong to the
+margins over the whole range, which is not built yet; each stays open with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +169,16 @@ extracted, the other blocks schematic) unless the row says otherwise.
      - Chopper switches in series with the pair's drains and the load would carry the first
        stage's DC current and take 5 to 6 mV of headroom in every mode.
      - blocks the chopped op-amp
-     - Applies to the chopped input, which is not built yet. No chopper switch is in the op-amp.
-     - The chopped mode's rows when it is built (``chopped_input`` in the pending list).
+     - No chopper switch carries DC: the pair and the load halves stay wired to their nodes and
+       the DAC, and the switches move only the inputs onto the pair's gates, the mirror's gate
+       line (to node a or b) and the second stage's tap (to node b or a). In the CI run of
+       2026-12-23 the least saturation margin is 94.3 mV at the four corners in both gains and
+       both states, and at sf, 1.08 V, 125 C the pair keeps 54.0 mV (``make crossings``); the
+       load's side is in the design notes ("Load margin at ff, 1.08 V, 125 C after the second
+       stage's balance").
+     - ``saturation_margin``, ``saturation_margin_chop`` and ``dc_gain_chop`` at every corner (CI
+       run of 2026-12-23: 94.3 to 129.7 mV, 69.5 to 74.9 dB); the same at the crossings (``make
+       crossings``, crossings document).
    * - 18
      - Gain 8 would settle in about 3.5 us at slow, and a smaller switched Cc would also run the
        unity-gain reset and the search's trials.
@@ -184,20 +196,32 @@ extracted, the other blocks schematic) unless the row says otherwise.
      - The chopped two-sample mean keeps every error that does not change sign with the chopper,
        so a tight stage target could not be met and no row would show that chopping works.
      - misleads the chopped mode's rows
-     - Applies to the chopped input, which is not built yet.
-     - The chopped mode's rows when it is built (``chopped_input`` in the pending list).
+     - The two-state mean's budget is stated beside its row: the second stage's balance and
+       random part over the first stage's gain, and no chopper charge at DC. The chopper's own
+       effect is read from the trim bench's DC points at the searched code in both states
+       (``offset_chopped``), the stage's two-sample mean is reported less the same samples'
+       injection (``offset_less_injection_chop``), and the stage row with chop high is the
+       specification's ``stage_offset_chop``.
+     - ``offset_chopped`` at every corner over ten samples (CI run of 2026-12-23: -0.119 to
+       +0.061 mV, standard deviation 44 to 61 uV; open against the +-50 uV target, in the
+       pending list); ``balance`` beside it; ``stage_offset_chop``, ``injection_chop`` and
+       ``offset_less_injection_chop`` at tt with three samples (-0.021 to +0.089, 0.039 to
+       0.050 and -0.060 to +0.040 mV); the model's two-state mean over its thousand samples.
    * - 20
      - The stage bench's constants were those of gain 4, and its input alternated every period
        in step with a chopper.
      - misreads gain and offset in both modes
      - The stage bench reads the gain parameter, steps the input by 0.4 V over the gain, and
        takes the op-amp's offset to the input by 1.25 in both gains (fb follows out during phi1)
-       divided by the gain of the setting. The chopped parts (inputs held for an even number of
-       periods, samples paired by the chopper state, tests on records with an alternating offset)
-       apply to the chopped input, which is not built yet.
+       divided by the gain of the setting. With chop high the input holds each level for two
+       periods, so that each level is amplified once in each state, and gain and offset come
+       from two-sample means paired by chs; the measurement refuses an odd count of samples.
      - ``stage_gain_gain8`` at every corner and ``stage_offset_gain8`` with 3 samples at tt
        (sign-off run, 7.958 to 7.976 and 0.024 to 0.152 mV); ``injection_gain8``; the tests of
-       the gain parameter and of the injection in both gains.
+       the gain parameter and of the injection in both gains; ``stage_gain_chop`` at every corner
+       (CI run of 2026-12-23: 3.986 to 3.990) and ``stage_offset_chop``; the stage measurement's
+       tests on analytic records with an alternating offset in both pairings and with an odd
+       count of samples.
    * - 21
      - Halving Cf for gain 8 would double the held output's drift, and an input chopper would add
        leakage on inn.
@@ -207,9 +231,13 @@ extracted, the other blocks schematic) unless the row says otherwise.
        four corners and 0.036 mV at ff, 1.08 V, 125 C. The largest is 0.098 mV, at fs, 1.08 V,
        125 C, once the netlist reduction stopped doubling the junction area of the shorted
        switch dummies on inn (design notes, "Junction area of the shorted dummies"). The
-       chopper's part applies to the chopped input, which is not built yet.
-     - ``held_drift_gain8`` at every corner (sign-off run) and at the crossings (``make
-       crossings``).
+       chopper's input switches are NMOS only, at the least width, and share their diffusions
+       on inn (row 30). With chop low the drift in gain 8 is 0.004 to 0.053 mV at the four
+       corners; in state B it is 0.014 to 0.062 mV at tt, fast and slow_cold but 0.204 mV at slow,
+       where the overdamped gain-8 loop still carries the tail of its step from the reset level
+       (row 23).
+     - ``held_drift_gain8`` and ``held_drift_chop`` at every corner (CI run of 2026-12-23;
+       ``held_drift_chop`` open in the pending list) and at the crossings (``make crossings``).
    * - 22
      - Gain 8 on the first-cut op-amp settled with 4% margin at slow, and Cfb parked on vcm hung
        on the reset loop (55 degrees at slow against 70 in gain 4).
@@ -218,4 +246,101 @@ extracted, the other blocks schematic) unless the row says otherwise.
        switches in the tail copies and load units of row 18. The offset factor is 1.25 in both
        gains.
      - ``settle_time_gain8`` and ``stability_reset_gain8`` at every corner and crossing;
-       ``saturation_margin_gain8`` (at least 94.3 mV at the corners, 65.5 mV at the crossings).
+       ``saturation_margin_gain8`` (at least 94.3 mV at the corners in the CI run of 2026-12-23
+       and 54.3 mV at the crossings in ``make crossings`` of the same day).
+   * - 23
+     - Gain 8 is not at minimum settling time: its loop is overdamped and its step has no first
+       peak.
+     - costs the settling margin of gain 8
+     - Open: the split Miller capacitor belongs to the margins over the whole range, not built
+       yet. Today gain 8 settles in 1.79 to 3.44 us at the four corners with a damping of 2.1 to
+       4.9 (CI run of 2026-12-23), and in at most 3.31 us at the crossings.
+     - ``settle_time_gain8`` and ``damping_gain8`` at every corner; ``settle_time_chop`` in gain 8;
+       the crossings.
+   * - 24
+     - The minimum-settling-time tuning was set at a crossing that is not the least damped one
+       (ff, 1.32 V, 125 C, R and C bcs, is not among the project's crossings).
+     - breaks the technique's criterion; thins the reset margin
+     - Open: the crossings of every end of every range, the first peak's figure and the retuning
+       belong to the margins over the whole range. ``make crossings`` runs eight crossings today.
+     - The crossings document (eight crossings).
+   * - 25
+     - The search truncates instead of rounding at high supply and high temperature, because its
+       decision level follows the read gate's threshold and A0.
+     - costs the residual-offset margin
+     - Open: the read gate referenced to the trial's start belongs to the margins over the whole
+       range. The residual after the search is -0.215 to +0.204 mV over the ten samples a corner
+       in gain 4 (CI run of 2026-12-23).
+     - ``offset_trimmed`` at every corner; the search cases (search cases document).
+   * - 26
+     - The model's settling in gain 4 drifted from the transistors once the network changed (8.7
+       / 6.1 / 11.9 / 4.5% at 1%, 7 to 23% slow at 0.1%).
+     - thins the model_agreement row's margin
+     - The loop fit carries the bias line's doublet (model notes, "Settling"; design notes,
+       "Model's settling in gain 4 and the bias line's doublet"), and the 0.1% agreement is
+       printed beside the 1% row. In the CI run of 2026-12-23 the model lies 3.8 / 1.6 / 7.2 /
+       1.1% from the transistors at 1% and 6.3 / 5.0 / 8.4 / 0.3% at 0.1% in gain 4, and within
+       2.4% at 1% in gain 8.
+     - ``model_agreement``, ``model_agreement_gain8`` and ``model_agreement_chop`` at every corner;
+       ``model_agreement_fine`` and ``model_agreement_fine_gain8`` beside them; the model's tests
+       of the doublet.
+   * - 27
+     - The held drift in gain 8 had 2% margin at fs, 1.08 V, 125 C (0.098 mV), with the join
+       dummy's source extracted at about 2.4 um2 where about 0.6 um2 is drawn.
+     - blocks the chopped mode's drift budget
+     - The 2.3 um2 was Magic's Metal1 on a shorted dummy's empty terminal, not diffusion; inn and
+       top leave Metal1 at the switch contacts, and the netlist reduction gives a shorted device
+       its drawn diffusion (design notes, "What Magic gives a shorted dummy": 0.094 mV before,
+       0.083 mV after the rerouting, 0.076 mV with the drawn areas, schematic op-amp). The inn tie
+       and the inp tie's NMOS half went to 0.15 um; the park and reset switches stay at 0.3 um
+       (design notes, "Narrow switches keep their junctions"). In gain 8 at fs, 1.08 V, 125 C the
+       drift is now 0.028 mV with chop low and 0.175 mV in state B, and at ff, 1.08 V, 125 C
+       0.055 and 0.028 mV (``make crossings`` of 2026-12-23, extracted op-amp, DAC and
+       network).
+     - ``held_drift_gain8`` and ``held_drift_chop`` at every corner and at the crossings.
+   * - 28
+     - The chopper's output-tap switch sits in the second stage's gate path, and its resistance
+       taken out of Rz would not cancel the zero.
+     - breaks stability_reset in gain 8 and the first peak in gain 4
+     - Rz stays whole at 35 kohm, 14% over 1/gm6 where gm6 is least (27.9 kohm at 125 C, with
+       the bcs rppd at 0.91 times its value). The tap and gate-line switches are 2 um wide, with
+       poles of 116 and 118 MHz at slow_cold in gain 8, 18 times the reset crossover
+       (compensation notes, extracted op-amp). These figures were taken before the load's and
+       the second stage's top devices were narrowed, which lowers both nodes' capacitance. The sweep was rerun with the switches in, both states and both gains.
+       The reset loop keeps 69.3 degrees at the four corners in state B (CI run of 2026-12-23)
+       and 55.4 degrees at the crossings (ss, 1.08 V, 125 C, bcs, gain 8, state B).
+     - ``stability_reset_chop`` and ``stability_reset_gain8`` at every corner; ``make crossings``
+       in both states; ``make compsweep``.
+   * - 29
+     - A faster open-loop ramp cannot centre the search's decision level.
+     - breaks the residual budget of the margins plan
+     - Open: the trial-referenced read gate belongs to the margins over the whole range, not
+       built yet.
+     - ``offset_trimmed`` at every corner; the search cases.
+   * - 30
+     - The input chopper's diffusions on inn would break the held drift where it is thinnest.
+     - breaks held_drift in every mode
+     - The input switches are NMOS only at 0.15 um, two stacks whose middle diffusion holds inn
+       or inp, 14.9 kohm at slow_cold. The drift in gain 8 at fs and ff, 1.08 V, 125 C is in row
+       27; at the four corners it is 0.004 to 0.053 mV with chop low and 0.014 to 0.204 mV in
+       state B, where slow misses the project's 0.1 mV from the gain-8 step's tail (row 23).
+     - ``held_drift_gain8`` and ``held_drift_chop`` at every corner (``held_drift_chop`` open in
+       the pending list); the crossings.
+   * - 31
+     - The +-50 uV target of the chopped two-state mean sat below the term that chopping leaves,
+       with the second stage balanced at 0.7 V.
+     - the chopped mode's main figure can't be met
+     - The second stage is balanced at out = vcm with the DAC's whole current (M6's bottom is the
+       load's unit a little narrower, its top sized to centre the balance: -0.72 to +0.57 mV at
+       the four corners on the schematic, nominal sample), the balance is printed by the trim
+       bench, and the mean's budget is stated beside the row. The random part remains: the mean
+       spreads by 44 to 61 uV over the ten samples a corner and 12 of 40 lie outside +-50 uV (CI
+       run of 2026-12-23); three attempts are in the design notes, and the row stays open. The
+       reset margin at slow in gain 8 is 69.6 degrees (61.4 before the chopper).
+     - ``offset_chopped`` and ``balance`` at every corner over ten samples; the model's two-state
+       mean; ``stability_reset_gain8``.
+   * - 32
+     - Gain 8 at its own minimum-settling-time tuning settles well under the plan's 2.6 us.
+     - none; it sets the target
+     - Open: Cc1 belongs to the margins over the whole range, not built yet.
+     - ``settle_time_gain8`` at every corner and crossing.

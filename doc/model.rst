@@ -178,87 +178,131 @@ that do not flip.
 Results
 -------
 
-The figures below come from the CI run of 2026-12-22 (``bash .ci/run`` on a fresh clone), whose
+The figures below come from the CI run of 2026-12-23 (``bash .ci/run`` on a fresh clone), whose
 results table is in the datasheet. They are the model's, on parameters from the extracted op-amp,
 DAC and network and the schematic bias, phases and read gate, beside the transistors' figures of
-the same run.
+the same run. A loop that the fit ran on one pole (the far-pole rule below) shows no second pole
+and zero, and a loop with no doublet inside its band shows none.
 
 Gain 4:
 
-==========================================  =========  =========  =========  =========
-Figure                                      tt         slow       fast       slow_cold
-==========================================  =========  =========  =========  =========
-loop T0                                     1007       636        1236       1244
-first pole p1 (Hz)                          648        734        711        549
-second pole p2 (MHz)                        3.47       2.89       4.82       1.67
-zero (MHz, left half plane)                 22.2       18.7       43.8       1.6
-beta                                        0.1977     0.1980     0.1976     0.1978
-feedback capacitance (pF)                   0.801      0.881      0.721      0.880
-slew rate (V/us)                            1.73       1.55       1.98       1.52
-1% settling, model (us)                     0.951      1.369      0.703      1.099
-1% settling, transistors (us)               0.875      1.289      0.628      1.052
-model against transistors (%)               8.7        6.1        11.9       4.5
-0.1% settling, model (us)                   1.40       2.02       1.03       1.66
-0.1% settling, transistors (us)             1.18       1.79       0.84       1.55
-static gain error (%)                       0.100      0.158      0.082      0.082
-LSB (mV)                                    0.495      0.631      0.416      0.422
-rounding shift (mV)                         0.473      0.595      0.399      0.403
-read gate threshold (V)                     0.615      0.559      0.686      0.527
-decision level v* (mV)                      0.225      0.264      0.207      0.152
-offset before trim, sd (mV)                 2.10       2.02       2.14       2.22
-residual offset, sd (mV)                    0.144      0.184      0.120      0.124
-residual offset, worst (mV)                 0.336      0.375      0.269      0.253
-injection, input-referred (mV)              0.038      0.025      0.060      0.022
-sampled noise, estimate (uV rms)            105        118        96         92
-==========================================  =========  =========  =========  =========
+==========================================  ===========  ===========  ===========  ===========
+Figure                                      tt           slow         fast         slow_cold
+==========================================  ===========  ===========  ===========  ===========
+loop T0                                     888          597          1001         1119
+first pole p1 (Hz)                          730          777          872          611
+second pole p2 (MHz)                        4.50         5.22         6.20         none
+zero (MHz, left half plane)                 24.5         94.5         67.7         none
+doublet pole, zero (MHz)                    0.97, 1.03   1.06, 1.19   0.95, 0.99   none
+beta                                        0.1976       0.1978       0.1977       0.1976
+feedback capacitance (pF)                   0.801        0.881        0.721        0.880
+slew rate (V/us)                            1.73         1.55         1.98         1.52
+1% settling, model (us)                     0.946        1.360        0.699        1.074
+1% settling, transistors (us)               0.912        1.339        0.652        1.086
+model against transistors (%)               3.8          1.6          7.2          1.1
+0.1% settling, model (us)                   1.33         1.98         0.95         1.61
+0.1% settling, transistors (us)             1.25         1.88         0.88         1.61
+0.1% model against transistors (%)          6.3          5.0          8.4          0.3
+static gain error (%)                       0.114        0.169        0.101        0.091
+LSB (mV)                                    0.495        0.631        0.416        0.422
+rounding shift (mV)                         0.473        0.595        0.399        0.403
+read gate threshold (V)                     0.615        0.559        0.686        0.527
+decision level v* (mV)                      0.231        0.268        0.217        0.155
+offset before trim, sd (mV)                 2.08         1.99         2.12         2.17
+residual offset, sd (mV)                    0.143        0.182        0.118        0.124
+residual offset, worst (mV)                 0.315        0.343        0.273        0.285
+injection, input-referred (mV)              0.041        0.023        0.065        0.024
+first stage's gain (dB)                     34.5         33.3         34.6         35.6
+two-state mean, sd (uV)                     33           38           32           31
+two-state mean, worst (uV)                  109          137          113          118
+sampled noise, estimate (uV rms)            106          122          97           94
+==========================================  ===========  ===========  ===========  ===========
 
 Gain 8:
 
-==========================================  =========  =========  =========  =========
-Figure                                      tt         slow       fast       slow_cold
-==========================================  =========  =========  =========  =========
-loop T0                                     455        297        556        588
-first pole p1 (Hz)                          922        1022       1010       744
-second pole p2 (MHz)                        3.77       3.39       5.22       3.68
-zero (MHz, left half plane)                 12.3       12.2       19.5       2.8
-beta                                        0.0991     0.0992     0.0991     0.0991
-feedback capacitance (pF)                   0.400      0.440      0.361      0.440
-slew rate (V/us)                            1.93       1.73       2.21       1.69
-1% settling, model (us)                     1.625      2.276      1.215      1.728
-1% settling, transistors (us)               1.611      2.281      1.197      1.754
-model against transistors (%)               0.9        0.2        1.5        1.5
-0.1% settling, model (us)                   2.42       3.39       1.81       2.60
-0.1% settling, transistors (us)             2.40       3.37       1.74       2.68
-static gain error (%)                       0.221      0.338      0.180      0.172
-LSB (mV)                                    0.382      0.482      0.323      0.328
-rounding shift (mV)                         0.365      0.456      0.311      0.314
-decision level v* (mV)                      0.186      0.217      0.174      0.124
-offset before trim, sd (mV)                 2.02       1.93       2.07       2.13
-residual offset, sd (mV)                    0.109      0.136      0.096      0.095
-residual offset, worst (mV)                 0.272      0.270      0.248      0.205
-injection, input-referred (mV)              0.037      0.024      0.058      0.022
-sampled noise, estimate (uV rms)            88         98         80         76
-==========================================  =========  =========  =========  =========
+==========================================  ===========  ===========  ===========  ===========
+Figure                                      tt           slow         fast         slow_cold
+==========================================  ===========  ===========  ===========  ===========
+loop T0                                     402          280          450          539
+first pole p1 (Hz)                          1038         1078         1237         802
+second pole p2 (MHz)                        5.86         7.18         8.49         2.84
+zero (MHz, left half plane)                 22.3         281.7        65.6         1.5
+doublet pole, zero (MHz)                    0.69, 0.71   0.60, 0.62   0.68, 0.70   1.15, 1.50
+beta                                        0.0991       0.0991       0.0992       0.0991
+feedback capacitance (pF)                   0.400        0.440        0.361        0.440
+slew rate (V/us)                            1.93         1.73         2.21         1.69
+1% settling, model (us)                     1.629        2.285        1.212        1.753
+1% settling, transistors (us)               1.649        2.328        1.224        1.796
+model against transistors (%)               1.2          1.9          1.0          2.4
+0.1% settling, model (us)                   2.40         3.39         1.76         2.64
+0.1% settling, transistors (us)             2.46         3.44         1.79         2.75
+0.1% model against transistors (%)          2.5          1.3          1.3          4.0
+static gain error (%)                       0.250        0.359        0.223        0.188
+LSB (mV)                                    0.382        0.482        0.323        0.328
+rounding shift (mV)                         0.365        0.456        0.311        0.314
+read gate threshold (V)                     0.615        0.559        0.686        0.527
+decision level v* (mV)                      0.192        0.221        0.185        0.128
+offset before trim, sd (mV)                 2.00         1.91         2.05         2.10
+residual offset, sd (mV)                    0.111        0.138        0.095        0.093
+residual offset, worst (mV)                 0.282        0.274        0.249        0.213
+injection, input-referred (mV)              0.038        0.021        0.061        0.023
+first stage's gain (dB)                     33.6         32.6         33.6         34.7
+two-state mean, sd (uV)                     33           38           32           32
+two-state mean, worst (uV)                  194          263          181          153
+sampled noise, estimate (uV rms)            89           101          81           79
+==========================================  ===========  ===========  ===========  ===========
 
-In gain 4 the model is slower than the transistors at every corner, by 4.5 to 11.9% at 1% and 7 to
-23% at 0.1%. At slow_cold the second pole and the zero nearly cancel (1.67 and 1.6 MHz), which is
-why the ac bench's damping figure there (3.8) stands apart. A fit that places such a pair more
-than twenty times above its band is run on one pole, because the fit can't place it there (design
-notes, "Far pole in the model's loop fit"), and this run's fits needed no such step. In gain 8 the loop is a single pole for
-longer (the crossover falls with beta, well below the second pole), and the model lies within 1.5%
-of the transistors at 1% and within -3 to +4% at 0.1%. Beta halves, as planned, and the static
-gain error grows 2.1 to 2.2 times, since the gain-8 units also lower A0 a little. The LSB in gain 8
-is 0.77 times that of gain 4, because the tail's extra current raises gm1, and the residual offset
-narrows with it. The fit's rms error in log T is 0.017 to 0.039 in both gains. The read gate's
+Chopper state B, gain 4, the settling and the chopped figures (the search runs in state A, since
+chs stays low until done, so the search rows of state B are not the product's and are left out):
+
+==========================================  ===========  ===========  ===========  ===========
+Figure                                      tt           slow         fast         slow_cold
+==========================================  ===========  ===========  ===========  ===========
+loop T0                                     417          353          414          486
+first pole p1 (Hz)                          1555         1314         2101         1403
+second pole p2 (MHz)                        4.35         5.08         5.93         none
+zero (MHz, left half plane)                 23.3         71.1         59.8         none
+doublet pole, zero (MHz)                    1.07, 1.14   1.11, 1.28   1.11, 1.16   none
+beta                                        0.1322       0.1517       0.1125       0.1349
+slew rate (V/us)                            1.70         1.53         1.93         1.49
+1% settling, model (us)                     0.940        1.349        0.695        1.074
+1% settling, transistors (us)               0.894        1.319        0.636        1.077
+model against transistors (%)               5.1          2.3          9.3          0.2
+0.1% settling, model (us)                   1.33         1.96         0.96         1.61
+0.1% settling, transistors (us)             1.22         1.84         0.85         1.60
+0.1% model against transistors (%)          9.1          6.4          13.1         0.7
+first stage's gain (dB)                     34.4         33.2         34.5         35.6
+two-state mean, sd (uV)                     33           39           32           31
+two-state mean, worst (uV)                  110          138          113          119
+==========================================  ===========  ===========  ===========  ===========
+
+In gain 4 the model is slower than the transistors at tt, slow and fast, by 1.6 to 7.2% at 1% and
+5.0 to 8.4% at 0.1%, and within 1.1% and 0.3% at slow_cold. Before the doublet was carried (CI run
+of 2026-12-22, two poles and a zero) it lay 8.7 / 6.1 / 11.9 / 4.5% (tt / slow / fast / slow_cold)
+from the transistors at 1% and 7 to 23% slow at 0.1% (design notes, "Model's settling in gain 4 and
+the bias line's doublet"); part of the change also comes from the op-amp itself, which the chopper
+and the load's narrower top device changed between the two runs. At slow_cold the second pole and
+the zero nearly cancel, and the fit runs on one pole (design notes, "Far pole in the model's loop
+fit"). In gain 8 the loop is a single pole for longer (the crossover falls with beta, well below
+the second pole), and the model lies within 1.0 to 2.4% of the transistors at 1% and 1.3 to 4.0%
+at 0.1%. Beta halves, as planned, and the static gain error grows 2.1 to 2.2 times, since the
+gain-8 units also lower A0 a little. The LSB in gain 8 is 0.77 times that of gain 4, because the
+tail's extra current raises gm1, and the residual offset narrows with it. The read gate's
 threshold does not depend on the gain.
 
-The rounding shift is 0.94 to 0.96 LSB and the decision level 0.36 to 0.54 LSB in both gains, so a
-trial keeps its bit while the offset at its code is above -0.42 to -0.60 LSB, close to the half LSB
+In state B the model lies within 0.2 to 9.3% of the transistors at 1% (model_agreement_chop) and
+0.7 to 13.1% at 0.1%. Its fit there reads a loop gain T0 0.41 to 0.59 times that of state A and a beta of
+0.11 to 0.15 against 0.198, while the ac bench's DC gain and phase margins in state B are within
+0.01 dB and 0.5 degrees of state A's; this run does not explain the fit's reading, and the settling
+figures that the row compares do not depend on it beyond the percentages above.
+
+The rounding shift is 0.94 to 0.96 LSB and the decision level 0.37 to 0.57 LSB in both gains, so a
+trial keeps its bit while the offset at its code is above -0.39 to -0.59 LSB, close to the half LSB
 at which a search rounds.
 
-Noise terms at tt, in uV rms referred to the input: sampling 36.0, reset 40.7, amplifier 88.3, next
-stage 16.1, in all 104.9 in gain 4, and 36.0, 40.6, 68.2 and 8.0, in all 87.5, in gain 8. The
-amplifier's share is the op-amp's 71 nV/rtHz (at 100 kHz) through the closed loop's bandwidth,
+Noise terms at tt, in uV rms referred to the input: sampling 36.0, reset 40.7, amplifier 90.0, next
+stage 16.1, in all 106.3 in gain 4, and 36.0, 40.6, 69.6 and 8.0, in all 88.6, in gain 8. The
+amplifier's share is the op-amp's 72 nV/rtHz (at 100 kHz) through the closed loop's bandwidth,
 times the noise gain over the stage's gain (5/4 and 10/8). The reset term takes Cs + Cfa + Cfb.
 Cs's top plate is parked on vcm during the reset rather than joined to inn, so inn holds the reset
 noise on less than that, and the term may be understated. The estimate does not resolve this.
@@ -268,20 +312,23 @@ Model against the transistor samples
 
 The trim bench's ten transistor samples at each corner use the kit's own mismatch draw, and the
 model's thousand samples the same coefficients over the same areas with its own seed. In gain 4 in
-the CI run above they agree before and after the search:
+the CI run above:
 
 =========  ==========================================  ==========================================
 Corner     transistors, 10 samples (mV)                model, 1000 samples (mV)
 =========  ==========================================  ==========================================
-tt         before sd 2.01, after sd 0.151,             before sd 2.10, after sd 0.144,
-           after -0.198 to 0.271                       after worst 0.336
-slow       before sd 1.92, after sd 0.146,             before sd 2.02, after sd 0.184,
-           after -0.224 to 0.223                       after worst 0.375
-fast       before sd 2.10, after sd 0.108,             before sd 2.14, after sd 0.120,
-           after -0.168 to 0.175                       after worst 0.269
-slow_cold  before sd 1.98, after sd 0.105,             before sd 2.22, after sd 0.124,
-           after -0.180 to 0.177                       after worst 0.253
+tt         before sd 2.45, after sd 0.145,             before sd 2.08, after sd 0.143,
+           after -0.212 to 0.204                       after worst 0.315
+slow       before sd 2.35, after sd 0.144,             before sd 1.99, after sd 0.182,
+           after -0.215 to 0.175                       after worst 0.343
+fast       before sd 2.51, after sd 0.106,             before sd 2.12, after sd 0.118,
+           after -0.168 to 0.142                       after worst 0.273
+slow_cold  before sd 2.57, after sd 0.093,             before sd 2.17, after sd 0.124,
+           after -0.094 to 0.180                       after worst 0.285
 =========  ==========================================  ==========================================
+
+Before trim the ten samples spread 1.18 times as much as the model at every corner, which ten
+samples can neither confirm nor rule out (below). After the search the two agree.
 
 Ten samples give a standard deviation only to about 25% (the 95% interval spans 0.69 to 1.83 times
 the figure found) and a mean to about 0.6 standard deviations, so the table can show a gross
@@ -291,7 +338,8 @@ a smaller load, gave 2.7 to 2.8 mV before trim over the same ten draws against t
 2.15 mV, and the notes then concluded that the transistors spread more than the model. Much of that
 came from one draw near 4 sigma, and ten samples could not carry the conclusion.
 
-A hundred samples tell more. ``make offsetspread`` runs the trim bench on 100 transistor samples at
+A hundred samples tell more. The record below is of the op-amp before the chopper and before its
+load's top device was narrowed from W/L = 0.5 to 0.45, and has not been rerun on today's op-amp. ``make offsetspread`` runs the trim bench on 100 transistor samples at
 tt in gain 4 through ``signoff sim ... --samples 100 --seed 0``, which is the sign-off's own draw, so
 its first ten samples are the ten above (their offsets before trim match the CI run's to the last
 digit). It writes ``build/offsetspread/record.txt`` with the date, the command, the seed and the
@@ -316,9 +364,9 @@ offset before trim                       mean 0.256 mV, sd 2.309 mV (95% interva
 offset after the search                  sd 0.135 mV, -0.239 to +0.278 mV
 =======================================  ==========================================================
 
-The model's 2.10 mV before trim lies inside the interval of the hundred samples, so the two agree
-within what a hundred samples can tell, although the transistors may spread up to 10% more (the
-point estimate is 2.31 mV). After the search the hundred samples spread by 0.135 mV against the
+On that op-amp the model's 2.10 mV before trim lay inside the interval of the hundred samples, so
+the two agreed within what a hundred samples can tell, although the transistors may spread up to
+10% more (the point estimate is 2.31 mV). After the search the hundred samples spread by 0.135 mV against the
 model's 0.144 mV, and every one lies within 0.28 mV of zero against the model's worst of 0.336 mV
 over a thousand. The model leaves out the second stage, the tail, the bias copies and the DAC's
 cascodes and switches, and treats each self-cascode as two linear current sources, which a triode

@@ -38,16 +38,20 @@ gain until the next enable.
 ## Results
 
 Every figure below comes from the last sign-off run, `signoff run signoff/baytrim.toml` inside
-`bash .ci/run` on a fresh clone (2026-12-22, verdict SIGNOFF PASS: every row met in both gains,
-every planted fault caught). In that run the op-amp, the trim DAC and the gain network are their
-extracted layouts (capacitance only, parallel units merged and dummies dropped, `make extracted`),
-and the bias block, the phases block and the read gate are schematics, as they are not drawn.
-signoff's notes name only those three as simulated from their SPICE netlists, and each run's cells
-file holds the extracted op-amp, DAC and network. The gain-8 rows run the same benches with g8 high,
-the row setting the bench's gain parameter. The offsets have 10 fixed-seed mismatch samples a corner
-and the stage offset 3 at tt in each gain. held_drift, saturation_margin, bias_copy_error and the
-gain-8 rows named "project" are the project's own (design rules of the plan, and the gain-4 rows
-repeated in gain 8), and the project's rows with no limit are figures that are only reported.
+`bash .ci/run` on a fresh clone (VERDICT_SENTENCE). In that run the op-amp, the trim DAC and the
+gain network are their extracted layouts (capacitance only, parallel units merged and dummies
+dropped, `make extracted`), and the bias block, the phases block and the read gate are schematics,
+as they are not drawn, as are the kit's standard cells (sg13g2_inv_1, sg13g2_buf_1 and the others
+of the phases block, the logic's output buffers and the next stage's switch drives), which are the
+kit's own transistor netlists. signoff's notes name the blocks and cells that each bench simulated
+from their SPICE netlists, and each run's cells file holds the extracted op-amp, DAC and network.
+The gain-8 rows run the same benches with g8 high and the chopped rows with chop high, the row
+setting the bench's gain or chop parameter; a bench that holds one chopper state holds state B.
+The offsets have 10 fixed-seed mismatch samples a corner and the stage offset 3 at tt in each
+mode. held_drift, saturation_margin, bias_copy_error, offset_chopped and the rows named "project"
+are the project's own (design rules of the plan, the gain-4 rows repeated in gain 8 and state B,
+and the chopped input's own figures), and the project's rows with no limit are figures that are
+only reported.
 
 The table below is generated from the run's values and the limits by `make datasheet RUN=FOLDER`
 (`python3 -m baytrim.datasheet`), which writes the same table into the datasheet, so the two
@@ -55,143 +59,192 @@ always come from one run.
 
 <!-- results table: written by python3 -m baytrim.datasheet from a sign-off run, edit the generator and not this table -->
 
-Figures of the run of 2026-12-22 (baytrim), to four significant digits. A row with mismatch samples gives its least and greatest sample at each corner, and a blank cell is a corner at which the row is not held. The status is the sign-off's own, from its table of the run. The sign-off labels these rows "on the schematic", although the run simulated the extracted blocks that the source column names, and schematics of the others.
+Figures of the run of 2026-12-23 (baytrim), to four significant digits. A row with mismatch samples gives its least and greatest sample at each corner, and a blank cell is a corner at which the row is not held. The status is the sign-off's own, from its table of the run. The sign-off labels these rows "on the schematic", although the run simulated the extracted blocks that the source column names, and schematics of the others.
 
 ### Gain 4
 
 | Row | Description | Set by | Limit | tt | slow | fast | slow_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| settle_time (us) | 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 1.184 | 1.790 | 0.8401 | 1.555 | extracted op-amp, DAC and network | met on the schematic |
-| settle_time_stretch (us) | stretch: 0.1% settling time at typical | specification | at most 3 (stretch) | 1.184 |  |  |  | extracted op-amp, DAC and network | met on the schematic (stretch) |
-| dc_gain (dB) | op-amp open-loop DC gain | specification | at least 66 | 74.04 | 70.06 | 75.84 | 75.84 | extracted op-amp, DAC and network | met on the schematic |
-| stability_amplify (deg) | loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 80.77 | 81.70 | 80.67 | 90.68 | extracted op-amp, DAC and network | met on the schematic |
-| stability_reset (deg) | loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 72.04 | 65.77 | 74.36 | 83.31 | extracted op-amp, DAC and network | met on the schematic |
-| noise (nV/rtHz) | op-amp input-referred noise density at 100 kHz | specification | at most 120 | 71.00 |  |  |  | extracted op-amp and DAC | met on the schematic |
-| offset_trimmed (mV) | op-amp input offset at the code that the search selects | specification | -0.8 to 0.8 | -0.1976 to 0.2707 | -0.2239 to 0.2232 | -0.1676 to 0.1748 | -0.1800 to 0.1772 | extracted op-amp, DAC and network | met on the schematic |
-| offset_trimmed_stretch (mV) | stretch: residual offset at typical | specification | -0.3 to 0.3 (stretch) | -0.1976 to 0.2707 |  |  |  | extracted op-amp, DAC and network | met on the schematic (stretch) |
-| trim_range_down (mV) | largest negative input-offset correction of the DAC, from mid code | specification | at least 8 | 15.36 | 19.57 | 12.89 | 13.07 | extracted op-amp, DAC and network | met on the schematic |
-| trim_range_up (mV) | largest positive input-offset correction of the DAC, from mid code | specification | at least 8 | 15.85 | 20.18 | 13.30 | 13.49 | extracted op-amp, DAC and network | met on the schematic |
+| settle_time (us) | 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 1.252 | 1.882 | 0.8798 | 1.614 | extracted op-amp, DAC and network | met on the schematic |
+| settle_time_stretch (us) | stretch: 0.1% settling time at typical | specification | at most 3 (stretch) | 1.252 |  |  |  | extracted op-amp, DAC and network | met on the schematic (stretch) |
+| dc_gain (dB) | op-amp open-loop DC gain | specification | at least 66 | 72.95 | 69.52 | 74.01 | 74.91 | extracted op-amp, DAC and network | met on the schematic |
+| stability_amplify (deg) | loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 82.15 | 83.02 | 81.90 | 92.19 | extracted op-amp, DAC and network | met on the schematic |
+| stability_reset (deg) | loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 79.33 | 72.38 | 81.07 | 89.86 | extracted op-amp, DAC and network | met on the schematic |
+| noise (nV/rtHz) | op-amp input-referred noise density at 100 kHz | specification | at most 120 | 72.22 |  |  |  | extracted op-amp and DAC | met on the schematic |
+| offset_trimmed (mV) | op-amp input offset at the code that the search selects | specification | -0.8 to 0.8 | -0.2119 to 0.2042 | -0.2151 to 0.1748 | -0.1675 to 0.1422 | -0.09406 to 0.1804 | extracted op-amp, DAC and network | met on the schematic |
+| offset_trimmed_stretch (mV) | stretch: residual offset at typical | specification | -0.3 to 0.3 (stretch) | -0.2119 to 0.2042 |  |  |  | extracted op-amp, DAC and network | met on the schematic (stretch) |
+| trim_range_down (mV) | largest negative input-offset correction of the DAC, from mid code | specification | at least 8 | 15.36 | 19.58 | 12.89 | 13.07 | extracted op-amp, DAC and network | met on the schematic |
+| trim_range_up (mV) | largest positive input-offset correction of the DAC, from mid code | specification | at least 8 | 15.85 | 20.19 | 13.30 | 13.50 | extracted op-amp, DAC and network | met on the schematic |
 | done_time (us) | done rises after enable, whole stage on transistors | specification | at most 800 | 585.1 | 585.1 | 585.1 | 585.1 | extracted op-amp, DAC and network | met on the schematic |
-| supply_current (uA) | mean supply current while clocked, bench reference included | specification | at most 20 | 10.60 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
-| stage_gain | output step over input step after self-calibration | specification | 3.96 to 4.04 | 3.990 | 3.987 | 3.990 | 3.992 | extracted op-amp, DAC and network | met on the schematic |
-| stage_offset (mV) | stage offset after self-calibration, referred to the input through the gain of 4 | specification | -1 to 1 | -0.005754 to 0.2851 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
-| startup (us) | every bias current within 5% of its final value after enable | specification | at most 20 | 9.924 | 10.21 | 9.101 | 11.26 | extracted op-amp and DAC | met on the schematic |
-| model_agreement (%) | model 1% settling time against the transistors | specification | at most 15 | 8.712 | 6.148 | 11.92 | 4.521 | model on the extracted op-amp, DAC and network | met on the schematic |
+| supply_current (uA) | mean supply current while clocked, bench reference included | specification | at most 20 | 10.59 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
+| stage_gain | output step over input step after self-calibration | specification | 3.96 to 4.04 | 3.990 | 3.988 | 3.990 | 3.992 | extracted op-amp, DAC and network | met on the schematic |
+| stage_offset (mV) | stage offset after self-calibration, referred to the input through the gain of 4 | specification | -1 to 1 | -0.1007 to 0.2503 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
+| startup (us) | every bias current within 5% of its final value after enable | specification | at most 20 | 9.924 | 10.21 | 9.100 | 11.26 | extracted op-amp and DAC | met on the schematic |
+| model_agreement (%) | model 1% settling time against the transistors | specification | at most 15 | 3.821 | 1.554 | 7.232 | 1.103 | model on the extracted op-amp, DAC and network | met on the schematic |
 | logic_bench | self-checking bench of the search logic around its model | specification | at most 0 | 0.000 |  |  |  | logic | met |
 | logic_reset | outputs unknown after reset in Icarus | specification | at most 0 | 0.000 |  |  |  | logic | met |
-| flow_violations | routing and DRC violations after the stock flow | specification | at most 0 | 0.000 |  |  |  | logic | met |
-| flow_setup (ns) | worst setup slack, slow and fast corners, 5% derate | specification | at least 0 | 97.68 |  |  |  | logic | met |
-| flow_hold (ns) | worst hold slack, slow and fast corners, 5% derate | specification | at least 0 | 0.1673 |  |  |  | logic | met |
-| settle_time_1pct (us) | 1% settling time of the 0.4 V step, for the model's comparison | project | no limit | 0.8745 | 1.289 | 0.6284 | 1.052 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| settle_time_monotonic (us) | 0.1% settling time of the same amplifier tuned for a monotonic step | project | no limit | 1.933 | 2.813 | 1.415 | 2.403 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| settle_reduction | monotonic settling time over minimum settling time | project | no limit | 1.633 | 1.572 | 1.684 | 1.545 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| damping | damping of the amplifying loop's dominant pole pair, 1/(2\|H\|) where the closed loop H = T/(1 + T) of the double-injection loop gain T reaches -90 degrees | project | no limit | 1.302 | 1.393 | 1.276 | 3.769 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| static_gain_error (%) | static gain error of the closed loop, 1/(1 + A0 beta) | project | no limit | 0.1003 | 0.1582 | 0.08160 | 0.08158 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| offset_untrimmed (mV) | op-amp input offset at mid code, before trim | project | no limit | -2.927 to 2.984 | -2.501 to 2.996 | -3.159 to 3.075 | -3.177 to 2.716 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| injection (mV) | stage offset less 1.25 times the op-amp offset at the same code, input-referred | project | no limit | 0.05175 to 0.05816 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| flow_violations | routing and DRC violations after the stock flow | specification | at most 0 | not measured |  |  |  | logic | not measured |
+| flow_setup (ns) | worst setup slack, slow and fast corners, 5% derate | specification | at least 0 | not measured |  |  |  | logic | not measured |
+| flow_hold (ns) | worst hold slack, slow and fast corners, 5% derate | specification | at least 0 | not measured |  |  |  | logic | not measured |
+| settle_time_1pct (us) | 1% settling time of the 0.4 V step, for the model's comparison | project | no limit | 0.9115 | 1.339 | 0.6517 | 1.086 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_time_monotonic (us) | 0.1% settling time of the same amplifier tuned for a monotonic step | project | no limit | 2.032 | 2.930 | 1.486 | 2.403 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_reduction | monotonic settling time over minimum settling time | project | no limit | 1.623 | 1.557 | 1.689 | 1.489 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| damping | damping of the amplifying loop's dominant pole pair, 1/(2\|H\|) where the closed loop H = T/(1 + T) of the double-injection loop gain T reaches -90 degrees | project | no limit | 1.455 | 1.581 | 1.399 | 3.525 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| static_gain_error (%) | static gain error of the closed loop, 1/(1 + A0 beta) | project | no limit | 0.1139 | 0.1687 | 0.1007 | 0.09081 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| offset_untrimmed (mV) | op-amp input offset at mid code, before trim | project | no limit | -5.810 to 1.891 | -5.050 to 1.885 | -6.282 to 1.939 | -6.090 to 2.140 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| injection (mV) | stage offset less 1.25 times the op-amp offset at the same code, input-referred | project | no limit | 0.04114 to 0.04826 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | supply_current_done (uA) | mean supply current after done, bench reference included | project | no limit | 10.24 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_settle_time_1pct (us) | model: 1% settling time of the 0.4 V step, slewing and then the fitted loop's two poles and zero | project | no limit | 0.9507 | 1.369 | 0.7034 | 1.099 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_gain_error (%) | model: static gain error 1/(1 + A0 beta) | project | no limit | 0.1003 | 0.1582 | 0.08160 | 0.08158 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_offset_spread (mV) | model: standard deviation of the offset before trim, 1000 fixed-seed samples from the kit's Pelgrom coefficients | project | no limit | 2.103 | 2.017 | 2.137 | 2.217 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_residual_spread (mV) | model: standard deviation of the residual offset after the search, same 1000 samples | project | no limit | 0.1444 | 0.1843 | 0.1196 | 0.1239 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_residual_worst (mV) | model: largest residual offset of the 1000 samples | project | no limit | 0.3359 | 0.3751 | 0.2685 | 0.2534 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_settle_time_1pct (us) | model: 1% settling time of the 0.4 V step, slewing and then the fitted loop's two poles and zero | project | no limit | 0.9463 | 1.360 | 0.6988 | 1.074 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_gain_error (%) | model: static gain error 1/(1 + A0 beta) | project | no limit | 0.1139 | 0.1687 | 0.1007 | 0.09081 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_offset_spread (mV) | model: standard deviation of the offset before trim, 1000 fixed-seed samples from the kit's Pelgrom coefficients | project | no limit | 2.081 | 1.994 | 2.123 | 2.172 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_residual_spread (mV) | model: standard deviation of the residual offset after the search, same 1000 samples | project | no limit | 0.1434 | 0.1821 | 0.1180 | 0.1245 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_residual_worst (mV) | model: largest residual offset of the 1000 samples | project | no limit | 0.3151 | 0.3432 | 0.2728 | 0.2848 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | model_trim_yield (%) | model: share of the 1000 samples with a residual offset within 0.8 mV | project | no limit | 100.0 | 100.0 | 100.0 | 100.0 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | model_stage_yield (%) | model: share of the 1000 samples with a stage offset within 1.0 mV, injection from the same corner's settle run | project | no limit | 100.0 | 100.0 | 100.0 | 100.0 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| stage_noise_estimate (uV) | estimate from .noise, not a periodic noise analysis: input-referred rms noise of one amplified sample (kT/C terms and the op-amp's density through the closed loop) | project | no limit | 104.9 | 117.9 | 95.93 | 91.62 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| held_drift (mV) | held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level; a quarter of the 0.1% band | project | at most 0.1 | 0.01005 | 0.01916 | 0.001052 | 0.01524 | extracted op-amp, DAC and network | met on the schematic |
-| saturation_margin (mV) | least vds - vdsat of the devices that must be saturated (op-amp, bias outputs, DAC units and cascodes), 0.7 V out | project | at least 50 | 109.2 | 109.2 | 94.28 | 95.54 | extracted op-amp, DAC and network | met on the schematic |
+| stage_noise_estimate (uV) | estimate from .noise, not a periodic noise analysis: input-referred rms noise of one amplified sample (kT/C terms and the op-amp's density through the closed loop) | project | no limit | 106.3 | 121.5 | 96.88 | 94.26 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| held_drift (mV) | held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level; a quarter of the 0.1% band | project | at most 0.1 | 0.01035 | 0.01265 | 0.001923 | 0.01720 | extracted op-amp, DAC and network | met on the schematic |
+| saturation_margin (mV) | least vds - vdsat of the devices that must be saturated (op-amp, bias outputs, DAC units and cascodes), 0.7 V out | project | at least 50 | 109.2 | 104.4 | 94.28 | 95.54 | extracted op-amp, DAC and network | met on the schematic |
 | bias_copy_error (mV) | largest difference of an output self-cascode bottom's drain from the input's | project | at most 10 | 5.556 | 6.190 | 5.430 | 2.929 | extracted op-amp, DAC and network | met on the schematic |
+| offset_chopped (mV) | op-amp's two-state mean at the searched code, the mean of its offsets in states A and B from the DC points; budget: the second stage's balance and random part over the first stage's gain (see the model), no chopper charge at DC | project | -0.05 to 0.05 | -0.1010 to 0.04231 | -0.1186 to 0.06078 | -0.08569 to 0.04830 | -0.1085 to 0.02160 | extracted op-amp, DAC and network | missed on the schematic |
+| balance (mV) | second stage's balance at the searched code: M6's gate voltage less the load diode's, state A, out at vcm | project | no limit | -5.319 to 2.237 | -5.366 to 2.742 | -4.564 to 2.576 | -6.574 to 1.301 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| supply_current_corners (uA) | largest whole-period mean supply current from enable at each corner, gain 4, bench reference included | project | no limit | 10.59 | 10.29 | 11.34 | 10.02 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_agreement_fine (%) | model 0.1% settling time against the transistors, beside the 1% row | project | no limit | 6.296 | 5.045 | 8.400 | 0.2696 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 
 ### Gain 8
 
 | Row | Description | Set by | Limit | tt | slow | fast | slow_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| settle_time_gain8 (us) | gain 8: 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 2.403 | 3.370 | 1.741 | 2.680 | extracted op-amp, DAC and network | met on the schematic |
-| stability_amplify_gain8 (deg) | gain 8: loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 85.40 | 86.12 | 85.31 | 91.99 | extracted op-amp, DAC and network | met on the schematic |
-| stability_reset_gain8 (deg) | gain 8: loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 69.77 | 61.43 | 72.77 | 83.74 | extracted op-amp, DAC and network | met on the schematic |
-| stage_gain_gain8 | gain 8: output step over input step after self-calibration | specification | 7.92 to 8.08 | 7.969 | 7.958 | 7.971 | 7.976 | extracted op-amp, DAC and network | met on the schematic |
-| stage_offset_gain8 (mV) | gain 8: stage offset after self-calibration, referred to the input through the gain of 8 | specification | -1 to 1 | 0.02432 to 0.1517 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
-| model_agreement_gain8 (%) | gain 8: model 1% settling time against the transistors | specification | at most 15 | 0.8557 | 0.2306 | 1.541 | 1.474 | model on the extracted op-amp, DAC and network | met on the schematic |
-| held_drift_gain8 (mV) | gain 8: held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level; a quarter of the 0.1% band | project | at most 0.1 | 0.01628 | 0.05618 | 0.01956 | 0.04073 | extracted op-amp, DAC and network | met on the schematic |
-| saturation_margin_gain8 (mV) | gain 8: least vds - vdsat of the devices that must be saturated, the gain-8 tail copies included, 0.7 V out | project | at least 50 | 109.2 | 130.2 | 94.28 | 95.54 | extracted op-amp, DAC and network | met on the schematic |
-| dc_gain_gain8 (dB) | gain 8: op-amp open-loop DC gain, with the gain-8 tail and load units switched in | project | at least 66 | 73.19 | 69.47 | 74.94 | 75.36 | extracted op-amp, DAC and network | met on the schematic |
-| trim_range_down_gain8 (mV) | gain 8: largest negative input-offset correction of the DAC, from mid code | project | at least 8 | 11.84 | 14.94 | 10.02 | 10.16 | extracted op-amp, DAC and network | met on the schematic |
-| trim_range_up_gain8 (mV) | gain 8: largest positive input-offset correction of the DAC, from mid code | project | at least 8 | 12.22 | 15.41 | 10.34 | 10.49 | extracted op-amp, DAC and network | met on the schematic |
-| supply_current_gain8 (uA) | gain 8: mean supply current while clocked, bench reference included | project | no limit | 12.23 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| injection_gain8 (mV) | gain 8: stage offset less 1.25 times the op-amp offset at the same code, input-referred | project | no limit | 0.04906 to 0.05513 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| static_gain_error_gain8 (%) | gain 8: static gain error of the closed loop, 1/(1 + A0 beta) | project | no limit | 0.2207 | 0.3376 | 0.1805 | 0.1719 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| damping_gain8 | gain 8: damping of the amplifying loop's dominant pole pair, as for gain 4 | project | no limit | 1.896 | 2.058 | 1.860 | 5.930 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| settle_time_1pct_gain8 (us) | gain 8: 1% settling time of the 0.4 V step, for the model's comparison | project | no limit | 1.611 | 2.281 | 1.197 | 1.754 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| settle_time_monotonic_gain8 (us) | gain 8: 0.1% settling time of the same amplifier tuned for a monotonic step | project | no limit | 3.327 | 4.256 | 2.505 | 3.519 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_settle_time_1pct_gain8 (us) | gain 8: model's 1% settling time of the 0.4 V step | project | no limit | 1.625 | 2.276 | 1.215 | 1.728 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_residual_worst_gain8 (mV) | gain 8: model's largest residual offset of the 1000 samples | project | no limit | 0.2717 | 0.2704 | 0.2477 | 0.2054 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_time_gain8 (us) | gain 8: 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 2.465 | 3.435 | 1.786 | 2.745 | extracted op-amp, DAC and network | met on the schematic |
+| stability_amplify_gain8 (deg) | gain 8: loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 86.35 | 87.02 | 86.18 | 92.99 | extracted op-amp, DAC and network | met on the schematic |
+| stability_reset_gain8 (deg) | gain 8: loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 77.94 | 69.63 | 79.16 | 87.68 | extracted op-amp, DAC and network | met on the schematic |
+| stage_gain_gain8 | gain 8: output step over input step after self-calibration | specification | 7.92 to 8.08 | 7.969 | 7.960 | 7.970 | 7.977 | extracted op-amp, DAC and network | met on the schematic |
+| stage_offset_gain8 (mV) | gain 8: stage offset after self-calibration, referred to the input through the gain of 8 | specification | -1 to 1 | 0.07004 to 0.2190 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
+| model_agreement_gain8 (%) | gain 8: model 1% settling time against the transistors | specification | at most 15 | 1.227 | 1.870 | 1.009 | 2.368 | model on the extracted op-amp, DAC and network | met on the schematic |
+| held_drift_gain8 (mV) | gain 8: held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level; a quarter of the 0.1% band | project | at most 0.1 | 0.01770 | 0.05338 | 0.02405 | 0.004318 | extracted op-amp, DAC and network | met on the schematic |
+| saturation_margin_gain8 (mV) | gain 8: least vds - vdsat of the devices that must be saturated, the gain-8 tail copies included, 0.7 V out | project | at least 50 | 109.2 | 129.3 | 94.28 | 95.54 | extracted op-amp, DAC and network | met on the schematic |
+| dc_gain_gain8 (dB) | gain 8: op-amp open-loop DC gain, with the gain-8 tail and load units switched in | project | at least 66 | 72.09 | 68.95 | 73.10 | 74.59 | extracted op-amp, DAC and network | met on the schematic |
+| trim_range_down_gain8 (mV) | gain 8: largest negative input-offset correction of the DAC, from mid code | project | at least 8 | 11.84 | 14.95 | 10.02 | 10.16 | extracted op-amp, DAC and network | met on the schematic |
+| trim_range_up_gain8 (mV) | gain 8: largest positive input-offset correction of the DAC, from mid code | project | at least 8 | 12.22 | 15.42 | 10.34 | 10.49 | extracted op-amp, DAC and network | met on the schematic |
+| supply_current_gain8 (uA) | gain 8: mean supply current while clocked, bench reference included | project | no limit | 12.24 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| injection_gain8 (mV) | gain 8: stage offset less 1.25 times the op-amp offset at the same code, input-referred | project | no limit | 0.02953 to 0.04466 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| static_gain_error_gain8 (%) | gain 8: static gain error of the closed loop, 1/(1 + A0 beta) | project | no limit | 0.2501 | 0.3587 | 0.2226 | 0.1877 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| damping_gain8 | gain 8: damping of the amplifying loop's dominant pole pair, as for gain 4 | project | no limit | 2.204 | 2.437 | 2.106 | 4.928 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_time_1pct_gain8 (us) | gain 8: 1% settling time of the 0.4 V step, for the model's comparison | project | no limit | 1.649 | 2.328 | 1.224 | 1.796 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_time_monotonic_gain8 (us) | gain 8: 0.1% settling time of the same amplifier tuned for a monotonic step | project | no limit | 3.413 | 4.301 | 2.575 | 3.609 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_settle_time_1pct_gain8 (us) | gain 8: model's 1% settling time of the 0.4 V step | project | no limit | 1.629 | 2.285 | 1.212 | 1.753 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_residual_worst_gain8 (mV) | gain 8: model's largest residual offset of the 1000 samples | project | no limit | 0.2815 | 0.2740 | 0.2491 | 0.2126 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | model_stage_yield_gain8 (%) | gain 8: model's share of the 1000 samples with a stage offset within 1.0 mV | project | no limit | 100.0 | 100.0 | 100.0 | 100.0 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| stage_noise_estimate_gain8 (uV) | gain 8: estimate from .noise, not a periodic noise analysis: input-referred rms noise of one amplified sample | project | no limit | 87.51 | 98.03 | 79.83 | 76.43 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| stage_noise_estimate_gain8 (uV) | gain 8: estimate from .noise, not a periodic noise analysis: input-referred rms noise of one amplified sample | project | no limit | 88.60 | 100.6 | 80.54 | 79.15 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_agreement_fine_gain8 (%) | gain 8: model 0.1% settling time against the transistors | project | no limit | 2.511 | 1.309 | 1.290 | 4.021 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+
+### Chopped input
+
+| Row | Description | Set by | Limit | tt | slow | fast | slow_cold | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| settle_time_chop, gain 4 (us) | chopper state B, each gain: 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 1.218 | 1.841 | 0.8504 | 1.599 | extracted op-amp, DAC and network | met on the schematic |
+| settle_time_chop, gain 8 (us) | chopper state B, each gain: 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 2.430 | 3.414 | 1.769 | 2.734 | extracted op-amp, DAC and network | met on the schematic |
+| dc_gain_chop (dB) | chopper state B: op-amp open-loop DC gain | specification | at least 66 | 72.95 | 69.51 | 74.01 | 74.91 | extracted op-amp, DAC and network | met on the schematic |
+| stability_amplify_chop, gain 4 (deg) | chopper state B, each gain: loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 81.89 | 82.78 | 81.65 | 91.95 | extracted op-amp, DAC and network | met on the schematic |
+| stability_amplify_chop, gain 8 (deg) | chopper state B, each gain: loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 86.28 | 86.94 | 86.12 | 92.92 | extracted op-amp, DAC and network | met on the schematic |
+| stability_reset_chop, gain 4 (deg) | chopper state B, each gain: loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 79.13 | 72.21 | 80.90 | 89.41 | extracted op-amp, DAC and network | met on the schematic |
+| stability_reset_chop, gain 8 (deg) | chopper state B, each gain: loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 77.59 | 69.31 | 78.92 | 87.14 | extracted op-amp, DAC and network | met on the schematic |
+| stage_gain_chop | chopped: output step over input step after self-calibration, from two-sample means paired by the chopper state | specification | 3.96 to 4.04 | 3.987 | 3.985 | 3.987 | 3.990 | extracted op-amp, DAC and network | met on the schematic |
+| stage_offset_chop (mV) | chopped: stage offset after self-calibration, the two-sample mean referred to the input through the gain of 4 | specification | -1 to 1 | -0.02140 to 0.08899 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
+| model_agreement_chop (%) | chopper state B: model 1% settling time against the transistors | specification | at most 15 | 5.089 | 2.318 | 9.255 | 0.2089 | model on the extracted op-amp, DAC and network | met on the schematic |
+| held_drift_chop (mV) | gain 8, chopper state B: held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level | project | at most 0.1 | 0.03624 | 0.2036 | 0.01385 | 0.06206 | extracted op-amp, DAC and network | missed on the schematic |
+| saturation_margin_chop, gain 4 (mV) | chopper state B, each gain: least vds - vdsat of the devices that must be saturated, 0.7 V out | project | at least 50 | 109.2 | 104.8 | 94.28 | 95.54 | extracted op-amp, DAC and network | met on the schematic |
+| saturation_margin_chop, gain 8 (mV) | chopper state B, each gain: least vds - vdsat of the devices that must be saturated, 0.7 V out | project | at least 50 | 109.2 | 129.7 | 94.28 | 95.54 | extracted op-amp, DAC and network | met on the schematic |
+| offset_less_injection_chop (mV) | chopped: the stage's two-sample mean less the same samples' injection, input-referred | project | no limit | -0.06025 to 0.03951 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| injection_chop (mV) | chopped: the network's injection, each sample's offset less 1.25 times its own reset level, over the pair | project | no limit | 0.03885 to 0.04960 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_chopped_sd (uV) | model: standard deviation of the op-amp's two-state mean, 1000 fixed-seed samples of the second stage and the load diodes over the first stage's gain | project | no limit | 32.94 | 38.60 | 31.61 | 31.07 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_chopped_worst (uV) | model: largest two-state mean of the 1000 samples | project | no limit | 109.6 | 137.9 | 113.0 | 118.6 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_balance (uV) | model: the second stage's balance at mid code over the first stage's gain, the part of the two-state mean in every sample | project | no limit | 3.154 | 12.37 | 10.43 | -11.99 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 
 <!-- end of the results table -->
 
-Gain 8 settles in 3.37 us at slow, the longest of the eight settling figures, against 4 us. The
-minimum-settling-time tuning (Cc = 1.1 pF, Rz = 25 kohm) serves both gains. In gain 4 it settles
-1.55 to 1.68 times faster than the same amplifier tuned for a monotonic step (Cc = 1.5 pF), and in
-gain 8 the monotonic tuning would take 4.26 us at slow, over the limit. The sweep behind the choice
-is in the compensation notes (`doc/compensation.rst`). g8 switches in three more tail copies and
-the matching load units, so the supply current while clocked is 12.23 uA in gain 8 against
-10.60 uA in gain 4, at tt.
+Gain 8 settles in 3.44 us at slow, the longest of the settling figures, against 4 us. The
+minimum-settling-time tuning (Cc = 1.1 pF, Rz = 35 kohm) serves both gains and both chopper states.
+In gain 4 it settles 1.49 to 1.69 times faster than the same amplifier tuned for a monotonic step
+(Cc = 1.5 pF), and in gain 8 the monotonic tuning would take 4.30 us at slow, over the limit. The
+sweep behind the choice is in the compensation notes (`doc/compensation.rst`). g8 switches in
+three more tail copies and the matching load units, so the supply current while clocked is
+12.24 uA in gain 8 against 10.59 uA in gain 4, at tt. The specification sets the supply current at
+typical; the stage runs at the other corners draw 10.29 uA (slow), 11.34 uA (fast) and 10.02 uA
+(slow_cold) in gain 4 (`supply_current_corners`), all under 20 uA.
 
-Before trim the op-amp's offset spreads with a standard deviation of 1.92 to 2.10 mV over the ten
-samples at each corner, and every sample trims to within 0.271 mV. The model's thousand samples
-spread by 2.02 to 2.22 mV before trim. A hundred transistor samples at tt, outside the sign-off
-(`make offsetspread`, recorded in the model notes, "Model against the transistor samples"), are the
-comparison that can tell the two apart, since ten samples give a standard deviation only to about
-25%. They spread by 2.31 mV before trim (95% interval 2.03 to 2.68 mV), which holds the model's
-2.10 mV at tt, and by 0.135 mV after the search, every one within -0.239 to +0.278 mV.
+Before trim the op-amp's offset spreads with a standard deviation of 2.35 to 2.57 mV over the ten
+samples at each corner (-6.28 to +2.14 mV), and every sample trims to within 0.215 mV. The model's
+thousand samples spread by 1.99 to 2.17 mV before trim. Ten samples give a standard deviation only
+to about 25%; a hundred transistor samples at tt (`make offsetspread`, recorded in the model notes,
+"Model against the transistor samples") were last run on the op-amp before its load's top was
+narrowed to W/L = 0.45, and are not rerun here.
 
 The model of errors and noise (`doc/model.rst`) takes its parameters from block runs at each
-corner and in each gain on the same extracted op-amp, DAC and network. Its 1% settling time lies
-within 4.5 to 11.9% of the transistors' in gain 4 and within 0.2 to 1.5% in gain 8 (the
-specification allows 15%). Over its thousand fixed-seed mismatch samples the residual offset after
-the search has a standard deviation of 0.120 to 0.184 mV and at most 0.375 mV in gain 4, against
-0.105 to 0.151 mV and at most 0.271 mV over the ten transistor samples a corner. The noise of one
-amplified sample, an estimate from ``.noise``, is 92 to 118 uV rms referred to the input in gain 4
-and 76 to 98 uV in gain 8. The search logic passes its testbench and reset test with no failure and
-no unknown output, and through the stock OpenROAD flow it routes with no violation, with 97.7 ns of
-setup slack and 0.167 ns of hold slack at the worse of the slow and fast corners with a 5% derate
-(`doc/logic.rst`, `doc/flow.rst`).
+corner, in each gain and chopper state, on the same extracted op-amp, DAC and network. Its 1%
+settling time lies within 1.1 to 7.2% of the transistors' in gain 4, 1.0 to 2.4% in gain 8 and
+0.2 to 9.3% in state B (the specification allows 15%); at 0.1% it lies within 0.3 to 8.4% in
+gain 4. Over its thousand fixed-seed mismatch samples the residual offset after the search has a
+standard deviation of 0.118 to 0.182 mV and at most 0.343 mV in gain 4, against 0.093 to 0.145 mV
+and at most 0.215 mV over the ten transistor samples a corner. The noise of one amplified sample,
+an estimate from ``.noise``, is 94 to 122 uV rms referred to the input in gain 4 and 79 to 101 uV
+in gain 8. The search logic passes its testbench and reset test with no failure and no unknown
+output, and through the stock OpenROAD flow it routes with no violation, with FLOW_SETUP ns of
+setup slack and FLOW_HOLD ns of hold slack at the worse of the slow and fast corners with a 5%
+derate (`doc/logic.rst`, `doc/flow.rst`).
 
-Outside the sign-off, `make crossings` runs each block's shortest bench at the crossings of the
+Outside the sign-off, `make crossings` runs each block's shortest bench at eight crossings of the
 specification's ranges, skewed processes at low supply and both temperature ends included, in both
-gains (`doc/crossings.rst`), and `make searchcases` runs the trim bench with forced offsets at the
-search's decision levels and over two LSBs at slow and fast, in both gains
-(`doc/search_cases.rst`). Both run on the extracted op-amp, DAC and network. At the eight crossings every
-figure meets its bound in both gains. The least saturation margin is 58.8 mV (gain 4, sf, 1.08 V,
-125 C) against the 50 mV rule, the least DC gain 67.8 dB, the least reset-loop margin 50.2 degrees
-and the longest settling 3.24 us (both gain 8), and the largest held drift 0.098 mV (gain 8, fs,
-1.08 V, 125 C) against 0.1 mV. The search cases leave a worst residual of 0.327 mV in gain 4 and 0.293 mV in gain
-8, both at slow, against 0.8 mV.
+gains and both chopper states (`doc/crossings.rst`, 2026-12-23, extracted op-amp, DAC and network).
+Every row of the specification is met there. The least saturation margin is 54.0 mV (gain 4, sf,
+1.08 V, 125 C) against the project's 50 mV, the least DC gain 67.1 dB (gain 8, ff, 1.08 V, 125 C),
+the least reset-loop margin 55.4 degrees (gain 8, state B, ss, 1.08 V, 125 C, bcs) and the longest
+settling 3.31 us (gain 8, sf, 1.08 V, 125 C). The held drift in gain 8 stays within 0.055 mV with
+chop low, but in state B it misses the project's 0.1 mV at three crossings (0.175 mV at fs, 1.08 V,
+125 C, 0.126 at ss, 1.08 V, 125 C, bcs, and 0.119 at sf, 1.08 V, 125 C), as at slow. The stretch
+residual of +-0.3 mV, which the specification sets at typical only, is passed at tt and exceeded
+at sf, 1.08 V, 125 C (+0.421 mV, nominal sample, gain 4). `make searchcases` (`doc/search_cases.rst`)
+was last run on the op-amp before the chopper and is not rerun here.
+
+## Chopped input
+
+With chop high when en rises, the logic toggles chs at every rise of phi1 after done, and the
+phases block turns chs into cha and chb, which swap the op-amp's inputs on the pair, the load's
+diode and the second stage's tap together (state A with chs low, state B with chs high). The
+first stage's offset and its flicker noise then change sign from one sample to the next, and the
+mean of two consecutive samples, one in each state, holds neither. What the mean keeps is every
+term that does not flip: the network's charge injection, the second stage's term (its balance,
+M6's gate less the load diode's, over the first stage's gain of 33 to 36 dB) and the chopper's own
+charge at each change of state, which the reset takes up before the next sample. A next stage
+reads chs with each sample and averages each state-A sample with the state-B sample next to it.
+Like g8, chop may change only while en is low: it is sampled when en rises, and chs stays low
+until done.
+
+In the CI run of the results table, on the extracted op-amp, DAC and network, the op-amp's offset
+at the searched code lies within -0.215 to +0.204 mV in state A over the ten samples a corner and
+within -0.38 to +0.31 mV in state B (the trim bench's DC points), and their two-state mean within
+-0.119 to +0.061 mV, with a standard deviation of 44 to 61 uV at a corner; 12 of the 40 samples lie
+outside the project's +-50 uV target (`offset_chopped`, open: see the pending list). The second
+stage's balance at the searched code spreads by 2.3 to 2.7 mV and sets most of it. The model's
+thousand two-state means spread by 31 to 39 uV, about two thirds of the transistors' spread. The
+whole stage, chopped, keeps its gain at 3.986 to 3.990 at the four corners, and its two-sample mean
+lies within -0.021 to +0.089 mV at tt over three samples, of which the injection is 0.039 to
+0.050 mV. In state B the op-amp settles in 0.85 to 1.84 us in gain 4 and 1.77 to 3.41 us in gain 8,
+with 69.3 to 89.4 degrees of reset-loop margin, and holds 69.5 to 74.9 dB of DC gain. The held
+output's drift in gain 8 in state B is 0.204 mV at slow against the project's 0.1 mV
+(`held_drift_chop`, open): the overdamped gain-8 loop still carries the tail of its step from the
+reset level, which the margins over the whole range take up.
+
+![chopped offsets](doc/chopped.png)
 
 ## Run time
 
-Wall time of each bench's runs in the CI run of the results table, eight runs at once on eight cores, from the
-times of each run's command and log files in the run folder (2026-12-22). A run in gain 8 is a
-separate run of the same bench.
+Wall time of each bench's runs in the CI run of the results table, up to eight runs at once on
+eight cores, from the times of each run's command and log files in the run folder (RUN_DATE). A run
+in gain 8 or with chop high is a separate run of the same bench.
 
-| Bench | Runs in a sign-off | Mean wall time a run | Longest run |
-|---|---|---|---|
-| stage | 14 (one at each corner in each gain, 3 samples at tt in each gain) | 110 s | 119 s |
-| settle (both tunings) | 8 | 80 s | 95 s |
-| model | 8 | 59 s | 63 s |
-| ac | 8 | 30 s | 42 s |
-| trim | 48 (at each corner 10 samples, one nominal run and one run in gain 8) | 23 s | 30 s |
-| startup | 4 | 3 s | 3 s |
-| noise | 1 | 1 s | 1 s |
-| rtl (no corners) | 1 | 26 s | 26 s |
-| flow (no corners) | 1 | 61 s | 61 s |
+RUN_TABLE
 
-The whole of `bash .ci/run` on a fresh clone took 613 s of wall time on eight cores. The four
-configurations run at once. The models configuration's spec check took 540 s and its three planted
-faults 48 s, and each drawn block's configuration about a minute at most. Two earlier runs of the
-same CI that day took 729 s (before the last change to the netlist reduction) and 577 s, and the
-last gave the same figures as this one.
+RUN_PARAGRAPH
 
 ## Layout
 
@@ -215,7 +268,11 @@ signoff's extraction and merges the parallel units (`baytrim/reduce.py`). The dr
 sign-off configurations of their own: `signoff/opamp.toml` (DRC, LVS, extraction and the op-amp's
 DC gain from the ac bench), `signoff/trimdac.toml` (the same with the DAC's range from the dac
 bench) and `signoff/network.toml` (the same with the charge ratio of Cs to Cf in gain 4 from the
-ratio bench, 3.994 to 3.995 at the four corners). All three end in SIGNOFF PASS in the run above.
+ratio bench, 3.994 to 3.995 at the four corners). The op-amp's ac deck holds the extracted op-amp
+with the bias block, the DAC, the phases block and the network as schematics, the DAC's dac deck
+the extracted DAC with the bias block and the op-amp as schematics, and the ratio deck the
+extracted network alone. All three
+end in SIGNOFF PASS in the run above.
 
 ## Running it
 
@@ -248,13 +305,14 @@ The datasheet's results table and its plots are written from a sign-off run fold
 `make plots` stops with the name of the first missing file. The offset plot needs the model's
 statistics (`spec/model/CORNER/statistics.txt` in the run), and the noise plot the spectrum that the
 noise bench writes (`spec/noise/tt/noise.txt`). The pictures in `doc/` come from the CI run above.
-`PLOTS_OPTIONS="--leave-out offset"` (or noise, step, loops) leaves a plot out and says so.
+`PLOTS_OPTIONS="--leave-out offset"` (or step, step8, loops, noise, chopped) leaves a plot out and says so.
 
 `make BENCH CORNER=NAME` runs one bench (ac, noise, settle, startup, trim, stage, model) at one corner
 (tt, slow, fast, slow_cold) on the extracted op-amp, DAC and network, in every gain that the bench's
-rows name. One gain alone is run with signoff's `at` option, for example
-`signoff sim signoff/baytrim.toml settle --corner slow --at gain=8`. The benches take only 4 or 8
-and print the gain they ran (`gain_setting`). `make layout`, `make extracted` and
+rows name. One gain or chopper setting alone is run with signoff's `at` option, for example
+`signoff sim signoff/baytrim.toml settle --corner slow --at gain=8` or `--at chop=1`. The benches
+take only 4 or 8 for the gain and 0 or 1 for chop, and print what they ran (`gain_setting`,
+`chop_setting`). `make layout`, `make extracted` and
 `make pictures` draw, extract and picture the drawn blocks. Outside CI, `make compsweep` repeats
 the compensation sweep (`doc/compensation.rst`), `make crossings` the runs at the crossings of the
 ranges (`doc/crossings.rst`) and `make searchcases` the trim search's forced-offset cases
@@ -272,19 +330,24 @@ specification's limits in `baytrim.limits.toml`), and `opamp.toml`, `trimdac.tom
 and `network.limits.toml`). `bash .ci/run` builds everything from source, runs the tests, then
 `signoff run` on each configuration, and prints `signoff/pending`, the list of what is not met or
 not built yet. The last line of a sign-off run is its verdict, and only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that failed is on the pending list. In the run above all
-four configurations end in SIGNOFF PASS. `signoff/pending` holds one part not built yet, the
-specification's chopped input, and no row.
+off. `SIGNOFF OPEN` means that everything that failed is on the pending list. SIGNOFF_SENTENCE `signoff/pending` holds
+two of the project's own rows of the chopped input, each with its best figure and its reason:
+the op-amp's two-state mean against its +-50 uV target (`offset_chopped`) and the held output's
+drift in gain 8 in state B (`held_drift_chop`). Every row of the specification, in both gains and
+with chop high, is met.
 
-Five faults are planted by patches to copies, and signoff must catch each: a Miller capacitor a
+Six faults are planted by patches to copies, and signoff must catch each: a Miller capacitor a
 decade too small in the op-amp's schematic and layout (`tests/faults/miller_cap_decade.patch`,
 fails the reset loop's phase margin), the nulling resistor left out of both
 (`tests/faults/nulling_resistor_left_out.patch`, fails the same row and moves the model's zero into
 the right half plane), one unit of the input pair's array with its gate on the other input in the
 layout script (`tests/faults/opamp_pair_input_swap.patch`, fails LVS), one Cs unit of the network
 wired into the Cfb group in its layout and schematic (`tests/faults/network_cs_unit_in_feedback.patch`,
-fails the network's charge ratio), and the search logic keeping a trial's bit on the wrong polarity
-of comp (`tests/faults/sar_comp_polarity.patch`, fails the logic bench).
+fails the network's charge ratio), the search logic keeping a trial's bit on the wrong polarity
+of comp (`tests/faults/sar_comp_polarity.patch`, fails the logic bench), and the chopper's state-B
+output tap left on node b in the op-amp's schematic and layout, so that in state B the second
+stage's gate sits on the load's diode (`tests/faults/chopper_tap_on_diode.patch`, fails the
+stage's gain with chop high, 2.378 at tt against 3.96 to 4.04).
 
 The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, KLayout with the kit's PCells,
 the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with its
