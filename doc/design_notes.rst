@@ -553,3 +553,18 @@ balance spreads by 2.3 to 2.7 mV over a first-stage gain of 33 to 36 dB. Holding
 nine times the gate area of the second stage and the diodes; attempt 3, at four times the load's
 area, already broke the reset loop and the headroom. The row stays in
 the pending list with its best figure.
+
+The flow's synthesis hung in two CI runs
+----------------------------------------
+
+In both CI runs of 2026-12-23 on a fresh clone the stock flow's Yosys stopped in the ABC pass of
+its generic synthesis (step 4.6 of the synthesis log): ABC had written its output netlist and sat
+waiting on its input, and Yosys sat waiting on ABC's output, both at no CPU, for 18 and 23 minutes
+until the process was ended by hand, so the flow's three rows gave no value and the sign-off failed.
+Both times all eight cores were busy with the stage runs. Run alone, the same synthesis of the
+logic finishes in 4 to 5 s, with an empty environment, with TMPDIR on a folder as deep as the run
+folder's and with the flow's own settings (``make -f $FLOW_HOME/Makefile ... synth``, five runs).
+The earlier CI run of the day, and every earlier one, routed the logic. The public record of the
+tools describes the same hang between Yosys and its ABC process when ABC's output is not flushed
+through its prompt. The project does not change the installed tools, and a watchdog in seconds is
+not used. Open: the flow's rows pass only when the synthesis does not hang.
