@@ -560,7 +560,7 @@ The flow's synthesis hung in two CI runs
 In both CI runs of 2026-12-23 on a fresh clone the stock flow's Yosys stopped in the ABC pass of
 its generic synthesis (step 4.6 of the synthesis log): ABC had written its output netlist and sat
 waiting on its input, and Yosys sat waiting on ABC's output, both at no CPU, for 18 and 23 minutes
-until the process was ended by hand, so the flow's three rows gave no value and the sign-off failed.
+until the ABC process was ended with kill, so the flow's three rows gave no value and the sign-off failed.
 Both times all eight cores were busy with the stage runs. Run alone, the same synthesis of the
 logic finishes in 4 to 5 s, with an empty environment, with TMPDIR on a folder as deep as the run
 folder's and with the flow's own settings (``make -f $FLOW_HOME/Makefile ... synth``, five runs).
