@@ -319,6 +319,7 @@ trim range and either side of every code boundary, en falling mid-search, comp a
 across its threshold at a decision edge, and chop high and low, with chs checked to stay still
 while cal is high or the sampled chop is low and to toggle every period after done with chop
 high. Its reset test in Icarus finds no unknown output. Through the kit's stock OpenROAD flow
-(flow notes) the logic is FLOW_CELLS cells on a 140 um square die, routed with no violation, with
-FLOW_SETUP ns of setup slack and FLOW_HOLD ns of hold slack at the worse of the slow and fast
-corners with a 5% derate, against the 10 us clock of phi1 (CI run of RUN_DATE).
+(flow notes) the logic with chs is 144 cells on a 140 um square die, routed with no violation, with
+97.19 ns of setup slack and 0.150 ns of hold slack at the worse of the slow and fast corners with a
+5% derate, against the 10 us clock of phi1, in the flow's own run; in the CI run of 2026-12-23 the
+flow's synthesis hung and gave no figure (design notes).

@@ -38,7 +38,7 @@ gain until the next enable.
 ## Results
 
 Every figure below comes from the last sign-off run, `signoff run signoff/baytrim.toml` inside
-`bash .ci/run` on a fresh clone (VERDICT_SENTENCE). In that run the op-amp, the trim DAC and the
+`bash .ci/run` on a fresh clone (2026-12-23, verdict SIGNOFF FAIL: every row of the specification met in both gains and with chop high, every planted fault caught, the two open project rows of the pending list missed, and the logic flow's three rows without a value, because the flow's synthesis hung (design notes, "The flow's synthesis hung in two CI runs")). In that run the op-amp, the trim DAC and the
 gain network are their extracted layouts (capacitance only, parallel units merged and dummies
 dropped, `make extracted`), and the bias block, the phases block and the read gate are schematics,
 as they are not drawn, as are the kit's standard cells (sg13g2_inv_1, sg13g2_buf_1 and the others
@@ -188,9 +188,10 @@ standard deviation of 0.118 to 0.182 mV and at most 0.343 mV in gain 4, against 
 and at most 0.215 mV over the ten transistor samples a corner. The noise of one amplified sample,
 an estimate from ``.noise``, is 94 to 122 uV rms referred to the input in gain 4 and 79 to 101 uV
 in gain 8. The search logic passes its testbench and reset test with no failure and no unknown
-output, and through the stock OpenROAD flow it routes with no violation, with FLOW_SETUP ns of
-setup slack and FLOW_HOLD ns of hold slack at the worse of the slow and fast corners with a 5%
-derate (`doc/logic.rst`, `doc/flow.rst`).
+output. In the CI run of the table the stock OpenROAD flow gave no figure, since its synthesis
+hung; the flow's last figures (`doc/flow.rst`: no violation, 97.19 ns of setup slack and 0.150 ns
+of hold slack at the worse of the slow and fast corners with a 5% derate) come from its own run on
+the logic with chs, outside this CI run (`doc/logic.rst`, `doc/flow.rst`).
 
 Outside the sign-off, `make crossings` runs each block's shortest bench at eight crossings of the
 specification's ranges, skewed processes at low supply and both temperature ends included, in both
@@ -239,12 +240,29 @@ reset level, which the margins over the whole range take up.
 ## Run time
 
 Wall time of each bench's runs in the CI run of the results table, up to eight runs at once on
-eight cores, from the times of each run's command and log files in the run folder (RUN_DATE). A run
+eight cores, from the times of each run's command and log files in the run folder (2026-12-23). A run
 in gain 8 or with chop high is a separate run of the same bench.
 
-RUN_TABLE
+| Bench | Runs in a sign-off | Mean wall time a run | Longest run |
+|---|---|---|---|
+| stage | 21 (one at each corner in each gain and with chop high, 3 samples at tt in each) | 162 s | 175 s |
+| settle (both tunings with chop low, the tuned one with chop high) | 16 | 99 s | 166 s |
+| model | 12 | 103 s | 107 s |
+| ac | 20 | 43 s | 76 s |
+| trim | 48 (at each corner 10 samples, one nominal run and one run in gain 8) | 38 s | 46 s |
+| startup | 4 | 5 s | 5 s |
+| noise | 1 | 2 s | 2 s |
+| rtl (no corners) | 1 | 50 s | 50 s |
+| flow (no corners) | 1 | hung in synthesis, ended after 1109 s | |
 
-RUN_PARAGRAPH
+The whole of `bash .ci/run` on a fresh clone took 2032 s of wall time on eight cores, against the
+900 s that the project aims for, which it misses. The models configuration's spec check took 1606 s and
+its four planted faults 396 s; the drawn blocks' configurations take about a minute each beside
+it. The simulations alone add up to about 9 thousand CPU seconds (stage 3400, trim 1800, settle
+1600, model 1240, ac 860), so eight cores can't finish them in under about 1100 s; the chopper
+doubled the stage, settle, ac and model runs that the locked rows ask for. The stage and trim
+search decks run their logic at trtol 3 (design notes, "CI run time and trtol of the logic"). The
+CI run before this one took 2332 s, of which the flow's hang was 23 minutes.
 
 ## Layout
 
@@ -330,7 +348,7 @@ specification's limits in `baytrim.limits.toml`), and `opamp.toml`, `trimdac.tom
 and `network.limits.toml`). `bash .ci/run` builds everything from source, runs the tests, then
 `signoff run` on each configuration, and prints `signoff/pending`, the list of what is not met or
 not built yet. The last line of a sign-off run is its verdict, and only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that failed is on the pending list. SIGNOFF_SENTENCE `signoff/pending` holds
+off. `SIGNOFF OPEN` means that everything that failed is on the pending list. In the run above opamp, trimdac and network end in SIGNOFF PASS, and baytrim in SIGNOFF FAIL only for the flow's three rows, which gave no value, and the two pending rows. `signoff/pending` holds
 two of the project's own rows of the chopped input, each with its best figure and its reason:
 the op-amp's two-state mean against its +-50 uV target (`offset_chopped`) and the held output's
 drift in gain 8 in state B (`held_drift_chop`). Every row of the specification, in both gains and
