@@ -63,6 +63,15 @@ cal falls and done rises, and the code is held until en falls. The stage must th
 from enable on, and out follows vin only once done is high. With en low the bias is off and the
 stage draws leakage only.
 
+The held code cancels the offset at the temperature of the search. The DAC's correction scales
+with absolute temperature, while the threshold mismatch that it cancels does not, so the residual
+offset grows as the temperature moves away from that of the search. To keep the offset within the
+specification's +-0.8 mV, the stage must be enabled again after its temperature has moved.
+
+en must be low while vdd comes up. The search logic is reset only while en is low, so a stage that
+powers up with en already high (en tied to vdd, for example) fails: done may never rise, or may
+rise at once with an untrimmed code.
+
 The search trims the op-amp as g8 sets it, because the gain-8 tail and load units change its
 offset. g8 must therefore change only while en is low. A change while en is high takes effect at
 once, the sample of that period is wrong, and the offset stays trimmed for the other gain until the
@@ -98,7 +107,7 @@ Pin     Direction  Function
 vdd     supply     1.08 to 1.32 V
 vss     ground
 iref    input      1 uA reference current, flowing into the pin
-en      input      enable, whose rising edge starts a calibration (low turns the bias off)
+en      input      enable, whose rising edge starts a calibration (low turns the bias off), low while vdd comes up
 g8      input      gain select, low for a gain of 4 and high for 8, changed only with en low
 chop    input      chopped input, high to chop the op-amp's first stage after done, changed only with en low
 vin     input      signal, sampled on phi1

@@ -8,6 +8,11 @@ static pin chop chops the op-amp's first stage. It runs on
 sg13_lv devices of IHP SG13G2 from one supply of 1.08 to 1.32 V at -40 to 125 °C, and draws at most
 20 µA with its 1 µA reference.
 
+Each rising edge of en starts a calibration, and done rises when the code is found. en must be low
+while vdd comes up. The search logic is reset only while en is low, so a stage that powers up
+with en already high (en tied to vdd, for example) fails: done may never rise, or may rise at once
+with an untrimmed code.
+
 ```
             iref ──► bias ──vbp, vbpc, vbpd─┬─────────────────────┬──────────────┐
                                             ▼                     ▼              │
@@ -173,7 +178,11 @@ typical; the stage runs at the other corners draw 10.29 uA (slow), 11.34 uA (fas
 (slow_cold) in gain 4 (`supply_current_corners`), all under 20 uA.
 
 Before trim the op-amp's offset spreads with a standard deviation of 2.35 to 2.57 mV over the ten
-samples at each corner (-6.28 to +2.14 mV), and every sample trims to within 0.215 mV. The model's
+samples at each corner (-6.28 to +2.14 mV), and every sample trims to within 0.215 mV. The held
+code cancels the offset at the temperature of the search. The DAC's correction scales with
+absolute temperature while the mismatch that it cancels does not, so the residual offset grows as
+the temperature moves away from that of the search. To keep the offset within the specification's
++-0.8 mV, the stage must be enabled again after its temperature has moved. The model's
 thousand samples spread by 1.99 to 2.17 mV before trim. Ten samples give a standard deviation only
 to about 25%; a hundred transistor samples at tt (`make offsetspread`, recorded in the model notes,
 "Model against the transistor samples") were last run on the op-amp before its load's top was
