@@ -39,9 +39,15 @@ SATURATED_GAIN8 = [
 ]
 
 
+# the copy held at 0.3 V out, where the second stage's top device has the least drain voltage
+LOW = "_0v3"
+LOW_COPY = {"xamp1": "xamp5", "xbias1": "xbias5", "xdac1": "xdac5"}
+
+
 def saturated(setting):
-    """The devices that must be saturated in a gain setting."""
-    return SATURATED + (SATURATED_GAIN8 if setting == 8 else [])
+    """The devices that must be saturated in a gain setting, at 0.7 V out and again at 0.3 V out."""
+    devices = SATURATED + (SATURATED_GAIN8 if setting == 8 else [])
+    return devices + [(label + LOW, LOW_COPY[instance], *nets) for label, instance, *nets in devices]
 
 # quantities of the open-loop op-amp, summed over the units of a device
 SUMS = [("gm1_us", "m2", "gm", 1e6), ("opamp_ua", "m5", "ids", 1e6), ("opamp_ua", "m7", "ids", 1e6)]
@@ -77,13 +83,17 @@ def deck(header, netlist, devices=SATURATED, setting=4, chopper=0):
 
 
 def margins(values, counts):
-    """Least saturation margin in mV of each label, and of all of them."""
+    """Least saturation margin in mV of each label, and of all of them at 0.7 V out and at 0.3 V out."""
     wanted = [f"vsat_{label}_{index}" for label, count in counts.items() for index in range(count)]
     if broken := [name for name in wanted if not math.isfinite(values[name])]:
         raise SimulationError(f"{', '.join(broken)} is no finite number")
     figures = {f"margin_{label}_mv": 1e3 * min(values[f"vsat_{label}_{index}"] for index in range(count))
                for label, count in counts.items()}
-    figures["margin_min_mv"] = min(figures.values())
+    high = [figures[f"margin_{label}_mv"] for label in counts if not label.endswith(LOW)]
+    low = [figures[f"margin_{label}_mv"] for label in counts if label.endswith(LOW)]
+    figures["margin_min_mv"] = min(high)
+    if low:
+        figures["margin_0v3_min_mv"] = min(low)
     return figures
 
 
@@ -96,17 +106,21 @@ def sums(values, counts):
     return figures
 
 
+DECK_FIGURES = ("dc_gain_db", "dc_gain_0v3_db", "dc_gain_0v5_db", "dc_gain_0v7_db", "copy_error_mv",
+                "out_dc_v", "out_dc_0v5_v", "out_dc_0v3_v")
+
+
 def deck_figures_of(log):
     """The ac deck's own printed figures, each a finite number."""
     figures = {}
-    for name, value in re.findall(r"(?m)^(dc_gain_db|copy_\w+|out_dc_v)\s*=\s*(\S*)\s*$", log):
+    for name, value in re.findall(r"(?m)^(dc_gain_\w*db|copy_\w+|out_dc_\w*v)\s*=\s*(\S*)\s*$", log):
         try:
             figures[name] = float(value)
         except ValueError:
             raise SimulationError(f"ngspice printed {name} = {value!r}, which is no number") from None
         if not math.isfinite(figures[name]):
             raise SimulationError(f"ngspice printed {name} = {value}, which is no finite number")
-    for name in ("dc_gain_db", "copy_error_mv", "out_dc_v"):
+    for name in DECK_FIGURES:
         if name not in figures:
             raise SimulationError(f"ngspice printed no {name}")
     return figures
@@ -126,8 +140,11 @@ def run_deck(folder, header, netlist, devices=SATURATED, setting=4, chopper=0):
 
 def simulate(folder, header, netlist, setting, chopper=0):
     deck_figures, values, counts = run_deck(folder, header, netlist, saturated(setting), setting, chopper)
+
+    # the gain error takes the least open-loop gain over the output range as A0
+    open_loop = 10 ** (deck_figures["dc_gain_db"] / 20)
     return ({"gain_setting": setting, "chop_setting": chopper} | deck_figures | margins(values, counts)
-            | sums(values, counts) | read_loops(Path(folder) / "loops.txt"))
+            | sums(values, counts) | read_loops(Path(folder) / "loops.txt", open_loop))
 
 
 def main(argv=None):

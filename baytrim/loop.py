@@ -77,13 +77,14 @@ def damping(frequency, loop):
     return 1 / (2 * magnitude)
 
 
-def loop_figures(frequency, amplify, reset, gain):
+def loop_figures(frequency, amplify, reset, gain, open_loop=None):
+    """Loop figures; the gain error takes open_loop as A0 where it is given, else the gain's lowest-frequency value."""
     cross_amplify, margin_amplify = phase_margin(frequency, amplify)
     cross_reset, margin_reset = phase_margin(frequency, reset)
 
     # static gain error of the closed loop, 1/(1 + A0 beta)
     beta = abs(value_at(frequency, amplify, BETA_FREQUENCY)) / abs(value_at(frequency, gain, BETA_FREQUENCY))
-    open_loop = abs(gain[0])
+    open_loop = abs(gain[0]) if open_loop is None else open_loop
     return {
         "cross_amplify_mhz": cross_amplify / 1e6,
         "pm_amplify_deg": margin_amplify,
@@ -102,9 +103,9 @@ def read_loop_gains(path):
     return frequency, middlebrook(tv_amplify, ti_amplify), middlebrook(tv_reset, ti_reset), gain
 
 
-def read_loops(path):
+def read_loops(path, open_loop=None):
     """Loop figures of both phases from the ac bench's loops.txt."""
-    return loop_figures(*read_loop_gains(path))
+    return loop_figures(*read_loop_gains(path), open_loop)
 
 
 def main(argv=None):

@@ -214,6 +214,24 @@ def test_margins_pick_the_least_unit_in_either_order(order):
     assert figures["margin_min_mv"] == pytest.approx(61.0)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_margins_keep_the_low_output_copy_apart(order):
+    # the 0.3 V copy's own least margin, never mixed into the 0.7 V figure
+    low, high = [0.03, 0.09][::order]
+    values = {"vsat_m1_0": 0.12, "vsat_m1_1": 0.2, "vsat_m6_0": high, "vsat_m6_0v3_0": low}
+    figures = ac.margins(values, COUNTS | {"m6_0v3": 1})
+    assert figures["margin_min_mv"] == pytest.approx(min(1e3 * high, 120.0))
+    assert figures["margin_0v3_min_mv"] == pytest.approx(1e3 * low)
+
+
+def test_saturated_repeats_every_device_on_the_low_output_copy():
+    devices = ac.saturated(8)
+    low = [device for device in devices if device[0].endswith("_0v3")]
+    assert len(low) == len(devices) // 2
+    assert {device[1] for device in low} == {"xamp5", "xbias5", "xdac5"}
+    assert ("m6_0v3", "xamp5", "opamp", "out", "g6", "m6") in low
+
+
 @pytest.mark.parametrize("name", ["vsat_m1_0", "vsat_m1_1", "vsat_m6_0"])
 @pytest.mark.parametrize("value", [math.nan, math.inf])
 def test_margins_refuse_a_value_that_is_not_finite(name, value):
@@ -225,19 +243,28 @@ def test_margins_refuse_a_value_that_is_not_finite(name, value):
 AC_LOG = """copy_op_mv = -1.25e+00
 copy_error_mv = 1.25e+00
 out_dc_v = 7.000000e-01
-dc_gain_db          =  7.408734e+01
+out_dc_0v5_v = 5.000000e-01
+out_dc_0v3_v = 3.000000e-01
+dc_gain_0v7_db      =  7.408734e+01
+dc_gain_0v5_db      =  7.301000e+01
+dc_gain_0v3_db      =  6.612000e+01
+dc_gain_db = 6.612000e+01
 """
 
 
 def test_deck_figures_of_the_ac_log():
-    assert ac.deck_figures_of(AC_LOG) == {"copy_op_mv": -1.25, "copy_error_mv": 1.25, "out_dc_v": 0.7, "dc_gain_db": 74.08734}
+    assert ac.deck_figures_of(AC_LOG) == {"copy_op_mv": -1.25, "copy_error_mv": 1.25, "out_dc_v": 0.7,
+                                          "out_dc_0v5_v": 0.5, "out_dc_0v3_v": 0.3, "dc_gain_0v7_db": 74.08734,
+                                          "dc_gain_0v5_db": 73.01, "dc_gain_0v3_db": 66.12, "dc_gain_db": 66.12}
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("7.408734e+01", "nan", "no finite number"),
     ("7.000000e-01", "inf", "no finite number"),
     ("1.25e+00\nout", "1.2.5\nout", "no number"),
-    ("dc_gain_db          =  7.408734e+01\n", "", "no dc_gain_db"),
+    ("dc_gain_db = 6.612000e+01\n", "", "no dc_gain_db"),
+    ("dc_gain_0v3_db      =  6.612000e+01\n", "", "no dc_gain_0v3_db"),
+    ("out_dc_0v3_v = 3.000000e-01\n", "", "no out_dc_0v3_v"),
 ])
 def test_deck_figures_of_a_broken_ac_log_fail(old, new, message):
     with pytest.raises(SimulationError, match=message):
@@ -281,7 +308,7 @@ def test_ac_prints_both_settings_first(tmp_path, monkeypatch, capsys):
         return {"dc_gain_db": 74.0, "copy_error_mv": 1.0, "out_dc_v": 0.7}, values, dict.fromkeys(("m1", "m2", "m5", "m5g8", "m7"), 1)
 
     monkeypatch.setattr(ac, "run_deck", fake_run_deck)
-    monkeypatch.setattr(ac, "read_loops", lambda path: {"pm_amplify_deg": 75.0})
+    monkeypatch.setattr(ac, "read_loops", lambda path, open_loop: {"pm_amplify_deg": 75.0})
     assert ac.main([]) == 0
     assert seen == [(8, 1)]
     lines = capsys.readouterr().out.splitlines()
