@@ -1,8 +1,8 @@
 # crossings of the specification's ranges, outside CI: make crossings
-CROSSING_CORNERS := slow_cold,ff_hot_low,ss_rc_bcs,ff_rc_wcs,sf_hot_low,sf_cold_low,fs_hot_low,fs_cold_low
+CROSSING_CORNERS := slow_cold,ff_hot_low,ss_rc_bcs,ff_rc_wcs,sf_hot_low,sf_cold_low,fs_hot_low,fs_cold_low,tt_cold_low,tt_hot_low,tt_cold_high,tt_hot_high,ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_high
 CROSSING_BENCHES := startup ac dac settle trim
 CROSSING_RUNS := build/crossings
-CROSSING_JOBS ?= 3
+CROSSING_JOBS ?= 7
 
 .PHONY: crossings
 

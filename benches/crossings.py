@@ -315,8 +315,10 @@ def document(folder, corners, rows, records, results, crossings):
         "chopper settings where the testbench takes them. slow_cold is the sign-off's own corner for slow and cold, ff_hot_low is fast "
         "transistors hot at low supply, and ss_rc_bcs and ff_rc_wcs put the passives at the opposite end from the "
         "transistors. The skewed processes (sf: slow NMOS and fast PMOS, fs the reverse) run at low supply at both "
-        "ends of the temperature range with slow passives. sf at 125 C is where the input pair has the least room "
-        "above the load, and ff at 125 C is where the load's own devices have the least.\n",
+        "ends of the temperature range with slow passives. tt, ss and ff also run at the other ends of supply and "
+        "temperature with their own passives (tt_hot_high is tt at 1.32 V and 125 C, for example). Hot is where the "
+        "second stage has the least room with the output at the 0.3 V reset level, and ff at 125 C is where the "
+        "load's own devices have the least.\n",
         table(["Crossing", "Process", "Supply (V)", "Temperature (C)", "Resistors", "Capacitors"], corner_lines),
         "\nRuns\n----\n",
         "``make crossings`` runs ``signoff sim benches/crossings.toml BENCH`` for each testbench below, with "

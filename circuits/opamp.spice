@@ -34,25 +34,26 @@ xcjb gb chb inn vss sg13_lv_nmos w=0.15u l=0.13u
 * mirror load
 * Self-cascode pairs with one gate, because a stacked cascode has no room under the
 * pair at the 0.3 V common mode. The bottom device (W/L=0.5) is in triode by design and
-* both bottoms carry the same current at the same drain voltage. The top device is
-* the one that must stay saturated on the mirror's output side, whose drain sits a few
-* mV under the diode's at 0.7 V out. W/L=0.45 gives it the gate drive for 54 mV of
-* margin at ff, 1.08 V, 125 C (48.9 mV at W/L=0.5), while the gate line it raises
-* leaves the pair 54 mV at sf, 1.08 V, 125 C (48 mV at W/L=0.4). Two units a device.
-xm3b ma gl vss vss sg13_lv_nmos w=0.5u l=2u m=2
-xm3 trima gl ma vss sg13_lv_nmos w=0.9u l=2u m=2
-xm4b mb gl vss vss sg13_lv_nmos w=0.5u l=2u m=2
-xm4 trimb gl mb vss sg13_lv_nmos w=0.9u l=2u m=2
+* both bottoms carry the same current at the same drain voltage. Both devices are twice
+* as wide as the current alone needs, so that gl, and with it M6's gate at balance, sits
+* low enough for M6 to stay saturated with the output at the 0.3 V reset level when hot.
+* The top is 3 um long to keep the first stage's gain at that low current density. With
+* gl low the top's own margin is least at ff, 125 C, where it stays near vdsat (crossings).
+* Two units a device.
+xm3b ma gl vss vss sg13_lv_nmos w=1u l=2u m=2
+xm3 trima gl ma vss sg13_lv_nmos w=2.7u l=3u m=2
+xm4b mb gl vss vss sg13_lv_nmos w=1u l=2u m=2
+xm4 trimb gl mb vss sg13_lv_nmos w=2.7u l=3u m=2
 
 * gain-8 load
 * One unit more a side, switched in on its drain, so the load keeps its current density,
 * and with it its gate voltage and the pair's headroom, at the tail's 1.5 times current.
 * Off, each unit pulls its own drain to vss.
-xm3gb m3g gl vss vss sg13_lv_nmos w=0.5u l=2u
-xm3g d3g gl m3g vss sg13_lv_nmos w=0.9u l=2u
+xm3gb m3g gl vss vss sg13_lv_nmos w=1u l=2u
+xm3g d3g gl m3g vss sg13_lv_nmos w=2.7u l=3u
 xs3g trima g8 d3g vss sg13_lv_nmos w=1u l=0.13u
-xm4gb m4g gl vss vss sg13_lv_nmos w=0.5u l=2u
-xm4g d4g gl m4g vss sg13_lv_nmos w=0.9u l=2u
+xm4gb m4g gl vss vss sg13_lv_nmos w=1u l=2u
+xm4g d4g gl m4g vss sg13_lv_nmos w=2.7u l=3u
 xs4g trimb g8 d4g vss sg13_lv_nmos w=1u l=0.13u
 
 * mirror gate line
@@ -71,13 +72,15 @@ xcta g6 cha trimb vss sg13_lv_nmos w=2u l=0.13u
 xctb g6 chb trima vss sg13_lv_nmos w=2u l=0.13u
 
 * second stage, 5 uA
-* Balanced at out = vcm: with the DAC's whole current in the load, g6 sits within 1 mV of
+* Balanced at out = vcm: with the DAC's whole current in the load, g6 sits within 2 mV of
 * gl at 0.3 V out at every corner (the chopper can't remove this term). The bottom is
-* the load's 2 um unit a little narrower, five of them, so g6 tracks gl over process and
+* the load's 2 um bottom a little narrower, five of them, so g6 tracks gl over process and
 * temperature. The top is 4 um long for the second stage's gain, at the W/L that centres
-* the balance. Its gate area, 46 um2 on g6, sets the reset margin with Cc.
-xm6b m6 g6 vss vss sg13_lv_nmos w=0.47u l=2u m=5
-xm6 out g6 m6 vss sg13_lv_nmos w=2.07u l=4u m=5
+* the balance. At this low density the top keeps about 20 mV over vdsat with the output at
+* 0.3 V when hot, which holds the gain there. Its gate area, 96 um2 on g6, sets the reset
+* margin with Cc.
+xm6b m6 g6 vss vss sg13_lv_nmos w=0.98u l=2u m=5
+xm6 out g6 m6 vss sg13_lv_nmos w=4.3u l=4u m=5
 * One long device, no cascode: it has 0.38 V at slow with the output at 0.7 V.
 xm7 out vbp vdd vdd sg13_lv_pmos w=6u l=3u m=9
 

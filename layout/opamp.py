@@ -10,12 +10,12 @@ RZ = 35e3                    # ohm, rppd at 260 ohm/sq
 RZ_WIDTH = 1.0
 RZ_BENDS = 3
 PAIR_UNIT = (1.25, 1.5)      # xm1, xm2: four units each
-LOAD_TOP = (0.9, 2.0)        # xm3, xm4: two units each; xm3g, xm4g: one
-LOAD_BOTTOM = (0.5, 2.0)     # xm3b, xm4b: two units each; xm3gb, xm4gb: one
+LOAD_TOP = (2.7, 3.0)        # xm3, xm4: two units each; xm3g, xm4g: one
+LOAD_BOTTOM = (1.0, 2.0)     # xm3b, xm4b: two units each; xm3gb, xm4gb: one
 SOURCE_UNIT = (6.0, 3.0)     # xm5: six units, xm5g: three, xm7: nine
 SWITCH = (1.0, 0.13)         # xs8, xs3g, xs4g
-M6_TOP = (2.07, 4.0)          # xm6: five units
-M6_BOTTOM = (0.47, 2.0)      # xm6b: five units
+M6_TOP = (4.3, 4.0)          # xm6: five units
+M6_BOTTOM = (0.98, 2.0)      # xm6b: five units
 INPUT_SWITCH = (0.15, 0.13)  # xcia, xcjb on inn and xcib, xcja on inp, a stack each
 CHOPPER_SWITCH = (2.0, 0.13) # xcga, xcgb on gl and xcta, xctb on g6, a stack each
 
@@ -295,7 +295,9 @@ nmos_upper = nmos.y["out"] + 0.8
 # load: ABBA over abba with dummies, the gain-8 units in the middle; the second stage beside it
 row("nmos", upper_load, nmos_left, nmos_upper, -1, nmos)
 row("nmos", upper_m6, m6_left, nmos_upper, -1, nmos)
-row("nmos", lower_load, nmos_left, nmos_lower, 1, nmos)
+# Each bottom unit sits under its top unit, so that the drops of the two rows clear each other.
+for index, (size, nets) in enumerate(lower_load):
+    mos("nmos", size, nmos_left + index * (LOAD_TOP[1] + 2 * DIFF + GAP), nmos_lower, 1, nets, nmos)
 # Each xm6b unit sits under its xm6 unit, so that the drops of the two rows clear each other.
 # The end dummy sits 1 um in, where its drain drop lands on the upper dummy's gate drop.
 for index, (size, nets) in enumerate(lower_m6):
