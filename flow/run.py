@@ -8,6 +8,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -119,12 +120,18 @@ def main():
     run.mkdir(parents=True, exist_ok=True)
     for folder in ("logs", "objects", "reports", "results", "tmp"):
         shutil.rmtree(run / folder, ignore_errors=True)
-    scratch = run / "tmp"
-    scratch.mkdir(mode=0o700)
-
-    # The tools' scratch files (yosys's Liberty cache, the GUI's runtime folder) stay in the run folder too.
+    # Yosys's ABC pass hangs on its pipe when TERM is unset or dumb and TMPDIR is a long path,
+    # as the run folder's is, so the tools' scratch files go to a short folder of their own.
+    scratch = Path(tempfile.mkdtemp(prefix="sarflow", dir="/tmp"))
     env = dict(os.environ, TMPDIR=str(scratch), XDG_RUNTIME_DIR=str(scratch))
+    try:
+        return flow(run, env)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
 
+
+def flow(run, env):
+    """The stock flow on the logic in run, then its figures printed."""
     # stock flow
     start = time.monotonic()
     make = ["make", "-f", str(Path(env["FLOW_HOME"]) / "Makefile"),
