@@ -59,14 +59,14 @@ xs4g trimb g8 d4g vss sg13_lv_nmos w=1u l=0.13u
 * mirror gate line
 * The load's gates follow node a in state A and node b in state B, so the diode moves
 * with the input pair. No DC current flows through these switches.
-* W=2u for the pole with gl's capacitance: 118 MHz at slow_cold in gain 8, where node a
-* sits at 0.47 V and the switch is weakest, 18 times the reset crossover (6.4 MHz).
+* W=2u for the pole with the load's gate capacitance: 118 MHz at slow_cold in gain 8, where
+* the switch is weakest, 15 times the reset crossover (8.1 MHz, extracted).
 xcga gl cha trima vss sg13_lv_nmos w=2u l=0.13u
 xcgb gl chb trimb vss sg13_lv_nmos w=2u l=0.13u
 
 * output tap
 * The second stage's gate and Rz on node b in state A and on node a in state B.
-* W=2u for the pole with g6's capacitance: 116 MHz at slow_cold in gain 8, 18 times the
+* W=2u for the pole with M6's gate capacitance: 74 MHz at slow_cold in gain 8, 9 times the
 * reset crossover. Its resistance is outside Rz's loop, so it does not help the zero.
 xcta g6 cha trimb vss sg13_lv_nmos w=2u l=0.13u
 xctb g6 chb trima vss sg13_lv_nmos w=2u l=0.13u
@@ -87,9 +87,8 @@ xm7 out vbp vdd vdd sg13_lv_pmos w=6u l=3u m=9
 * compensation
 * cc is the least Miller capacitor whose first peak stays inside the 0.1% band in both
 * gains and chopper states at every corner and crossing (gain 4 at ff, 1.08 V, 125 C
-* sets it). rz must stay above 1/gm6 wherever gm6 is least: 1/gm6 is 27.9 kohm at 125 C
-* while the bcs rppd reads 0.91 times its value there, so 25 kohm would put the zero in
-* the right half-plane. 35 kohm keeps 14% over it.
+* sets it). rz must stay above 1/gm6 wherever gm6 is least: 1/gm6 is about 21 kohm at
+* 125 C while the bcs rppd reads 0.91 times its value there, so 35 kohm keeps 50% over it.
 * Rz is a 1 um wide rppd strip at 260 ohm/sq and Cc a square cap_cmim at 1.5 fF/um2,
 * both sized from the parameters. Cc's bottom plate is on the output to keep its
 * substrate capacitance off the high-impedance node. Rz is folded into four legs, and

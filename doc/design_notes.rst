@@ -498,7 +498,7 @@ load top W/L       load at ff, 1.08 V, 125 C   pair at sf, 1.08 V, 125 C
 0.4 (0.8u/2u)      56.1 mV                     48.2 mV
 =================  ==========================  ==========================
 
-The load's top is now 0.9u/2u. The second stage's top followed it to keep its balance: at 2.16u
+The load's top became 0.9u/2u. The second stage's top followed it to keep its balance: at 2.16u
 the balance went from -0.21 to -0.62 mV at the sign-off corners to -1.58 to -0.55 mV, and 2.07u
 centres it at -0.72 to +0.57 mV (trim bench, schematic, nominal sample). Its gate area on g6 fell
 from 53 to 46 um2.
@@ -568,3 +568,38 @@ The earlier CI run of the day, and every earlier one, routed the logic. The publ
 tools describes the same hang between Yosys and its ABC process when ABC's output is not flushed
 through its prompt. The project does not change the installed tools, and a watchdog in seconds is
 not used. Open: the flow's rows pass only when the synthesis does not hang.
+
+Open-loop gain at the 0.3 V reset level
+---------------------------------------
+
+The ac bench held the op-amp's output at 0.7 V only, and there the gain met 66 dB with room
+(69.5 dB at slow). The output sits at vcm = 0.3 V in every unity-gain reset and at the start of
+every search trial, and there the gain was 61.4 dB at slow, 60.9 in gain 8 and 61.5 in state B
+(extracted op-amp, ``signoff sim signoff/baytrim.toml ac --corner slow`` after the bench gained
+its 0.3 and 0.5 V copies), and 59.7 to 62.1 dB at the hot crossings (schematic). M6's top had
+0.175 V across it at slow and sat 17 mV under its vdsat, so its output resistance fell.
+
+M6's gate sits at the load's gate line at balance, and M6's top has the load top's threshold, so
+the two tops pinch off at the same voltage: M6's margin at 0.3 V out is about the load top's
+margin at 0.7 V out less (gl - 0.3 V). Only a lower gl, that is a lower current density in both,
+gives M6 room. We tried, on the op-amp with its bias and DAC at mid code (schematic, an
+exploration deck with the output servoed at each level, nominal sample, least gain over the hot
+crossings of tt, ss, ff, sf and fs):
+
+1. M6 split differently at the same density (bottom doubled, top narrowed to rebalance): 61.7 dB.
+   A wider top with a narrower bottom raised the gain at 0.5 and 0.7 V to 73 to 77 dB and left
+   it at 61 dB at 0.3 V.
+2. A shorter top for M6 alone (L = 1 um, whose threshold is 20 to 27 mV higher): +3 dB, but the
+   balance no longer tracked gl (-9 to +8 mV over the crossings). Short tops in both the load
+   and M6 kept the tracking and lost 2 dB of first-stage gain.
+3. Both at a lower density: widths times 1.5 gave 65.4 dB, times 2 gave 66.5 dB (65.8 in gain
+   8 at ff, 1.08 V, 125 C). The load's top lengthened to 3 um, twice as wide as the density
+   alone needs, keeps the first stage's gain: 66.7 dB in gain 8 at ff, 1.08 V, 125 C, the least.
+
+The op-amp now has the load's bottoms at 1u/2u, its tops at 2.7u/3u, M6's bottom at 0.98u/2u and
+its top at 4.3u/4u. The price is the load top's own margin where gl is least: at ff, 125 C gl
+sits near 0.27 V and the top keeps about 10 mV over vdsat (schematic deck), against 54 mV before
+and the project's 50 mV. Every corner keeps 86 mV or more. A load top at 50 mV there and 66 dB at
+0.3 V out can't both be had with this topology, because the first needs gl at about 0.3 V plus
+the top's own margin and the second needs it below that.
+

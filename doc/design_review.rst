@@ -344,3 +344,8 @@ margins over the whole range, which is not built yet; each stays open with its r
      - none; it sets the target
      - Open: Cc1 belongs to the margins over the whole range, not built yet.
      - ``settle_time_gain8`` at every corner and crossing.
+   * - 33
+     - M6's top reaches vdsat at the 0.3 V reset level when hot (61 dB).
+     - breaks dc_gain
+     - Load and M6 at half the density; the load top keeps about 10 mV at ff, 125 C.
+     - ``dc_gain`` at 0.3 to 0.7 V out; crossings.

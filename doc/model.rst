@@ -19,8 +19,8 @@ setting of the row (``SIGNOFF_GAIN``, gain 4 when the row names none).
 Parameter                                 Run
 ========================================  =========================================================
 loop gain T(f) of the amplifying loop     ac deck, Middlebrook's double injection (as the ac bench)
-open-loop gain A0                         ac deck, op-amp open loop at 0.7 V out, 1 Hz
-gm and current of every matched device    ac deck, operating point of the open-loop copy
+open-loop gain A0                         ac deck, least of the open-loop gains at 0.3, 0.5 and 0.7 V out, 1 Hz
+gm and current of every matched device    ac deck, operating point of the open-loop copy at 0.7 V out
 tail and second-stage currents            ac deck, operating point
 offset at codes 0, 32 and 63              DC points of op-amp and DAC in unity gain, cal low
 rounding shift                            DC point at code 32 with cal high, less the one with cal low
