@@ -567,7 +567,10 @@ folder's and with the flow's own settings (``make -f $FLOW_HOME/Makefile ... syn
 The earlier CI run of the day, and every earlier one, routed the logic. The public record of the
 tools describes the same hang between Yosys and its ABC process when ABC's output is not flushed
 through its prompt. The project does not change the installed tools, and a watchdog in seconds is
-not used. Open: the flow's rows pass only when the synthesis does not hang.
+not used. The hang needs TERM unset or dumb, as in CI's shell, and a long TMPDIR, which the run
+folder's tmp was. flow/run.py now gives the tools a short scratch folder of their own under /tmp,
+and with TERM unset and the run folder as deep as the sign-off's the flow routed (no violation,
+97.19 ns setup and 0.150 ns hold slack, ``env -u TERM python3 flow/run.py``, 2026-12-23).
 
 Open-loop gain at the 0.3 V reset level
 ---------------------------------------
