@@ -22,6 +22,7 @@ STAND_INS = {"dac.range_up_mv": "trim_range_up", "dac.range_down_mv": "trim_rang
 # printed figures with no row
 NOTED = {
     "ac.margin_min_mv": "least saturation margin of the listed op-amp, bias and DAC devices (mV)",
+    "ac.margin_0v3_min_mv": "least saturation margin of the same devices with the output at 0.3 V (mV)",
     "ac.gm1_us": "input pair transconductance (uS)",
     "settle.drift_mv": "drift of the held output over the amplifying phase (mV)",
     "trim.code": "code selected by the search",
