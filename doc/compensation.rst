@@ -20,14 +20,24 @@ edge of the error band and never leaves it (Walling, Shekhar and Allstot, "Wideb
 CMOS Amplifier Design: Time-Domain Considerations", Section II). For the 0.1% band of
 the 0.4 V step the first peak may reach 0.4 mV.
 
+The sweeps below were run on the op-amp before its load and second stage were widened for the gain
+at 0.3 V out (design notes, "Open-loop gain at the 0.3 V reset level"). That change put more gate
+capacitance on gl and g6 and raised gm6, so the loop is now more damped: in the CI run of
+2026-12-23 the tuned step comes to within about 0.01% of its final value from below at fast and
+nowhere reaches the band's edge, and the reset loop keeps 60.3 degrees at the crossings. Cc is
+therefore no longer the least that keeps the first peak in the band. The sweeps have not been rerun.
+
 Rz must stay above 1/gm6 at every corner and crossing, so that the right-half-plane zero of
 the Miller capacitor stays in the left half-plane. The zero takes its control voltage at M6's
 gate, so the tap switch's resistance, which sits between node b (or a) and g6, does not count
-toward it. The composite transconductance of the second stage (xm6 over xm6b, the ac bench's
-operating point on the schematic, 2026-12-23) is 34.4 uS at slow and at ss_rc_bcs and 35.7 uS at
-ff_hot_low, so 1/gm6 is 27.9 to 29.1 kohm when hot, while the rppd reads 0.91 times its value
-with bcs passives at 125 C. The 25 kohm of the first tuning was therefore below 1/gm6 at the hot
-bcs crossings. 35 kohm keeps about 14% over it there.
+toward it. On the op-amp of the sweeps below, the composite transconductance of the second
+stage (xm6 over xm6b, the ac bench's operating point on the schematic, 2026-12-23) was 34.4 uS at
+slow and at ss_rc_bcs and 35.7 uS at ff_hot_low, so 1/gm6 was 27.9 to 29.1 kohm when hot, while the
+rppd reads 0.91 times its value with bcs passives at 125 C. The 25 kohm of the first tuning was
+therefore below 1/gm6 at the hot bcs crossings, and 35 kohm kept about 14% over it. The wider
+second stage of today's op-amp has about 48 uS when hot (1/gm6 about 21 kohm, from the devices' gm
+and gds at the operating point of an op-amp deck on the schematic at slow, ss at 1.32 V and ff at
+1.08 V, all at 125 C), so 35 kohm keeps about 50% over it.
 
 The two gains load the loop differently. In gain 4 the feedback factor is about 0.195
 and the output carries the whole 0.8 pF of Cf, so the amplifying loop crosses over
@@ -54,7 +64,8 @@ reaches -90 degrees. It is run from the project root::
 
 which runs ``python3 benches/compsweep.py`` over Cc = 0.9, 1, 1.1, 1.2, 1.3, 1.5, 1.8 and
 2.2 pF at Rz = 25 kohm, in gains 4 and 8, at the four corners of the specification and
-at the seven crossings of its ranges in ``benches/crossings.toml``:
+at the crossings of its ranges in ``benches/crossings.toml`` (seven when the sweep below was run; the file
+holds sixteen today):
 
 ===========  =======  ======  =====  ==============
 Crossing     Process  Supply  Temp   R and C
@@ -210,8 +221,10 @@ With the chopper
 
 The chopper puts a switch between each first-stage node and g6 (the output tap) and between
 each node and the load's gate line. Both are sized so that their poles lie well above the reset
-loop's crossover (118 and 116 MHz at slow_cold in gain 8, where the gate drive is least,
-against a crossover of 6.4 MHz). The sweep was run again with the switches in, in both chopper
+loop's crossover (118 and 74 MHz at slow_cold in gain 8, where the gate drive is least, from the
+switch's resistance and the gate capacitance on gl and g6 at the operating point, against a
+crossover of 8.1 MHz on today's op-amp; the tap's figure is 9 times the crossover by this estimate,
+which leaves out the wiring and counts every gate capacitance in full). The sweep was run again with the switches in, in both chopper
 states and both gains, at the four corners and the seven crossings, on the schematic
 (2026-12-23, 132 points, one of which failed to run: fs_cold_low, gain 4, state B at 30 kohm,
 'timestep too small')::

@@ -216,14 +216,17 @@ simulated under it.
 The 0.4 V step in gain 4 at the four corners, with the chosen tuning (Cc = 1.1 pF) and the same
 amplifier tuned for a monotonic step (Cc = 1.5 pF). The lower panel shows the error from the final
 value in percent of the step. The tuned step's first peak stays inside the shaded 0.1% band at every
-corner (it is largest at fast), and the monotonic tuning creeps into the band from below.
+corner, and at no corner does it reach the band's edge: Cc was set on the denser second stage, and
+with today's op-amp the loop is more damped (fast comes closest, near 0.01%), so the tuning is not
+the least Cc of the compensation notes any more (that sweep is not rerun). The monotonic tuning
+creeps into the band from below.
 
 .. image:: settling_gain8.png
 
 The 0.4 V step in gain 8 at the four corners, from a 0.05 V input step, with the same two tunings.
 The feedback factor is half that of gain 4, so the loop is more damped and both tunings approach
-the band from below. The chosen tuning settles within 3.37 us at slow, while the monotonic one
-would take 4.26 us there, over the specification's 4 us.
+the band from below. The chosen tuning settles within 3.49 us at slow, while the monotonic one
+would take 4.32 us there, over the specification's 4 us.
 
 .. image:: loop_gain.png
 
@@ -236,10 +239,10 @@ error read where the shunt loads the summing node"), which is far below the cros
 .. image:: noise.png
 
 The op-amp's input-referred noise density at tt, open loop at 0.7 V out with the DAC at mid code,
-in state A. The curve falls nearly as one over the square root of frequency from 3 to 10 kHz (270
-to 155 nV/rtHz) and flattens above, toward the white floor of about 63 nV/rtHz that it reaches
-between 300 kHz and 1 MHz. At 100 kHz the density is 72.2 nV/rtHz, of which the white floor
-carries about three quarters of the power ((62.7/72.2)^2) and flicker noise the rest. It rises
+in state A. The curve falls nearly as one over the square root of frequency from 3 to 10 kHz (268
+to 154 nV/rtHz) and flattens above, toward the white floor of about 62 nV/rtHz that it reaches
+between 300 kHz and 1 MHz. At 100 kHz the density is 73.1 nV/rtHz, of which the white floor
+carries about three quarters of the power ((62/73.1)^2) and flicker noise the rest. It rises
 again above about 2 MHz. Figures from the noise bench of the CI run of 2026-12-23 (extracted
 op-amp and DAC).
 
@@ -249,7 +252,7 @@ Chopped input
 Chopping removes what flips with the state: the first stage's residual offset after the trim and
 its flicker noise, which moves up to half the sampling rate. The mean of a state-A and a state-B
 sample keeps what does not flip: the network's charge injection, the second stage's term (its
-balance, M6's gate less the load diode's, over the first stage's gain of 33 to 36 dB) and the
+balance, M6's gate less the load diode's, over the first stage's gain of 34 to 37 dB) and the
 chopper's own charge at each change of state, which the reset takes up before the next sample.
 
 .. image:: chopped.png
@@ -257,19 +260,19 @@ chopper's own charge at each change of state, which the reset takes up before th
 The op-amp's offset at the searched code in gain 4, from the trim bench's DC points in both
 states, for the ten transistor samples at each corner, and their two-state mean beside the
 model's thousand means. In the CI run of 2026-12-23 (extracted op-amp, DAC and network) the offset
-lies within -0.215 to +0.204 mV in state A and -0.38 to +0.31 mV in state B, and the two-state
-mean within -0.119 to +0.061 mV, with a standard deviation of 44 to 61 uV at a corner. 12 of the 40
+lies within -0.236 to +0.242 mV in state A and -0.24 to +0.36 mV in state B, and the two-state
+mean within -0.061 to +0.083 mV, with a standard deviation of 29 to 36 uV at a corner. 9 of the 40
 samples lie outside the project's +-50 uV target, which stays open. The second stage's balance
-spreads by 2.3 to 2.7 mV and sets most of the mean. The model's means spread by 31 to 39 uV, about
-two thirds of the transistors' spread. Its random part comes from the second stage's and the load
-diodes' mismatch (22.5 and 23.1 uV at tt), and what it leaves out has not been found.
+spreads by 1.8 to 2.0 mV and sets most of the mean. The model's means spread by 21 to 26 uV, about
+seven tenths of the transistors' spread. Its random part comes from the second stage's and the load
+diodes' mismatch (16.7 and 15.6 uV at tt), and what it leaves out has not been found.
 
-The whole stage with chop high keeps its gain at 3.986 to 3.990 at the four corners, and the mean
-of its two samples lies within -0.021 to +0.089 mV at tt over three samples, of which the
-injection is 0.039 to 0.050 mV. In state B the op-amp settles in 0.85 to 1.84 us in gain 4 and 1.77
-to 3.41 us in gain 8, with 69.3 to 89.4 degrees of reset-loop margin and 69.5 to 74.9 dB of DC
-gain, all within 0.5 degrees and 0.01 dB of state A. The held output's drift in gain 8 in state B
-is 0.204 mV at slow, against the project's 0.1 mV, and stays open.
+The whole stage with chop high keeps its gain at 3.988 to 3.991 at the four corners, and the mean
+of its two samples lies within +0.064 to +0.104 mV at tt over three samples, of which the
+injection is 0.043 to 0.051 mV. In state B the op-amp settles in 0.98 to 2.04 us in gain 4 and 1.82
+to 3.48 us in gain 8, with 74.7 to 90.2 degrees of reset-loop margin and 70.3 to 79.0 dB of DC
+gain over the output range, all within 1.5 degrees and 0.02 dB of state A. The held output's drift
+in gain 8 in state B is 0.165 mV at slow, against the project's 0.1 mV, and stays open.
 
 Layout
 ------
@@ -298,24 +301,24 @@ Model
 A model of errors and noise (model notes) predicts the stage's settling, static gain error,
 residual offset, chopped two-state mean and sampled noise from block runs that its bench makes at
 each corner, in each gain and chopper state, on the same extracted op-amp, DAC and network. Its
-rows in the table above are the model's figures. Its 1% settling time lies within 1.1 to 7.2% of
-the transistors' in gain 4, 1.0 to 2.4% in gain 8 and 0.2 to 9.3% in state B, against the
-specification's 15%, and its 0.1% settling time within 0.3 to 8.4% in gain 4.
+rows in the table above are the model's figures. Its 1% settling time lies within 0.3 to 7.2% of
+the transistors' in gain 4, 0.6 to 4.0% in gain 8 and 0.4 to 5.3% in state B, against the
+specification's 15%, and its 0.1% settling time within 0.2 to 7.5% in gain 4.
 
 .. image:: offset.png
 
 The op-amp's offset before trim (at mid code) and after the search in gain 4, at each corner. The
 bars are the trim bench's ten transistor samples, and the shaded histograms the model's thousand
 samples, drawn from the kit's mismatch coefficients over the drawn device areas with a fixed seed.
-Before trim the ten samples spread with a standard deviation of 2.35 to 2.57 mV and the model with
-1.99 to 2.17 mV. After the search the transistor samples spread by 0.093 to 0.145 mV and the model
-by 0.118 to 0.182 mV, and every model sample lies within 0.343 mV, so the model's yield against the
+Before trim the ten samples spread with a standard deviation of 2.17 to 2.46 mV and the model with
+1.92 to 2.29 mV. After the search the transistor samples spread by 0.144 to 0.183 mV and the model
+by 0.118 to 0.180 mV, and every model sample lies within 0.423 mV, so the model's yield against the
 0.8 mV limit is 100% at every corner, and against the stage's 1.0 mV limit also 100% in both gains.
 The model notes ("Model against the transistor samples") say what ten samples can tell.
 
 The noise of the clocked stage is an estimate from ``.noise``, since ngspice has no periodic noise
-analysis. Referred to the input, one amplified sample carries 106 uV rms at tt in gain 4 (94 to
-122 uV over the corners) and 89 uV in gain 8 (79 to 101 uV), of which the op-amp's density through
+analysis. Referred to the input, one amplified sample carries 108 uV rms at tt in gain 4 (95 to
+123 uV over the corners) and 90 uV in gain 8 (81 to 101 uV), of which the op-amp's density through
 the closed loop is the largest share and kT/C of the sampling and reset capacitors most of the
 rest. Every figure in this section comes from the CI run of 2026-12-23 (the results table).
 
@@ -330,5 +333,4 @@ while cal is high or the sampled chop is low and to toggle every period after do
 high. Its reset test in Icarus finds no unknown output. Through the kit's stock OpenROAD flow
 (flow notes) the logic with chs is 144 cells on a 140 um square die, routed with no violation, with
 97.19 ns of setup slack and 0.150 ns of hold slack at the worse of the slow and fast corners with a
-5% derate, against the 10 us clock of phi1, in the flow's own run; in the CI run of 2026-12-23 the
-flow's synthesis hung and gave no figure (design notes).
+5% derate, against the 10 us clock of phi1, in the CI run of 2026-12-23.

@@ -545,14 +545,14 @@ attempts were run on the op-amp during its design (trim and ac benches, 2026-12-
 
 The op-amp keeps M6's bottom as the load's 2 um unit a little narrower under a 4 um top that
 centres the balance at vcm. The systematic part is then small (the nominal sample's two-state
-mean lies within -12 to +13 uV at the four corners, its balance within -0.72 to +0.57 mV), and
-the random part stays: 44 to 61 uV of standard
-deviation over the ten samples at a corner, 12 of 40 outside +-50 uV (CI run of 2026-12-23). The
-balance spreads by 2.3 to 2.7 mV over a first-stage gain of 33 to 36 dB. Holding every sample within
-+-50 uV would take the standard deviation under about 20 uV, a third of today's, which needs about
-nine times the gate area of the second stage and the diodes; attempt 3, at four times the load's
-area, already broke the reset loop and the headroom. The row stays in
-the pending list with its best figure.
+mean lies within -8 to +21 uV at the four corners, its balance within -0.37 to +1.45 mV), and
+the random part stays: 29 to 36 uV of standard deviation over the ten samples at a corner, 9 of
+40 outside +-50 uV (CI run of 2026-12-23, after the load and M6 were widened for the gain at
+0.3 V out; 44 to 61 uV and 12 of 40 before). The balance spreads by 1.8 to 2.0 mV over a
+first-stage gain of 34 to 37 dB. Holding every sample within +-50 uV would take the standard
+deviation under about 20 uV, which needs about three times today's gate area of the second stage
+and the diodes again; attempt 3 shows what a larger load costs the reset loop and the headroom.
+The row stays in the pending list with its best figure.
 
 The flow's synthesis hung in two CI runs
 ----------------------------------------
@@ -605,4 +605,18 @@ sits near 0.27 V and the top keeps about 10 mV over vdsat (schematic deck), agai
 and the project's 50 mV. Every corner keeps 86 mV or more. A load top at 50 mV there and 66 dB at
 0.3 V out can't both be had with this topology, because the first needs gl at about 0.3 V plus
 the top's own margin and the second needs it below that.
+
+``make crossings`` on the extracted op-amp (2026-12-23, sixteen crossings) gives at least 66.68 dB
+over the output range in every mode (gain 8, ff, 1.08 V, 125 C) and the load top's margin under
+50 mV at five hot crossings: 8.4 and 9.8 mV at ff (1.08 and 1.32 V), 26.9 mV at fs, 1.08 V, and
+45.9 and 47.2 mV at tt. The larger gate capacitance on gl and g6 damps the loop more: the settling
+at slow grew from 1.88 to 2.06 us in gain 4 and 3.44 to 3.49 us in gain 8, the tuned step no
+longer reaches the band's edge at any corner, and the held drift in gain 8 at ff, 1.32 V, 125 C
+grew from 0.122 to 0.139 mV (settle bench on both op-amps). The compensation sweep was not rerun.
+
+The two listed misses of the chopped input moved as follows (CI runs of 2026-12-23, extracted
+op-amp, DAC and network, before and after the change). The op-amp's two-state mean at the searched
+code went from -0.119 to +0.061 mV (standard deviation 44 to 61 uV, 12 of 40 samples outside
++-50 uV) to -0.061 to +0.083 mV (29 to 36 uV, 9 of 40 outside). The held drift in gain 8 in state
+B went from 0.204 to 0.165 mV at slow, against 0.1 mV. Both stay in the pending list.
 

@@ -261,9 +261,9 @@ margins over the whole range, which is not built yet; each stays open with its r
      - The minimum-settling-time tuning was set at a crossing that is not the least damped one
        (ff, 1.32 V, 125 C, R and C bcs, is not among the project's crossings).
      - breaks the technique's criterion; thins the reset margin
-     - Open: the crossings of every end of every range, the first peak's figure and the retuning
-       belong to the margins over the whole range. ``make crossings`` runs eight crossings today.
-     - The crossings document (eight crossings).
+     - Open: the first peak's figure and the retuning belong to the margins over the whole range.
+       ``make crossings`` runs sixteen crossings today, ff, 1.32 V, 125 C among them.
+     - The crossings document (sixteen crossings).
    * - 25
      - The search truncates instead of rounding at high supply and high temperature, because its
        decision level follows the read gate's threshold and A0.

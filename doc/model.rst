@@ -189,33 +189,33 @@ Gain 4:
 ==========================================  ===========  ===========  ===========  ===========
 Figure                                      tt           slow         fast         slow_cold
 ==========================================  ===========  ===========  ===========  ===========
-loop T0                                     888          597          1001         1119
-first pole p1 (Hz)                          730          777          872          611
-second pole p2 (MHz)                        4.50         5.22         6.20         none
-zero (MHz, left half plane)                 24.5         94.5         67.7         none
-doublet pole, zero (MHz)                    0.97, 1.03   1.06, 1.19   0.95, 0.99   none
-beta                                        0.1976       0.1978       0.1977       0.1976
+loop T0                                     1358         888          1626         1933
+first pole p1 (Hz)                          483          532          542          362
+second pole p2 (MHz)                        6.42         7.23         8.57         none
+zero (MHz, negative: right half)           72.6         -200.9       -129.8       none
+doublet pole, zero (MHz)                    0.80, 0.83   0.75, 0.77   0.48, 0.48   none
+beta                                        0.1967       0.1971       0.1966       0.1968
 feedback capacitance (pF)                   0.801        0.881        0.721        0.880
 slew rate (V/us)                            1.73         1.55         1.98         1.52
-1% settling, model (us)                     0.946        1.360        0.699        1.074
-1% settling, transistors (us)               0.912        1.339        0.652        1.086
-model against transistors (%)               3.8          1.6          7.2          1.1
-0.1% settling, model (us)                   1.33         1.98         0.95         1.61
-0.1% settling, transistors (us)             1.25         1.88         0.88         1.61
-0.1% model against transistors (%)          6.3          5.0          8.4          0.3
-static gain error (%)                       0.114        0.169        0.101        0.091
-LSB (mV)                                    0.495        0.631        0.416        0.422
-rounding shift (mV)                         0.473        0.595        0.399        0.403
+1% settling, model (us)                     0.989        1.412        0.729        1.050
+1% settling, transistors (us)               0.975        1.416        0.701        1.132
+model against transistors (%)               1.5          0.3          3.9          7.2
+0.1% settling, model (us)                   1.42         2.07         1.00         1.57
+0.1% settling, transistors (us)             1.40         2.06         0.99         1.70
+0.1% model against transistors (%)          1.5          0.4          0.2          7.5
+static gain error (%)                       0.098        0.155        0.086        0.057
+LSB (mV)                                    0.494        0.629        0.415        0.421
+rounding shift (mV)                         0.473        0.597        0.399        0.404
 read gate threshold (V)                     0.615        0.559        0.686        0.527
-decision level v* (mV)                      0.231        0.268        0.217        0.155
-offset before trim, sd (mV)                 2.08         1.99         2.12         2.17
-residual offset, sd (mV)                    0.143        0.182        0.118        0.124
-residual offset, worst (mV)                 0.315        0.343        0.273        0.285
-injection, input-referred (mV)              0.041        0.023        0.065        0.024
-first stage's gain (dB)                     34.5         33.3         34.6         35.6
-two-state mean, sd (uV)                     33           38           32           31
-two-state mean, worst (uV)                  109          137          113          118
-sampled noise, estimate (uV rms)            106          122          97           94
+decision level v* (mV)                      0.282        0.339        0.273        0.153
+offset before trim, sd (mV)                 2.04         1.92         2.08         2.28
+residual offset, sd (mV)                    0.143        0.180        0.118        0.118
+residual offset, worst (mV)                 0.372        0.423        0.316        0.255
+injection, input-referred (mV)              0.042        0.023        0.066        0.024
+first stage's gain (dB)                     35.0         34.1         35.2         36.9
+two-state mean, sd (uV)                     23           26           22           21
+two-state mean, worst (uV)                  83           96           84           90
+sampled noise, estimate (uV rms)            108          123          99           95
 ==========================================  ===========  ===========  ===========  ===========
 
 Gain 8:
@@ -223,33 +223,33 @@ Gain 8:
 ==========================================  ===========  ===========  ===========  ===========
 Figure                                      tt           slow         fast         slow_cold
 ==========================================  ===========  ===========  ===========  ===========
-loop T0                                     402          280          450          539
-first pole p1 (Hz)                          1038         1078         1237         802
-second pole p2 (MHz)                        5.86         7.18         8.49         2.84
-zero (MHz, left half plane)                 22.3         281.7        65.6         1.5
-doublet pole, zero (MHz)                    0.69, 0.71   0.60, 0.62   0.68, 0.70   1.15, 1.50
-beta                                        0.0991       0.0991       0.0992       0.0991
+loop T0                                     613          406          731          889
+first pole p1 (Hz)                          690          757          771          494
+second pole p2 (MHz)                        18.11        none         30.27        3.34
+zero (MHz, negative: right half)           -46.7        none         -26.7        1.5
+doublet pole, zero (MHz)                    0.50, 0.50   0.21, 0.21   0.40, 0.41   1.13, 1.47
+beta                                        0.0986       0.0988       0.0986       0.0986
 feedback capacitance (pF)                   0.400        0.440        0.361        0.440
 slew rate (V/us)                            1.93         1.73         2.21         1.69
-1% settling, model (us)                     1.629        2.285        1.212        1.753
-1% settling, transistors (us)               1.649        2.328        1.224        1.796
-model against transistors (%)               1.2          1.9          1.0          2.4
-0.1% settling, model (us)                   2.40         3.39         1.76         2.64
-0.1% settling, transistors (us)             2.46         3.44         1.79         2.75
-0.1% model against transistors (%)          2.5          1.3          1.3          4.0
-static gain error (%)                       0.250        0.359        0.223        0.188
-LSB (mV)                                    0.382        0.482        0.323        0.328
-rounding shift (mV)                         0.365        0.456        0.311        0.314
+1% settling, model (us)                     1.652        2.350        1.229        1.744
+1% settling, transistors (us)               1.681        2.363        1.248        1.818
+model against transistors (%)               1.7          0.6          1.5          4.0
+0.1% settling, model (us)                   2.43         3.44         1.76         2.64
+0.1% settling, transistors (us)             2.53         3.49         1.84         2.78
+0.1% model against transistors (%)          3.8          1.5          4.0          5.0
+static gain error (%)                       0.217        0.338        0.190        0.123
+LSB (mV)                                    0.381        0.481        0.323        0.327
+rounding shift (mV)                         0.366        0.457        0.311        0.315
 read gate threshold (V)                     0.615        0.559        0.686        0.527
-decision level v* (mV)                      0.192        0.221        0.185        0.128
-offset before trim, sd (mV)                 2.00         1.91         2.05         2.10
-residual offset, sd (mV)                    0.111        0.138        0.095        0.093
-residual offset, worst (mV)                 0.282        0.274        0.249        0.213
-injection, input-referred (mV)              0.038        0.021        0.061        0.023
-first stage's gain (dB)                     33.6         32.6         33.6         34.7
-two-state mean, sd (uV)                     33           38           32           32
-two-state mean, worst (uV)                  194          263          181          153
-sampled noise, estimate (uV rms)            89           101          81           79
+decision level v* (mV)                      0.230        0.274        0.225        0.125
+offset before trim, sd (mV)                 1.95         1.83         2.00         2.17
+residual offset, sd (mV)                    0.110        0.140        0.096        0.094
+residual offset, worst (mV)                 0.282        0.383        0.299        0.236
+injection, input-referred (mV)              0.038        0.021        0.062        0.023
+first stage's gain (dB)                     34.1         33.2         34.3         36.0
+two-state mean, sd (uV)                     24           26           23           21
+two-state mean, worst (uV)                  136          168          118          133
+sampled noise, estimate (uV rms)            90           101          82           81
 ==========================================  ===========  ===========  ===========  ===========
 
 Chopper state B, gain 4, the settling and the chopped figures (the search runs in state A, since
@@ -258,51 +258,54 @@ chs stays low until done, so the search rows of state B are not the product's an
 ==========================================  ===========  ===========  ===========  ===========
 Figure                                      tt           slow         fast         slow_cold
 ==========================================  ===========  ===========  ===========  ===========
-loop T0                                     417          353          414          486
-first pole p1 (Hz)                          1555         1314         2101         1403
-second pole p2 (MHz)                        4.35         5.08         5.93         none
-zero (MHz, left half plane)                 23.3         71.1         59.8         none
-doublet pole, zero (MHz)                    1.07, 1.14   1.11, 1.28   1.11, 1.16   none
-beta                                        0.1322       0.1517       0.1125       0.1349
+loop T0                                     482          427          476          575
+first pole p1 (Hz)                          1357         1104         1845         1190
+second pole p2 (MHz)                        6.13         6.82         8.06         2.73
+zero (MHz, negative: right half)           55.3         632.9        -261.5       2.0
+doublet pole, zero (MHz)                    1.04, 1.08   0.90, 0.94   0.74, 0.76   none
+beta                                        0.1295       0.1499       0.1064       0.1343
 slew rate (V/us)                            1.70         1.53         1.93         1.49
-1% settling, model (us)                     0.940        1.349        0.695        1.074
-1% settling, transistors (us)               0.894        1.319        0.636        1.077
-model against transistors (%)               5.1          2.3          9.3          0.2
-0.1% settling, model (us)                   1.33         1.96         0.96         1.61
-0.1% settling, transistors (us)             1.22         1.84         0.85         1.60
-0.1% model against transistors (%)          9.1          6.4          13.1         0.7
-first stage's gain (dB)                     34.4         33.2         34.5         35.6
-two-state mean, sd (uV)                     33           39           32           31
-two-state mean, worst (uV)                  110          138          113          119
+1% settling, model (us)                     0.989        1.410        0.728        1.141
+1% settling, transistors (us)               0.964        1.404        0.691        1.126
+model against transistors (%)               2.7          0.4          5.3          1.3
+0.1% settling, model (us)                   1.44         2.08         1.03         1.74
+0.1% settling, transistors (us)             1.38         2.04         0.98         1.69
+0.1% model against transistors (%)          4.5          1.8          5.2          2.9
+first stage's gain (dB)                     35.0         34.1         35.2         36.9
+two-state mean, sd (uV)                     23           26           22           21
+two-state mean, worst (uV)                  83           96           84           90
 ==========================================  ===========  ===========  ===========  ===========
 
-In gain 4 the model is slower than the transistors at tt, slow and fast, by 1.6 to 7.2% at 1% and
-5.0 to 8.4% at 0.1%, and within 1.1% and 0.3% at slow_cold. Before the doublet was carried (CI run
-of 2026-12-22, two poles and a zero) it lay 8.7 / 6.1 / 11.9 / 4.5% (tt / slow / fast / slow_cold)
-from the transistors at 1% and 7 to 23% slow at 0.1% (design notes, "Model's settling in gain 4 and
-the bias line's doublet"); part of the change also comes from the op-amp itself, which the chopper
-and the load's narrower top device changed between the two runs. At slow_cold the second pole and
-the zero nearly cancel, and the fit runs on one pole (design notes, "Far pole in the model's loop
-fit"). In gain 8 the loop is a single pole for longer (the crossover falls with beta, well below
-the second pole), and the model lies within 1.0 to 2.4% of the transistors at 1% and 1.3 to 4.0%
-at 0.1%. Beta halves, as planned, and the static gain error grows 2.1 to 2.2 times, since the
-gain-8 units also lower A0 a little. The LSB in gain 8 is 0.77 times that of gain 4, because the
+In gain 4 the model lies within 0.3 to 3.9% of the transistors at tt, slow and fast, at 1% and at
+0.1%, and is 7.2% and 7.5% fast at slow_cold. Before the doublet was carried (CI run of 2026-12-22,
+two poles and a zero) it lay 8.7 / 6.1 / 11.9 / 4.5% (tt / slow / fast / slow_cold) from the
+transistors at 1% and 7 to 23% slow at 0.1% (design notes, "Model's settling in gain 4 and the bias
+line's doublet"); the op-amp itself has changed since, with the chopper and then the wider load and
+second stage. At slow_cold the second pole and the zero nearly cancel, and the fit runs on one pole
+(design notes, "Far pole in the model's loop fit"). At slow and fast the fit places its zero in the
+right half plane far above the crossover (130 to 200 MHz), where it stands for the excess phase of
+the poles on gl and g6 rather than for the Miller zero, which Rz keeps in the left half plane. In
+gain 8 the loop is a single pole for longer (the crossover falls with beta, well below the second
+pole), and the model lies within 0.6 to 4.0% of the transistors at 1% and 1.5 to 5.0% at 0.1%. Beta
+halves, as planned, and the static gain error grows 2.2 times, since the gain-8 units also lower A0
+a little. A0 is the least open-loop gain over the output range, which is the gain at 0.3 V out at
+every corner (70.26 dB at slow against 72.96 dB at 0.7 V out, gain 4). The LSB in gain 8 is 0.77 times that of gain 4, because the
 tail's extra current raises gm1, and the residual offset narrows with it. The read gate's
 threshold does not depend on the gain.
 
-In state B the model lies within 0.2 to 9.3% of the transistors at 1% (model_agreement_chop) and
-0.7 to 13.1% at 0.1%. Its fit there reads a loop gain T0 0.41 to 0.59 times that of state A and a beta of
-0.11 to 0.15 against 0.198, while the ac bench's DC gain and phase margins in state B are within
-0.01 dB and 0.5 degrees of state A's; this run does not explain the fit's reading, and the settling
+In state B the model lies within 0.4 to 5.3% of the transistors at 1% (model_agreement_chop) and
+1.8 to 5.2% at 0.1%. Its fit there reads a loop gain T0 0.29 to 0.48 times that of state A and a beta of
+0.11 to 0.15 against 0.197, while the ac bench's DC gain and phase margins in state B are within
+0.02 dB and 1.5 degrees of state A's; this run does not explain the fit's reading, and the settling
 figures that the row compares do not depend on it beyond the percentages above.
 
-The rounding shift is 0.94 to 0.96 LSB and the decision level 0.37 to 0.57 LSB in both gains, so a
-trial keeps its bit while the offset at its code is above -0.39 to -0.59 LSB, close to the half LSB
+The rounding shift is 0.95 to 0.96 LSB and the decision level 0.36 to 0.70 LSB in both gains, so a
+trial keeps its bit while the offset at its code is above -0.36 to -0.70 LSB, close to the half LSB
 at which a search rounds.
 
-Noise terms at tt, in uV rms referred to the input: sampling 36.0, reset 40.7, amplifier 90.0, next
-stage 16.1, in all 106.3 in gain 4, and 36.0, 40.6, 69.6 and 8.0, in all 88.6, in gain 8. The
-amplifier's share is the op-amp's 72 nV/rtHz (at 100 kHz) through the closed loop's bandwidth,
+Noise terms at tt, in uV rms referred to the input: sampling 36.0, reset 40.9, amplifier 91.7, next
+stage 16.1, in all 107.8 in gain 4, and 36.0, 40.8, 71.2 and 8.0, in all 90.0, in gain 8. The
+amplifier's share is the op-amp's 73 nV/rtHz (at 100 kHz) through the closed loop's bandwidth,
 times the noise gain over the stage's gain (5/4 and 10/8). The reset term takes Cs + Cfa + Cfb.
 Cs's top plate is parked on vcm during the reset rather than joined to inn, so inn holds the reset
 noise on less than that, and the term may be understated. The estimate does not resolve this.
@@ -317,17 +320,17 @@ the CI run above:
 =========  ==========================================  ==========================================
 Corner     transistors, 10 samples (mV)                model, 1000 samples (mV)
 =========  ==========================================  ==========================================
-tt         before sd 2.45, after sd 0.145,             before sd 2.08, after sd 0.143,
-           after -0.212 to 0.204                       after worst 0.315
-slow       before sd 2.35, after sd 0.144,             before sd 1.99, after sd 0.182,
-           after -0.215 to 0.175                       after worst 0.343
-fast       before sd 2.51, after sd 0.106,             before sd 2.12, after sd 0.118,
-           after -0.168 to 0.142                       after worst 0.273
-slow_cold  before sd 2.57, after sd 0.093,             before sd 2.17, after sd 0.124,
-           after -0.094 to 0.180                       after worst 0.285
+tt         before sd 2.24, after sd 0.158,             before sd 2.04, after sd 0.143,
+           after -0.225 to 0.242                       after worst 0.372
+slow       before sd 2.17, after sd 0.183,             before sd 1.92, after sd 0.180,
+           after -0.236 to 0.222                       after worst 0.423
+fast       before sd 2.26, after sd 0.144,             before sd 2.08, after sd 0.118,
+           after -0.172 to 0.206                       after worst 0.316
+slow_cold  before sd 2.46, after sd 0.144,             before sd 2.28, after sd 0.118,
+           after -0.215 to 0.190                       after worst 0.255
 =========  ==========================================  ==========================================
 
-Before trim the ten samples spread 1.18 times as much as the model at every corner, which ten
+Before trim the ten samples spread 1.08 to 1.13 times as much as the model, which ten
 samples can neither confirm nor rule out (below). After the search the two agree.
 
 Ten samples give a standard deviation only to about 25% (the 95% interval spans 0.69 to 1.83 times

@@ -43,7 +43,7 @@ gain until the next enable.
 ## Results
 
 Every figure below comes from the last sign-off run, `signoff run signoff/baytrim.toml` inside
-`bash .ci/run` on a fresh clone (2026-12-23, verdict SIGNOFF FAIL: every row of the specification met in both gains and with chop high, every planted fault caught, the two open project rows of the pending list missed, and the logic flow's three rows without a value, because the flow's synthesis hung (design notes, "The flow's synthesis hung in two CI runs")). In that run the op-amp, the trim DAC and the
+`bash .ci/run` on a fresh clone (2026-12-23, verdict SIGNOFF OPEN: every row of the specification met in both gains and with chop high, every planted fault caught, and only the two open project rows of the pending list missed). In that run the op-amp, the trim DAC and the
 gain network are their extracted layouts (capacitance only, parallel units merged and dummies
 dropped, `make extracted`), and the bias block, the phases block and the read gate are schematics,
 as they are not drawn, as are the kit's standard cells (sg13g2_inv_1, sg13g2_buf_1 and the others
@@ -70,149 +70,162 @@ Figures of the run of 2026-12-23 (baytrim), to four significant digits. A row wi
 
 | Row | Description | Set by | Limit | tt | slow | fast | slow_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| settle_time (us) | 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 1.252 | 1.882 | 0.8798 | 1.614 | extracted op-amp, DAC and network | met on the schematic |
-| settle_time_stretch (us) | stretch: 0.1% settling time at typical | specification | at most 3 (stretch) | 1.252 |  |  |  | extracted op-amp, DAC and network | met on the schematic (stretch) |
-| dc_gain (dB) | op-amp open-loop DC gain | specification | at least 66 | 72.95 | 69.52 | 74.01 | 74.91 | extracted op-amp, DAC and network | met on the schematic |
-| stability_amplify (deg) | loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 82.15 | 83.02 | 81.90 | 92.19 | extracted op-amp, DAC and network | met on the schematic |
-| stability_reset (deg) | loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 79.33 | 72.38 | 81.07 | 89.86 | extracted op-amp, DAC and network | met on the schematic |
-| noise (nV/rtHz) | op-amp input-referred noise density at 100 kHz | specification | at most 120 | 72.22 |  |  |  | extracted op-amp and DAC | met on the schematic |
-| offset_trimmed (mV) | op-amp input offset at the code that the search selects | specification | -0.8 to 0.8 | -0.2119 to 0.2042 | -0.2151 to 0.1748 | -0.1675 to 0.1422 | -0.09406 to 0.1804 | extracted op-amp, DAC and network | met on the schematic |
-| offset_trimmed_stretch (mV) | stretch: residual offset at typical | specification | -0.3 to 0.3 (stretch) | -0.2119 to 0.2042 |  |  |  | extracted op-amp, DAC and network | met on the schematic (stretch) |
-| trim_range_down (mV) | largest negative input-offset correction of the DAC, from mid code | specification | at least 8 | 15.36 | 19.58 | 12.89 | 13.07 | extracted op-amp, DAC and network | met on the schematic |
-| trim_range_up (mV) | largest positive input-offset correction of the DAC, from mid code | specification | at least 8 | 15.85 | 20.19 | 13.30 | 13.50 | extracted op-amp, DAC and network | met on the schematic |
+| settle_time (us) | 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 1.399 | 2.062 | 0.9933 | 1.702 | extracted op-amp, DAC and network | met on the schematic |
+| settle_time_stretch (us) | stretch: 0.1% settling time at typical | specification | at most 3 (stretch) | 1.399 |  |  |  | extracted op-amp, DAC and network | met on the schematic (stretch) |
+| dc_gain (dB) | op-amp open-loop DC gain, the least over the output range (out held from 0.3 to 0.7 V, vcm included) | specification | at least 66 | 74.27 | 70.26 | 75.45 | 79.03 | extracted op-amp, DAC and network | met on the schematic |
+| stability_amplify (deg) | loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 84.04 | 85.31 | 83.46 | 94.55 | extracted op-amp, DAC and network | met on the schematic |
+| stability_reset (deg) | loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 80.57 | 75.93 | 80.80 | 90.21 | extracted op-amp, DAC and network | met on the schematic |
+| noise (nV/rtHz) | op-amp input-referred noise density at 100 kHz | specification | at most 120 | 73.06 |  |  |  | extracted op-amp and DAC | met on the schematic |
+| offset_trimmed (mV) | op-amp input offset at the code that the search selects | specification | -0.8 to 0.8 | -0.2255 to 0.2424 | -0.2361 to 0.2215 | -0.1722 to 0.2065 | -0.2148 to 0.1898 | extracted op-amp, DAC and network | met on the schematic |
+| offset_trimmed_stretch (mV) | stretch: residual offset at typical | specification | -0.3 to 0.3 (stretch) | -0.2255 to 0.2424 |  |  |  | extracted op-amp, DAC and network | met on the schematic (stretch) |
+| trim_range_down (mV) | largest negative input-offset correction of the DAC, from mid code | specification | at least 8 | 15.32 | 19.51 | 12.86 | 13.04 | extracted op-amp, DAC and network | met on the schematic |
+| trim_range_up (mV) | largest positive input-offset correction of the DAC, from mid code | specification | at least 8 | 15.81 | 20.13 | 13.27 | 13.46 | extracted op-amp, DAC and network | met on the schematic |
 | done_time (us) | done rises after enable, whole stage on transistors | specification | at most 800 | 585.1 | 585.1 | 585.1 | 585.1 | extracted op-amp, DAC and network | met on the schematic |
-| supply_current (uA) | mean supply current while clocked, bench reference included | specification | at most 20 | 10.59 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
-| stage_gain | output step over input step after self-calibration | specification | 3.96 to 4.04 | 3.990 | 3.988 | 3.990 | 3.992 | extracted op-amp, DAC and network | met on the schematic |
-| stage_offset (mV) | stage offset after self-calibration, referred to the input through the gain of 4 | specification | -1 to 1 | -0.1007 to 0.2503 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
+| supply_current (uA) | mean supply current while clocked, bench reference included | specification | at most 20 | 10.61 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
+| stage_gain | output step over input step after self-calibration | specification | 3.96 to 4.04 | 3.991 | 3.991 | 3.991 | 3.993 | extracted op-amp, DAC and network | met on the schematic |
+| stage_offset (mV) | stage offset after self-calibration, referred to the input through the gain of 4 | specification | -1 to 1 | -0.1931 to 0.2174 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
 | startup (us) | every bias current within 5% of its final value after enable | specification | at most 20 | 9.924 | 10.21 | 9.100 | 11.26 | extracted op-amp and DAC | met on the schematic |
-| model_agreement (%) | model 1% settling time against the transistors | specification | at most 15 | 3.821 | 1.554 | 7.232 | 1.103 | model on the extracted op-amp, DAC and network | met on the schematic |
+| model_agreement (%) | model 1% settling time against the transistors | specification | at most 15 | 1.453 | 0.3066 | 3.941 | 7.219 | model on the extracted op-amp, DAC and network | met on the schematic |
 | logic_bench | self-checking bench of the search logic around its model | specification | at most 0 | 0.000 |  |  |  | logic | met |
 | logic_reset | outputs unknown after reset in Icarus | specification | at most 0 | 0.000 |  |  |  | logic | met |
-| flow_violations | routing and DRC violations after the stock flow | specification | at most 0 | not measured |  |  |  | logic | not measured |
-| flow_setup (ns) | worst setup slack, slow and fast corners, 5% derate | specification | at least 0 | not measured |  |  |  | logic | not measured |
-| flow_hold (ns) | worst hold slack, slow and fast corners, 5% derate | specification | at least 0 | not measured |  |  |  | logic | not measured |
-| settle_time_1pct (us) | 1% settling time of the 0.4 V step, for the model's comparison | project | no limit | 0.9115 | 1.339 | 0.6517 | 1.086 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| settle_time_monotonic (us) | 0.1% settling time of the same amplifier tuned for a monotonic step | project | no limit | 2.032 | 2.930 | 1.486 | 2.403 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| settle_reduction | monotonic settling time over minimum settling time | project | no limit | 1.623 | 1.557 | 1.689 | 1.489 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| damping | damping of the amplifying loop's dominant pole pair, 1/(2\|H\|) where the closed loop H = T/(1 + T) of the double-injection loop gain T reaches -90 degrees | project | no limit | 1.455 | 1.581 | 1.399 | 3.525 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| static_gain_error (%) | static gain error of the closed loop, 1/(1 + A0 beta) | project | no limit | 0.1139 | 0.1687 | 0.1007 | 0.09081 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| offset_untrimmed (mV) | op-amp input offset at mid code, before trim | project | no limit | -5.810 to 1.891 | -5.050 to 1.885 | -6.282 to 1.939 | -6.090 to 2.140 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| injection (mV) | stage offset less 1.25 times the op-amp offset at the same code, input-referred | project | no limit | 0.04114 to 0.04826 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| flow_violations | routing and DRC violations after the stock flow | specification | at most 0 | 0.000 |  |  |  | logic | met |
+| flow_setup (ns) | worst setup slack, slow and fast corners, 5% derate | specification | at least 0 | 97.19 |  |  |  | logic | met |
+| flow_hold (ns) | worst hold slack, slow and fast corners, 5% derate | specification | at least 0 | 0.1499 |  |  |  | logic | met |
+| settle_time_1pct (us) | 1% settling time of the 0.4 V step, for the model's comparison | project | no limit | 0.9747 | 1.416 | 0.7011 | 1.132 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_time_monotonic (us) | 0.1% settling time of the same amplifier tuned for a monotonic step | project | no limit | 2.137 | 3.044 | 1.567 | 2.485 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_reduction | monotonic settling time over minimum settling time | project | no limit | 1.527 | 1.476 | 1.578 | 1.461 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| damping | damping of the amplifying loop's dominant pole pair, 1/(2\|H\|) where the closed loop H = T/(1 + T) of the double-injection loop gain T reaches -90 degrees | project | no limit | 1.637 | 1.888 | 1.505 | 2.891 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| static_gain_error (%) | static gain error of the closed loop, 1/(1 + A0 beta) | project | no limit | 0.09824 | 0.1555 | 0.08581 | 0.05681 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| offset_untrimmed (mV) | op-amp input offset at mid code, before trim | project | no limit | -4.519 to 2.641 | -4.507 to 2.463 | -4.462 to 2.697 | -4.795 to 3.020 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| injection (mV) | stage offset less 1.25 times the op-amp offset at the same code, input-referred | project | no limit | 0.03835 to 0.04853 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | supply_current_done (uA) | mean supply current after done, bench reference included | project | no limit | 10.24 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_settle_time_1pct (us) | model: 1% settling time of the 0.4 V step, slewing and then the fitted loop's two poles and zero | project | no limit | 0.9463 | 1.360 | 0.6988 | 1.074 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_gain_error (%) | model: static gain error 1/(1 + A0 beta) | project | no limit | 0.1139 | 0.1687 | 0.1007 | 0.09081 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_offset_spread (mV) | model: standard deviation of the offset before trim, 1000 fixed-seed samples from the kit's Pelgrom coefficients | project | no limit | 2.081 | 1.994 | 2.123 | 2.172 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_residual_spread (mV) | model: standard deviation of the residual offset after the search, same 1000 samples | project | no limit | 0.1434 | 0.1821 | 0.1180 | 0.1245 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_residual_worst (mV) | model: largest residual offset of the 1000 samples | project | no limit | 0.3151 | 0.3432 | 0.2728 | 0.2848 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_settle_time_1pct (us) | model: 1% settling time of the 0.4 V step, slewing and then the fitted loop's two poles and zero | project | no limit | 0.9889 | 1.412 | 0.7288 | 1.050 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_gain_error (%) | model: static gain error 1/(1 + A0 beta) | project | no limit | 0.09824 | 0.1555 | 0.08581 | 0.05681 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_offset_spread (mV) | model: standard deviation of the offset before trim, 1000 fixed-seed samples from the kit's Pelgrom coefficients | project | no limit | 2.038 | 1.923 | 2.079 | 2.285 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_residual_spread (mV) | model: standard deviation of the residual offset after the search, same 1000 samples | project | no limit | 0.1431 | 0.1803 | 0.1177 | 0.1183 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_residual_worst (mV) | model: largest residual offset of the 1000 samples | project | no limit | 0.3715 | 0.4232 | 0.3161 | 0.2554 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | model_trim_yield (%) | model: share of the 1000 samples with a residual offset within 0.8 mV | project | no limit | 100.0 | 100.0 | 100.0 | 100.0 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | model_stage_yield (%) | model: share of the 1000 samples with a stage offset within 1.0 mV, injection from the same corner's settle run | project | no limit | 100.0 | 100.0 | 100.0 | 100.0 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| stage_noise_estimate (uV) | estimate from .noise, not a periodic noise analysis: input-referred rms noise of one amplified sample (kT/C terms and the op-amp's density through the closed loop) | project | no limit | 106.3 | 121.5 | 96.88 | 94.26 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| held_drift (mV) | held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level; a quarter of the 0.1% band | project | at most 0.1 | 0.01035 | 0.01265 | 0.001923 | 0.01720 | extracted op-amp, DAC and network | met on the schematic |
-| saturation_margin (mV) | least vds - vdsat of the devices that must be saturated (op-amp, bias outputs, DAC units and cascodes), 0.7 V out | project | at least 50 | 109.2 | 104.4 | 94.28 | 95.54 | extracted op-amp, DAC and network | met on the schematic |
+| stage_noise_estimate (uV) | estimate from .noise, not a periodic noise analysis: input-referred rms noise of one amplified sample (kT/C terms and the op-amp's density through the closed loop) | project | no limit | 107.8 | 122.8 | 98.87 | 95.50 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| held_drift (mV) | held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level; a quarter of the 0.1% band | project | at most 0.1 | 0.01035 | 0.01205 | 0.001240 | 0.01722 | extracted op-amp, DAC and network | met on the schematic |
+| saturation_margin (mV) | least vds - vdsat of the devices that must be saturated (op-amp, bias outputs, DAC units and cascodes), 0.7 V out | project | at least 50 | 109.2 | 86.00 | 94.28 | 95.55 | extracted op-amp, DAC and network | met on the schematic |
+| saturation_margin_0v3 (mV) | least vds - vdsat of the same devices with the output held at 0.3 V, the reset level | project | no limit | 87.49 | 23.91 | 94.28 | 95.55 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | bias_copy_error (mV) | largest difference of an output self-cascode bottom's drain from the input's | project | at most 10 | 5.556 | 6.190 | 5.430 | 2.929 | extracted op-amp, DAC and network | met on the schematic |
-| offset_chopped (mV) | op-amp's two-state mean at the searched code, the mean of its offsets in states A and B from the DC points; budget: the second stage's balance and random part over the first stage's gain (see the model), no chopper charge at DC | project | -0.05 to 0.05 | -0.1010 to 0.04231 | -0.1186 to 0.06078 | -0.08569 to 0.04830 | -0.1085 to 0.02160 | extracted op-amp, DAC and network | missed on the schematic |
-| balance (mV) | second stage's balance at the searched code: M6's gate voltage less the load diode's, state A, out at vcm | project | no limit | -5.319 to 2.237 | -5.366 to 2.742 | -4.564 to 2.576 | -6.574 to 1.301 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| supply_current_corners (uA) | largest whole-period mean supply current from enable at each corner, gain 4, bench reference included | project | no limit | 10.59 | 10.29 | 11.34 | 10.02 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_agreement_fine (%) | model 0.1% settling time against the transistors, beside the 1% row | project | no limit | 6.296 | 5.045 | 8.400 | 0.2696 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| offset_chopped (mV) | op-amp's two-state mean at the searched code, the mean of its offsets in states A and B from the DC points; budget: the second stage's balance and random part over the first stage's gain (see the model), no chopper charge at DC | project | -0.05 to 0.05 | -0.04986 to 0.06706 | -0.06081 to 0.06843 | -0.05174 to 0.06195 | -0.02111 to 0.08347 | extracted op-amp, DAC and network | missed on the schematic |
+| balance (mV) | second stage's balance at the searched code: M6's gate voltage less the load diode's, state A, out at vcm | project | no limit | -2.824 to 3.776 | -3.073 to 3.436 | -2.974 to 3.559 | -1.493 to 5.731 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| supply_current_corners (uA) | largest whole-period mean supply current from enable at each corner, gain 4, bench reference included | project | no limit | 10.61 | 10.30 | 11.33 | 10.04 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_agreement_fine (%) | model 0.1% settling time against the transistors, beside the 1% row | project | no limit | 1.522 | 0.3689 | 0.2241 | 7.501 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 
 ### Gain 8
 
 | Row | Description | Set by | Limit | tt | slow | fast | slow_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| settle_time_gain8 (us) | gain 8: 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 2.465 | 3.435 | 1.786 | 2.745 | extracted op-amp, DAC and network | met on the schematic |
-| stability_amplify_gain8 (deg) | gain 8: loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 86.35 | 87.02 | 86.18 | 92.99 | extracted op-amp, DAC and network | met on the schematic |
-| stability_reset_gain8 (deg) | gain 8: loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 77.94 | 69.63 | 79.16 | 87.68 | extracted op-amp, DAC and network | met on the schematic |
-| stage_gain_gain8 | gain 8: output step over input step after self-calibration | specification | 7.92 to 8.08 | 7.969 | 7.960 | 7.970 | 7.977 | extracted op-amp, DAC and network | met on the schematic |
-| stage_offset_gain8 (mV) | gain 8: stage offset after self-calibration, referred to the input through the gain of 8 | specification | -1 to 1 | 0.07004 to 0.2190 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
-| model_agreement_gain8 (%) | gain 8: model 1% settling time against the transistors | specification | at most 15 | 1.227 | 1.870 | 1.009 | 2.368 | model on the extracted op-amp, DAC and network | met on the schematic |
-| held_drift_gain8 (mV) | gain 8: held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level; a quarter of the 0.1% band | project | at most 0.1 | 0.01770 | 0.05338 | 0.02405 | 0.004318 | extracted op-amp, DAC and network | met on the schematic |
-| saturation_margin_gain8 (mV) | gain 8: least vds - vdsat of the devices that must be saturated, the gain-8 tail copies included, 0.7 V out | project | at least 50 | 109.2 | 129.3 | 94.28 | 95.54 | extracted op-amp, DAC and network | met on the schematic |
-| dc_gain_gain8 (dB) | gain 8: op-amp open-loop DC gain, with the gain-8 tail and load units switched in | project | at least 66 | 72.09 | 68.95 | 73.10 | 74.59 | extracted op-amp, DAC and network | met on the schematic |
-| trim_range_down_gain8 (mV) | gain 8: largest negative input-offset correction of the DAC, from mid code | project | at least 8 | 11.84 | 14.95 | 10.02 | 10.16 | extracted op-amp, DAC and network | met on the schematic |
-| trim_range_up_gain8 (mV) | gain 8: largest positive input-offset correction of the DAC, from mid code | project | at least 8 | 12.22 | 15.42 | 10.34 | 10.49 | extracted op-amp, DAC and network | met on the schematic |
-| supply_current_gain8 (uA) | gain 8: mean supply current while clocked, bench reference included | project | no limit | 12.24 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| injection_gain8 (mV) | gain 8: stage offset less 1.25 times the op-amp offset at the same code, input-referred | project | no limit | 0.02953 to 0.04466 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| static_gain_error_gain8 (%) | gain 8: static gain error of the closed loop, 1/(1 + A0 beta) | project | no limit | 0.2501 | 0.3587 | 0.2226 | 0.1877 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| damping_gain8 | gain 8: damping of the amplifying loop's dominant pole pair, as for gain 4 | project | no limit | 2.204 | 2.437 | 2.106 | 4.928 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| settle_time_1pct_gain8 (us) | gain 8: 1% settling time of the 0.4 V step, for the model's comparison | project | no limit | 1.649 | 2.328 | 1.224 | 1.796 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| settle_time_monotonic_gain8 (us) | gain 8: 0.1% settling time of the same amplifier tuned for a monotonic step | project | no limit | 3.413 | 4.301 | 2.575 | 3.609 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_settle_time_1pct_gain8 (us) | gain 8: model's 1% settling time of the 0.4 V step | project | no limit | 1.629 | 2.285 | 1.212 | 1.753 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_residual_worst_gain8 (mV) | gain 8: model's largest residual offset of the 1000 samples | project | no limit | 0.2815 | 0.2740 | 0.2491 | 0.2126 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_time_gain8 (us) | gain 8: 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 2.531 | 3.494 | 1.836 | 2.780 | extracted op-amp, DAC and network | met on the schematic |
+| stability_amplify_gain8 (deg) | gain 8: loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 87.79 | 88.66 | 87.45 | 94.64 | extracted op-amp, DAC and network | met on the schematic |
+| stability_reset_gain8 (deg) | gain 8: loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 79.01 | 74.74 | 76.44 | 79.61 | extracted op-amp, DAC and network | met on the schematic |
+| stage_gain_gain8 | gain 8: output step over input step after self-calibration | specification | 7.92 to 8.08 | 7.977 | 7.972 | 7.977 | 7.983 | extracted op-amp, DAC and network | met on the schematic |
+| stage_offset_gain8 (mV) | gain 8: stage offset after self-calibration, referred to the input through the gain of 8 | specification | -1 to 1 | -0.06141 to 0.1574 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
+| model_agreement_gain8 (%) | gain 8: model 1% settling time against the transistors | specification | at most 15 | 1.706 | 0.5507 | 1.540 | 4.031 | model on the extracted op-amp, DAC and network | met on the schematic |
+| held_drift_gain8 (mV) | gain 8: held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level; a quarter of the 0.1% band | project | at most 0.1 | 0.02247 | 0.07438 | 0.02450 | 0.001072 | extracted op-amp, DAC and network | met on the schematic |
+| saturation_margin_gain8 (mV) | gain 8: least vds - vdsat of the devices that must be saturated, the gain-8 tail copies included, 0.7 V out | project | at least 50 | 109.2 | 84.92 | 94.28 | 95.55 | extracted op-amp, DAC and network | met on the schematic |
+| dc_gain_gain8 (dB) | gain 8: op-amp open-loop DC gain, with the gain-8 tail and load units switched in | project | at least 66 | 73.39 | 69.49 | 74.54 | 78.33 | extracted op-amp, DAC and network | met on the schematic |
+| trim_range_down_gain8 (mV) | gain 8: largest negative input-offset correction of the DAC, from mid code | project | at least 8 | 11.81 | 14.91 | 10.00 | 10.14 | extracted op-amp, DAC and network | met on the schematic |
+| trim_range_up_gain8 (mV) | gain 8: largest positive input-offset correction of the DAC, from mid code | project | at least 8 | 12.19 | 15.38 | 10.32 | 10.47 | extracted op-amp, DAC and network | met on the schematic |
+| supply_current_gain8 (uA) | gain 8: mean supply current while clocked, bench reference included | project | no limit | 12.23 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| injection_gain8 (mV) | gain 8: stage offset less 1.25 times the op-amp offset at the same code, input-referred | project | no limit | 0.02990 to 0.04455 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| static_gain_error_gain8 (%) | gain 8: static gain error of the closed loop, 1/(1 + A0 beta) | project | no limit | 0.2166 | 0.3384 | 0.1897 | 0.1228 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| damping_gain8 | gain 8: damping of the amplifying loop's dominant pole pair, as for gain 4 | project | no limit | 2.756 | 3.326 | 2.460 | 3.824 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_time_1pct_gain8 (us) | gain 8: 1% settling time of the 0.4 V step, for the model's comparison | project | no limit | 1.681 | 2.363 | 1.248 | 1.818 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_time_monotonic_gain8 (us) | gain 8: 0.1% settling time of the same amplifier tuned for a monotonic step | project | no limit | 3.461 | 4.320 | 2.615 | 3.637 | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_settle_time_1pct_gain8 (us) | gain 8: model's 1% settling time of the 0.4 V step | project | no limit | 1.652 | 2.350 | 1.229 | 1.744 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_residual_worst_gain8 (mV) | gain 8: model's largest residual offset of the 1000 samples | project | no limit | 0.2820 | 0.3835 | 0.2990 | 0.2356 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 | model_stage_yield_gain8 (%) | gain 8: model's share of the 1000 samples with a stage offset within 1.0 mV | project | no limit | 100.0 | 100.0 | 100.0 | 100.0 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| stage_noise_estimate_gain8 (uV) | gain 8: estimate from .noise, not a periodic noise analysis: input-referred rms noise of one amplified sample | project | no limit | 88.60 | 100.6 | 80.54 | 79.15 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_agreement_fine_gain8 (%) | gain 8: model 0.1% settling time against the transistors | project | no limit | 2.511 | 1.309 | 1.290 | 4.021 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| stage_noise_estimate_gain8 (uV) | gain 8: estimate from .noise, not a periodic noise analysis: input-referred rms noise of one amplified sample | project | no limit | 89.95 | 101.1 | 82.05 | 81.01 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_agreement_fine_gain8 (%) | gain 8: model 0.1% settling time against the transistors | project | no limit | 3.850 | 1.529 | 4.020 | 5.019 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 
 ### Chopped input
 
 | Row | Description | Set by | Limit | tt | slow | fast | slow_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| settle_time_chop, gain 4 (us) | chopper state B, each gain: 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 1.218 | 1.841 | 0.8504 | 1.599 | extracted op-amp, DAC and network | met on the schematic |
-| settle_time_chop, gain 8 (us) | chopper state B, each gain: 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 2.430 | 3.414 | 1.769 | 2.734 | extracted op-amp, DAC and network | met on the schematic |
-| dc_gain_chop (dB) | chopper state B: op-amp open-loop DC gain | specification | at least 66 | 72.95 | 69.51 | 74.01 | 74.91 | extracted op-amp, DAC and network | met on the schematic |
-| stability_amplify_chop, gain 4 (deg) | chopper state B, each gain: loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 81.89 | 82.78 | 81.65 | 91.95 | extracted op-amp, DAC and network | met on the schematic |
-| stability_amplify_chop, gain 8 (deg) | chopper state B, each gain: loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 86.28 | 86.94 | 86.12 | 92.92 | extracted op-amp, DAC and network | met on the schematic |
-| stability_reset_chop, gain 4 (deg) | chopper state B, each gain: loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 79.13 | 72.21 | 80.90 | 89.41 | extracted op-amp, DAC and network | met on the schematic |
-| stability_reset_chop, gain 8 (deg) | chopper state B, each gain: loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 77.59 | 69.31 | 78.92 | 87.14 | extracted op-amp, DAC and network | met on the schematic |
-| stage_gain_chop | chopped: output step over input step after self-calibration, from two-sample means paired by the chopper state | specification | 3.96 to 4.04 | 3.987 | 3.985 | 3.987 | 3.990 | extracted op-amp, DAC and network | met on the schematic |
-| stage_offset_chop (mV) | chopped: stage offset after self-calibration, the two-sample mean referred to the input through the gain of 4 | specification | -1 to 1 | -0.02140 to 0.08899 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
-| model_agreement_chop (%) | chopper state B: model 1% settling time against the transistors | specification | at most 15 | 5.089 | 2.318 | 9.255 | 0.2089 | model on the extracted op-amp, DAC and network | met on the schematic |
-| held_drift_chop (mV) | gain 8, chopper state B: held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level | project | at most 0.1 | 0.03624 | 0.2036 | 0.01385 | 0.06206 | extracted op-amp, DAC and network | missed on the schematic |
-| saturation_margin_chop, gain 4 (mV) | chopper state B, each gain: least vds - vdsat of the devices that must be saturated, 0.7 V out | project | at least 50 | 109.2 | 104.8 | 94.28 | 95.54 | extracted op-amp, DAC and network | met on the schematic |
-| saturation_margin_chop, gain 8 (mV) | chopper state B, each gain: least vds - vdsat of the devices that must be saturated, 0.7 V out | project | at least 50 | 109.2 | 129.7 | 94.28 | 95.54 | extracted op-amp, DAC and network | met on the schematic |
-| offset_less_injection_chop (mV) | chopped: the stage's two-sample mean less the same samples' injection, input-referred | project | no limit | -0.06025 to 0.03951 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| injection_chop (mV) | chopped: the network's injection, each sample's offset less 1.25 times its own reset level, over the pair | project | no limit | 0.03885 to 0.04960 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_chopped_sd (uV) | model: standard deviation of the op-amp's two-state mean, 1000 fixed-seed samples of the second stage and the load diodes over the first stage's gain | project | no limit | 32.94 | 38.60 | 31.61 | 31.07 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_chopped_worst (uV) | model: largest two-state mean of the 1000 samples | project | no limit | 109.6 | 137.9 | 113.0 | 118.6 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
-| model_balance (uV) | model: the second stage's balance at mid code over the first stage's gain, the part of the two-state mean in every sample | project | no limit | 3.154 | 12.37 | 10.43 | -11.99 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| settle_time_chop, gain 4 (us) | chopper state B, each gain: 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 1.380 | 2.039 | 0.9753 | 1.693 | extracted op-amp, DAC and network | met on the schematic |
+| settle_time_chop, gain 8 (us) | chopper state B, each gain: 0.4 V output step within 0.1% of final value, from the start of the amplifying phase | specification | at most 4 | 2.516 | 3.478 | 1.823 | 2.772 | extracted op-amp, DAC and network | met on the schematic |
+| dc_gain_chop (dB) | chopper state B: op-amp open-loop DC gain, the least over the output range (out held from 0.3 to 0.7 V, vcm included) | specification | at least 66 | 74.27 | 70.28 | 75.45 | 79.03 | extracted op-amp, DAC and network | met on the schematic |
+| stability_amplify_chop, gain 4 (deg) | chopper state B, each gain: loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 83.89 | 85.16 | 83.31 | 94.42 | extracted op-amp, DAC and network | met on the schematic |
+| stability_amplify_chop, gain 8 (deg) | chopper state B, each gain: loop phase margin in the amplifying phase, with the gain network and next-stage load | specification | at least 60 | 87.79 | 88.64 | 87.47 | 94.64 | extracted op-amp, DAC and network | met on the schematic |
+| stability_reset_chop, gain 4 (deg) | chopper state B, each gain: loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 80.65 | 75.94 | 80.98 | 90.22 | extracted op-amp, DAC and network | met on the schematic |
+| stability_reset_chop, gain 8 (deg) | chopper state B, each gain: loop phase margin of the unity-gain reset in the sampling phase | specification | at least 45 | 79.15 | 74.66 | 76.94 | 81.03 | extracted op-amp, DAC and network | met on the schematic |
+| stage_gain_chop | chopped: output step over input step after self-calibration, from two-sample means paired by the chopper state | specification | 3.96 to 4.04 | 3.989 | 3.988 | 3.988 | 3.991 | extracted op-amp, DAC and network | met on the schematic |
+| stage_offset_chop (mV) | chopped: stage offset after self-calibration, the two-sample mean referred to the input through the gain of 4 | specification | -1 to 1 | 0.06445 to 0.1037 |  |  |  | extracted op-amp, DAC and network | met on the schematic |
+| model_agreement_chop (%) | chopper state B: model 1% settling time against the transistors | specification | at most 15 | 2.661 | 0.4321 | 5.305 | 1.269 | model on the extracted op-amp, DAC and network | met on the schematic |
+| held_drift_chop (mV) | gain 8, chopper state B: held output's drift from 1.5 us into the amplifying phase to its end, input at the reset level | project | at most 0.1 | 0.03519 | 0.1654 | 0.01300 | 0.06719 | extracted op-amp, DAC and network | missed on the schematic |
+| saturation_margin_chop, gain 4 (mV) | chopper state B, each gain: least vds - vdsat of the devices that must be saturated, 0.7 V out | project | at least 50 | 109.2 | 85.99 | 94.28 | 95.55 | extracted op-amp, DAC and network | met on the schematic |
+| saturation_margin_chop, gain 8 (mV) | chopper state B, each gain: least vds - vdsat of the devices that must be saturated, 0.7 V out | project | at least 50 | 109.2 | 84.92 | 94.28 | 95.55 | extracted op-amp, DAC and network | met on the schematic |
+| offset_less_injection_chop (mV) | chopped: the stage's two-sample mean less the same samples' injection, input-referred | project | no limit | 0.01847 to 0.06019 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| injection_chop (mV) | chopped: the network's injection, each sample's offset less 1.25 times its own reset level, over the pair | project | no limit | 0.04346 to 0.05085 |  |  |  | extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_chopped_sd (uV) | model: standard deviation of the op-amp's two-state mean, 1000 fixed-seed samples of the second stage and the load diodes over the first stage's gain | project | no limit | 23.14 | 25.55 | 22.44 | 20.63 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_chopped_worst (uV) | model: largest two-state mean of the 1000 samples | project | no limit | 82.67 | 96.26 | 83.72 | 90.13 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
+| model_balance (uV) | model: the second stage's balance at mid code over the first stage's gain, the part of the two-state mean in every sample | project | no limit | -2.031 | -7.565 | -5.377 | 20.65 | model on the extracted op-amp, DAC and network | measured on the schematic (stretch) |
 
 <!-- end of the results table -->
 
-Gain 8 settles in 3.44 us at slow, the longest of the settling figures, against 4 us. The
+The DC gain row holds the op-amp's least open-loop gain with its output held at 0.3, 0.5 and
+0.7 V, the whole output range, vcm included: 70.26 dB at slow in gain 4, 69.49 dB in gain 8. The
+second stage's top device has the least room at 0.3 V out when hot (24 mV over its vdsat at slow,
+`saturation_margin_0v3`), which is why the load and the second stage run at a low current density
+(design notes, "Open-loop gain at the 0.3 V reset level").
+
+Gain 8 settles in 3.49 us at slow, the longest of the settling figures, against 4 us. The
 minimum-settling-time tuning (Cc = 1.1 pF, Rz = 35 kohm) serves both gains and both chopper states.
-In gain 4 it settles 1.49 to 1.69 times faster than the same amplifier tuned for a monotonic step
-(Cc = 1.5 pF), and in gain 8 the monotonic tuning would take 4.30 us at slow, over the limit. The
-sweep behind the choice is in the compensation notes (`doc/compensation.rst`). g8 switches in
+In gain 4 it settles 1.46 to 1.58 times faster than the same amplifier tuned for a monotonic step
+(Cc = 1.5 pF), and in gain 8 the monotonic tuning would take 4.32 us at slow, over the limit. The
+sweep behind the choice is in the compensation notes (`doc/compensation.rst`); it was run on the
+op-amp before its load and second stage were widened for the gain at 0.3 V out and is not rerun
+here, so Cc is not known to be the least that keeps the first peak inside the band. g8 switches in
 three more tail copies and the matching load units, so the supply current while clocked is
-12.24 uA in gain 8 against 10.59 uA in gain 4, at tt. The specification sets the supply current at
-typical; the stage runs at the other corners draw 10.29 uA (slow), 11.34 uA (fast) and 10.02 uA
+12.23 uA in gain 8 against 10.61 uA in gain 4, at tt. The specification sets the supply current at
+typical; the stage runs at the other corners draw 10.30 uA (slow), 11.33 uA (fast) and 10.04 uA
 (slow_cold) in gain 4 (`supply_current_corners`), all under 20 uA.
 
-Before trim the op-amp's offset spreads with a standard deviation of 2.35 to 2.57 mV over the ten
-samples at each corner (-6.28 to +2.14 mV), and every sample trims to within 0.215 mV. The held
+Before trim the op-amp's offset spreads with a standard deviation of 2.17 to 2.46 mV over the ten
+samples at each corner (-4.80 to +3.02 mV), and every sample trims to within 0.242 mV. The held
 code cancels the offset at the temperature of the search. The DAC's correction scales with
 absolute temperature while the mismatch that it cancels does not, so the residual offset grows as
 the temperature moves away from that of the search. To keep the offset within the specification's
 +-0.8 mV, the stage must be enabled again after its temperature has moved. The model's
-thousand samples spread by 1.99 to 2.17 mV before trim. Ten samples give a standard deviation only
+thousand samples spread by 1.92 to 2.29 mV before trim. Ten samples give a standard deviation only
 to about 25%; a hundred transistor samples at tt (`make offsetspread`, recorded in the model notes,
-"Model against the transistor samples") were last run on the op-amp before its load's top was
-narrowed to W/L = 0.45, and are not rerun here.
+"Model against the transistor samples") were last run on an earlier op-amp, before the chopper,
+and are not rerun here.
 
 The model of errors and noise (`doc/model.rst`) takes its parameters from block runs at each
 corner, in each gain and chopper state, on the same extracted op-amp, DAC and network. Its 1%
-settling time lies within 1.1 to 7.2% of the transistors' in gain 4, 1.0 to 2.4% in gain 8 and
-0.2 to 9.3% in state B (the specification allows 15%); at 0.1% it lies within 0.3 to 8.4% in
+settling time lies within 0.3 to 7.2% of the transistors' in gain 4, 0.6 to 4.0% in gain 8 and
+0.4 to 5.3% in state B (the specification allows 15%); at 0.1% it lies within 0.2 to 7.5% in
 gain 4. Over its thousand fixed-seed mismatch samples the residual offset after the search has a
-standard deviation of 0.118 to 0.182 mV and at most 0.343 mV in gain 4, against 0.093 to 0.145 mV
-and at most 0.215 mV over the ten transistor samples a corner. The noise of one amplified sample,
-an estimate from ``.noise``, is 94 to 122 uV rms referred to the input in gain 4 and 79 to 101 uV
+standard deviation of 0.118 to 0.180 mV and at most 0.423 mV in gain 4, against 0.144 to 0.183 mV
+and at most 0.242 mV over the ten transistor samples a corner. The noise of one amplified sample,
+an estimate from ``.noise``, is 95 to 123 uV rms referred to the input in gain 4 and 81 to 101 uV
 in gain 8. The search logic passes its testbench and reset test with no failure and no unknown
-output. In the CI run of the table the stock OpenROAD flow gave no figure, since its synthesis
-hung; the flow's last figures (`doc/flow.rst`: no violation, 97.19 ns of setup slack and 0.150 ns
-of hold slack at the worse of the slow and fast corners with a 5% derate) come from its own run on
-the logic with chs, outside this CI run (`doc/logic.rst`, `doc/flow.rst`).
+output, and the stock OpenROAD flow routes it with no violation, 97.19 ns of setup slack and
+0.150 ns of hold slack at the worse of the slow and fast corners with a 5% derate (`doc/logic.rst`,
+`doc/flow.rst`).
 
-Outside the sign-off, `make crossings` runs each block's shortest bench at eight crossings of the
-specification's ranges, skewed processes at low supply and both temperature ends included, in both
+Outside the sign-off, `make crossings` runs each block's shortest bench at sixteen crossings of
+the specification's ranges (tt, ss and ff at the other ends of supply and temperature, skewed
+processes at low supply at both temperature ends, and passives against transistors), in both
 gains and both chopper states (`doc/crossings.rst`, 2026-12-23, extracted op-amp, DAC and network).
-Every row of the specification is met there. The least saturation margin is 54.0 mV (gain 4, sf,
-1.08 V, 125 C) against the project's 50 mV, the least DC gain 67.1 dB (gain 8, ff, 1.08 V, 125 C),
-the least reset-loop margin 55.4 degrees (gain 8, state B, ss, 1.08 V, 125 C, bcs) and the longest
-settling 3.31 us (gain 8, sf, 1.08 V, 125 C). The held drift in gain 8 stays within 0.055 mV with
-chop low, but in state B it misses the project's 0.1 mV at three crossings (0.175 mV at fs, 1.08 V,
-125 C, 0.126 at ss, 1.08 V, 125 C, bcs, and 0.119 at sf, 1.08 V, 125 C), as at slow. The stretch
-residual of +-0.3 mV, which the specification sets at typical only, is passed at tt and exceeded
-at sf, 1.08 V, 125 C (+0.421 mV, nominal sample, gain 4). `make searchcases` (`doc/search_cases.rst`)
+Every row of the specification is met there. The least DC gain over the output range is 66.68 dB
+(gain 8, ff, 1.08 V, 125 C), the least reset-loop margin 60.3 degrees (gain 8, ss, 1.08 V, 125 C,
+bcs) and the longest settling 3.36 us (gain 8, fs, 1.08 V, 125 C). Three project rules are missed
+there. The load top's saturation margin falls under 50 mV where its gate line is lowest: 8.4 and
+9.8 mV at ff, 125 C (1.08 and 1.32 V), 26.9 mV at fs, 1.08 V, 125 C, and 45.9 and 47.2 mV at tt,
+125 C; the price of the gain at 0.3 V out (design notes). The held drift in gain 8 reaches
+0.139 mV at ff, 1.32 V, 125 C with chop low (0.122 mV there on the op-amp before its load and
+second stage were widened, the same settle bench), and in state B misses 0.1 mV at four hot
+crossings (0.107 to 0.127 mV), as at slow. The nominal sample's chopped mean is -0.056 mV at ff, 1.32 V,
+125 C, against the +-50 uV target. The stretch residual of +-0.3 mV, which the specification sets
+at typical only, is passed at tt and exceeded at six hot crossings (at most +0.461 mV, ff, 1.32 V,
+125 C, nominal sample, gain 4); the binding +-0.8 mV holds at all of them. `make searchcases` (`doc/search_cases.rst`)
 was last run on the op-amp before the chopper and is not rerun here.
 
 ## Chopped input
@@ -223,26 +236,26 @@ diode and the second stage's tap together (state A with chs low, state B with ch
 first stage's offset and its flicker noise then change sign from one sample to the next, and the
 mean of two consecutive samples, one in each state, holds neither. What the mean keeps is every
 term that does not flip: the network's charge injection, the second stage's term (its balance,
-M6's gate less the load diode's, over the first stage's gain of 33 to 36 dB) and the chopper's own
+M6's gate less the load diode's, over the first stage's gain of 34 to 37 dB) and the chopper's own
 charge at each change of state, which the reset takes up before the next sample. A next stage
 reads chs with each sample and averages each state-A sample with the state-B sample next to it.
 Like g8, chop may change only while en is low: it is sampled when en rises, and chs stays low
 until done.
 
 In the CI run of the results table, on the extracted op-amp, DAC and network, the op-amp's offset
-at the searched code lies within -0.215 to +0.204 mV in state A over the ten samples a corner and
-within -0.38 to +0.31 mV in state B (the trim bench's DC points), and their two-state mean within
--0.119 to +0.061 mV, with a standard deviation of 44 to 61 uV at a corner; 12 of the 40 samples lie
+at the searched code lies within -0.236 to +0.242 mV in state A over the ten samples a corner and
+within -0.24 to +0.36 mV in state B (the trim bench's DC points), and their two-state mean within
+-0.061 to +0.083 mV, with a standard deviation of 29 to 36 uV at a corner; 9 of the 40 samples lie
 outside the project's +-50 uV target (`offset_chopped`, open: see the pending list). The second
-stage's balance at the searched code spreads by 2.3 to 2.7 mV and sets most of it. The model's
-thousand two-state means spread by 31 to 39 uV, about two thirds of the transistors' spread. The
-whole stage, chopped, keeps its gain at 3.986 to 3.990 at the four corners, and its two-sample mean
-lies within -0.021 to +0.089 mV at tt over three samples, of which the injection is 0.039 to
-0.050 mV. In state B the op-amp settles in 0.85 to 1.84 us in gain 4 and 1.77 to 3.41 us in gain 8,
-with 69.3 to 89.4 degrees of reset-loop margin, and holds 69.5 to 74.9 dB of DC gain. The held
-output's drift in gain 8 in state B is 0.204 mV at slow against the project's 0.1 mV
-(`held_drift_chop`, open): the overdamped gain-8 loop still carries the tail of its step from the
-reset level, which the margins over the whole range take up.
+stage's balance at the searched code spreads by 1.8 to 2.0 mV and sets most of it. The model's
+thousand two-state means spread by 21 to 26 uV, about seven tenths of the transistors' spread. The
+whole stage, chopped, keeps its gain at 3.988 to 3.991 at the four corners, and its two-sample mean
+lies within +0.064 to +0.104 mV at tt over three samples, of which the injection is 0.043 to
+0.051 mV. In state B the op-amp settles in 0.98 to 2.04 us in gain 4 and 1.82 to 3.48 us in gain 8,
+with 74.7 to 90.2 degrees of reset-loop margin, and holds 70.3 to 79.0 dB of DC gain over the
+output range. The held output's drift in gain 8 in state B is 0.165 mV at slow against the
+project's 0.1 mV (`held_drift_chop`, open): the overdamped gain-8 loop still carries the tail of its
+step from the reset level, which the margins over the whole range take up.
 
 ![chopped offsets](doc/chopped.png)
 
@@ -254,24 +267,26 @@ in gain 8 or with chop high is a separate run of the same bench.
 
 | Bench | Runs in a sign-off | Mean wall time a run | Longest run |
 |---|---|---|---|
-| stage | 21 (one at each corner in each gain and with chop high, 3 samples at tt in each) | 162 s | 175 s |
-| settle (both tunings with chop low, the tuned one with chop high) | 16 | 99 s | 166 s |
-| model | 12 | 103 s | 107 s |
-| ac | 20 | 43 s | 76 s |
-| trim | 48 (at each corner 10 samples, one nominal run and one run in gain 8) | 38 s | 46 s |
-| startup | 4 | 5 s | 5 s |
+| stage | 21 (one at each corner in each gain and with chop high, 3 samples at tt in each) | 121 s | 145 s |
+| settle (both tunings with chop low, the tuned one with chop high) | 16 | 82 s | 160 s |
+| model | 12 | 115 s | 143 s |
+| ac (five open-loop and loop copies a run) | 20 | 79 s | 141 s |
+| trim | 48 (at each corner 10 samples, one nominal run and one run in gain 8) | 28 s | 40 s |
+| startup | 4 | 3 s | 4 s |
 | noise | 1 | 2 s | 2 s |
-| rtl (no corners) | 1 | 50 s | 50 s |
-| flow (no corners) | 1 | hung in synthesis, ended after 1109 s | |
+| rtl (no corners) | 1 | 33 s | 33 s |
+| flow (no corners) | 1 | 75 s | 75 s |
 
-The whole of `bash .ci/run` on a fresh clone took 2032 s of wall time on eight cores, against the
-900 s that the project aims for, which it misses. The models configuration's spec check took 1606 s and
-its four planted faults 396 s; the drawn blocks' configurations take about a minute each beside
-it. The simulations alone add up to about 9 thousand CPU seconds (stage 3400, trim 1800, settle
-1600, model 1240, ac 860), so eight cores can't finish them in under about 1100 s; the chopper
-doubled the stage, settle, ac and model runs that the locked rows ask for. The stage and trim
-search decks run their logic at trtol 3 (design notes, "CI run time and trtol of the logic"). The
-CI run before this one took 2332 s, of which the flow's hang was 23 minutes.
+The whole of `bash .ci/run` on a fresh clone took 1363 s of wall time on eight cores, against the
+900 s that the project aims for, which it misses. The models configuration's spec check took 1098 s
+and its four planted faults 231 s; the drawn blocks' configurations take a few minutes each beside
+it. The runs alone add up to about 8300 s of wall time (stage 2550, ac 1580, model 1390, trim 1360,
+settle 1320), so eight cores can't finish them in much under 1050 s; the chopper doubled the stage,
+settle, ac and model runs that the locked rows ask for, and the ac deck holds two more open-loop
+copies for the gain at 0.3 and 0.5 V out. The stage and trim search decks run their logic at
+trtol 3 (design notes, "CI run time and trtol of the logic"). The first CI run on this op-amp took
+1878 s while `make crossings` ran beside it on the same cores, and ended in SIGNOFF FAIL because
+the nulling-resistor fault's patch no longer applied to the op-amp's comments.
 
 ## Layout
 
@@ -357,7 +372,7 @@ specification's limits in `baytrim.limits.toml`), and `opamp.toml`, `trimdac.tom
 and `network.limits.toml`). `bash .ci/run` builds everything from source, runs the tests, then
 `signoff run` on each configuration, and prints `signoff/pending`, the list of what is not met or
 not built yet. The last line of a sign-off run is its verdict, and only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that failed is on the pending list. In the run above opamp, trimdac and network end in SIGNOFF PASS, and baytrim in SIGNOFF FAIL only for the flow's three rows, which gave no value, and the two pending rows. `signoff/pending` holds
+off. `SIGNOFF OPEN` means that everything that failed is on the pending list. In the run above opamp, trimdac and network end in SIGNOFF PASS, and baytrim in SIGNOFF OPEN, with only the two pending rows missed. `signoff/pending` holds
 two of the project's own rows of the chopped input, each with its best figure and its reason:
 the op-amp's two-state mean against its +-50 uV target (`offset_chopped`) and the held output's
 drift in gain 8 in state B (`held_drift_chop`). Every row of the specification, in both gains and
