@@ -34,11 +34,11 @@ xcjb gb chb inn vss sg13_lv_nmos w=0.15u l=0.13u
 * mirror load
 * Self-cascode pairs with one gate, because a stacked cascode has no room under the
 * pair at the 0.3 V common mode. The bottom device (W/L=0.5) is in triode by design and
-* both bottoms carry the same current at the same drain voltage. Both devices are twice
-* as wide as the current alone needs, so that gl, and with it M6's gate at balance, sits
-* low enough for M6 to stay saturated with the output at the 0.3 V reset level when hot.
-* The top is 3 um long to keep the first stage's gain at that low current density. With
-* gl low the top's own margin is least at ff, 125 C, where it stays near vdsat (crossings).
+* both bottoms carry the same current at the same drain voltage. The top's W/L of 0.9
+* puts the load at a low current density, so that gl, and with it M6's gate at balance,
+* sits low enough for M6 to stay saturated with the output at the 0.3 V reset level when
+* hot. The top is 3 um long to keep the first stage's gain at that density. With gl low
+* the top's own margin is least at ff, 125 C, where it stays near vdsat (crossings).
 * Two units a device.
 xm3b ma gl vss vss sg13_lv_nmos w=1u l=2u m=2
 xm3 trima gl ma vss sg13_lv_nmos w=2.7u l=3u m=2
@@ -76,19 +76,19 @@ xctb g6 chb trima vss sg13_lv_nmos w=2u l=0.13u
 * gl at 0.3 V out at every corner (the chopper can't remove this term). The bottom is
 * the load's 2 um bottom a little narrower, five of them, so g6 tracks gl over process and
 * temperature. The top is 4 um long for the second stage's gain, at the W/L that centres
-* the balance. At this low density the top keeps about 20 mV over vdsat with the output at
-* 0.3 V when hot, which holds the gain there. Its gate area, 96 um2 on g6, sets the reset
-* margin with Cc.
+* the balance. At this low density the top stays saturated with the output at 0.3 V when
+* hot, which holds the gain there. Its gate area, 96 um2 on g6, sets the reset margin
+* with Cc.
 xm6b m6 g6 vss vss sg13_lv_nmos w=0.98u l=2u m=5
 xm6 out g6 m6 vss sg13_lv_nmos w=4.3u l=4u m=5
 * One long device, no cascode: it has 0.38 V at slow with the output at 0.7 V.
 xm7 out vbp vdd vdd sg13_lv_pmos w=6u l=3u m=9
 
 * compensation
-* cc is the least Miller capacitor whose first peak stays inside the 0.1% band in both
-* gains and chopper states at every corner and crossing (gain 4 at ff, 1.08 V, 125 C
-* sets it). rz must stay above 1/gm6 wherever gm6 is least: 1/gm6 is about 21 kohm at
-* 125 C while the bcs rppd reads 0.91 times its value there, so 35 kohm keeps 50% over it.
+* cc was set as the least Miller capacitor whose first peak stays inside the 0.1% band,
+* on a denser second stage; today's loop is more damped, and the sweep is not rerun.
+* rz must stay above 1/gm6 wherever gm6 is least: 1/gm6 is about 21 kohm at 125 C while
+* the bcs rppd reads 0.91 times its value there, so 35 kohm keeps 50% over it.
 * Rz is a 1 um wide rppd strip at 260 ohm/sq and Cc a square cap_cmim at 1.5 fF/um2,
 * both sized from the parameters. Cc's bottom plate is on the output to keep its
 * substrate capacitance off the high-impedance node. Rz is folded into four legs, and
