@@ -128,6 +128,14 @@ def test_gain_error_from_a0_and_beta():
     assert figures["cross_reset_mhz"] > figures["cross_amplify_mhz"]
 
 
+@pytest.mark.parametrize("given", [1000.0, 9000.0])
+def test_gain_error_takes_a_given_a0(given):
+    # the ac bench passes the least gain over the output range, above or below the copy's own
+    gain, amplify, reset = gain_and_loops(a0=3000.0, beta=0.2)
+    figures = loop.loop_figures(FREQUENCY, amplify, reset, gain, given)
+    assert figures["gain_error_pct"] == pytest.approx(100 / (1 + 0.2 * given), rel=1e-4)
+
+
 def write_loops(path, frequency, columns):
     header = "frequency " + " ".join(loop.COLUMNS)
     rows = np.column_stack([frequency] + [part for value in columns for part in (value.real, value.imag)])
